@@ -1,0 +1,58 @@
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+CELLS := zu_pbuf zu_nbuf zu_tap
+CONFIG := signoff/zuphase.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GENERATOR := cells/lib/make_cell.tcl
+LIBRARY := $(wildcard cells/lib/*.tcl)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all cells extract lef lef-update signoff test clean
+
+all: cells extract lef signoff
+
+# LAYOUT
+cells: $(GDS)
+
+# Magic can exit 0 after a Tcl error, so the old views are removed first and every view is required afterwards.
+build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/%.tcl $(GENERATOR) $(LIBRARY)
+	@mkdir -p build/gds build/mag build/lef build/log
+	@rm -f build/gds/$*.gds build/mag/$*.mag build/lef/$*.lef
+	@echo "magic $*"
+	@CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(GENERATOR) </dev/null >build/log/$*.magic.log 2>&1 \
+		|| { tail -n 40 build/log/$*.magic.log; exit 1; }
+	@for view in build/gds/$*.gds build/mag/$*.mag build/lef/$*.lef; do \
+		test -s $$view || { tail -n 40 build/log/$*.magic.log; echo "$$view was not written"; exit 1; }; \
+	done
+
+# EXTRACTION
+extract: $(NETLISTS)
+
+$(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
+
+# ABSTRACTS
+lef: $(LEF)
+
+lef-update: $(LEF)
+	@mkdir -p lef
+	cp $(LEF) lef/
+
+# SIGN-OFF
+signoff: cells extract lef
+	signoff run $(CONFIG)
+
+# TESTS
+# The flow still runs after a failed unit test, so one run reports both.
+test:
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	$(MAKE) all || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,420 @@
+source [file join [file dirname [info script]] template.tcl]
+
+namespace eval zu {
+    variable library [file dirname [file normalize [info script]]]
+    variable cell ""
+    variable width 0
+    variable rows {}
+    variable devices {}
+    variable pins {}
+    variable counter 0
+
+    # Offsets from the generator's own layout (sg13g2::sg13_lv_*mos with nf 1)
+    variable diff_beyond_contact 0.07
+    variable contact_from_gate 0.19
+    variable diff_end 0.34
+    variable poly_end 0.18
+    variable head_near 0.07
+    variable head_far 0.37
+    variable pad_near 0.14
+    variable pad_far 0.30
+    variable strip_half 0.13
+}
+
+# ARGUMENT CHECKS
+
+proc zu::need_number {what value {min ""}} {
+    if {![string is double -strict $value]} {
+        error "$what must be a number, got '$value'"
+    }
+    if {![zu::template::on_grid $value]} {
+        error "$what $value is off the 0.005 um grid"
+    }
+    if {$min ne "" && $value < $min} {
+        error "$what $value is below $min"
+    }
+}
+
+proc zu::device_spec {name type w l} {
+    if {![regexp {^[A-Z][A-Z0-9]*$} $name]} {
+        error "device name '$name' must be capitals and digits"
+    }
+    switch -- $type {
+        nmos - pmos {}
+        default { error "device $name: type must be nmos or pmos, got '$type'" }
+    }
+    need_number "device $name width" $w 0.15
+    need_number "device $name length" $l 0.13
+    if {$type eq "nmos" && $w > 0.80} {
+        error "device $name width $w exceeds the 0.80 um nMOS row"
+    }
+    if {$type eq "pmos" && $w > 1.05} {
+        error "device $name width $w exceeds the 1.05 um pMOS row"
+    }
+}
+
+# PAINT
+
+proc zu::um {value} {
+    return [format %.3fum $value]
+}
+
+proc zu::area {x0 y0 x1 y1} {
+    magic::box [um $x0] [um $y0] [um $x1] [um $y1]
+}
+
+proc zu::rect {layer x0 y0 x1 y1} {
+    foreach v [list $x0 $y0 $x1 $y1] {
+        if {![zu::template::on_grid $v]} {
+            error "$layer rect {$x0 $y0 $x1 $y1} is off the 0.005 um grid"
+        }
+    }
+    zu::area $x0 $y0 $x1 $y1
+    magic::paint $layer
+}
+
+# A Metal1 or Metal2 wire of the layer's minimum width along a Manhattan path.
+proc zu::wire {layer points {width ""}} {
+    if {$width eq ""} {
+        set width [dict get {metal1 0.16 metal2 0.20 metal3 0.20} $layer]
+    }
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] x0 y0 x1 y1
+        if {$x0 != $x1 && $y0 != $y1} {
+            error "$layer wire segment {$x0 $y0} to {$x1 $y1} is not Manhattan"
+        }
+        rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+    }
+}
+
+# Via1 with 0.05 um of Metal2 past the cut at the top and bottom. Metal1 takes
+# its 0.05 um at the top and bottom too (v), or at the sides (h) on a gate pad.
+proc zu::via1 {x y {metal1 v}} {
+    switch -- $metal1 {
+        v { rect metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}] }
+        h { rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}] }
+        default { error "via1 Metal1 enclosure must be v or h, got '$metal1'" }
+    }
+    rect metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+proc zu::via2 {x y} {
+    rect metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]
+    rect metal3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# A Metal2 wire, lengthened at both ends to the 0.144 um2 minimum area where short.
+proc zu::stub2 {x y0 y1} {
+    set low [expr {min($y0, $y1) - 0.145}]
+    set high [expr {max($y0, $y1) + 0.145}]
+    set short [expr {0.72 - ($high - $low)}]
+    if {$short > 0} {
+        set low [zu::template::snap [expr {$low - $short / 2.0 - 0.0025}]]
+        set high [zu::template::snap [expr {$high + $short / 2.0 + 0.0025}]]
+    }
+    rect metal2 [expr {$x - 0.10}] $low [expr {$x + 0.10}] $high
+}
+
+# CELL
+
+proc zu::begin {name args} {
+    variable cell $name
+    variable width 0
+    variable rows [dict create n_top 1.14 p_bottom 2.06]
+    variable devices [dict create]
+    variable pins [dict create]
+    variable counter 0
+    foreach {key value} $args {
+        switch -- $key {
+            -n_top { dict set rows n_top $value }
+            -p_bottom { dict set rows p_bottom $value }
+            default { error "zu::begin: unknown option '$key'" }
+        }
+    }
+    need_number "n_top" [dict get $rows n_top]
+    need_number "p_bottom" [dict get $rows p_bottom]
+    magic::cellname create ${name}_work
+    magic::load ${name}_work
+    magic::edit
+}
+
+# Sets the cell width to the fewest sites that hold x_right plus the end margin.
+proc zu::fit {x_right {margin 0.12}} {
+    variable width
+    set site $zu::template::site
+    set sites [expr {int(ceil(($x_right + $margin) / $site - 1e-9))}]
+    set width [zu::template::width_of $sites]
+    return $width
+}
+
+# Places one transistor with its gate centred at x and returns its geometry.
+# Each row keeps the diffusion edge nearest the cell centre fixed, so gate heads
+# line up; head is the side of the gate contact (near: toward the cell centre).
+proc zu::mos {name type w l x {head near} {cover 100}} {
+    variable rows
+    variable devices
+    variable counter
+    variable diff_end
+    variable contact_from_gate
+    variable poly_end
+    variable head_near
+    variable head_far
+    variable pad_near
+    variable pad_far
+    variable strip_half
+    variable diff_beyond_contact
+    device_spec $name $type $w $l
+    need_number "device $name gate x" $x
+    if {![string is integer -strict $cover] || $cover < 50 || $cover > 100} {
+        error "device $name: contact cover must be a whole percent from 50 to 100, got '$cover'"
+    }
+    if {[dict exists $devices $name]} {
+        error "device $name placed twice"
+    }
+
+    set half [expr {$l / 2.0}]
+    set xl [expr {$x - $half - $diff_end}]
+    set xr [expr {$x + $half + $diff_end}]
+    if {$type eq "pmos"} {
+        set y0 [dict get $rows p_bottom]
+        set y1 [expr {$y0 + $w}]
+        set inward bottom
+    } else {
+        set y1 [dict get $rows n_top]
+        set y0 [expr {$y1 - $w}]
+        set inward top
+    }
+    switch -- $head {
+        near { set side $inward }
+        far { set side [expr {$inward eq "top" ? "bottom" : "top"}] }
+        default { error "device $name: head must be near or far, got '$head'" }
+    }
+    if {$side eq "top"} {
+        set box_y0 [expr {$y0 - $poly_end}]
+        set box_y1 [expr {$y1 + $head_far}]
+        set pad [list [expr {$y1 + $pad_near}] [expr {$y1 + $pad_far}]]
+        set options {topc 1 botc 0}
+    } else {
+        set box_y0 [expr {$y0 - $head_far}]
+        set box_y1 [expr {$y1 + $poly_end}]
+        set pad [list [expr {$y0 - $pad_far}] [expr {$y0 - $pad_near}]]
+        set options {topc 0 botc 1}
+    }
+
+    incr counter
+    set instance "d$counter"
+    set want [list $xl $box_y0 $xr $box_y1]
+    if {$type eq "pmos"} {
+        # The pMOS generator draws its own NWell 0.31 um around the diffusion.
+        set well 0.31
+        set want [list [expr {$xl - $well}] [expr {min($box_y0, $y0 - $well)}] \
+            [expr {$xr + $well}] [expr {max($box_y1, $y1 + $well)}]]
+    }
+    lassign $want bx by
+    zu::area $bx $by $bx $by
+    magic::gencell sg13g2::sg13_lv_$type $instance w $w l $l nf 1 {*}$options \
+        viasrc 0 viadrn 0 viagate 0 doports 0 guard 0 diffcov $cover
+    magic::select cell $instance
+    set got [magic::box values]
+    foreach g $got v $want {
+        if {abs($g - $v) > 0.003} {
+            error "device $name: generator drew bbox {$got}, expected {$want}"
+        }
+    }
+    magic::select clear
+
+    set pad_half [expr {max($half, 0.15) - 0.02}]
+    # The generator shortens the contact column about its centre by the cover.
+    set inset [zu::template::snap [expr {$diff_beyond_contact + ($w - 2 * $diff_beyond_contact) * (100 - $cover) / 200.0}]]
+    set geometry [dict create type $type w $w l $l x $x \
+        diff [list $xl $y0 $xr $y1] \
+        left [expr {$x - $half - $contact_from_gate}] \
+        right [expr {$x + $half + $contact_from_gate}] \
+        strip [list [expr {$y0 + $inset}] [expr {$y1 - $inset}]] \
+        pad [list [expr {$x - $pad_half}] [lindex $pad 0] [expr {$x + $pad_half}] [lindex $pad 1]]]
+    dict set devices $name $geometry
+    return $geometry
+}
+
+# Places devices left to right. A "|" between two devices breaks the diffusion;
+# otherwise neighbours share the contact column between them. Returns the
+# x of every contact column in order.
+proc zu::chain {x0 items} {
+    variable diff_end
+    variable contact_from_gate
+    set columns {}
+    set x $x0
+    set previous ""
+    set gap 0
+    foreach item $items {
+        if {$item eq "|"} {
+            set gap 1
+            continue
+        }
+        lassign $item name type w l head cover
+        if {$head eq ""} { set head near }
+        if {$cover eq ""} { set cover 100 }
+        set half [expr {$l / 2.0}]
+        if {$previous eq ""} {
+            set gate [expr {$x + $half + $diff_end}]
+        } elseif {$gap} {
+            set gate [expr {$x + 0.21 + $half + $diff_end}]
+        } else {
+            set gate [expr {$previous + $half + $contact_from_gate}]
+        }
+        set geometry [zu::mos $name $type $w $l [zu::template::snap $gate] $head $cover]
+        if {$previous eq "" || $gap} {
+            lappend columns [dict get $geometry left]
+        }
+        lappend columns [dict get $geometry right]
+        set x [lindex [dict get $geometry diff] 2]
+        set previous [dict get $geometry right]
+        set gap 0
+    }
+    return $columns
+}
+
+proc zu::device {name key} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        error "no device named $name"
+    }
+    return [dict get $devices $name $key]
+}
+
+# Metal1 over a contact column, stretched to cover y0..y1 as well.
+proc zu::strip {x y0 y1} {
+    variable strip_half
+    rect metal1 [expr {$x - $strip_half}] [expr {min($y0, $y1)}] [expr {$x + $strip_half}] [expr {max($y0, $y1)}]
+}
+
+# Metal1 over a contact column that must stand alone: widened about x where
+# it would be under the 0.09 um2 minimum area.
+proc zu::island {x y0 y1} {
+    variable strip_half
+    set height [expr {abs($y1 - $y0)}]
+    set half [expr {max($strip_half, 0.045 / $height)}]
+    set half [expr {ceil($half / 0.005 - 1e-6) * 0.005}]
+    rect metal1 [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+    return $half
+}
+
+proc zu::pin {name x0 y0 x1 y1 {class input}} {
+    variable pins
+    dict set pins $name [list metal1 $x0 $y0 $x1 $y1 $class]
+}
+
+# FINISH
+
+proc zu::paint_template {} {
+    variable width
+    set w $width
+    foreach {name span} $zu::template::rails {
+        lassign $span y0 y1
+        rect metal1 0 $y0 $w $y1
+    }
+    foreach name [dict keys $zu::template::stripes] {
+        lassign [zu::template::stripe_span $name] y0 y1
+        rect metal3 0 $y0 $w $y1
+    }
+    lassign $zu::template::nwell y0 y1
+    set o $zu::template::nwell_overhang
+    rect nwell [expr {-$o}] $y0 [expr {$w + $o}] $y1
+
+    lassign $zu::template::tie_contact c0 c1
+    set sites [expr {round($w / $zu::template::site)}]
+    foreach {diffusion contact band} [list psd psc $zu::template::ptap_band nsd nsc $zu::template::ntap_band] {
+        lassign $band y0 y1
+        rect $diffusion 0 $y0 $w $y1
+        set middle [expr {($y0 + $y1) / 2.0}]
+        for {set i 0} {$i < $sites} {incr i} {
+            set x [expr {$i * $zu::template::site}]
+            rect $contact [expr {$x + $c0}] [expr {$middle - 0.08}] [expr {$x + $c1}] [expr {$middle + 0.08}]
+        }
+    }
+}
+
+proc zu::label_port {name layer x0 y0 x1 y1 index class use} {
+    zu::area $x0 $y0 $x1 $y1
+    magic::label $name FreeSans 0.1um 0 0 0 c $layer
+    magic::select area label
+    magic::port make $index
+    magic::port class $class
+    magic::port use $use
+    magic::select clear
+}
+
+proc zu::finish {outdir signals} {
+    variable cell
+    variable width
+    variable pins
+    if {$width <= 0} {
+        error "cell $cell has no width: call zu::fit first"
+    }
+
+    zu::paint_template
+    magic::select top cell
+    magic::flatten $cell
+    magic::load $cell
+    magic::cellname delete ${cell}_work
+    magic::select top cell
+
+    set index 1
+    foreach name $signals {
+        if {![dict exists $pins $name]} {
+            error "cell $cell has no pin shape for $name"
+        }
+        lassign [dict get $pins $name] layer x0 y0 x1 y1 class
+        zu::label_port $name $layer $x0 $y0 $x1 $y1 $index $class signal
+        incr index
+    }
+    set w $width
+    lassign [dict get $zu::template::rails VDD] y0 y1
+    zu::label_port VDD metal1 0 $y0 $w $y1 $index inout power
+    magic::port shape abutment
+    incr index
+    lassign [dict get $zu::template::rails VSS] y0 y1
+    zu::label_port VSS metal1 0 $y0 $w $y1 $index inout ground
+    incr index
+    foreach {name use} {VPC clock VBP analog VBN analog} {
+        lassign [zu::template::stripe_span $name] y0 y1
+        zu::label_port $name metal3 0 $y0 $w $y1 $index input $use
+        incr index
+    }
+
+    set h $zu::template::height
+    magic::property FIXED_BBOX "0 0 $w $h"
+    magic::property LEFclass CORE
+    magic::property LEFsite CoreSite
+    magic::property LEFsymmetry "X Y"
+
+    file mkdir [file join $outdir mag] [file join $outdir gds] [file join $outdir lef]
+    set magfile [file join $outdir mag $cell.mag]
+    set here [pwd]
+    cd [file join $outdir mag]
+    magic::save $cell
+    cd $here
+
+    set handle [open $magfile]
+    set text [read $handle]
+    close $handle
+    set faults [zu::template::check [zu::template::read_mag $text] $w]
+    if {[llength $faults]} {
+        error "cell $cell breaks the row template:\n  [join $faults "\n  "]"
+    }
+
+    set gds [file join $outdir gds $cell.gds]
+    magic::gds write $gds
+
+    # Magic draws pSD only around diffusion, so the kit's full band is added in the GDS.
+    set python python3
+    if {[info exists ::env(PYTHON_EXE)]} {
+        set python $::env(PYTHON_EXE)
+    }
+    exec $python [file join $zu::library implant.py] $gds $cell $w
+    magic::lef write [file join $outdir lef $cell.lef]
+}

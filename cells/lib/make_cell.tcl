@@ -1,0 +1,27 @@
+if {![info exists env(CELL)] || $env(CELL) eq ""} {
+    puts stderr "make_cell: set CELL to the cell name"
+    exit 2
+}
+set cell $env(CELL)
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set source [file join $root cells $cell.tcl]
+if {[info exists env(SOURCE)]} {
+    set source [file normalize $env(SOURCE)]
+}
+set outdir [file join $root build]
+if {[info exists env(BUILD)]} {
+    set outdir [file normalize $env(BUILD)]
+}
+
+if {[catch {
+    if {![file exists $source]} {
+        error "no generator $source"
+    }
+    source [file join $root cells lib layout.tcl]
+    source $source
+} message]} {
+    puts stderr "make_cell $cell: $message"
+    if {[info exists env(ZU_DEBUG)]} { puts stderr $::errorInfo }
+    exit 1
+}
+quit -noprompt

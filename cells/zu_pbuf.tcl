@@ -1,0 +1,121 @@
+# SIZES (um), as in cells/zu_pbuf.cdl
+set sizes {
+    MP8 {pmos 0.30 0.50}
+    MP7 {pmos 0.30 0.13}
+    MP5 {pmos 0.30 0.13}
+    MP6 {pmos 0.30 0.13}
+    MP3 {pmos 1.00 0.13}
+    MP4 {pmos 1.00 0.13}
+    MP2 {pmos 0.30 0.13}
+    MP1 {pmos 0.30 0.13}
+    MDN1 {nmos 0.74 0.30}
+    MDN2 {nmos 0.74 0.30}
+}
+
+proc item {name {head near} {cover 100}} {
+    global sizes
+    lassign [dict get $sizes $name] type w l
+    return [list $name $type $w $l $head $cover]
+}
+
+zu::begin zu_pbuf -n_top 1.22 -p_bottom 2.14
+
+# PMOS ROW
+# VDD MP8 ncas MP7 nsrc MP5 nt | MP3 Y_T | MP2 VPC | MP1 Y_F | MP4 nf | MP6 nsrc
+# The pair source is broken in two so that its Metal1 meets the minimum area.
+# The switch contacts stop short of the diffusion ends, which leaves the nsrc
+# wire its wide-rail spacing (M1.e) from VDD.
+set columns [zu::chain 0.12 [list [item MP8] [item MP7] [item MP5] | [item MP3 near 80] | \
+    [item MP2 far] | [item MP1] | [item MP4 near 80] | [item MP6]]]
+lassign $columns vdd ncas nsrc nt nt2 yt yt2 vpc1 vpc2 yf yf2 nf nf2 nsrc2
+set vpc [zu::template::snap [expr {($vpc1 + $vpc2) / 2.0}]]
+
+# NMOS ROW
+# Y_F MDN1 VPC MDN2 Y_T, with VPC under the source of the pair
+set diode_pitch [expr {[lindex [dict get $sizes MDN1] 2] + 0.38}]
+set diodes [zu::chain [zu::template::snap [expr {$vpc - $diode_pitch - 0.15}]] \
+    [list [item MDN1] [item MDN2]]]
+lassign $diodes nyf nvpc nyt
+if {abs($nvpc - $vpc) > 1e-6} {
+    error "diode source $nvpc is not under the pair source $vpc"
+}
+
+zu::fit [lindex [zu::device MP6 diff] 2]
+
+lassign [zu::device MP7 strip] s0 s1
+lassign [zu::device MP3 strip] - tall1
+lassign [zu::device MDN1 strip] n0 n1
+lassign [zu::device MP3 pad] - pad0 - pad1
+lassign [zu::device MP2 pad] - top0 - top1
+lassign [zu::device MDN1 pad] - dpad0 - dpad1
+set near [expr {($pad0 + $pad1) / 2.0}]
+set far [expr {($top0 + $top1) / 2.0}]
+
+# BREAKS IN THE DIFFUSION
+foreach {left right} [list $nt $nt2 $yt $yt2 $vpc1 $vpc2 $yf $yf2 $nf $nf2] {
+    zu::rect metal1 [expr {$left - 0.13}] $s0 [expr {$right + 0.13}] $s1
+}
+
+# VDD
+zu::strip $vdd $s0 3.60
+
+# NCAS
+zu::strip $ncas $s0 [expr {$far + 0.08}]
+
+# NSRC
+set source_y [expr {$tall1 + 0.26}]
+if {$source_y + 0.08 > 3.34} {
+    error "nsrc wire at $source_y is too close to VDD"
+}
+zu::strip $nsrc $s0 [expr {$source_y + 0.08}]
+zu::strip $nsrc2 $s0 [expr {$source_y + 0.08}]
+zu::wire metal1 [list $nsrc $source_y $nsrc2 $source_y]
+
+# Y_T
+zu::strip $yt2 $pad0 $s1
+zu::rect metal1 [expr {$yt2 - 0.13}] $pad0 [lindex [zu::device MP4 pad] 2] $pad1
+zu::strip $nyt $n0 $pad1
+zu::rect metal1 [lindex [zu::device MDN2 pad] 0] $dpad0 [expr {$nyt + 0.13}] $dpad1
+
+# Y_F
+zu::strip $yf $s0 $top1
+zu::rect metal1 [expr {$yt2 - 0.145}] $top0 [expr {$yf + 0.13}] $top1
+zu::via1 $yt2 $far h
+set gate [zu::device MP3 x]
+zu::wire metal2 [list $yt2 $far $gate $far $gate $near]
+zu::via1 $gate $near h
+lassign [zu::device MP3 pad] x0 - x1 -
+zu::rect metal1 $x0 $dpad0 $x1 $pad1
+zu::strip $nyf $n0 $dpad1
+zu::rect metal1 $x0 $dpad0 [lindex [zu::device MDN1 pad] 2] $dpad1
+
+# VPC
+set vpc_up [expr {($s0 + $s1) / 2.0}]
+set vpc_down [expr {($n0 + $n1) / 2.0}]
+zu::strip $nvpc $n0 $n1
+zu::via1 $vpc $vpc_up h
+zu::via1 $nvpc $vpc_down
+zu::wire metal2 [list $vpc $vpc_up $vpc $vpc_down]
+zu::via2 $vpc [dict get $zu::template::stripes VPC]
+
+# GATES ON STRIPES
+foreach {device stripe} {MP7 VPC MP8 VBP} {
+    lassign [zu::device $device pad] x0 - x1 y1
+    set gate [zu::device $device x]
+    set y [dict get $zu::template::stripes $stripe]
+    zu::rect metal1 $x0 1.50 $x1 $y1
+    zu::via1 $gate $near h
+    zu::stub2 $gate $near $y
+    zu::via2 $gate $y
+}
+
+# PINS
+foreach {name device} {A_F MP5 A_T MP6} {
+    lassign [zu::device $device pad] x0 y0 x1 y1
+    zu::rect metal1 $x0 1.50 $x1 $y1
+    zu::pin $name $x0 1.50 $x1 $y1
+}
+zu::pin Y_T [expr {$yt2 - 0.13}] $pad0 [lindex [zu::device MP4 pad] 2] $pad1 output
+zu::pin Y_F [expr {$yt2 - 0.145}] $top0 [expr {$yf + 0.13}] $top1 output
+
+zu::finish $outdir {A_T A_F Y_T Y_F}
