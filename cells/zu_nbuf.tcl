@@ -116,10 +116,11 @@ foreach {device stripe} {MN7 VPC MN8 VBN} {
 }
 
 # PINS
-foreach {name device} {A_T MN5 A_F MN6} {
+# Each input pad is stretched along the row so that two Metal2 tracks reach it.
+foreach {name device side} {A_T MN5 right A_F MN6 left} {
     lassign [zu::device $device pad] x0 y0 x1 y1
     zu::rect metal1 $x0 $y0 $x1 1.95
-    zu::pin $name $x0 $y0 $x1 1.95
+    zu::pin_bar $name $device $side
 }
 zu::pin Y_F [expr {$yf2 - 0.13}] $pad0 [lindex [zu::device MN4 pad] 2] $pad1 output
 zu::pin Y_T [expr {$yf2 - 0.145}] $bot0 [expr {$yt + 0.13}] $bot1 output

@@ -110,10 +110,11 @@ foreach {device stripe} {MP7 VPC MP8 VBP} {
 }
 
 # PINS
-foreach {name device} {A_F MP5 A_T MP6} {
+# Each input pad is stretched along the row so that two Metal2 tracks reach it.
+foreach {name device side} {A_F MP5 right A_T MP6 left} {
     lassign [zu::device $device pad] x0 y0 x1 y1
     zu::rect metal1 $x0 1.50 $x1 $y1
-    zu::pin $name $x0 1.50 $x1 $y1
+    zu::pin_bar $name $device $side
 }
 zu::pin Y_T [expr {$yt2 - 0.13}] $pad0 [lindex [zu::device MP4 pad] 2] $pad1 output
 zu::pin Y_F [expr {$yt2 - 0.145}] $top0 [expr {$yf + 0.13}] $top1 output

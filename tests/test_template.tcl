@@ -179,3 +179,40 @@ case "reader: a layout with subcells fails" {
 case "reader: a magscale after the first rect fails" {
     expect_error "*magscale after*" { zu::template::read_mag "magic\ntech ihp-sg13g2\n<< metal1 >>\nrect 0 0 10 10\nmagscale 1 2\n<< end >>\n" }
 }
+
+# PIN TRACKS
+
+proc expect_tracks {got want} {
+    foreach g $got w $want {
+        expect_near $g $w
+    }
+}
+
+case "pin tracks: a pad on a track takes its neighbour to the right" {
+    expect_tracks [zu::template::pin_tracks 1.915 right] {1.92 2.40}
+}
+
+case "pin tracks: a pad on a track takes its neighbour to the left" {
+    expect_tracks [zu::template::pin_tracks 1.915 left] {1.44 1.92}
+}
+
+case "pin tracks: a pad between tracks takes the two either side" {
+    expect_tracks [zu::template::pin_tracks 7.015 left] {6.72 7.20}
+    expect_tracks [zu::template::pin_tracks 7.015 right] {6.72 7.20}
+}
+
+case "pin tracks: a pad 0.10 um off a track counts as on it" {
+    expect_tracks [zu::template::pin_tracks 2.02 right] {1.92 2.40}
+}
+
+case "pin tracks: a pad 0.105 um off a track lies between two" {
+    expect_tracks [zu::template::pin_tracks 2.025 left] {1.92 2.40}
+}
+
+case "pin tracks: a side that is neither left nor right fails" {
+    expect_error "*left or right*" { zu::template::pin_tracks 1.92 up }
+}
+
+case "pin tracks: a centre that is not a number fails" {
+    expect_error "*must be a number*" { zu::template::pin_tracks abc left }
+}

@@ -303,6 +303,19 @@ proc zu::island {x y0 y1} {
     return $half
 }
 
+# Stretches a gate pad along its row into a Metal1 bar that crosses two Metal2
+# tracks: the two either side of the pad, or the one under it and its
+# neighbour on the given side.
+proc zu::pin_bar {name device side} {
+    lassign [zu::device $device pad] x0 y0 x1 y1
+    set tracks [zu::template::pin_tracks [expr {($x0 + $x1) / 2.0}] $side]
+    set left [zu::template::snap [expr {min($x0, [lindex $tracks 0] - 0.145)}]]
+    set right [zu::template::snap [expr {max($x1, [lindex $tracks 1] + 0.145)}]]
+    rect metal1 $left $y0 $right $y1
+    zu::pin $name $left $y0 $right $y1
+    return $tracks
+}
+
 proc zu::pin {name x0 y0 x1 y1 {class input}} {
     variable pins
     dict set pins $name [list metal1 $x0 $y0 $x1 $y1 $class]
@@ -379,6 +392,7 @@ proc zu::finish {outdir signals} {
     incr index
     lassign [dict get $zu::template::rails VSS] y0 y1
     zu::label_port VSS metal1 0 $y0 $w $y1 $index inout ground
+    magic::port shape abutment
     incr index
     foreach {name use} {VPC clock VBP analog VBN analog} {
         lassign [zu::template::stripe_span $name] y0 y1
@@ -416,5 +430,5 @@ proc zu::finish {outdir signals} {
         set python $::env(PYTHON_EXE)
     }
     exec $python [file join $zu::library implant.py] $gds $cell $w
-    magic::lef write [file join $outdir lef $cell.lef]
+    magic::lef write [file join $outdir lef $cell.lef] -nomaster
 }

@@ -45,6 +45,9 @@ namespace eval zu::template {
         ntap {ntapdiff ntapdiffcont nsubdiff nsubdiffcont}
     }
 
+    # Metal2 runs vertically on the site grid, as in the kit's technology LEF.
+    variable m2_pitch 0.48
+
     variable port_order {VDD VSS VPC VBP VBN}
 }
 
@@ -317,4 +320,25 @@ proc zu::template::check {shapes width {stripe_names {}}} {
         }
     }
     return $faults
+}
+
+# PIN TRACKS
+
+# The two Metal2 tracks that a pin at x = centre must cross: the two either side
+# of it, or the one under it (within 0.10 um) and its neighbour on the given side.
+proc zu::template::pin_tracks {centre side} {
+    variable m2_pitch
+    if {![string is double -strict $centre]} {
+        error "pin centre must be a number, got '$centre'"
+    }
+    set nearest [expr {round($centre / $m2_pitch) * $m2_pitch}]
+    if {abs($nearest - $centre) <= 0.10 + 1e-9} {
+        switch -- $side {
+            right { return [list $nearest [expr {$nearest + $m2_pitch}]] }
+            left { return [list [expr {$nearest - $m2_pitch}] $nearest] }
+            default { error "side must be left or right, got '$side'" }
+        }
+    }
+    set below [expr {floor($centre / $m2_pitch) * $m2_pitch}]
+    return [list $below [expr {$below + $m2_pitch}]]
 }
