@@ -1,0 +1,99 @@
+Row template
+============
+
+Every zuphase cell is built on the kit's CoreSite, so zuphase rows share the
+floorplan of the ORFS platform and abut the kit's own cells in every flip. The
+numbers below are fixed in ``cells/lib/template.tcl``. The generator library
+paints the rails, stripes, well and tie strips itself, and refuses a cell whose
+saved layout moves any of them (``zu::template::check``). The unit tests move
+each edge by one 5 nm grid step in both directions and expect a refusal.
+
+Coordinates are in um from the lower left corner of the cell. Flipped rows
+share their rails, so a rail or strip centred on an edge is half in each row.
+
+Numbers
+-------
+
+=====================  ==============================  =========================================
+Item                   Value                           Layer
+=====================  ==============================  =========================================
+SITE                   CoreSite, 0.48 wide             width is a whole number of sites
+Height                 3.78                            nine Metal1 tracks of 0.42
+VSS rail               y -0.22 to 0.22, full width     Metal1
+VDD rail               y 3.56 to 4.00, full width      Metal1
+VBN stripe             y 0.69 to 0.99 (centre 0.84)    Metal3, full width
+VPC stripe             y 1.53 to 1.83 (centre 1.68)    Metal3, full width
+VBP stripe             y 2.79 to 3.09 (centre 2.94)    Metal3, full width
+NWell                  y 1.75 to 4.17, x -0.24 to W+0.24
+pSD band               y 1.76 to 3.60, x -0.07 to W+0.07
+Substrate tie          Activ y -0.15 to 0.15, full width, pSD 0.03 around it
+NWell tie              Activ y 3.63 to 3.93, full width
+Tie contacts           0.16 square, x 0.16 to 0.32 in every site, centred on each tie
+nMOS diffusion         y 0.48 to 1.44
+pMOS diffusion         y 2.06 to 3.24
+Metal2 tracks          x = k * 0.48 (vertical)         the kit's technology LEF pitch
+=====================  ==============================  =========================================
+
+The stripe centres lie on the 0.42 um Metal3 pitch of the kit's technology
+LEF. Each stripe is 0.30 um wide, so a one-site cell still meets the Metal3
+minimum area of 0.144 um2 (M3.d). Metal3 holds nothing else in a cell, and
+the three stripes run unbroken through every cell, zu_tap included.
+
+The NWell, the pSD band and both tie strips have the kit's y positions and
+overhangs. Magic draws pSD only around diffusion, so ``cells/lib/implant.py``
+adds the band to the GDS after Magic has written it, and refuses a cell whose
+own pSD in the pMOS row reaches outside the band. Without the band, the pSD
+islands of a cell made notches against the kit's band (pSD.b) when the cells
+abutted.
+
+The nMOS band starts 0.30 um above the pSD of the substrate tie, which is
+the least space from pSD to an nMOS gate (pSD.j). The pMOS band stays inside
+the NWell by 0.31 um (NW.c) and below the NWell tie.
+
+Ties
+----
+
+Every cell ties its NWell to VDD and the substrate to VSS under its own rails,
+with the same strips and contact grid as the kit's cells. We first drew the
+logic cells without ties and kept zu_tap as the only tie. That cannot abut the
+kit's cells, because sg13g2_fill_1 has a pSD strip of 0.22 um2 that is legal
+only where its neighbours continue it (pSD.k), and the contacts of a tie strip
+must keep the kit's grid to stay clear of theirs (CntB.b). So no diffusion of
+a zuphase cell lies more than the cell height from a tie of its well, and
+LU.a and LU.b (20 um) hold in any row.
+
+zu_tap is a two-site cell with nothing but the rails, stripes, wells and
+ties. It is the row's explicit tie cell for the places where a floorplan
+wants one, such as the ends of a row.
+
+Pins
+----
+
+Signal pins are Metal1. Each input pin is its gate pad stretched along the
+row into a bar that crosses two Metal2 tracks (``zu::pin_bar``), so the
+router can reach it from either. The output pins are the Metal1 bridges that
+join the output's gates and drains, and they cross several tracks.
+
+Inner wiring is Metal1, and Metal2 where a net must cross another (the
+cross-coupled pair, VPC and the bias straps). The LEF covers that metal with
+the pin geometry of its net, or with OBS.
+
+======  ==============  ==========  ==========================================
+Pin     Layer           Direction   USE
+======  ==============  ==========  ==========================================
+VDD     Metal1 rail     inout       POWER, SHAPE ABUTMENT
+VSS     Metal1 rail     inout       GROUND, SHAPE ABUTMENT
+VPC     Metal3 stripe   input       CLOCK, because Liberty takes VPC as the clock pin
+VBP     Metal3 stripe   input       ANALOG, a bias that carries only gate current
+VBN     Metal3 stripe   input       ANALOG, as VBP
+======  ==============  ==========  ==========================================
+
+The block's PDN script connects VPC, VBP and VBN to straps of their own,
+never to the rails. This is set up and checked with the first routed block.
+
+Port order
+----------
+
+The CDL lists the signal ports first, then VDD, VSS, VPC, VBP and VBN. A P cell
+leaves VBN unconnected inside and an N cell leaves VBP unconnected, so every
+stripe still runs through every cell.
