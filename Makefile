@@ -49,8 +49,8 @@ signoff: cells extract lef
 # TESTS
 # The flow still runs after a failed unit test, so one run reports both.
 test:
-	@status=0; \
-	tclsh tests/all.tcl || status=1; \
+	@mkdir -p build; status=0; \
+	set -o pipefail; tclsh tests/all.tcl | tee build/tests.log || status=1; \
 	$(MAKE) all || status=1; \
 	exit $$status
 

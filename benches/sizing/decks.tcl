@@ -1,0 +1,15 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+
+set here $zu::sizing::here
+zu::sizing::write_file [file join $here chain.inc] [zu::sizing::chain_inc]
+foreach kind {p n} {
+    zu::sizing::write_file [file join $here stack_$kind.inc] [zu::sizing::stack_inc $kind]
+}
+
+# The cell netlist is not committed, so it goes to the build folder when one is given.
+if {[llength $argv]} {
+    set out [lindex $argv 0]
+    file mkdir $out
+    zu::sizing::write_file [file join $out zuphase_cells.spice] [zu::sizing::cell_netlist]
+}

@@ -1,0 +1,42 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+
+proc report {log} {
+    set measures [zu::sizing::read_log $log]
+    set least [zu::sizing::measure $measures least]
+
+    # Stage 0 of the chain is the driver, so its margins are left out.
+    set margins [dict create]
+    dict for {name value} $measures {
+        if {[regexp {^margin([1-9]?)_(\d\d)$} $name]} {
+            dict set margins $name [zu::sizing::measure $measures $name]
+        }
+    }
+    lassign [zu::sizing::least_margin $margins] name value
+    if {abs($value - $least) > 1e-5} {
+        error "the least margin $name = $value differs from the measure least = $least"
+    }
+    regexp {^margin([1-9]?)_(\d\d)$} $name -> stage bit
+    set where [expr {$stage eq "" ? "bit $bit" : "stage $stage, bit $bit"}]
+
+    set lines [list [format "least %.4f V (%s)" $least $where]]
+    foreach name [lsort [dict keys $measures]] {
+        if {[regexp {^(least\d|precharge_[pn]|level_[pn]_\w+)$} $name]} {
+            lappend lines [format "    %-18s %.4f" $name [zu::sizing::measure $measures $name]]
+        }
+    }
+    return [join $lines \n]
+}
+
+set out [lindex $argv 0]
+set status 0
+foreach deck [lrange $argv 1 end] {
+    set name [file rootname [file tail $deck]]
+    if {[catch {report [file join $out $name ngspice.log]} text]} {
+        puts "$name: $text"
+        set status 1
+    } else {
+        puts [format "%-16s %s" $name $text]
+    }
+}
+exit $status

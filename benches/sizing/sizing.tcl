@@ -1,0 +1,508 @@
+namespace eval zu::sizing {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+    variable generator benches/sizing/decks.tcl
+    variable bits {1 0 0 1 1 0 1 0 0 0 1 1 1 0}
+    variable flush 2                    ;# leading bits that are never judged
+    variable chain_cells {zu_nbuf zu_pbuf zu_nbuf zu_pbuf zu_nbuf zu_pbuf}
+    variable depth 3                    ;# series devices on each stack branch
+}
+
+# CELL NETLIST
+
+# Returns the ports and device lines of one subcircuit of a CDL file.
+proc zu::sizing::read_cdl {path cell} {
+    if {![file exists $path]} {
+        error "no CDL file $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+
+    set ports {}
+    set devices {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+            set inside [expr {$name eq $cell}]
+            if {$inside} {
+                set ports $rest
+                set found 1
+            }
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [string match M* $line]} {
+            if {[llength $line] < 6} {
+                error "device line '$line' of $cell has fewer than six fields"
+            }
+            lassign $line name drain gate source bulk model
+            lappend devices [list $name $drain $gate $source $bulk $model [lrange $line 6 end]]
+        }
+    }
+    if {!$found} {
+        error "$path has no subcircuit $cell"
+    }
+    if {![llength $devices]} {
+        error "$cell in $path has no devices"
+    }
+    return [list $ports $devices]
+}
+
+# The kit's devices are subcircuits, so every CDL device becomes an X instance.
+proc zu::sizing::device_line {name drain gate source bulk model parameters} {
+    return [join [concat X$name $drain $gate $source $bulk $model $parameters] " "]
+}
+
+proc zu::sizing::cell_netlist {} {
+    variable root
+    variable generator
+    set lines [list "* Written by $generator from cells/zu_pbuf.cdl and cells/zu_nbuf.cdl. Do not edit."]
+    foreach cell {zu_pbuf zu_nbuf} {
+        lassign [read_cdl [file join $root cells $cell.cdl] $cell] ports devices
+        lappend lines ".SUBCKT $cell $ports"
+        foreach device $devices {
+            lappend lines [device_line {*}$device]
+        }
+        lappend lines .ENDS
+    }
+    return [join $lines \n]\n
+}
+
+# DECK PIECES
+
+proc zu::sizing::nest {function names} {
+    set expression [lindex $names 0]
+    foreach name [lrange $names 1 end] {
+        set expression "$function\($expression,$name\)"
+    }
+    return $expression
+}
+
+proc zu::sizing::pwl {source node bits true} {
+    set points {}
+    set previous ""
+    set k 0
+    foreach bit $bits {
+        set level [expr {($bit == $true) ? "{vdd}" : "0"}]
+        if {$previous eq ""} {
+            lappend points "0 $level"
+        } elseif {$level ne $previous} {
+            lappend points "{$k*per} $previous {$k*per+edge} $level"
+        }
+        set previous $level
+        incr k
+    }
+    return "$source $node vss PWL([join $points " "])"
+}
+
+proc zu::sizing::supplies {} {
+    return {* SUPPLIES AND POWER CLOCK
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VPC vpc 0 SIN({vdd/2} {-vdd/2} {1/per} 0 0 90)
+VBP vbp 0 {vdd-vbp_drop}
+VBN vbn 0 {vbn}}
+}
+
+proc zu::sizing::pattern {bits} {
+    return [join [list \
+        "* INPUT PATTERN $bits" \
+        "* The pattern changes at the VPC troughs, where the N driver is not evaluating." \
+        [pwl VAT in_t $bits 1] \
+        [pwl VAF in_f $bits 0]] \n]
+}
+
+# Time of the sampling point of bit k at stage s, in periods.
+proc zu::sizing::sample_time {stage k} {
+    return [format %g [expr {$k + 1 + $stage / 2.0}]]
+}
+
+# Swing and margin measures of one output, named with the given suffix.
+proc zu::sizing::margins {bits flush node stage suffix} {
+    set lines {}
+    set names {}
+    for {set k $flush} {$k < [llength $bits]} {incr k} {
+        set tag [format %s_%02d $suffix $k]
+        lappend lines ".meas tran swing$tag find v($node) at={[sample_time $stage $k]*per}"
+    }
+    for {set k $flush} {$k < [llength $bits]} {incr k} {
+        set tag [format %s_%02d $suffix $k]
+        set sign [expr {[lindex $bits $k] ? "" : "-"}]
+        lappend lines ".meas tran margin$tag param='${sign}swing$tag'"
+        lappend names margin$tag
+    }
+    return [list $lines $names]
+}
+
+# CHAIN DECK
+
+proc zu::sizing::chain_inc {{bits ""}} {
+    variable generator
+    variable flush
+    variable chain_cells
+    if {$bits eq ""} {
+        set bits $zu::sizing::bits
+    }
+    set last [expr {[llength $chain_cells] - 1}]
+    set lines [list "* Written by $generator. Do not edit." [supplies] "" [pattern $bits] ""]
+
+    lappend lines "* DRIVER" "X0 in_t in_f s0_t s0_f vdd vss vpc vbp vbn [lindex $chain_cells 0]" ""
+    lappend lines "* CHAIN WITH A FAN-OUT OF TWO"
+    for {set s 1} {$s <= $last} {incr s} {
+        set cell [lindex $chain_cells $s]
+        set previous s[expr {$s - 1}]
+        set output [expr {$s < $last ? "s$s" : "end"}]
+        lappend lines "X$s ${previous}_t ${previous}_f ${output}_t ${output}_f vdd vss vpc vbp vbn $cell"
+        lappend lines "XL$s ${previous}_t ${previous}_f side${s}_t side${s}_f vdd vss vpc vbp vbn $cell"
+    }
+    lappend lines ""
+
+    lappend lines "* WIRING AND TERMINAL LOADS"
+    for {set s 0} {$s < $last} {incr s} {
+        lappend lines "CW${s}T s${s}_t vss {c_wire}" "CW${s}F s${s}_f vss {c_wire}"
+    }
+    for {set s 1} {$s <= $last} {incr s} {
+        lappend lines "CL${s}T side${s}_t vss {c_term}" "CL${s}F side${s}_f vss {c_term}"
+    }
+    lappend lines "CL[expr {$last + 1}]T end_t vss {c_term}" "CL[expr {$last + 1}]F end_f vss {c_term}" ""
+
+    lappend lines "* DIFFERENTIAL OUTPUTS"
+    for {set s 0} {$s < $last} {incr s} {
+        lappend lines "ED$s d$s vss s${s}_t s${s}_f 1"
+    }
+    lappend lines ""
+
+    lappend lines "* SWING AT EACH SAMPLING POINT"
+    lappend lines "* Stage s holds bit k at t = (k + 1 + s/2) T. A margin is the swing signed by the expected bit."
+    for {set s 0} {$s < $last} {incr s} {
+        lassign [margins $bits $flush d$s $s $s] measures names
+        lappend lines {*}$measures ".meas tran least$s param='[nest min $names]'"
+    }
+    lappend lines ""
+
+    # Levels are grouped by gate type because P and N rails sit at different levels.
+    lappend lines "* SAMPLED LEVELS"
+    set groups [dict create]
+    for {set s 1} {$s < $last} {incr s} {
+        set type [expr {[lindex $chain_cells $s] eq "zu_pbuf" ? "p" : "n"}]
+        for {set k $flush} {$k < [llength $bits]} {incr k} {
+            set tag [format %d_%02d $s $k]
+            lassign [expr {[lindex $bits $k] ? {t f} : {f t}}] high low
+            set at "at={[sample_time $s $k]*per}"
+            lappend lines ".meas tran high$tag find v(s${s}_$high) $at" ".meas tran low$tag find v(s${s}_$low) $at"
+            dict lappend groups ${type}_high high$tag
+            dict lappend groups ${type}_low low$tag
+        }
+    }
+    foreach type {p n} {
+        foreach rail {low high} {
+            set names [dict get $groups ${type}_$rail]
+            lappend lines ".meas tran level_${type}_${rail}_min param='[nest min $names]'"
+            lappend lines ".meas tran level_${type}_${rail}_max param='[nest max $names]'"
+        }
+    }
+    lappend lines ""
+
+    # Precharge is read at the trough of period 10, or at the last trough of a shorter pattern.
+    lappend lines "* PRECHARGE LEVELS"
+    set trough [expr {[llength $bits] < 11 ? [llength $bits] - 1 : 10}]
+    lappend lines ".meas tran precharge_p_t find v(s1_t) at={$trough*per}"
+    lappend lines ".meas tran precharge_p_f find v(s1_f) at={$trough*per}"
+    lappend lines ".meas tran precharge_p param='(precharge_p_t+precharge_p_f)/2'"
+    lappend lines ".meas tran precharge_n_t find v(s2_t) at={$trough.5*per}"
+    lappend lines ".meas tran precharge_n_f find v(s2_f) at={$trough.5*per}"
+    lappend lines ".meas tran precharge_n param='(precharge_n_t+precharge_n_f)/2'"
+    lappend lines ""
+
+    set judged {}
+    for {set s 1} {$s < $last} {incr s} {
+        lappend judged least$s
+    }
+    lappend lines "* LEAST MARGIN" "* Stage 0 is the driver and is not judged."
+    lappend lines ".meas tran least param='[nest min $judged]'"
+    return [join $lines \n]\n
+}
+
+# STACK DECK
+
+# The buffer of one type with each tree device replaced by a series stack and the switch gates on VSW.
+proc zu::sizing::stack_subckt {kind {cdl ""}} {
+    variable root
+    variable depth
+    set cell [dict get {p zu_pbuf n zu_nbuf} $kind]
+    set unused [dict get {p VBN n VBP} $kind]
+    if {$cdl eq ""} {
+        set cdl [file join $root cells $cell.cdl]
+    }
+    lassign [read_cdl $cdl $cell] ports devices
+
+    set name zu_${kind}stack3
+    set index [lsearch -exact $ports $unused]
+    if {$index < 0} {
+        error "$cell has no port $unused"
+    }
+    set lines [list ".subckt $name [lreplace $ports $index $index] VSW"]
+    set trees 0
+    set switches 0
+    foreach device $devices {
+        lassign $device device_name drain gate source bulk model parameters
+        if {$source eq "nsrc" && $drain in {nt nf}} {
+            set branch [string toupper [string index $drain 1]]
+            set prefix [string range $device_name 0 1]$branch
+            set below $source
+            for {set level 1} {$level <= $depth} {incr level} {
+                set above [expr {$level < $depth ? "[string index $drain 1]$level" : $drain}]
+                lappend lines [device_line $prefix$level $above $gate $below $bulk $model $parameters]
+                set below $above
+            }
+            incr trees
+        } elseif {$source in {nt nf}} {
+            lappend lines [device_line $device_name $drain VSW $source $bulk $model $parameters]
+            incr switches
+        } else {
+            lappend lines [device_line {*}$device]
+        }
+    }
+    if {$trees != 2 || $switches != 2} {
+        error "$cell has $trees tree devices and $switches switches, expected two of each"
+    }
+    lappend lines .ends
+    return [list $name [join $lines \n]]
+}
+
+proc zu::sizing::stack_inc {kind} {
+    variable generator
+    variable bits
+    variable flush
+    lassign [stack_subckt $kind] name subckt
+    set title [dict get {p "THREE-DEEP P GATE" n "THREE-DEEP N GATE"} $kind]
+    set cell [dict get {p zu_pbuf n zu_nbuf} $kind]
+    set lines [list "* Written by $generator from cells/$cell.cdl. Do not edit." "* $title" $subckt ""]
+
+    lappend lines [supplies]
+    lappend lines "* The switch gates are held at the precharge level that the chain bench measures."
+    lappend lines "VSW vsw 0 {v_switch}" "" [pattern $bits] ""
+
+    lappend lines "* DRIVERS" "X0 in_t in_f s0_t s0_f vdd vss vpc vbp vbn zu_nbuf"
+    if {$kind eq "p"} {
+        lappend lines "" "* GATE UNDER TEST AND ITS FAN-OUT"
+        lappend lines "XDUT s0_t s0_f s1_t s1_f vdd vss vpc vbp vsw $name"
+        lappend lines "XP0 s0_t s0_f side1_t side1_f vdd vss vpc vbp vbn zu_pbuf"
+        lappend lines "XN1 s1_t s1_f side2_t side2_f vdd vss vpc vbp vbn zu_nbuf"
+        lappend lines "XN2 s1_t s1_f side3_t side3_f vdd vss vpc vbp vbn zu_nbuf"
+        set stage 1
+        set sides {side1 side2 side3}
+    } else {
+        lappend lines "X1 s0_t s0_f s1_t s1_f vdd vss vpc vbp vbn zu_pbuf"
+        lappend lines "XP0 s0_t s0_f side0_t side0_f vdd vss vpc vbp vbn zu_pbuf"
+        lappend lines "" "* GATE UNDER TEST AND ITS FAN-OUT"
+        lappend lines "XDUT s1_t s1_f s2_t s2_f vdd vss vpc vbn vsw $name"
+        lappend lines "XN0 s1_t s1_f side1_t side1_f vdd vss vpc vbp vbn zu_nbuf"
+        lappend lines "XP1 s2_t s2_f side2_t side2_f vdd vss vpc vbp vbn zu_pbuf"
+        lappend lines "XP2 s2_t s2_f side3_t side3_f vdd vss vpc vbp vbn zu_pbuf"
+        set stage 2
+        set sides {side0 side1 side2 side3}
+    }
+    lappend lines ""
+
+    lappend lines "* WIRING AND TERMINAL LOADS"
+    for {set s 0} {$s <= $stage} {incr s} {
+        lappend lines "CWS${s}T s${s}_t vss {c_wire}" "CWS${s}F s${s}_f vss {c_wire}"
+    }
+    foreach side $sides {
+        set upper [string toupper $side]
+        lappend lines "C${upper}T ${side}_t vss {c_term}" "C${upper}F ${side}_f vss {c_term}"
+    }
+    lappend lines ""
+
+    lappend lines "* SWING AT EACH SAMPLING POINT" "ED d vss s${stage}_t s${stage}_f 1"
+    lassign [margins $bits $flush d $stage ""] measures names
+    lappend lines {*}$measures ".meas tran least param='[nest min $names]'"
+    return [join $lines \n]\n
+}
+
+proc zu::sizing::write_file {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
+# SHORT CHECK RUN
+
+# A copy of the typ chain deck on the first bits of the pattern, which also writes VPC and the outputs of one stage.
+proc zu::sizing::short_deck {bits stage} {
+    variable here
+    set file [open [file join $here chain_typ_200.sp]]
+    set text [read $file]
+    close $file
+
+    if {![regsub {\n\.include chain\.inc\n} $text "\n.include chain_short.inc\n" text]} {
+        error "chain_typ_200.sp does not include chain.inc"
+    }
+    set stop [expr {[llength $bits] + 2.25}]
+    if {![regsub {\n\.tran (\S+) \S+\n} $text "\n.tran \\1 {$stop*per}\n" text]} {
+        error "chain_typ_200.sp has no .tran line"
+    }
+    # Batch mode runs the analysis again after the control block unless the block ends with quit.
+    set control [join [list .control "set wr_singlescale" "set wr_vecnames" run \
+        "wrdata waves.txt v(vpc) v(s${stage}_t) v(s${stage}_f)" quit .endc .end] \n]
+    if {![regsub {\n\.end\s*$} $text "\n$control\n" text]} {
+        error "chain_typ_200.sp has no .end line"
+    }
+    return $text
+}
+
+proc zu::sizing::prepare_short {dir bits stage} {
+    variable here
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the kit's .spiceinit cannot be found"
+    }
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    file copy [file join $here bias.inc] $dir
+    write_file [file join $dir zuphase_cells.spice] [cell_netlist]
+    write_file [file join $dir chain_short.inc] [chain_inc $bits]
+    write_file [file join $dir chain_short.sp] [short_deck $bits $stage]
+}
+
+proc zu::sizing::run_ngspice {dir deck} {
+    global env
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH, so $deck cannot be run"
+    }
+    set env(PDK) ihp-sg13g2
+    set log [file join $dir ngspice.log]
+    set start [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $deck >& ngspice.log} message]
+    cd $start
+    if {$failed} {
+        error "ngspice failed on $deck (see $log): $message"
+    }
+    return $log
+}
+
+# LOG AND WAVEFORM READERS
+
+# Measures of an ngspice log as a dictionary; a failed measure keeps the word "failed".
+proc zu::sizing::read_measures {text} {
+    set measures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            if {[dict exists $measures $name] && [dict get $measures $name] ne $value} {
+                error "measure $name appears twice with different values"
+            }
+            dict set measures $name $value
+        }
+    }
+    return $measures
+}
+
+proc zu::sizing::measure {measures name} {
+    if {![dict exists $measures $name]} {
+        error "the log has no measure $name"
+    }
+    set value [dict get $measures $name]
+    if {$value eq "failed"} {
+        error "measure $name failed in ngspice"
+    }
+    if {![string is double -strict $value]} {
+        error "measure $name has the value '$value', which is not a number"
+    }
+    return $value
+}
+
+proc zu::sizing::read_log {path} {
+    if {![file exists $path]} {
+        error "no ngspice log $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return [read_measures $text]
+}
+
+# Columns of a wrdata file written with wr_singlescale and wr_vecnames, as a dictionary by vector name.
+proc zu::sizing::read_wrdata {path} {
+    if {![file exists $path]} {
+        error "no waveform file $path"
+    }
+    set file [open $path]
+    set rows [split [string trim [read $file]] \n]
+    close $file
+
+    set names [lindex $rows 0]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        error "$path does not start with a header of vector names"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set number 1
+    set previous ""
+    foreach row [lrange $rows 1 end] {
+        incr number
+        if {[llength $row] != [llength $names]} {
+            error "$path line $number has [llength $row] values, expected [llength $names]"
+        }
+        foreach name $names value $row {
+            if {![string is double -strict $value]} {
+                error "$path line $number holds '$value', which is not a number"
+            }
+            dict lappend columns $name $value
+        }
+        set time [lindex $row 0]
+        if {$previous ne "" && $time < $previous} {
+            error "$path line $number goes back in time"
+        }
+        set previous $time
+    }
+    if {$number < 3} {
+        error "$path holds fewer than two time points"
+    }
+    return $columns
+}
+
+proc zu::sizing::interpolate {times values t} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$t < $first || $t > $last} {
+        error "time $t is outside the waveform ($first to $last)"
+    }
+    set index 0
+    foreach time [lrange $times 1 end] {
+        incr index
+        if {$time >= $t} {
+            set t0 [lindex $times [expr {$index - 1}]]
+            set v0 [lindex $values [expr {$index - 1}]]
+            set v1 [lindex $values $index]
+            if {$time == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($time - $t0)}]
+        }
+    }
+    return [lindex $values 0]
+}
+
+# The least of a dictionary of margins, as its name and value.
+proc zu::sizing::least_margin {margins} {
+    if {![dict size $margins]} {
+        error "no margins to choose from"
+    }
+    set least ""
+    dict for {name value} $margins {
+        if {![string is double -strict $value]} {
+            error "margin $name is '$value', which is not a number"
+        }
+        if {$least eq "" || $value < [lindex $least 1]} {
+            set least [list $name $value]
+        }
+    }
+    return $least
+}

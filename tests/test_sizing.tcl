@@ -1,0 +1,223 @@
+source [file join $root benches sizing sizing.tcl]
+
+set sizing_files [file join $root build tests sizing files]
+file delete -force $sizing_files
+file mkdir $sizing_files
+
+proc sizing_file {name text} {
+    global sizing_files
+    set path [file join $sizing_files $name]
+    zu::sizing::write_file $path $text
+    return $path
+}
+
+proc committed {name {folder ""}} {
+    if {$folder eq ""} {
+        set folder $zu::sizing::here
+    }
+    set file [open [file join $folder $name]]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# GENERATOR
+
+case "sizing: the committed chain deck is what the generator writes" {
+    expect_equal [committed chain.inc] [zu::sizing::chain_inc]
+}
+
+foreach kind {p n} {
+    case "sizing: the committed $kind stack deck is what the generator writes" {
+        expect_equal [committed stack_$kind.inc] [zu::sizing::stack_inc $kind]
+    }
+}
+
+case "sizing: a tree size changed in the CDL reaches all three stack devices of its branch" {
+    set text [string map {"MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=300.00n" "MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=420.00n"} \
+        [committed zu_pbuf.cdl [file join $root cells]]]
+    lassign [zu::sizing::stack_subckt p [sizing_file zu_pbuf.cdl $text]] name subckt
+    expect_equal [regexp -all -line {^XMPT\d .* w=420.00n } $subckt] 3
+    expect_equal [regexp -all -line {^XMPF\d .* w=300.00n } $subckt] 3
+}
+
+case "sizing: the stack switches are gated by VSW and the unused bias pin is dropped" {
+    lassign [zu::sizing::stack_subckt n] name subckt
+    expect_equal $name zu_nstack3
+    expect_equal [lindex [split $subckt \n] 0] ".subckt zu_nstack3 A_T A_F Y_T Y_F VDD VSS VPC VBN VSW"
+    expect_equal [regexp -all -line {^XMN[34] Y_[TF] VSW n[tf] } $subckt] 2
+}
+
+case "sizing: a CDL without the cell fails" {
+    set path [sizing_file other.cdl ".SUBCKT zu_other A VDD\nMN1 A A VDD VDD sg13_lv_nmos\n.ENDS\n"]
+    expect_error "*no subcircuit zu_pbuf*" { zu::sizing::read_cdl $path zu_pbuf }
+}
+
+case "sizing: a CDL device line with five fields fails" {
+    set path [sizing_file short.cdl ".SUBCKT zu_pbuf A VDD\nMP1 A A VDD VDD\n.ENDS\n"]
+    expect_error "*fewer than six fields*" { zu::sizing::read_cdl $path zu_pbuf }
+}
+
+case "sizing: a missing CDL file fails" {
+    expect_error "*no CDL file*" { zu::sizing::read_cdl [file join $sizing_files absent.cdl] zu_pbuf }
+}
+
+# LOG READER
+
+case "sizing: a measure is read from its log line" {
+    set measures [zu::sizing::read_measures "Measurements\n\nswing3_05           =  -4.116945e-01\nTotal analysis time (seconds) = 11.2\n"]
+    expect_near [zu::sizing::measure $measures swing3_05] -0.4116945
+    expect_equal [dict size $measures] 1
+}
+
+case "sizing: a measure missing from the log fails" {
+    set measures [zu::sizing::read_measures "least               =  4.11063e-01\n"]
+    expect_error "*no measure swing3_05*" { zu::sizing::measure $measures swing3_05 }
+}
+
+case "sizing: a failed measure fails" {
+    set measures [zu::sizing::read_measures "least               =   failed\n"]
+    expect_error "*least failed*" { zu::sizing::measure $measures least }
+}
+
+case "sizing: a garbled measure value fails" {
+    set measures [zu::sizing::read_measures "least               =  4.1x063e-01\n"]
+    expect_error "*not a number*" { zu::sizing::measure $measures least }
+}
+
+case "sizing: a measure printed twice with different values fails" {
+    expect_error "*appears twice*" { zu::sizing::read_measures "least = 0.41\nleast = failed\n" }
+}
+
+case "sizing: a missing log fails" {
+    expect_error "*no ngspice log*" { zu::sizing::read_log [file join $sizing_files absent.log] }
+}
+
+# WAVEFORM READER
+
+set header " time            v(s3_t)         v(s3_f)\n"
+
+case "sizing: a wrdata file is read by column" {
+    set path [sizing_file good.txt "$header 0.0e+00 0.3 0.4\n 1.0e-12 0.5 0.2\n"]
+    set columns [zu::sizing::read_wrdata $path]
+    expect_equal [dict get $columns v(s3_f)] {0.4 0.2}
+    expect_equal [dict get $columns time] {0.0e+00 1.0e-12}
+}
+
+case "sizing: a missing wrdata file fails" {
+    expect_error "*no waveform file*" { zu::sizing::read_wrdata [file join $sizing_files absent.txt] }
+}
+
+case "sizing: a wrdata file without its header fails" {
+    set path [sizing_file bare.txt " 0.0e+00 0.3 0.4\n 1.0e-12 0.5 0.2\n"]
+    expect_error "*header*" { zu::sizing::read_wrdata $path }
+}
+
+case "sizing: a garbled wrdata value fails" {
+    set path [sizing_file word.txt "$header 0.0e+00 0.3 0.4\n 1.0e-12 0.5 0.5x\n"]
+    expect_error "*line 3 holds '0.5x'*" { zu::sizing::read_wrdata $path }
+}
+
+case "sizing: a wrdata row cut short fails" {
+    set path [sizing_file cut.txt "$header 0.0e+00 0.3 0.4\n 1.0e-12 0.5\n"]
+    expect_error "*line 3 has 2 values*" { zu::sizing::read_wrdata $path }
+}
+
+case "sizing: a wrdata file that goes back in time fails" {
+    set path [sizing_file back.txt "$header 2.0e-12 0.3 0.4\n 1.0e-12 0.5 0.2\n"]
+    expect_error "*back in time*" { zu::sizing::read_wrdata $path }
+}
+
+case "sizing: a wrdata file with one time point fails" {
+    set path [sizing_file one.txt "$header 0.0e+00 0.3 0.4\n"]
+    expect_error "*fewer than two*" { zu::sizing::read_wrdata $path }
+}
+
+# INTERPOLATION
+
+case "sizing: a value between two points is interpolated" {
+    expect_near [zu::sizing::interpolate {0 1e-12 3e-12} {0.2 0.4 1.0} 2e-12] 0.7
+}
+
+case "sizing: the first and last points are inside the waveform" {
+    expect_near [zu::sizing::interpolate {0 1e-12 3e-12} {0.2 0.4 1.0} 0] 0.2
+    expect_near [zu::sizing::interpolate {0 1e-12 3e-12} {0.2 0.4 1.0} 3e-12] 1.0
+}
+
+case "sizing: a time just before the waveform fails" {
+    expect_error "*outside the waveform*" { zu::sizing::interpolate {0 1e-12 3e-12} {0.2 0.4 1.0} -1e-18 }
+}
+
+case "sizing: a time just after the waveform fails" {
+    expect_error "*outside the waveform*" { zu::sizing::interpolate {0 1e-12 3e-12} {0.2 0.4 1.0} 3.000001e-12 }
+}
+
+# LEAST MARGIN
+
+case "sizing: the least margin is found when it comes first" {
+    expect_equal [zu::sizing::least_margin {margin4_10 0.4065 margin1_03 0.4471}] {margin4_10 0.4065}
+}
+
+case "sizing: the least margin is found when it comes last" {
+    expect_equal [zu::sizing::least_margin {margin1_03 0.4471 margin4_10 0.4065}] {margin4_10 0.4065}
+}
+
+case "sizing: a wrong bit wins over every right one" {
+    expect_equal [zu::sizing::least_margin {margin1_03 0.4471 margin2_05 -0.0100 margin4_10 0.4065}] {margin2_05 -0.0100}
+}
+
+case "sizing: no margins fail" {
+    expect_error "*no margins*" { zu::sizing::least_margin {} }
+}
+
+case "sizing: a margin that is not a number fails" {
+    expect_error "*margin2_05 is 'failed'*" { zu::sizing::least_margin {margin1_03 0.4471 margin2_05 failed} }
+}
+
+# SIMULATION
+
+case "sizing: a run without ngspice on PATH fails" {
+    set path $env(PATH)
+    set env(PATH) $sizing_files
+    unset -nocomplain ::auto_execs
+    set outcome [catch {zu::sizing::run_ngspice $sizing_files chain_short.sp} message]
+    set env(PATH) $path
+    unset -nocomplain ::auto_execs
+    expect_equal $outcome 1
+    expect_equal [string match "*ngspice is not on PATH*" $message] 1
+}
+
+# The sampling time is written out here instead of taken from the generator, so a wrong edge in either shows.
+# Stage 3 is a P gate and holds bit 5 (a 0) at the VPC peak of 7.5 periods, so its swing there must be negative.
+case "sizing: the measured swing of stage 3 at bit 5 matches the waveform within 5 mV" {
+    set bits [lrange $zu::sizing::bits 0 5]
+    set stage 3
+    set k 5
+    set time [expr {7.5 * 5e-9}]
+    if {![string match "*per=5n *" [committed chain_typ_200.sp]] || ![string match "*vdd=1.2 *" [committed chain_typ_200.sp]]} {
+        error "chain_typ_200.sp no longer runs at 1.2 V with a period of 5 ns"
+    }
+
+    set dir [file join $root build tests sizing short]
+    zu::sizing::prepare_short $dir $bits $stage
+    set log [zu::sizing::run_ngspice $dir chain_short.sp]
+    set name [format swing%d_%02d $stage $k]
+    set measured [zu::sizing::measure [zu::sizing::read_log $log] $name]
+
+    set columns [zu::sizing::read_wrdata [file join $dir waves.txt]]
+    set times [dict get $columns time]
+    set clock [zu::sizing::interpolate $times [dict get $columns v(vpc)] $time]
+    set true_rail [zu::sizing::interpolate $times [dict get $columns v(s${stage}_t)] $time]
+    set false_rail [zu::sizing::interpolate $times [dict get $columns v(s${stage}_f)] $time]
+    set waveform [expr {$true_rail - $false_rail}]
+
+    if {$clock < 1.19} {
+        error "VPC is $clock V at $time s, which is not its peak"
+    }
+    if {abs($measured - $waveform) > 0.005} {
+        error "measure $name is $measured V but the waveform gives $waveform V"
+    }
+    if {($waveform > 0) != [lindex $bits $k]} {
+        error "swing $waveform V at bit $k has the wrong sign for the expected bit [lindex $bits $k]"
+    }
+}

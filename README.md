@@ -36,10 +36,12 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 
 | Path | Holds |
 |---|---|
-| cells/lib/ | generator library: the row template, device placement, wiring and labels |
+| cells/lib/ | generator library: the row template and its check, device placement, wiring, labels and the pSD band step |
 | cells/CELL.tcl | generator of one cell |
-| cells/CELL.cdl | schematic of one cell |
-| lef/ | committed abstracts |
+| cells/CELL.cdl | schematic of one cell, written by hand |
+| lef/ | committed abstracts, written by Magic from the built layout (`make lef-update`) |
+| benches/sizing/ | schematic sizing study of the buffers (`benches/sizing/run.sh`) |
+| doc/ | circuit, row template, characterisation and design review notes |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests (`tclsh tests/all.tcl`), their cases, fixtures and fault patches |
 | build/ | everything generated, never committed |
