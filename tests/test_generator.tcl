@@ -26,6 +26,10 @@ case "width: three sites are 1.44 um" {
     expect_near [zu::template::width_of 3] 1.44
 }
 
+case "width: one site is under the minimum" {
+    expect_error "*under the 2-site minimum*" { zu::template::width_of 1 }
+}
+
 foreach bad {0 -1 1.5 two} {
     case "width: '$bad' sites is refused" {
         expect_error "*whole number of sites*" { zu::template::width_of $bad }

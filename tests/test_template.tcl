@@ -16,8 +16,8 @@ proc template_cell {{width 1.44}} {
     dict lappend shapes nwell [list -$overhang $y0 [expr {$width + $overhang}] $y1]
     dict lappend shapes psubdiff [list 0 -0.15 $width 0.15]
     dict lappend shapes nsubdiff [list 0 3.63 $width 3.93]
-    dict lappend shapes pdiff {0.12 2.06 1.32 2.36}
-    dict lappend shapes ndiff {0.12 0.70 1.32 1.14}
+    dict lappend shapes pdiff [list 0.12 2.06 [expr {$width - 0.12}] 2.36]
+    dict lappend shapes ndiff [list 0.12 0.70 [expr {$width - 0.12}] 1.14]
     return $shapes
 }
 
@@ -86,6 +86,14 @@ case "template: a rail short of the cell edge by one grid step is refused" {
     lset rails 0 [list $step -0.22 1.44 0.22]
     dict set shapes metal1 $rails
     refused $shapes "VSS rail *"
+}
+
+case "template: a one-site cell is refused" {
+    refused [template_cell 0.48] "width * minimum" 0.48
+}
+
+case "template: a two-site cell is accepted" {
+    expect_equal [zu::template::check [template_cell 0.96] 0.96] {}
 }
 
 case "template: a width off the site grid is refused" {

@@ -2,8 +2,10 @@ import sys
 
 import klayout.db as db
 
-# The kit's pSD band over the pMOS row, 0.07 um past each cell edge as in its own cells (um)
+# The kit's pSD over the pMOS row and over the substrate tie, 0.07 um past each
+# cell edge as in its own cells (um)
 BAND_Y = (1.76, 3.60)
+TIE_Y = (-0.18, 0.18)
 OVERHANG = 0.07
 PSD = (14, 0)
 
@@ -22,7 +24,14 @@ def add_band(path, cell_name, width):
     if not beyond.is_empty():
         box = beyond.bbox().to_dtype(layout.dbu)
         raise SystemExit(f"implant: {cell_name} has pSD outside the band at {box}")
-    cell.shapes(layer).insert(db.DBox(-OVERHANG, BAND_Y[0], width + OVERHANG, BAND_Y[1]))
+    tie = db.Region(db.DBox(-OVERHANG, TIE_Y[0], width + OVERHANG, TIE_Y[1]).to_itype(layout.dbu))
+    floor = db.Region(db.DBox(-10.0, -1.0, width + 10.0, 0.5).to_itype(layout.dbu))
+    beyond = db.Region(cell.begin_shapes_rec(layer)).interacting(floor) - tie
+    if not beyond.is_empty():
+        box = beyond.bbox().to_dtype(layout.dbu)
+        raise SystemExit(f"implant: {cell_name} has pSD outside the tie strip at {box}")
+    for low, high in (BAND_Y, TIE_Y):
+        cell.shapes(layer).insert(db.DBox(-OVERHANG, low, width + OVERHANG, high))
     layout.write(path)
 
 

@@ -14,7 +14,6 @@ namespace eval zu {
     variable contact_from_gate 0.19
     variable diff_end 0.34
     variable poly_end 0.18
-    variable head_near 0.07
     variable head_far 0.37
     variable pad_near 0.14
     variable pad_far 0.30
@@ -161,7 +160,6 @@ proc zu::mos {name type w l x {head near} {cover 100}} {
     variable diff_end
     variable contact_from_gate
     variable poly_end
-    variable head_near
     variable head_far
     variable pad_near
     variable pad_far

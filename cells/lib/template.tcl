@@ -2,6 +2,9 @@ namespace eval zu::template {
     # ROW TEMPLATE (um, cell origin at the lower left)
     variable site 0.48
     variable height 3.78
+
+    # A one-site cell alone fails pSD.k on its substrate tie (0.62 x 0.36 um).
+    variable least_sites 2
     variable grid 0.005
 
     variable rails {
@@ -9,8 +12,9 @@ namespace eval zu::template {
         VDD {3.56 4.00}
     }
 
-    # Each stripe sits on a Metal3 track of the 0.42 um pitch.
-    variable stripe_width 0.30
+    # Each stripe sits on a Metal3 track of the 0.42 um pitch. At 0.20 um it
+    # leaves the tracks beside it free, and meets M3.d in the narrowest cell.
+    variable stripe_width 0.20
     variable stripes {
         VBN 0.84
         VPC 1.68
@@ -69,8 +73,12 @@ proc zu::template::snap {value} {
 
 proc zu::template::width_of {sites} {
     variable site
+    variable least_sites
     if {![string is integer -strict $sites] || $sites < 1} {
         error "cell width must be a whole number of sites, got '$sites'"
+    }
+    if {$sites < $least_sites} {
+        error "cell width of $sites sites is under the $least_sites-site minimum"
     }
     return [expr {$sites * $site}]
 }
@@ -226,6 +234,7 @@ proc zu::template::inside {box x0 y0 x1 y1} {
 proc zu::template::check {shapes width {stripe_names {}}} {
     variable height
     variable site
+    variable least_sites
     variable rails
     variable stripes
     variable nwell
@@ -240,6 +249,8 @@ proc zu::template::check {shapes width {stripe_names {}}} {
     set sites [expr {$width / $site}]
     if {abs($sites - round($sites)) > $eps || $width <= 0} {
         lappend faults "width $width is not a whole number of sites"
+    } elseif {round($sites) < $least_sites} {
+        lappend faults "width $width is under the $least_sites-site minimum"
     }
     if {$stripe_names eq ""} {
         set stripe_names [dict keys $stripes]
