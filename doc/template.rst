@@ -17,16 +17,16 @@ Numbers
 =====================  ==============================  =========================================
 Item                   Value                           Layer
 =====================  ==============================  =========================================
-SITE                   CoreSite, 0.48 wide             width is a whole number of sites
+SITE                   CoreSite, 0.48 wide             width is a whole number of sites, at least two
 Height                 3.78                            nine Metal1 tracks of 0.42
 VSS rail               y -0.22 to 0.22, full width     Metal1
 VDD rail               y 3.56 to 4.00, full width      Metal1
-VBN stripe             y 0.69 to 0.99 (centre 0.84)    Metal3, full width
-VPC stripe             y 1.53 to 1.83 (centre 1.68)    Metal3, full width
-VBP stripe             y 2.79 to 3.09 (centre 2.94)    Metal3, full width
+VBN stripe             y 0.74 to 0.94 (centre 0.84)    Metal3, full width
+VPC stripe             y 1.58 to 1.78 (centre 1.68)    Metal3, full width
+VBP stripe             y 2.84 to 3.04 (centre 2.94)    Metal3, full width
 NWell                  y 1.75 to 4.17, x -0.24 to W+0.24
 pSD band               y 1.76 to 3.60, x -0.07 to W+0.07
-Substrate tie          Activ y -0.15 to 0.15, full width, pSD 0.03 around it
+Substrate tie          Activ y -0.15 to 0.15, full width, pSD y -0.18 to 0.18, x -0.07 to W+0.07
 NWell tie              Activ y 3.63 to 3.93, full width
 Tie contacts           0.16 square, x 0.16 to 0.32 in every site, centred on each tie
 nMOS diffusion         y 0.48 to 1.44
@@ -35,14 +35,21 @@ Metal2 tracks          x = k * 0.48 (vertical)         the kit's technology LEF 
 =====================  ==============================  =========================================
 
 The stripe centres lie on the 0.42 um Metal3 pitch of the kit's technology
-LEF. Each stripe is 0.30 um wide, so a one-site cell still meets the Metal3
-minimum area of 0.144 um2 (M3.d). Metal3 holds nothing else in a cell, and
-the three stripes run unbroken through every cell, zu_tap included.
+LEF. Each stripe is 0.20 um wide. A 0.30 um stripe would block its own track
+and both neighbours for a 0.20 um wire (0.15 + 0.21 + 0.10 = 0.46 um between
+centres), and at 0.20 um a stripe in the narrowest cell (two sites) still
+meets the Metal3 minimum area of 0.144 um2 (M3.d) with 0.192 um2. Metal3 holds
+nothing else in a cell, and the three stripes run unbroken through every
+cell, zu_tap included.
+
+No cell is narrower than two sites. A one-site cell alone fails pSD.k,
+because the pSD of its substrate tie is 0.62 x 0.36 um, under 0.25 um2.
 
 The NWell, the pSD band and both tie strips have the kit's y positions and
-overhangs. Magic draws pSD only around diffusion, so ``cells/lib/implant.py``
-adds the band to the GDS after Magic has written it, and refuses a cell whose
-own pSD in the pMOS row reaches outside the band. Without the band, the pSD
+overhangs. Magic draws pSD only around diffusion, and only 0.03 um around a
+tie, so ``cells/lib/implant.py`` adds the band and the tie's pSD to the GDS
+after Magic has written it, and refuses a cell whose own pSD reaches outside
+them. Without the band, the pSD
 islands of a cell made notches against the kit's band (pSD.b) when the cells
 abutted.
 
@@ -88,8 +95,15 @@ VBP     Metal3 stripe   input       ANALOG, a bias that carries only gate curren
 VBN     Metal3 stripe   input       ANALOG, as VBP
 ======  ==============  ==========  ==========================================
 
-The block's PDN script connects VPC, VBP and VBN to straps of their own,
-never to the rails. This is set up and checked with the first routed block.
+The LEF USE does not make a net special in OpenROAD. The block's PDN script
+must connect VPC, VBP and VBN with ``add_global_connection -power`` to straps
+of their own, never to the rails, so that neither router wires them as
+signals. This is set up and checked with the first routed block.
+
+The Metal2 tracks above are the kit's. The ORFS platform's own
+``make_tracks`` puts Metal2 at a 0.42 um pitch, which steps against the
+0.48 um sites, so the block's track script must use the kit's pitch for the
+input bars to meet two tracks in every placement.
 
 Port order
 ----------

@@ -1,0 +1,226 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the
+requirements and the plan and who worked concrete cases through it. Changes
+to the architecture since then were reviewed the same way. Each row below is
+a fault that a review showed with a failing case, what we changed, and the
+test or run that covers it. A row whose part is not built yet names the part
+that will cover it, and its checks stand in signoff/pending until then.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The Verilog models race at every phase boundary. A P model returns its
+       outputs to (0,0) on the falling VPC edge by a continuous assignment,
+       and the N model that reads them samples on the same edge, so a
+       P-N-P-N chain of buffers gives x in Icarus.
+     - high
+     - Each model latches its inputs while its own evaluation phase is open
+       and holds them in the other phase. Its outputs follow a phase register
+       updated by a non-blocking assignment. No model relies on a specify
+       delay.
+     - Not built yet. The model tests of the Verilog part: a P-N-P-N chain and
+       its dual with specify off, and P-P and N-N pairs, which must give x.
+   * - P2
+     - An XOR of SEED into the first LFSR stage never sets the state, because
+       the update is linear and invertible, so the sequence depends on the
+       power-up state.
+     - high
+     - The block has dual-rail SEED and RUN inputs. While RUN is 0 a maj3 with
+       a zu_tie LO input forces the feedback to 0, so sixteen seed cycles
+       replace the state. Benches judge only after stated flush cycles.
+     - Not built yet. The block bench, and a test of the Tcl model seeded from
+       two power-up states.
+   * - P3
+     - The slow corner cannot be rated at 200 MHz. The diode drop of about
+       0.38 V at ss, 125 C leaves the sense pair a short window before the
+       VPC peak.
+     - high
+     - Each corner has its own rated frequency in the locked limits: 200 MHz
+       at typ_1p20V_25C and 100 MHz at slow_1p08V_125C.
+     - The sizing study runs both corners at their rated frequency and the
+       slow corner at 200 MHz, where it misses with 0.294 V
+       (chain_slow_200, circuit note). Later the cascade and fmax benches.
+   * - P4
+     - Output rails never reach 10% or 90% of the supply, so no slew can be
+       measured at the usual thresholds.
+     - high
+     - Liberty thresholds are 40% and 60% for slews and 50% for delays, and
+       the VPC transition is quoted on that basis (0.0641 T).
+     - The characterisation note fixes the rule. Not built yet: signoff's
+       liberty and arcs checks.
+   * - P5
+     - Scalar setup and hold by bisection for every pair, and a separate fmax
+       bisection for each cell, overrun the CPU budget.
+     - high
+     - Characterisation has a count formula checked as a count, and fmax
+       comes from one bench that holds all eight logic cells on a fixed
+       frequency ladder.
+     - Not built yet. The count test of the characteriser. The CI table of the
+       README holds the measured stage times.
+   * - P6
+     - With one cascade for the four central cells, their fmax figures would
+       all equal the weakest signal of the cascade.
+     - medium
+     - Each cell is judged on its own output pair, fed by driver cells that
+       are not judged.
+     - Not built yet. The fmax bench.
+   * - P7
+     - Liberty energy that includes VPC would differ from signoff's arcs check
+       by a factor of about 3.8 for zu_pbuf.
+     - medium
+     - Liberty internal power is taken from VDD, VSS, VBP and VBN only.
+       E_cycle, with VPC, belongs to the study.
+     - The characterisation note fixes the rule. Not built yet: signoff's arcs
+       check, and the study's hand calculation of E_cycle.
+   * - P8
+     - A one-site cell with a 0.20 um Metal3 stripe fails M3.d.
+     - medium
+     - Superseded by R2 and R3 below: no cell is narrower than two sites, so
+       a 0.20 um stripe meets M3.d with 0.192 um2.
+     - Unit test "template: a one-site cell is refused". signoff drc on
+       zu_tap, the narrowest cell.
+   * - P9
+     - A fixed VBP loses control of the evaluation current at the slow
+       corner, where the P stack has about 0.2 V of headroom.
+     - medium
+     - VBP is written relative to vdd (vdd - 0.75) and VBN relative to ground
+       (0.75 V), in the configuration and in the sizing benches.
+     - The stack benches of the sizing study, at the slow corner with the
+       deepest tree (circuit note).
+   * - P10
+     - The polynomial 1 + x + x^4 + x^7 + x^10 + x^16 is not primitive. The
+       order of x is 32764, and the all-ones state is a fixed point.
+     - low
+     - The polynomial is kept as required and never called maximal-length.
+       The block bench fails on a constant output.
+     - Not built yet. The Tcl model test of the period from state 1.
+
+Review of the characterisation plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Scalar setup and hold cannot hold across the frequency range. A P gate
+       that decides at VPC = 0.8 V does so 0.054 T after the rising 50%
+       crossing, 0.27 ns at 200 MHz and 0.54 ns at 100 MHz. A hold value
+       taken at 200 MHz passes an input that changes 0.4 ns after the edge at
+       100 MHz, before the gate has decided.
+     - high
+     - Setup and hold are tables against the VPC transition at the three
+       points of the delay tables. Each bisection starts from a state saved
+       at that frequency, and one constraint is simulated again at each end
+       of the range.
+     - Not built yet. The rule is in the characterisation note, and the
+       zuphase:arcs row of signoff/pending names it.
+
+Review of the template and the first cells
+------------------------------------------
+
+The first cells changed the plan in four places: every cell is now tied
+under its rails, the kit's pSD is added to the GDS, the stripes moved to
+fixed tracks, and the buffers were sized. The template note gives the
+numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - Tapless logic cells cannot abut the kit's cells. sg13g2_fill_1 carries
+       a pSD strip of 0.22 um2 that is legal only where its neighbours
+       continue it (pSD.k), and tie contacts off the kit's grid make CntB
+       faults against theirs. signoff's abutment check failed both.
+     - high
+     - Every cell carries the kit's tie strips under its rails, with one
+       contact a site on the kit's grid. zu_tap keeps only the rails,
+       stripes, wells and ties.
+     - signoff abutment, which passes for zu_pbuf, zu_nbuf and zu_tap with the
+       kit's cells in every flip. Unit tests that move each tie strip by one
+       grid step.
+   * - T2
+     - Magic draws pSD only around diffusion, so the pSD islands of a cell
+       made notches of 0.01 to 0.23 um against the kit's band and against
+       each other (pSD.b, 38 places in the abutment array).
+     - high
+     - A KLayout step adds the kit's pSD band (y 1.76 to 3.60) and tie pSD to
+       the GDS after Magic, and refuses a cell whose own pSD lies outside
+       them.
+     - signoff abutment and drc.
+   * - R1
+     - The buffer sizes do not regenerate in a long chain. In a schematic
+       chain at typ, 200 MHz, fan-out two and 1 fF a rail, the least swing of
+       successive stages fell from 0.445 V to 0.315 V over 12 stages, and with
+       fan-out one and 0.5 fF logic errors appeared from stage 6. The four
+       stage chain of the first study hid this because its input levels came
+       from an ideal source. The block's LFSR loop is 32 gates deep.
+     - high
+     - See the circuit note, Sizes, for the long-chain study and the sizes
+       that came of it.
+     - The long-chain decks of the sizing study at both corners and two
+       loads. Later the cascade bench and the block bench.
+   * - R2
+     - A one-site cell alone fails pSD.k, because the pSD of its substrate tie
+       is 0.62 x 0.36 um, and Magic grows that pSD by only 0.03 um.
+     - medium
+     - No cell is narrower than two sites, and the KLayout step adds the
+       kit's tie pSD (y -0.18 to 0.18, 0.07 um past each edge).
+     - Unit tests "template: a one-site cell is refused" and "width: one site
+       is under the minimum". signoff drc on zu_tap.
+   * - R3
+     - A 0.30 um stripe blocks its own Metal3 track and both neighbours for a
+       0.20 um wire (0.46 um between centres), which leaves one free track of
+       nine in a row of flipped pairs.
+     - medium
+     - The stripes are 0.20 um wide on the 0.42 um Metal3 pitch. The block's
+       track script must put Metal3 on the 0.42 um pitch from the core.
+     - Unit tests that move each stripe by one grid step. Later the routed
+       block and its track use.
+   * - R4
+     - LEF USE CLOCK or ANALOG does not make VPC, VBP and VBN special nets in
+       OpenROAD, so the routers would wire them as signals.
+     - medium
+     - The block's PDN script connects them with add_global_connection
+       -power, to straps of their own.
+     - Not built yet. The routed block, checked for signal wiring or buffers
+       on the three nets after PDN and after routing.
+   * - R5
+     - The ORFS platform's Metal2 tracks are on a 0.42 um pitch, which steps
+       against the 0.48 um sites, so a 0.26 um gate pad meets two tracks in no
+       placement.
+     - low
+     - Each input pin is a bar that crosses two Metal2 tracks of the kit's
+       0.48 um pitch, and the block's track script uses that pitch.
+     - Unit tests of the pin track choice. Later pin access in the routed
+       block.
+
+The reviews also checked these and found them sound: the tie strips and the
+NWell against the kit's cells, flip symmetry of rails, strips and stripes,
+the nMOS band against NWell and pSD (NW.d, pSD.j), the pMOS band (NW.c,
+pSD.i), contact spacing across an abutment, the 0.0641 T transition of the
+sinusoid, and that tables of setup and hold against the VPC transition follow
+from a fixed cutoff phase.
