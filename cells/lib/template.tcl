@@ -36,7 +36,6 @@ namespace eval zu::template {
     variable ntap_band {3.63 3.93}
     variable tie_contact {0.16 0.32}
 
-    # Layers as the checks see them; contacts count as the metal they land on.
     # Layers by the names that Magic writes, contacts counted as the metal they land on
     variable material {
         metal1 {metal1 ndiffc pdiffc polycont ntapdiffcont ptapdiffcont nsubdiffcont psubdiffcont via1}
@@ -51,8 +50,6 @@ namespace eval zu::template {
 
     # Metal2 runs vertically on the site grid, as in the kit's technology LEF.
     variable m2_pitch 0.48
-
-    variable port_order {VDD VSS VPC VBP VBN}
 }
 
 # GRID
