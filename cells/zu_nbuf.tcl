@@ -1,19 +1,9 @@
-# SIZES (um), as in cells/zu_nbuf.cdl
+# SIZES
+# Device sizes come from the schematic, so a size is changed in the CDL alone.
 # MDP1 and MDP2 are drawn as two fingers each, which LVS merges.
-set sizes {
-    MN8 {nmos 0.30 0.50}
-    MN7 {nmos 0.30 0.13}
-    MN5 {nmos 0.30 0.13}
-    MN6 {nmos 0.30 0.13}
-    MN3 {nmos 0.74 0.13}
-    MN4 {nmos 0.74 0.13}
-    MN1 {nmos 0.30 0.13}
-    MN2 {nmos 0.30 0.13}
-    MDP1A {pmos 0.50 0.30}
-    MDP1B {pmos 0.50 0.30}
-    MDP2A {pmos 0.50 0.30}
-    MDP2B {pmos 0.50 0.30}
-}
+set sizes [zu::cdl::read_sizes [file join $root cells zu_nbuf.cdl] zu_nbuf]
+set sizes [zu::cdl::fingers $sizes MDP1 2]
+set sizes [zu::cdl::fingers $sizes MDP2 2]
 
 proc item {name {head near} {cover 100}} {
     global sizes
@@ -27,8 +17,13 @@ zu::begin zu_nbuf -n_top 1.44 -p_bottom 2.36
 # VSS MN8 ncas MN7 nsrc MN5 nf | MN3 Y_F | MN1 VPC | MN2 Y_T | MN4 nt | MN6 nsrc
 # The switch contacts stop short of the diffusion ends, which leaves the nsrc
 # wire its wide-rail spacing (M1.e) from VSS.
-set columns [zu::chain 0.12 [list [item MN8] [item MN7] [item MN5] | [item MN3 near 90] | \
-    [item MN1 far] | [item MN2] | [item MN4 near 90] | [item MN6]]]
+# The row starts where the gate of MN5 meets a Metal2 track, and its last break
+# is widened so that MN6 meets one too, for the input pins.
+set row [list [item MN8] [item MN7] [item MN5] | [item MN3 near 90] | \
+    [item MN1 far] | [item MN2] | [item MN4 near 90] | [item MN6]]
+set start [zu::align_start 0.12 $row MN5]
+set row [zu::align_break $start $row MN6]
+set columns [zu::chain $start $row]
 lassign $columns vss ncas nsrc nf nf2 yf yf2 vpc1 vpc2 yt yt2 nt nt2 nsrc2
 set vpc [zu::template::snap [expr {($vpc1 + $vpc2) / 2.0}]]
 
@@ -54,8 +49,8 @@ set near [expr {($pad0 + $pad1) / 2.0}]
 set far [expr {($bot0 + $bot1) / 2.0}]
 
 # BREAKS IN THE DIFFUSION
-foreach {left right} [list $nf $nf2 $yf $yf2 $vpc1 $vpc2 $yt $yt2 $nt $nt2] {
-    zu::rect metal1 [expr {$left - 0.13}] $s0 [expr {$right + 0.13}] $s1
+foreach {left right} {MN5 MN3 MN3 MN1 MN1 MN2 MN2 MN4 MN4 MN6} {
+    zu::bridge $left $right
 }
 
 # VSS

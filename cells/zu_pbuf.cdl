@@ -2,12 +2,12 @@
 *.PININFO A_T:I A_F:I Y_T:O Y_F:O VDD:B VSS:B VPC:B VBP:I VBN:I
 MP1 Y_F Y_T VPC VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP2 Y_T Y_F VPC VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MDN1 Y_F Y_F VPC VSS sg13_lv_nmos m=1 w=740.00n l=300.00n ng=1
-MDN2 Y_T Y_T VPC VSS sg13_lv_nmos m=1 w=740.00n l=300.00n ng=1
-MP8 ncas VBP VDD VDD sg13_lv_pmos m=1 w=300.00n l=500.00n ng=1
-MP7 nsrc VPC ncas VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP6 nf A_T nsrc VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MDN1 Y_F Y_F VPC VSS sg13_lv_nmos m=1 w=740.00n l=500.00n ng=1
+MDN2 Y_T Y_T VPC VSS sg13_lv_nmos m=1 w=740.00n l=500.00n ng=1
+MP8 ncas VBP VDD VDD sg13_lv_pmos m=1 w=340.00n l=350.00n ng=1
+MP7 nsrc VPC ncas VDD sg13_lv_pmos m=1 w=340.00n l=240.00n ng=1
+MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1
+MP6 nf A_T nsrc VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1
 MP3 Y_T Y_F nt VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MP4 Y_F Y_T nf VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 .ENDS

@@ -1,16 +1,6 @@
-# SIZES (um), as in cells/zu_pbuf.cdl
-set sizes {
-    MP8 {pmos 0.30 0.50}
-    MP7 {pmos 0.30 0.13}
-    MP5 {pmos 0.30 0.13}
-    MP6 {pmos 0.30 0.13}
-    MP3 {pmos 1.00 0.13}
-    MP4 {pmos 1.00 0.13}
-    MP2 {pmos 0.30 0.13}
-    MP1 {pmos 0.30 0.13}
-    MDN1 {nmos 0.74 0.30}
-    MDN2 {nmos 0.74 0.30}
-}
+# SIZES
+# Device sizes come from the schematic, so a size is changed in the CDL alone.
+set sizes [zu::cdl::read_sizes [file join $root cells zu_pbuf.cdl] zu_pbuf]
 
 proc item {name {head near} {cover 100}} {
     global sizes
@@ -25,8 +15,13 @@ zu::begin zu_pbuf -n_top 1.22 -p_bottom 2.14
 # The pair source is broken in two so that its Metal1 meets the minimum area.
 # The switch contacts stop short of the diffusion ends, which leaves the nsrc
 # wire its wide-rail spacing (M1.e) from VDD.
-set columns [zu::chain 0.12 [list [item MP8] [item MP7] [item MP5] | [item MP3 near 80] | \
-    [item MP2 far] | [item MP1] | [item MP4 near 80] | [item MP6]]]
+# The row starts where the gate of MP5 meets a Metal2 track, and its last break
+# is widened so that MP6 meets one too, for the input pins.
+set row [list [item MP8] [item MP7] [item MP5] | [item MP3 near 80] | \
+    [item MP2 far] | [item MP1] | [item MP4 near 80] | [item MP6]]
+set start [zu::align_start 0.12 $row MP5]
+set row [zu::align_break $start $row MP6]
+set columns [zu::chain $start $row]
 lassign $columns vdd ncas nsrc nt nt2 yt yt2 vpc1 vpc2 yf yf2 nf nf2 nsrc2
 set vpc [zu::template::snap [expr {($vpc1 + $vpc2) / 2.0}]]
 
@@ -43,6 +38,7 @@ if {abs($nvpc - $vpc) > 1e-6} {
 zu::fit [lindex [zu::device MP6 diff] 2]
 
 lassign [zu::device MP7 strip] s0 s1
+lassign [zu::device MP2 strip] q0 q1
 lassign [zu::device MP3 strip] - tall1
 lassign [zu::device MDN1 strip] n0 n1
 lassign [zu::device MP3 pad] - pad0 - pad1
@@ -52,8 +48,8 @@ set near [expr {($pad0 + $pad1) / 2.0}]
 set far [expr {($top0 + $top1) / 2.0}]
 
 # BREAKS IN THE DIFFUSION
-foreach {left right} [list $nt $nt2 $yt $yt2 $vpc1 $vpc2 $yf $yf2 $nf $nf2] {
-    zu::rect metal1 [expr {$left - 0.13}] $s0 [expr {$right + 0.13}] $s1
+foreach {left right} {MP5 MP3 MP3 MP2 MP2 MP1 MP1 MP4 MP4 MP6} {
+    zu::bridge $left $right
 }
 
 # VDD
@@ -72,7 +68,7 @@ zu::strip $nsrc2 $s0 [expr {$source_y + 0.08}]
 zu::wire metal1 [list $nsrc $source_y $nsrc2 $source_y]
 
 # Y_T
-zu::strip $yt2 $pad0 $s1
+zu::strip $yt2 $pad0 $q1
 zu::rect metal1 [expr {$yt2 - 0.13}] $pad0 [lindex [zu::device MP4 pad] 2] $pad1
 zu::strip $nyt $n0 $pad1
 zu::rect metal1 [lindex [zu::device MDN2 pad] 0] $dpad0 [expr {$nyt + 0.13}] $dpad1
@@ -90,7 +86,7 @@ zu::strip $nyf $n0 $dpad1
 zu::rect metal1 $x0 $dpad0 [lindex [zu::device MDN1 pad] 2] $dpad1
 
 # VPC
-set vpc_up [expr {($s0 + $s1) / 2.0}]
+set vpc_up [expr {($q0 + $q1) / 2.0}]
 set vpc_down [expr {($n0 + $n1) / 2.0}]
 zu::strip $nvpc $n0 $n1
 zu::via1 $vpc $vpc_up h

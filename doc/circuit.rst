@@ -44,24 +44,32 @@ Device sizes
 ------------
 
 Every device is a single finger (ng=1). The sizes are written only in the
-CDL of the two cells, and the sizing benches read them from there.
+CDL of the two cells, and the sizing benches read them from there. The
+layout generators set the limits of the search: the source, cascode and
+first tree device of a cell share one diffusion and have one width, the
+pairs, switches and diodes are equal in each cell, and the N diodes are
+drawn as two fingers in the layout.
 
-=========================  ==========  =====  ======  ======
-Devices                    Part        Type   W (um)  L (um)
-=========================  ==========  =====  ======  ======
-MP1, MP2                   pair        pMOS   0.30    0.13
-MDN1, MDN2                 diode       nMOS   0.74    0.30
-MP8                        source      pMOS   0.30    0.50
-MP7                        cascode     pMOS   0.30    0.13
-MP5, MP6                   tree        pMOS   0.30    0.13
-MP3, MP4                   switch      pMOS   1.00    0.13
-MN1, MN2                   pair        nMOS   0.30    0.13
-MDP1, MDP2                 diode       pMOS   1.00    0.30
-MN8                        source      nMOS   0.30    0.50
-MN7                        cascode     nMOS   0.30    0.13
-MN5, MN6                   tree        nMOS   0.30    0.13
-MN3, MN4                   switch      nMOS   0.74    0.13
-=========================  ==========  =====  ======  ======
+=========================  ==========  =====  ======  ======  =================
+Devices                    Part        Type   W (um)  L (um)  Allowed W (um)
+=========================  ==========  =====  ======  ======  =================
+MP1, MP2                   pair        pMOS   0.30    0.13    0.30 to 0.55
+MDN1, MDN2                 diode       nMOS   0.74    0.50    up to 0.74
+MP8                        source      pMOS   0.34    0.35    0.30 to 0.55
+MP7                        cascode     pMOS   0.34    0.24    as MP8
+MP5                        tree        pMOS   0.34    0.13    as MP8
+MP6                        tree        pMOS   0.34    0.13    0.30 to 0.55
+MP3, MP4                   switch      pMOS   1.00    0.13    up to 1.00
+MN1, MN2                   pair        nMOS   0.30    0.21    0.30 to 0.35
+MDP1, MDP2                 diode       pMOS   1.40    0.13    up to 1.40
+MN8                        source      nMOS   0.30    0.26    0.30 to 0.50
+MN7                        cascode     nMOS   0.30    0.20    as MN8
+MN5                        tree        nMOS   0.30    0.13    as MN8
+MN6                        tree        nMOS   0.30    0.13    0.30 to 0.50
+MN3, MN4                   switch      nMOS   0.74    0.18    up to 0.74
+=========================  ==========  =====  ======  ======  =================
+
+Every length may lie between 0.13 um and 0.50 um.
 
 Bias
 ----
@@ -69,8 +77,8 @@ Bias
 =====  ============  ===================  ===================
 Pin    Expression    typ_1p20V_25C        slow_1p08V_125C
 =====  ============  ===================  ===================
-VBP    vdd - 0.75    0.45 V               0.33 V
-VBN    0.75          0.75 V               0.75 V
+VBP    vdd - 0.70    0.50 V               0.38 V
+VBN    0.50          0.50 V               0.50 V
 =====  ============  ===================  ===================
 
 The values are set once in the testbench include ``bias.inc``.
@@ -78,8 +86,8 @@ The values are set once in the testbench include ``bias.inc``.
 Operation in simulation
 -----------------------
 
-The chain runs below show the gate working as the architecture note reads
-it, so no change to the netlist was needed:
+The chain runs show the gate working as the architecture note reads it,
+so no change to the netlist was needed:
 
 - Recovery. As VPC falls, the high rail of a P gate follows it through its
   cross-coupled device and then through its diode, and both rails end near
@@ -91,16 +99,36 @@ it, so no change to the netlist was needed:
 - Sense. The cross-coupled pair then drives the winning rail with VPC while
   the losing rail stays near the precharge level.
 
-The swing is limited by two effects that sizing has to work against. The
-losing rail is coupled towards VPC through the gate of the conducting
-cross-coupled device, and the tree device that should be off is not fully
-off, because the high rail of an N output has fallen well below its
-precharge level by the trough (the N high level under Results). We
-therefore keep the pair at minimum size, use long and wide diodes
-(L = 0.30 um) so that the precharge level is lower and better defined, and
-make the switches wide so that the tree and not the switch sets the current
-split. Added wiring capacitance raises the swing because it reduces the
-coupling, so the 1 fF estimate below is the pessimistic side.
+The sizes are a balance between two failures that the long chain shows.
+With weak diodes the recovery is incomplete, so the rails of a gate start
+the next evaluation up to 0.1 V apart in the direction of the previous bit.
+After a change of bit this residual has to be overturned by the new input,
+the margin of that bit falls from stage to stage, and the chain ends with
+wrong bits. In a run of the long1 bench with the earlier CDL and a coarser
+time step, the earlier sizes (both diodes at L = 0.30 um, VBP at
+vdd - 0.75 and VBN at 0.75) failed in this way at typ_1p20V_25C. With
+strong diodes the residual is gone, but the rails are held one diode drop
+above (P) or below (N) VPC while the source still injects, so the
+evaluation leaves only a small difference and the swing decays towards
+zero along the chain.
+
+We therefore size the two gates differently:
+
+- The N diodes are as strong as the layout allows (1.40 um by 0.13 um).
+  This removes the residual of the N gate and raises its precharge level
+  (0.79 V in chain_typ_200, against 0.69 V with the earlier sizes), which
+  gives the N switches and the N sense pair more gate drive.
+- With these diodes the margin rises as VBN is lowered towards 0.50 V. Below
+  about 0.45 V the N source current is too small and the margin falls at
+  both corners.
+- The P diodes are as long as allowed (0.74 um by 0.50 um), which keeps the
+  P evaluation difference large. Shorter P diodes lowered the margin.
+- The P switches stay at their widest so that the tree and not the switch
+  sets the current split.
+
+The route capacitance to VPC pulls the losing rail towards VPC during the
+sense, and capacitance to ground reduces that pull. The swing therefore
+grows with the load, and the lightest load is the hardest case.
 
 Testbenches
 -----------
@@ -110,8 +138,9 @@ with the deck names as arguments (all decks when none are given). The top
 decks (``DECK.sp``) and ``bias.inc`` are written by hand. The script first
 runs the generator ``benches/sizing/decks.tcl``, which writes:
 
-- ``chain.inc``, ``stack_p.inc`` and ``stack_n.inc``, which are committed and
-  must not be edited (their first line says so);
+- ``chain.inc``, ``long1.inc``, ``long2.inc``, ``stack_p.inc`` and
+  ``stack_n.inc``, which are committed and must not be edited (their first
+  line says so);
 - build/sizing/zuphase_cells.spice, the two buffers for ngspice, taken from
   their CDL with an X prefix on every device because the kit's devices are
   subcircuits.
@@ -122,7 +151,8 @@ CDL alone. Each deck runs in its own folder build/sizing/DECK with the kit's
 are printed by .meas in build/sizing/DECK/ngspice.log. The script then
 prints them with ``benches/sizing/report.tcl``, which also names the stage
 and bit of the least margin and stops with an error if that margin differs
-from the ``least`` measure.
+from the ``least`` measure, or if the least margin of the last four stages
+of a long chain differs from the ``steady`` measure.
 
 The chain bench (``chain.inc``) is a PNPN chain of buffers with a fan-out of
 two at every stage:
@@ -143,6 +173,38 @@ with its sign turned so that the right value gives a positive number. The
 figure ``least`` is the smallest margin of stages 1 to 4, so a negative
 value means a wrong bit.
 
+The long chain bench (``long1.inc``, ``long2.inc``) shows whether the swing
+holds in steady state, as it must in a loop such as the 32-gate loop of the
+block's LFSR:
+
+- A zu_nbuf (stage 0, not judged) is driven by the ideal levels of the
+  chain bench. It drives 16 judged stages, P at odd and N at even stages,
+  and a last zu_pbuf that is not judged.
+- In ``long1.inc`` every output drives only the next stage. In
+  ``long2.inc`` it also drives one more buffer of the same type.
+- Every output rail, including those of the extra and the last buffers,
+  carries ``c_ground`` to VSS and ``c_vpc`` to VPC. This is the wiring of
+  the rail in the layout and the route to its loads.
+- The pattern and the flush are those of the chain bench, so every stage is
+  judged at 12 sampling points after two flush cycles.
+
+The extraction of the present layouts gives each output rail 1.5 fF to
+2.2 fF of its own wiring, of which 0.3 fF to 0.5 fF couples to VPC. The
+lightest real load is therefore the rail's own wiring, one gate input and
+about 0.5 fF of route. We model it as 1.5 fF to ground and 0.4 fF to VPC
+on every rail in addition to the gates.
+
+======  ========  ============  ==========
+Bench   Fan-out   ``c_ground``  ``c_vpc``
+======  ========  ============  ==========
+long1   1         1.5 fF        0.4 fF
+long2   2         2.5 fF        0.4 fF
+======  ========  ============  ==========
+
+The figure ``steady`` is the least margin of stages 13 to 16, and ``least``
+is the least of all 16 judged stages. The levels of a long chain are taken
+over stages 13 to 16, with P over 13 and 15 and N over 14 and 16.
+
 The stack bench (``stack_p.inc``, ``stack_n.inc``) holds a gate with the
 deepest tree of the library, three devices in series on each branch as in a
 3-input sum cell. The generator builds it from the buffer's CDL. Each tree
@@ -151,7 +213,7 @@ moved to the VSW source, and every other device is copied unchanged. All
 three devices of a branch are gated by the same input rail, so the off
 branch has three devices off, where a real sum tree has partly conducting
 paths. The switch gates are held at the precharge level
-measured by chain_slow_100 (0.31 V for P, 0.64 V for N), so the switches never
+measured by chain_slow_100 (0.31 V for P, 0.71 V for N), so the switches never
 help by closing. The gate has the real sense amplifier, diodes and source of
 the buffer, is driven by buffers, and drives two buffers and 1 fF of wiring.
 The P stack is stage 1 after a zu_nbuf, and the N stack is stage 2 after a
@@ -169,34 +231,68 @@ Results
 
 Every figure in this section was made by ``benches/sizing/run.sh DECK.sp``
 with the deck named in its row (``benches/sizing/run.sh`` alone runs all
-five), at the corner and frequency of the first table, and is the measure of
-the same name in build/sizing/DECK/ngspice.log. The report script prints
-them all.
+nine), at the corner and frequency of the first table, and is the measure
+of the same name in build/sizing/DECK/ngspice.log. The report script prints
+them all. The whole study takes 4.5 minutes on four runs at a time (12.3
+CPU-minutes), and long2_slow_100 alone takes 4 minutes.
 
 The least margin is taken over the 12 judged sampling points of every judged
 stage.
 
-================  ===============  =========  =========  ===============
-Deck              Corner           Frequency  Least (V)  Where
-================  ===============  =========  =========  ===============
-chain_typ_200     typ_1p20V_25C    200 MHz    0.407      stage 4, bit 10
-chain_slow_100    slow_1p08V_125C  100 MHz    0.428      stage 4, bit 5
-chain_slow_200    slow_1p08V_125C  200 MHz    0.294      stage 3, bit 10
-stack_p_slow_100  slow_1p08V_125C  100 MHz    0.545      bit 7
-stack_n_slow_100  slow_1p08V_125C  100 MHz    0.449      bit 6
-================  ===============  =========  =========  ===============
+================  ===============  =========  =========  ===========  ================
+Deck              Corner           Frequency  Least (V)  Steady (V)   Where (least)
+================  ===============  =========  =========  ===========  ================
+long1_typ_200     typ_1p20V_25C    200 MHz    0.356      0.356        stage 15, bit 10
+long1_slow_100    slow_1p08V_125C  100 MHz    0.360      0.360        stage 16, bit 6
+long2_typ_200     typ_1p20V_25C    200 MHz    0.414      0.414        stage 16, bit 5
+long2_slow_100    slow_1p08V_125C  100 MHz    0.402      0.402        stage 16, bit 5
+chain_typ_200     typ_1p20V_25C    200 MHz    0.403                   stage 2, bit 5
+chain_slow_100    slow_1p08V_125C  100 MHz    0.393                   stage 2, bit 5
+chain_slow_200    slow_1p08V_125C  200 MHz    0.333                   stage 3, bit 10
+stack_p_slow_100  slow_1p08V_125C  100 MHz    0.524                   bit 7
+stack_n_slow_100  slow_1p08V_125C  100 MHz    0.446                   bit 7
+================  ===============  =========  =========  ===========  ================
 
-Least margin of each chain stage (``least0`` to ``least4``, V):
+Least margin of each stage of the long chains (``least0`` to ``least16``,
+V). Stage 0 is the driver and is not judged.
+
+=====  ====  ==============  ===============  ==============  ===============
+Stage  Type  long1_typ_200   long1_slow_100   long2_typ_200   long2_slow_100
+=====  ====  ==============  ===============  ==============  ===============
+0      N     0.371           0.360            0.407           0.398
+1      P     0.390           0.411            0.440           0.458
+2      N     0.374           0.361            0.415           0.402
+3      P     0.368           0.403            0.436           0.456
+4      N     0.370           0.361            0.415           0.402
+5      P     0.360           0.402            0.436           0.456
+6      N     0.368           0.360            0.415           0.402
+7      P     0.357           0.401            0.436           0.456
+8      N     0.367           0.360            0.415           0.402
+9      P     0.356           0.401            0.436           0.456
+10     N     0.367           0.360            0.415           0.402
+11     P     0.356           0.401            0.436           0.456
+12     N     0.367           0.360            0.415           0.402
+13     P     0.356           0.401            0.436           0.456
+14     N     0.367           0.360            0.415           0.402
+15     P     0.356           0.401            0.436           0.456
+16     N     0.367           0.360            0.414           0.402
+=====  ====  ==============  ===============  ==============  ===============
+
+Every long chain settles within 1 mV by stage 9 and holds its margin to
+stage 16, so the steady state is reached within the bench.
+
+Least margin of each stage of the four-stage chain (``least0`` to
+``least4``, V):
 
 ==============  =======  =======  =======  =======  ==================
 Deck            1 (P)    2 (N)    3 (P)    4 (N)    0 (driver, N)
 ==============  =======  =======  =======  =======  ==================
-chain_typ_200   0.447    0.428    0.410    0.407    0.452
-chain_slow_100  0.456    0.430    0.448    0.428    0.437
-chain_slow_200  0.330    0.320    0.294    0.294    0.368
+chain_typ_200   0.447    0.403    0.440    0.404    0.397
+chain_slow_100  0.464    0.393    0.461    0.393    0.390
+chain_slow_200  0.346    0.347    0.333    0.347    0.345
 ==============  =======  =======  =======  =======  ==================
 
-Every sampled bit has the right sign in all five runs, because every least
+Every sampled bit has the right sign in all nine runs, because every least
 margin is positive.
 
 Sampled levels of the chain outputs, lowest to highest (``level_*``, V):
@@ -204,9 +300,13 @@ Sampled levels of the chain outputs, lowest to highest (``level_*``, V):
 ==============  ===============  ===============  ===============  ===============
 Deck            P low            P high           N low            N high
 ==============  ===============  ===============  ===============  ===============
-chain_typ_200   0.638 to 0.694   1.100 to 1.137   -0.042 to 0.001  0.367 to 0.482
-chain_slow_100  0.536 to 0.575   1.020 to 1.041   -0.005 to 0.020  0.424 to 0.504
-chain_slow_200  0.538 to 0.601   0.894 to 0.969   0.008 to 0.068   0.362 to 0.465
+long1_typ_200   0.711 to 0.775   1.131 to 1.152   -0.030 to 0.000  0.337 to 0.398
+long1_slow_100  0.578 to 0.638   1.039 to 1.041   -0.001 to 0.017  0.359 to 0.409
+long2_typ_200   0.613 to 0.660   1.095 to 1.128   0.026 to 0.029   0.441 to 0.478
+long2_slow_100  0.512 to 0.563   1.017 to 1.039   0.020 to 0.024   0.423 to 0.466
+chain_typ_200   0.650 to 0.701   1.140 to 1.152   0.002 to 0.016   0.406 to 0.444
+chain_slow_100  0.532 to 0.582   1.040 to 1.051   0.012 to 0.018   0.405 to 0.444
+chain_slow_200  0.541 to 0.608   0.940 to 0.998   0.029 to 0.033   0.379 to 0.426
 ==============  ===============  ===============  ===============  ===============
 
 Precharge levels (V):
@@ -214,9 +314,9 @@ Precharge levels (V):
 ==============  ===============  ===============
 Deck            ``precharge_p``  ``precharge_n``
 ==============  ===============  ===============
-chain_typ_200   0.352            0.688
-chain_slow_100  0.307            0.637
-chain_slow_200  0.328            0.623
+chain_typ_200   0.347            0.789
+chain_slow_100  0.306            0.709
+chain_slow_200  0.327            0.688
 ==============  ===============  ===============
 
 Cross-check of the swing
@@ -238,18 +338,29 @@ takes about 11 s of ngspice on one thread.
 Misses and caveats
 ------------------
 
-- The slow corner at 200 MHz misses the 0.40 V threshold by 0.11 V (0.294 V
+- With a fan-out of one and the lightest real load, the steady-state margin
+  misses the 0.40 V threshold at both rated corners, by 44 mV at
+  typ_1p20V_25C (0.356 V in long1_typ_200) and by 40 mV at slow_1p08V_125C
+  (0.360 V in long1_slow_100). Every bit still has the right sign. The
+  limit at typ is the P gate, whose losing rail is pulled to 0.71 V to
+  0.78 V, and at slow it is the N gate, whose winning rail falls to 0.36 V.
+  A local search of about 90 points of size and bias inside the layout
+  limits, run on the long1 bench with a coarser time step, found none
+  better than about 0.36 V at both corners for this load, so a
+  fan-out of one needs either more route capacitance to ground on the
+  rail, a change of the circuit, or a lower threshold.
+- With a fan-out of two and 1 fF more route, both corners pass in steady
+  state (0.414 V and 0.402 V). The slow corner passes by 2 mV.
+- The four-stage chain at slow_1p08V_125C and 100 MHz now misses by 7 mV
+  (0.393 V in chain_slow_100), because its N stages carry only 1 fF of
+  wiring to ground. It was 0.428 V with the earlier sizes.
+- The slow corner at 200 MHz misses the 0.40 V threshold by 67 mV (0.333 V
   in chain_slow_200). 200 MHz is a goal at that corner, and its rating is
   100 MHz.
-- At typ_1p20V_25C and 200 MHz the chain passes with only 7 mV of margin
-  (chain_typ_200).
-  The swing falls from stage 1 to stage 4 and levels out near 0.41 V, so a
-  longer chain at typ is expected to stay close to the threshold and not to
-  gain margin. Any extracted parasitic that couples an output to VPC will
-  reduce it further.
 - The stack figures are for the simplified three-deep tree described above,
   with the switches never closing. They show that the series stack and the
   switch at its precharge-level gate still carry enough current at
   slow_1p08V_125C. They do not replace a run of the real sum cells.
 - The runs are schematic-level with the kit's pre-layout junction
-  estimates. Only the typical and slow corners were run.
+  estimates and ideal bias sources. Only the typical and slow corners were
+  run.

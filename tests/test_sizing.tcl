@@ -33,12 +33,50 @@ foreach kind {p n} {
     }
 }
 
+foreach fanout {1 2} {
+    case "sizing: the committed long chain deck with a fan-out of $fanout is what the generator writes" {
+        expect_equal [committed long$fanout.inc] [zu::sizing::long_inc $fanout]
+    }
+}
+
+case "sizing: every stage of the long chain has its own fan-out and route load" {
+    set stages $zu::sizing::long_stages
+    foreach fanout {1 2} {
+        set text [zu::sizing::long_inc $fanout]
+        expect_equal [regexp -all -line {^X\d+ s\d+_t s\d+_f \S+_t \S+_f } $text] [expr {$stages + 1}]
+        expect_equal [regexp -all -line {^XL\d+ } $text] [expr {$fanout == 2 ? $stages + 1 : 0}]
+        expect_equal [regexp -all -line {^CG\S+ \S+ vss \{c_ground\}$} $text] [expr {2 * (($fanout == 2) ? 2 * $stages + 3 : $stages + 2)}]
+        expect_equal [regexp -all -line {^CV\S+ \S+ vpc \{c_vpc\}$} $text] [expr {2 * (($fanout == 2) ? 2 * $stages + 3 : $stages + 2)}]
+    }
+}
+
+case "sizing: the long chain alternates P and N from an N driver" {
+    set text [zu::sizing::long_inc 1]
+    expect_equal [regexp -line {^X0 in_t in_f s0_t s0_f .* zu_nbuf$} $text] 1
+    expect_equal [regexp -line {^X1 s0_t s0_f s1_t s1_f .* zu_pbuf$} $text] 1
+    expect_equal [regexp -line "^X$zu::sizing::long_stages \\S+ \\S+ s${zu::sizing::long_stages}_t .* zu_nbuf\$" $text] 1
+}
+
+case "sizing: the steady-state margin is the least of the last four stages" {
+    set text [zu::sizing::long_inc 2]
+    set last $zu::sizing::long_stages
+    set names {}
+    for {set s [expr {$last - 3}]} {$s <= $last} {incr s} {
+        lappend names least$s
+    }
+    expect_equal [lsearch -exact [split $text \n] ".meas tran steady param='[zu::sizing::nest min $names]'"] [expr {[llength [split $text \n]] - 2}]
+}
+
+case "sizing: a long chain with a fan-out of three fails" {
+    expect_error "*fan-out of 1 or 2*" { zu::sizing::long_inc 3 }
+}
+
 case "sizing: a tree size changed in the CDL reaches all three stack devices of its branch" {
-    set text [string map {"MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=300.00n" "MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=420.00n"} \
+    set text [string map {"MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=340.00n" "MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=420.00n"} \
         [committed zu_pbuf.cdl [file join $root cells]]]
     lassign [zu::sizing::stack_subckt p [sizing_file zu_pbuf.cdl $text]] name subckt
     expect_equal [regexp -all -line {^XMPT\d .* w=420.00n } $subckt] 3
-    expect_equal [regexp -all -line {^XMPF\d .* w=300.00n } $subckt] 3
+    expect_equal [regexp -all -line {^XMPF\d .* w=340.00n } $subckt] 3
 }
 
 case "sizing: the stack switches are gated by VSW and the unused bias pin is dropped" {

@@ -204,17 +204,17 @@ case "pin tracks: a pad on a track takes its neighbour to the left" {
     expect_tracks [zu::template::pin_tracks 1.915 left] {1.44 1.92}
 }
 
-case "pin tracks: a pad between tracks takes the two either side" {
-    expect_tracks [zu::template::pin_tracks 7.015 left] {6.72 7.20}
-    expect_tracks [zu::template::pin_tracks 7.015 right] {6.72 7.20}
-}
-
 case "pin tracks: a pad 0.10 um off a track counts as on it" {
     expect_tracks [zu::template::pin_tracks 2.02 right] {1.92 2.40}
+    expect_tracks [zu::template::pin_tracks 1.82 left] {1.44 1.92}
 }
 
-case "pin tracks: a pad 0.105 um off a track lies between two" {
-    expect_tracks [zu::template::pin_tracks 2.025 left] {1.92 2.40}
+case "pin tracks: a pad 0.105 um off a track is refused" {
+    expect_error "*0.105 um from the nearest Metal2 track*" { zu::template::pin_tracks 2.025 left }
+}
+
+case "pin tracks: a pad 0.105 um short of a track is refused" {
+    expect_error "*0.105 um from the nearest Metal2 track*" { zu::template::pin_tracks 1.815 right }
 }
 
 case "pin tracks: a side that is neither left nor right fails" {

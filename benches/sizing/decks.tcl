@@ -3,6 +3,9 @@ source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 
 set here $zu::sizing::here
 zu::sizing::write_file [file join $here chain.inc] [zu::sizing::chain_inc]
+foreach fanout {1 2} {
+    zu::sizing::write_file [file join $here long$fanout.inc] [zu::sizing::long_inc $fanout]
+}
 foreach kind {p n} {
     zu::sizing::write_file [file join $here stack_$kind.inc] [zu::sizing::stack_inc $kind]
 }

@@ -6,6 +6,8 @@ namespace eval zu::sizing {
     variable flush 2                    ;# leading bits that are never judged
     variable chain_cells {zu_nbuf zu_pbuf zu_nbuf zu_pbuf zu_nbuf zu_pbuf}
     variable depth 3                    ;# series devices on each stack branch
+    variable long_stages 16             ;# judged stages of the long chain
+    variable steady 4                   ;# last stages of the steady-state margin
 }
 
 # CELL NETLIST
@@ -136,6 +138,34 @@ proc zu::sizing::margins {bits flush node stage suffix} {
     return [list $lines $names]
 }
 
+# Levels are grouped by gate type because P and N rails sit at different levels.
+proc zu::sizing::levels {bits cells first} {
+    variable flush
+    set lines [list "* SAMPLED LEVELS"]
+    set groups [dict create]
+    set s $first
+    foreach cell $cells {
+        set type [expr {$cell eq "zu_pbuf" ? "p" : "n"}]
+        for {set k $flush} {$k < [llength $bits]} {incr k} {
+            set tag [format %d_%02d $s $k]
+            lassign [expr {[lindex $bits $k] ? {t f} : {f t}}] high low
+            set at "at={[sample_time $s $k]*per}"
+            lappend lines ".meas tran high$tag find v(s${s}_$high) $at" ".meas tran low$tag find v(s${s}_$low) $at"
+            dict lappend groups ${type}_high high$tag
+            dict lappend groups ${type}_low low$tag
+        }
+        incr s
+    }
+    foreach type {p n} {
+        foreach rail {low high} {
+            set names [dict get $groups ${type}_$rail]
+            lappend lines ".meas tran level_${type}_${rail}_min param='[nest min $names]'"
+            lappend lines ".meas tran level_${type}_${rail}_max param='[nest max $names]'"
+        }
+    }
+    return $lines
+}
+
 # CHAIN DECK
 
 proc zu::sizing::chain_inc {{bits ""}} {
@@ -182,28 +212,7 @@ proc zu::sizing::chain_inc {{bits ""}} {
     }
     lappend lines ""
 
-    # Levels are grouped by gate type because P and N rails sit at different levels.
-    lappend lines "* SAMPLED LEVELS"
-    set groups [dict create]
-    for {set s 1} {$s < $last} {incr s} {
-        set type [expr {[lindex $chain_cells $s] eq "zu_pbuf" ? "p" : "n"}]
-        for {set k $flush} {$k < [llength $bits]} {incr k} {
-            set tag [format %d_%02d $s $k]
-            lassign [expr {[lindex $bits $k] ? {t f} : {f t}}] high low
-            set at "at={[sample_time $s $k]*per}"
-            lappend lines ".meas tran high$tag find v(s${s}_$high) $at" ".meas tran low$tag find v(s${s}_$low) $at"
-            dict lappend groups ${type}_high high$tag
-            dict lappend groups ${type}_low low$tag
-        }
-    }
-    foreach type {p n} {
-        foreach rail {low high} {
-            set names [dict get $groups ${type}_$rail]
-            lappend lines ".meas tran level_${type}_${rail}_min param='[nest min $names]'"
-            lappend lines ".meas tran level_${type}_${rail}_max param='[nest max $names]'"
-        }
-    }
-    lappend lines ""
+    lappend lines {*}[levels $bits [lrange $chain_cells 1 end-1] 1] ""
 
     # Precharge is read at the trough of period 10, or at the last trough of a shorter pattern.
     lappend lines "* PRECHARGE LEVELS"
@@ -222,6 +231,86 @@ proc zu::sizing::chain_inc {{bits ""}} {
     }
     lappend lines "* LEAST MARGIN" "* Stage 0 is the driver and is not judged."
     lappend lines ".meas tran least param='[nest min $judged]'"
+    return [join $lines \n]\n
+}
+
+# LONG CHAIN DECK
+
+proc zu::sizing::long_cell {stage} {
+    return [expr {$stage % 2 ? "zu_pbuf" : "zu_nbuf"}]
+}
+
+proc zu::sizing::long_inc {fanout {bits ""}} {
+    variable generator
+    variable flush
+    variable long_stages
+    variable steady
+    if {$bits eq ""} {
+        set bits $zu::sizing::bits
+    }
+    if {$fanout ni {1 2}} {
+        error "the long chain has a fan-out of 1 or 2, not $fanout"
+    }
+    set last $long_stages
+    set lines [list "* Written by $generator. Do not edit." [supplies] "" [pattern $bits] ""]
+
+    lappend lines "* DRIVER" "X0 in_t in_f s0_t s0_f vdd vss vpc vbp vbn [long_cell 0]" ""
+    lappend lines "* CHAIN WITH A FAN-OUT OF $fanout"
+    set outputs {s0}
+    for {set s 1} {$s <= $last + 1} {incr s} {
+        set cell [long_cell $s]
+        set previous s[expr {$s - 1}]
+        set output [expr {$s <= $last ? "s$s" : "end"}]
+        lappend lines "X$s ${previous}_t ${previous}_f ${output}_t ${output}_f vdd vss vpc vbp vbn $cell"
+        lappend outputs $output
+        if {$fanout == 2} {
+            lappend lines "XL$s ${previous}_t ${previous}_f side${s}_t side${s}_f vdd vss vpc vbp vbn $cell"
+            lappend outputs side$s
+        }
+    }
+    lappend lines ""
+
+    lappend lines "* ROUTE LOAD ON EVERY OUTPUT RAIL"
+    foreach output $outputs {
+        set upper [string toupper $output]
+        foreach rail {t f} {
+            set name $upper[string toupper $rail]
+            lappend lines "CG$name ${output}_$rail vss {c_ground}" "CV$name ${output}_$rail vpc {c_vpc}"
+        }
+    }
+    lappend lines ""
+
+    lappend lines "* DIFFERENTIAL OUTPUTS"
+    for {set s 0} {$s <= $last} {incr s} {
+        lappend lines "ED$s d$s vss s${s}_t s${s}_f 1"
+    }
+    lappend lines ""
+
+    lappend lines "* SWING AT EACH SAMPLING POINT"
+    lappend lines "* Stage s holds bit k at t = (k + 1 + s/2) T. A margin is the swing signed by the expected bit."
+    for {set s 0} {$s <= $last} {incr s} {
+        lassign [margins $bits $flush d$s $s $s] measures names
+        lappend lines {*}$measures ".meas tran least$s param='[nest min $names]'"
+    }
+    lappend lines ""
+
+    set cells {}
+    for {set s [expr {$last - $steady + 1}]} {$s <= $last} {incr s} {
+        lappend cells [long_cell $s]
+    }
+    lappend lines {*}[levels $bits $cells [expr {$last - $steady + 1}]] ""
+
+    set judged {}
+    set tail {}
+    for {set s 1} {$s <= $last} {incr s} {
+        lappend judged least$s
+        if {$s > $last - $steady} {
+            lappend tail least$s
+        }
+    }
+    lappend lines "* LEAST MARGIN" "* Stage 0 is the driver and is not judged. The steady-state margin is the least of the last stages."
+    lappend lines ".meas tran least param='[nest min $judged]'"
+    lappend lines ".meas tran steady param='[nest min $tail]'"
     return [join $lines \n]\n
 }
 

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] template.tcl]
+source [file join [file dirname [info script]] cdl.tcl]
 
 namespace eval zu {
     variable library [file dirname [file normalize [info script]]]
@@ -238,42 +239,99 @@ proc zu::mos {name type w l x {head near} {cover 100}} {
     return $geometry
 }
 
-# Places devices left to right. A "|" between two devices breaks the diffusion;
-# otherwise neighbours share the contact column between them. Returns the
-# x of every contact column in order.
-proc zu::chain {x0 items} {
+# Plans a row of devices from left to right, starting with the diffusion edge
+# at x0. A "|" between two devices breaks the diffusion by 0.21 um ("|0.1" by
+# 0.1 um more); otherwise neighbours share the contact column between them.
+# Returns a dict device -> gate x, and the contact columns in order.
+proc zu::chain_plan {x0 items} {
     variable diff_end
     variable contact_from_gate
+    set gates [dict create]
     set columns {}
-    set x $x0
+    set edge $x0
     set previous ""
-    set gap 0
+    set gap ""
     foreach item $items {
-        if {$item eq "|"} {
-            set gap 1
+        if {[string index $item 0] eq "|"} {
+            set extra [string range $item 1 end]
+            if {$extra eq ""} { set extra 0 }
+            need_number "break" $extra 0
+            set gap [expr {0.21 + $extra}]
             continue
         }
         lassign $item name type w l head cover
-        if {$head eq ""} { set head near }
-        if {$cover eq ""} { set cover 100 }
+        if {$previous ne "" && $gap eq "" && ($w != $last_w || $type ne $last_type)} {
+            error "devices $last_name and $name share a diffusion but differ in width or type"
+        }
+        set last_name $name
+        set last_w $w
+        set last_type $type
         set half [expr {$l / 2.0}]
         if {$previous eq ""} {
-            set gate [expr {$x + $half + $diff_end}]
-        } elseif {$gap} {
-            set gate [expr {$x + 0.21 + $half + $diff_end}]
+            set gate [expr {$edge + $half + $diff_end}]
+        } elseif {$gap ne ""} {
+            set gate [expr {$edge + $gap + $half + $diff_end}]
         } else {
             set gate [expr {$previous + $half + $contact_from_gate}]
         }
-        set geometry [zu::mos $name $type $w $l [zu::template::snap $gate] $head $cover]
-        if {$previous eq "" || $gap} {
-            lappend columns [dict get $geometry left]
+        set gate [zu::template::snap $gate]
+        dict set gates $name $gate
+        if {$previous eq "" || $gap ne ""} {
+            lappend columns [expr {$gate - $half - $contact_from_gate}]
         }
-        lappend columns [dict get $geometry right]
-        set x [lindex [dict get $geometry diff] 2]
-        set previous [dict get $geometry right]
-        set gap 0
+        set previous [expr {$gate + $half + $contact_from_gate}]
+        lappend columns $previous
+        set edge [expr {$gate + $half + $diff_end}]
+        set gap ""
+    }
+    return [list $gates $columns]
+}
+
+# Places the planned row and returns its contact columns.
+proc zu::chain {x0 items} {
+    lassign [zu::chain_plan $x0 $items] gates columns
+    foreach item $items {
+        if {[string index $item 0] eq "|"} continue
+        lassign $item name type w l head cover
+        if {$head eq ""} { set head near }
+        if {$cover eq ""} { set cover 100 }
+        zu::mos $name $type $w $l [dict get $gates $name] $head $cover
     }
     return $columns
+}
+
+# Widens the last break before device so that its gate lands on a Metal2 track.
+proc zu::align_break {x0 items device} {
+    set pitch $zu::template::m2_pitch
+    set index -1
+    set position 0
+    foreach item $items {
+        if {[string index $item 0] eq "|"} {
+            set index $position
+        } elseif {[lindex $item 0] eq $device} {
+            break
+        }
+        incr position
+    }
+    if {$index < 0} {
+        error "no break before $device to widen"
+    }
+    set extra [string range [lindex $items $index] 1 end]
+    if {$extra eq ""} { set extra 0 }
+    lassign [zu::chain_plan $x0 $items] gates
+    set gate [dict get $gates $device]
+    set shift [expr {ceil(($gate - 1e-9) / $pitch) * $pitch - $gate}]
+    lset items $index [format "|%.3f" [zu::template::snap [expr {$extra + $shift}]]]
+    return $items
+}
+
+# The least start, from x_min on, that puts the gate of device on a Metal2 track.
+proc zu::align_start {x_min items device} {
+    set pitch $zu::template::m2_pitch
+    lassign [zu::chain_plan $x_min $items] gates
+    set gate [dict get $gates $device]
+    set shift [expr {ceil(($gate - 1e-9) / $pitch) * $pitch - $gate}]
+    return [zu::template::snap [expr {$x_min + $shift}]]
 }
 
 proc zu::device {name key} {
@@ -288,6 +346,24 @@ proc zu::device {name key} {
 proc zu::strip {x y0 y1} {
     variable strip_half
     rect metal1 [expr {$x - $strip_half}] [expr {min($y0, $y1)}] [expr {$x + $strip_half}] [expr {max($y0, $y1)}]
+}
+
+# Joins the facing contact columns of two devices across a break in the
+# diffusion, at the height of the shorter strip, which must meet the other.
+proc zu::bridge {left_device right_device} {
+    variable strip_half
+    lassign [zu::device $left_device strip] a0 a1
+    lassign [zu::device $right_device strip] b0 b1
+    if {$a1 - $a0 <= $b1 - $b0} {
+        lassign [list $a0 $a1] y0 y1
+    } else {
+        lassign [list $b0 $b1] y0 y1
+    }
+    if {min($a1, $b1) - max($a0, $b0) <= 0} {
+        error "the strips of $left_device and $right_device do not meet"
+    }
+    rect metal1 [expr {[zu::device $left_device right] - $strip_half}] $y0 \
+        [expr {[zu::device $right_device left] + $strip_half}] $y1
 }
 
 # Metal1 over a contact column that must stand alone: widened about x where

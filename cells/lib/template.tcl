@@ -332,21 +332,20 @@ proc zu::template::check {shapes width {stripe_names {}}} {
 
 # PIN TRACKS
 
-# The two Metal2 tracks that a pin at x = centre must cross: the two either side
-# of it, or the one under it (within 0.10 um) and its neighbour on the given side.
+# The two Metal2 tracks that a pin at x = centre crosses: the one under it
+# (within 0.10 um) and its neighbour on the given side.
 proc zu::template::pin_tracks {centre side} {
     variable m2_pitch
     if {![string is double -strict $centre]} {
         error "pin centre must be a number, got '$centre'"
     }
     set nearest [expr {round($centre / $m2_pitch) * $m2_pitch}]
-    if {abs($nearest - $centre) <= 0.10 + 1e-9} {
-        switch -- $side {
-            right { return [list $nearest [expr {$nearest + $m2_pitch}]] }
-            left { return [list [expr {$nearest - $m2_pitch}] $nearest] }
-            default { error "side must be left or right, got '$side'" }
-        }
+    if {abs($nearest - $centre) > 0.10 + 1e-9} {
+        error "pin at x $centre is [format %.3f [expr {abs($nearest - $centre)}]] um from the nearest Metal2 track"
     }
-    set below [expr {floor($centre / $m2_pitch) * $m2_pitch}]
-    return [list $below [expr {$below + $m2_pitch}]]
+    switch -- $side {
+        right { return [list $nearest [expr {$nearest + $m2_pitch}]] }
+        left { return [list [expr {$nearest - $m2_pitch}] $nearest] }
+        default { error "side must be left or right, got '$side'" }
+    }
 }
