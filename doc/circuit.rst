@@ -335,8 +335,45 @@ be negative because bit 5 is a 0. A gain of 2 in the differential source, a
 sample on the wrong edge or a turned sense therefore fails the case. The run
 takes about 11 s of ngspice on one thread.
 
+Extracted cells
+---------------
+
+The decks named ``x_*`` run the long chains on the netlists that
+``signoff extract`` writes from the generated layouts (``make extract``,
+then ``benches/sizing/run.sh x_long1_typ_200.sp`` and so on). The cells then
+carry their own wiring, so each output rail gets only the route beyond the
+cell: 0.5 fF to ground for a fan-out of one and 1.5 fF for a fan-out of two,
+and no added capacitance to VPC. The figures below are from one run of the
+four decks on the layouts of this commit (3 min 21 s of wall time).
+
+================  ===============  ========  =============  ================
+Deck              Corner           Fan-out   Steady (V)     First wrong bit
+================  ===============  ========  =============  ================
+x_long1_typ_200   typ_1p20V_25C    1         -0.415         stage 7
+x_long1_slow_100  slow_1p08V_125C  1         0.171          none
+x_long2_typ_200   typ_1p20V_25C    2         0.351          none
+x_long2_slow_100  slow_1p08V_125C  2         0.358          none
+================  ===============  ========  =============  ================
+
+Every extracted chain misses the 0.40 V threshold, and with a fan-out of one
+at typ_1p20V_25C the chain gives wrong bits from stage 7 on. The extraction
+adds two couplings that the schematic benches do not model well: 0.5 fF to
+0.55 fF between Y_T and Y_F of each cell, and 0.3 fF to 0.6 fF from each
+output to VPC. Most of both lies between the gates of the pair and the
+switches and the contact columns beside them, which any compact layout of
+this netlist has. In scratch runs of x_long1_typ_200 with these capacitors
+taken out of the netlist, the steady margin came to 0.313 V without the
+Y_T to Y_F coupling, 0.374 V without the coupling to VPC and 0.408 V without
+both. Those edited netlists are not kept, so these three figures are
+pointers for the next sizing and not results.
+
 Misses and caveats
 ------------------
+
+- With the extracted layouts the long chains miss the threshold at both
+  corners, and a fan-out of one fails at typ_1p20V_25C (Extracted cells
+  above). The sizes were chosen on schematic runs and must be chosen again
+  with the cells' own parasitics in the loop.
 
 - With a fan-out of one and the lightest real load, the steady-state margin
   misses the 0.40 V threshold at both rated corners, by 44 mV at

@@ -179,10 +179,16 @@ numbers.
        stage chain of the first study hid this because its input levels came
        from an ideal source. The block's LFSR loop is 32 gates deep.
      - high
-     - See the circuit note, Sizes, for the long-chain study and the sizes
-       that came of it.
-     - The long-chain decks of the sizing study at both corners and two
-       loads. Later the cascade bench and the block bench.
+     - Open. A long-chain bench (16 stages, two loads, both corners) was
+       added and the sizes chosen again on it. In schematic runs a fan-out of
+       two now holds 0.414 V (typ) and 0.402 V (slow), but a fan-out of one
+       settles at 0.356 V and 0.360 V. On the extracted layouts every long
+       chain misses, and a fan-out of one at typ gives wrong bits from stage
+       7, because of the coupling between Y_T and Y_F and from the outputs
+       to VPC. The misses stand in signoff/pending under the swing rows.
+     - Decks long1, long2 and x_long1, x_long2 of the sizing study (circuit
+       note, Results and Extracted cells). Later the cascade bench and the
+       block bench.
    * - R2
      - A one-site cell alone fails pSD.k, because the pSD of its substrate tie
        is 0.62 x 0.36 um, and Magic grows that pSD by only 0.03 um.

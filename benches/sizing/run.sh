@@ -15,13 +15,25 @@ fi
 tclsh "$here/decks.tcl" "$out"
 
 # RUN FOLDERS
+# Decks named x_* run on the netlists that signoff extracts from the layouts.
 for deck in "$@"; do
     name=$(basename "$deck" .sp)
     dir=$out/$name
     rm -rf "$dir"
     mkdir -p "$dir"
     cp "$spiceinit" "$dir/.spiceinit"
-    cp "$here/$name.sp" "$here"/*.inc "$out/zuphase_cells.spice" "$dir/"
+    cp "$here/$name.sp" "$here"/*.inc "$dir/"
+    case $name in
+        x_*)
+            for cell in zu_pbuf zu_nbuf; do
+                test -s "$root/build/extracted/$cell.spice" || { echo "$name: no build/extracted/$cell.spice, run make extract first"; exit 1; }
+            done
+            cat "$root/build/extracted/zu_pbuf.spice" "$root/build/extracted/zu_nbuf.spice" > "$dir/zuphase_cells.spice"
+            ;;
+        *)
+            cp "$out/zuphase_cells.spice" "$dir/"
+            ;;
+    esac
 done
 
 # SIMULATION
