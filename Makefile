@@ -5,7 +5,7 @@ CELLS := zu_pbuf zu_nbuf zu_tap
 CONFIG := signoff/zuphase.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATOR := cells/lib/make_cell.tcl
-LIBRARY := $(wildcard cells/lib/*.tcl)
+LIBRARY := $(wildcard cells/lib/*.tcl cells/lib/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -19,7 +19,8 @@ all: cells extract lef signoff
 cells: $(GDS)
 
 # Magic can exit 0 after a Tcl error, so the old views are removed first and every view is required afterwards.
-build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/%.tcl $(GENERATOR) $(LIBRARY)
+# The generators read their device sizes from the CDL, so it is a prerequisite too.
+build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/%.tcl cells/%.cdl $(GENERATOR) $(LIBRARY)
 	@mkdir -p build/gds build/mag build/lef build/log
 	@rm -f build/gds/$*.gds build/mag/$*.mag build/lef/$*.lef
 	@echo "magic $*"
