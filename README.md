@@ -48,13 +48,13 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 
 ## CI stage times
 
-Measured one stage after another on a clean clone of commit 854bf79, on the 8-core CI machine. The whole `.ci/run` took 28 s of wall time and 63 s of CPU time there.
+Measured one stage after another on a clean clone of commit de359bd, on the 8-core CI machine. The whole `.ci/run` took 26 s of wall time and 58 s of CPU time there.
 
 | Stage | Command | Wall time | CPU time |
 |---|---|---|---|
-| unit tests | `tclsh tests/all.tcl` | 16.0 s | 16.0 s |
-| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 0.8 s | 1.9 s |
-| extract | `make extract` | 1.1 s | 2.4 s |
-| signoff run, faults included | `signoff run signoff/zuphase.toml` | 13.8 s | 48.4 s |
+| unit tests | `tclsh tests/all.tcl` | 13.2 s | 13.2 s |
+| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 0.7 s | 1.9 s |
+| extract | `make extract` | 1.1 s | 2.5 s |
+| signoff run, faults included | `signoff run signoff/zuphase.toml` | 13.4 s | 44.1 s |
 
-Most of the unit-test time is the one ngspice run of the swing cross-check.
+Most of the unit-test time is the one ngspice run of the swing cross-check. The sizing study is not part of CI. On the same machine `benches/sizing/run.sh` took 4 min 33 s for its schematic decks, and the four `x_long*` decks on the extracted cells took 3 min 21 s.
