@@ -1,4 +1,4 @@
-zu::begin zu_tap
+zu::begin zu_tap -class "CORE WELLTAP"
 zu::fit 0.84
 
 zu::finish $outdir {}

@@ -95,6 +95,9 @@ VBP     Metal3 stripe   input       ANALOG, a bias that carries only gate curren
 VBN     Metal3 stripe   input       ANALOG, as VBP
 ======  ==============  ==========  ==========================================
 
+In the LEF every cell is CLASS CORE on CoreSite with SYMMETRY X Y, and zu_tap
+is CORE WELLTAP.
+
 The LEF USE does not make a net special in OpenROAD. The block's PDN script
 must connect VPC, VBP and VBN with ``add_global_connection -power`` to straps
 of their own, never to the rails, so that neither router wires them as

@@ -8,6 +8,7 @@ namespace eval zu {
     variable rows {}
     variable devices {}
     variable pins {}
+    variable lef_class CORE
     variable counter 0
 
     # Offsets from the generator's own layout (sg13g2::sg13_lv_*mos with nf 1)
@@ -125,6 +126,7 @@ proc zu::begin {name args} {
     variable cell $name
     variable width 0
     variable rows [dict create n_top 1.14 p_bottom 2.06]
+    variable lef_class CORE
     variable devices [dict create]
     variable pins [dict create]
     variable counter 0
@@ -132,6 +134,7 @@ proc zu::begin {name args} {
         switch -- $key {
             -n_top { dict set rows n_top $value }
             -p_bottom { dict set rows p_bottom $value }
+            -class { set lef_class $value }
             default { error "zu::begin: unknown option '$key'" }
         }
     }
@@ -439,6 +442,7 @@ proc zu::finish {outdir signals} {
     variable cell
     variable width
     variable pins
+    variable lef_class
     if {$width <= 0} {
         error "cell $cell has no width: call zu::fit first"
     }
@@ -476,7 +480,7 @@ proc zu::finish {outdir signals} {
 
     set h $zu::template::height
     magic::property FIXED_BBOX "0 0 $w $h"
-    magic::property LEFclass CORE
+    magic::property LEFclass $lef_class
     magic::property LEFsite CoreSite
     magic::property LEFsymmetry "X Y"
 
