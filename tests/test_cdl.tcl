@@ -37,7 +37,7 @@ foreach {label text pattern} {
     "a missing subcircuit"     ".SUBCKT zu_y A\n.ENDS\n"                                            "*no subcircuit zu_x*"
     "a subcircuit with no device" ".SUBCKT zu_x A\n.ENDS\n"                                         "*has no transistors*"
     "a device of another model" ".SUBCKT zu_x A\nMN1 A A A A nfet w=1u l=1u\n.ENDS\n"               "*not sg13_lv_nmos or sg13_lv_pmos*"
-    "a device with three nodes" ".SUBCKT zu_x A\nMN1 A A A sg13_lv_nmos w=1u l=1u\n.ENDS\n"         "*four nodes*"
+    "a device with three nodes" ".SUBCKT zu_x A\nMN1 A A A sg13_lv_nmos w=1u l=1u\n.ENDS\n"         "*fewer than six fields*"
     "a device without a length" ".SUBCKT zu_x A\nMN1 A A A A sg13_lv_nmos w=1u m=1\n.ENDS\n"         "*has no l*"
     "a size that is a word"    ".SUBCKT zu_x A\nMN1 A A A A sg13_lv_nmos w=wide l=1u\n.ENDS\n"       "*not a number*"
     "a multiplier of two"      ".SUBCKT zu_x A\nMN1 A A A A sg13_lv_nmos m=2 w=1u l=1u\n.ENDS\n"     "*m=2*"
@@ -52,7 +52,7 @@ foreach {label text pattern} {
 }
 
 case "cdl: a missing file fails" {
-    expect_error "*cannot read*" { zu::cdl::read_sizes [file join $root cells zu_missing.cdl] zu_missing }
+    expect_error "*no CDL file*" { zu::cdl::read_sizes [file join $root cells zu_missing.cdl] zu_missing }
 }
 
 case "cdl: a device split in two keeps its length and halves its width" {

@@ -88,16 +88,16 @@ case "sizing: the stack switches are gated by VSW and the unused bias pin is dro
 
 case "sizing: a CDL without the cell fails" {
     set path [sizing_file other.cdl ".SUBCKT zu_other A VDD\nMN1 A A VDD VDD sg13_lv_nmos\n.ENDS\n"]
-    expect_error "*no subcircuit zu_pbuf*" { zu::sizing::read_cdl $path zu_pbuf }
+    expect_error "*no subcircuit zu_pbuf*" { zu::cdl::read $path zu_pbuf }
 }
 
 case "sizing: a CDL device line with five fields fails" {
     set path [sizing_file short.cdl ".SUBCKT zu_pbuf A VDD\nMP1 A A VDD VDD\n.ENDS\n"]
-    expect_error "*fewer than six fields*" { zu::sizing::read_cdl $path zu_pbuf }
+    expect_error "*fewer than six fields*" { zu::cdl::read $path zu_pbuf }
 }
 
 case "sizing: a missing CDL file fails" {
-    expect_error "*no CDL file*" { zu::sizing::read_cdl [file join $sizing_files absent.cdl] zu_pbuf }
+    expect_error "*no CDL file*" { zu::cdl::read [file join $sizing_files absent.cdl] zu_pbuf }
 }
 
 # LOG READER

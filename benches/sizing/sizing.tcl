@@ -1,3 +1,7 @@
+set library [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] cells lib]
+source [file join $library template.tcl]
+source [file join $library cdl.tcl]
+
 namespace eval zu::sizing {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -12,46 +16,6 @@ namespace eval zu::sizing {
 
 # CELL NETLIST
 
-# Returns the ports and device lines of one subcircuit of a CDL file.
-proc zu::sizing::read_cdl {path cell} {
-    if {![file exists $path]} {
-        error "no CDL file $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-
-    set ports {}
-    set devices {}
-    set inside 0
-    set found 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
-            set inside [expr {$name eq $cell}]
-            if {$inside} {
-                set ports $rest
-                set found 1
-            }
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set inside 0
-        } elseif {$inside && [string match M* $line]} {
-            if {[llength $line] < 6} {
-                error "device line '$line' of $cell has fewer than six fields"
-            }
-            lassign $line name drain gate source bulk model
-            lappend devices [list $name $drain $gate $source $bulk $model [lrange $line 6 end]]
-        }
-    }
-    if {!$found} {
-        error "$path has no subcircuit $cell"
-    }
-    if {![llength $devices]} {
-        error "$cell in $path has no devices"
-    }
-    return [list $ports $devices]
-}
-
 # The kit's devices are subcircuits, so every CDL device becomes an X instance.
 proc zu::sizing::device_line {name drain gate source bulk model parameters} {
     return [join [concat X$name $drain $gate $source $bulk $model $parameters] " "]
@@ -62,7 +26,7 @@ proc zu::sizing::cell_netlist {} {
     variable generator
     set lines [list "* Written by $generator from cells/zu_pbuf.cdl and cells/zu_nbuf.cdl. Do not edit."]
     foreach cell {zu_pbuf zu_nbuf} {
-        lassign [read_cdl [file join $root cells $cell.cdl] $cell] ports devices
+        lassign [zu::cdl::read [file join $root cells $cell.cdl] $cell] ports devices
         lappend lines ".SUBCKT $cell $ports"
         foreach device $devices {
             lappend lines [device_line {*}$device]
@@ -325,7 +289,7 @@ proc zu::sizing::stack_subckt {kind {cdl ""}} {
     if {$cdl eq ""} {
         set cdl [file join $root cells $cell.cdl]
     }
-    lassign [read_cdl $cdl $cell] ports devices
+    lassign [zu::cdl::read $cdl $cell] ports devices
 
     set name zu_${kind}stack3
     set index [lsearch -exact $ports $unused]

@@ -13,9 +13,11 @@ proc zu::cdl::microns {text} {
     }
 }
 
-# Returns a dict device -> {type w l} in um for the transistors of one subcircuit.
-proc zu::cdl::sizes {text cell} {
-    set sizes [dict create]
+# Returns the ports of one subcircuit and its transistors, each as
+# {name drain gate source bulk model parameters}.
+proc zu::cdl::subckt {text cell} {
+    set ports {}
+    set devices {}
     set inside 0
     set found 0
     set lineno 0
@@ -27,7 +29,10 @@ proc zu::cdl::sizes {text cell} {
         set first [string toupper [lindex $words 0]]
         if {$first eq ".SUBCKT"} {
             set inside [expr {[lindex $words 1] eq $cell}]
-            if {$inside} { set found 1 }
+            if {$inside} {
+                set ports [lrange $words 2 end]
+                set found 1
+            }
             continue
         }
         if {$first eq ".ENDS"} {
@@ -35,60 +40,79 @@ proc zu::cdl::sizes {text cell} {
             continue
         }
         if {!$inside} continue
-        if {![string match -nocase "M*" $first]} {
+        if {![string match "M*" $first]} {
             error "line $lineno: only transistors are expected in $cell, got '$line'"
         }
-        if {[llength $words] < 8} {
-            error "line $lineno: a transistor needs four nodes, a model and its sizes: '$line'"
+        if {[llength $words] < 6 || [lsearch -glob [lrange $words 1 5] "*=*"] >= 0} {
+            error "line $lineno: device line '$line' of $cell has fewer than six fields before its parameters"
         }
-        set name [lindex $words 0]
-        switch -- [lindex $words 5] {
+        lassign $words name drain gate source bulk model
+        lappend devices [list $name $drain $gate $source $bulk $model [lrange $words 6 end]]
+    }
+    if {!$found} {
+        error "no subcircuit $cell"
+    }
+    if {![llength $devices]} {
+        error "subcircuit $cell has no transistors"
+    }
+    return [list $ports $devices]
+}
+
+proc zu::cdl::load {path} {
+    if {![file readable $path]} {
+        error "no CDL file $path"
+    }
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+    return $text
+}
+
+proc zu::cdl::read {path cell} {
+    return [subckt [load $path] $cell]
+}
+
+# Returns a dict device -> {type w l} in um for the transistors of one subcircuit.
+proc zu::cdl::sizes {text cell} {
+    lassign [subckt $text $cell] - devices
+    set sizes [dict create]
+    foreach device $devices {
+        lassign $device name - - - - model words
+        switch -- $model {
             sg13_lv_nmos { set type nmos }
             sg13_lv_pmos { set type pmos }
-            default { error "line $lineno: $name has model '[lindex $words 5]', not sg13_lv_nmos or sg13_lv_pmos" }
+            default { error "$name has model '$model', not sg13_lv_nmos or sg13_lv_pmos" }
         }
         set parameters [dict create]
-        foreach word [lrange $words 6 end] {
+        foreach word $words {
             if {![regexp {^([a-zA-Z]+)=(\S+)$} $word -> key value]} {
-                error "line $lineno: cannot read '$word'"
+                error "$name: cannot read '$word'"
             }
             dict set parameters [string tolower $key] $value
         }
         foreach key {w l} {
             if {![dict exists $parameters $key]} {
-                error "line $lineno: $name has no $key"
+                error "$name has no $key"
             }
         }
         if {[dict exists $parameters m] && [dict get $parameters m] ne "1"} {
-            error "line $lineno: $name has m=[dict get $parameters m]; draw each device once"
+            error "$name has m=[dict get $parameters m]; draw each device once"
         }
         if {[dict exists $parameters ng] && [dict get $parameters ng] ne "1"} {
-            error "line $lineno: $name has ng=[dict get $parameters ng]; the generator reads single fingers"
+            error "$name has ng=[dict get $parameters ng]; the generator reads single fingers"
         }
         if {[dict exists $sizes $name]} {
-            error "line $lineno: $name appears twice"
+            error "$name appears twice"
         }
         set w [zu::template::snap [microns [dict get $parameters w]]]
         set l [zu::template::snap [microns [dict get $parameters l]]]
         dict set sizes $name [list $type $w $l]
     }
-    if {!$found} {
-        error "no subcircuit $cell"
-    }
-    if {![dict size $sizes]} {
-        error "subcircuit $cell has no transistors"
-    }
     return $sizes
 }
 
 proc zu::cdl::read_sizes {path cell} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [sizes $text $cell]
+    return [sizes [load $path] $cell]
 }
 
 # Replaces one device by parts of equal width, named A, B and so on, which LVS merges again.
