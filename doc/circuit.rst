@@ -344,7 +344,7 @@ then ``benches/sizing/run.sh x_long1_typ_200.sp`` and so on). The cells then
 carry their own wiring, so each output rail gets only the route beyond the
 cell: 0.5 fF to ground for a fan-out of one and 1.5 fF for a fan-out of two,
 and no added capacitance to VPC. The figures below are from one run of the
-four decks on the layouts of this commit (3 min 21 s of wall time).
+four decks on the layouts of commit 17eadd4 (3 min 21 s of wall time).
 
 ================  ===============  ========  =============  ================
 Deck              Corner           Fan-out   Steady (V)     First wrong bit

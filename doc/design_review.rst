@@ -165,7 +165,8 @@ numbers.
    * - T2
      - Magic draws pSD only around diffusion, so the pSD islands of a cell
        made notches of 0.01 to 0.23 um against the kit's band and against
-       each other (pSD.b, 38 places in the abutment array).
+       each other (pSD.b, 38 places in the abutment array of a whole
+       signoff run before the band was added).
      - high
      - A KLayout step adds the kit's pSD band (y 1.76 to 3.60) and tie pSD to
        the GDS after Magic, and refuses a cell whose own pSD lies outside
