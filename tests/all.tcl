@@ -46,7 +46,15 @@ proc expect_near {got want {tolerance 1e-6}} {
     }
 }
 
-foreach file [lsort [glob -directory $here test_*.tcl]] {
+# Test files named on the command line run alone, for quick work on one part.
+set files [lsort [glob -directory $here test_*.tcl]]
+if {[llength $argv]} {
+    set files {}
+    foreach name $argv {
+        lappend files [file join $here [file tail $name]]
+    }
+}
+foreach file $files {
     source $file
 }
 

@@ -2,15 +2,10 @@ import sys
 
 import klayout.db as db
 
-# The kit's pSD over the pMOS row and over the substrate tie, 0.07 um past each
-# cell edge as in its own cells (um)
-BAND_Y = (1.76, 3.60)
-TIE_Y = (-0.18, 0.18)
-OVERHANG = 0.07
 PSD = (14, 0)
 
 
-def add_band(path, cell_name, width):
+def add_band(path, cell_name, width, BAND_Y, TIE_Y, OVERHANG):
     layout = db.Layout()
     layout.read(path)
     if not layout.has_cell(cell_name):
@@ -36,6 +31,7 @@ def add_band(path, cell_name, width):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: implant.py GDS CELL WIDTH_UM")
-    add_band(sys.argv[1], sys.argv[2], float(sys.argv[3]))
+    if len(sys.argv) != 9:
+        raise SystemExit("usage: implant.py GDS CELL WIDTH BAND_LOW BAND_HIGH TIE_LOW TIE_HIGH OVERHANG (um)")
+    numbers = [float(word) for word in sys.argv[3:]]
+    add_band(sys.argv[1], sys.argv[2], numbers[0], tuple(numbers[1:3]), tuple(numbers[3:5]), numbers[5])

@@ -507,6 +507,7 @@ proc zu::finish {outdir signals} {
     if {[info exists ::env(PYTHON_EXE)]} {
         set python $::env(PYTHON_EXE)
     }
-    exec $python [file join $zu::library implant.py] $gds $cell $w
+    exec $python [file join $zu::library implant.py] $gds $cell $w \
+        {*}$zu::template::psd_band {*}$zu::template::psd_tie $zu::template::psd_overhang
     magic::lef write [file join $outdir lef $cell.lef] -nomaster
 }

@@ -25,6 +25,11 @@ namespace eval zu::template {
     variable nwell {1.75 4.17}
     variable nwell_overhang 0.24
 
+    # Kit pSD, added to the GDS after Magic
+    variable psd_band {1.76 3.60}       ;# over the pMOS row
+    variable psd_tie {-0.18 0.18}       ;# over the substrate tie
+    variable psd_overhang 0.07          ;# past each cell edge
+
     # Diffusion of each type stays in its band, which keeps the implant edges fixed.
     # The nMOS band starts 0.30 um above the tie strip's pSD (pSD.j).
     variable pdiff_band {2.06 3.24}
