@@ -122,6 +122,103 @@ case "template: a missing stripe is refused" {
     refused $shapes "VBP stripe *"
 }
 
+# TEMPLATE LIMITS
+
+proc replaced {shapes layer index box} {
+    set boxes [dict get $shapes $layer]
+    lset boxes $index $box
+    dict set shapes $layer $boxes
+    return $shapes
+}
+
+# The cell at a limit passes, and the cell one grid step past it has exactly the one fault.
+proc limit {at past fault {width 1.44}} {
+    expect_equal [zu::template::check $at $width] {}
+    expect_equal [zu::template::check $past $width] [list $fault]
+}
+
+foreach {where index box} {
+    "left of the cell"   0 {-0.005 -0.22 1.44 0.22}
+    "right of the cell"  0 {0 -0.22 1.445 0.22}
+    "below the VSS rail" 0 {0 -0.225 1.44 0.22}
+    "above the VDD rail" 1 {0 3.56 1.44 4.005}
+} {
+    case "template: Metal1 one grid step $where is refused" {
+        set cell [template_cell]
+        limit $cell [replaced $cell metal1 $index $box] "Metal1 at {$box} lies outside the cell or beyond a rail"
+    }
+}
+
+foreach {where box} {
+    "past its left overhang"  {-0.245 1.75 1.68 4.17}
+    "past its right overhang" {-0.24 1.75 1.685 4.17}
+    "below its band"          {-0.24 1.745 1.68 4.17}
+    "above its band"          {-0.24 1.75 1.68 4.175}
+} {
+    case "template: NWell one grid step $where is refused" {
+        set cell [template_cell]
+        limit $cell [replaced $cell nwell 0 $box] "NWell at {$box} lies outside its band"
+    }
+}
+
+# tie strip cover
+foreach {kind layer where at past} {
+    ptap psubdiff "one grid step short of the left edge"
+        {{0 -0.15 1.44 0.15}} {{0.005 -0.15 1.44 0.15}}
+    ptap psubdiff "with a gap of one grid step"
+        {{0 -0.15 0.72 0.15} {0.72 -0.15 1.44 0.15}} {{0 -0.15 0.72 0.15} {0.725 -0.15 1.44 0.15}}
+    ptap psubdiff "one grid step thinner than its band"
+        {{0 -0.15 1.44 0.15}} {{0 -0.145 1.44 0.15}}
+    ntap nsubdiff "one grid step short of the right edge"
+        {{0 3.63 1.44 3.93}} {{0 3.63 1.435 3.93}}
+    ntap nsubdiff "with a gap of one grid step"
+        {{0 3.63 0.72 3.93} {0.72 3.63 1.44 3.93}} {{0 3.63 0.72 3.93} {0.725 3.63 1.44 3.93}}
+    ntap nsubdiff "one grid step thinner than its band"
+        {{0 3.63 1.44 3.93}} {{0 3.63 1.44 3.925}}
+} {
+    case "template: $kind strip $where is refused" {
+        set cell [template_cell]
+        set band [dict get {ptap {-0.15 to 0.15} ntap {3.63 to 3.93}} $kind]
+        limit [dict replace $cell $layer $at] [dict replace $cell $layer $past] \
+            "$kind strip does not cover y $band across the cell"
+    }
+}
+
+# tie strip band
+foreach {kind layer where box band} {
+    ptap psubdiff below {0 -0.155 1.44 0.15} {-0.15 to 0.15}
+    ptap psubdiff above {0 -0.15 1.44 0.155} {-0.15 to 0.15}
+    ntap nsubdiff below {0 3.625 1.44 3.93}  {3.63 to 3.93}
+    ntap nsubdiff above {0 3.63 1.44 3.935}  {3.63 to 3.93}
+} {
+    case "template: $kind strip one grid step $where its band is refused" {
+        set cell [template_cell]
+        limit $cell [replaced $cell $layer 0 $box] "$kind at {$box} lies outside y $band"
+    }
+}
+
+# diffusion band
+foreach {name kind where at past band} {
+    pMOS pdiff "above its band"      {0.12 2.06 1.32 3.24} {0.12 2.06 1.32 3.245} {2.06 to 3.24}
+    nMOS ndiff "below its band"      {0.12 0.48 1.32 1.14} {0.12 0.475 1.32 1.14} {0.48 to 1.44}
+    pMOS pdiff "left of the cell"    {0 2.06 1.32 2.36}    {-0.005 2.06 1.32 2.36} {2.06 to 3.24}
+    pMOS pdiff "right of the cell"   {0.12 2.06 1.44 2.36} {0.12 2.06 1.445 2.36} {2.06 to 3.24}
+    nMOS ndiff "left of the cell"    {0 0.70 1.32 1.14}    {-0.005 0.70 1.32 1.14} {0.48 to 1.44}
+    nMOS ndiff "right of the cell"   {0.12 0.70 1.44 1.14} {0.12 0.70 1.445 1.14} {0.48 to 1.44}
+} {
+    case "template: $name diffusion one grid step $where is refused" {
+        set cell [template_cell]
+        limit [replaced $cell $kind 0 $at] [replaced $cell $kind 0 $past] "$kind at {$past} lies outside y $band"
+    }
+}
+
+# width
+foreach {name width} {zero 0 "minus two sites" -0.96} {
+    case "template: a width of $name is refused" {
+        expect_equal [zu::template::check [template_cell $width] $width] [list "width $width is not positive"]
+    }
+}
+
 # COVERAGE
 
 case "coverage: a gap in the lowest slab gives the least cover" {

@@ -249,7 +249,9 @@ proc zu::template::check {shapes width {stripe_names {}}} {
     set eps 1e-6
 
     set sites [expr {$width / $site}]
-    if {abs($sites - round($sites)) > $eps || $width <= 0} {
+    if {$width <= 0} {
+        lappend faults "width $width is not positive"
+    } elseif {abs($sites - round($sites)) > $eps} {
         lappend faults "width $width is not a whole number of sites"
     } elseif {round($sites) < $least_sites} {
         lappend faults "width $width is under the $least_sites-site minimum"
