@@ -5,8 +5,7 @@ Every zuphase cell is built on the kit's CoreSite, so zuphase rows share the
 floorplan of the ORFS platform and abut the kit's own cells in every flip. The
 numbers below are fixed in ``cells/lib/template.tcl``. The generator library
 paints the rails, stripes, well and tie strips itself, and refuses a cell whose
-saved layout moves any of them (``zu::template::check``). The unit tests move
-each edge by one 5 nm grid step in both directions and expect a refusal.
+saved layout moves any of them (``zu::template::check``).
 
 Coordinates are in um from the lower left corner of the cell. Flipped rows
 share their rails, so a rail or strip centred on an edge is half in each row.
@@ -114,3 +113,37 @@ Port order
 The CDL lists the signal ports first, then VDD, VSS, VPC, VBP and VBN. A P cell
 leaves VBN unconnected inside and an N cell leaves VBP unconnected, so every
 stripe still runs through every cell.
+
+Template check
+--------------
+
+``zu::template::check`` returns one fault for every item of a saved layout
+that leaves the template, and an empty list for a cell that keeps it. The
+unit tests in ``tests/test_template.tcl`` start from a three-site cell
+(1.44 um) that holds exactly the template and passes. Cases about the width
+draw the same template at their own width.
+
+In the following cases one edge is placed one 5 nm grid step past its limit.
+The same cell with that edge exactly at the limit must pass, and the planted
+cell must return exactly one fault with its full text.
+
+- Metal1 past either cell edge, below the VSS rail and above the VDD rail
+- NWell past each of its four edges
+- each tie strip below and above its band
+- each tie strip one step short of a cell edge, one step thinner than its
+  band, or split by a one-step gap, which must give only the fault that the
+  strip does not cover its band
+- pMOS diffusion above its band, nMOS diffusion below its band, and each of
+  them past either cell edge
+
+A width of zero and a width of minus two sites must each return exactly the
+fault that the width is not positive.
+
+The remaining cases only require a fault that matches a pattern naming the
+item, beside any others. They move each rail, each stripe, each tie strip and
+the NWell up and down by one step, cut the VSS rail one step short of the left
+cell edge, place pMOS diffusion one step below its band and nMOS diffusion one
+step above its band, and add Metal3 outside the stripes. A missing stripe, a
+one-site cell and a width off the site grid are refused in the same way. A
+two-site cell passes, and so does a cell whose VPC stripe is drawn in three
+pieces.
