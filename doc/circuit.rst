@@ -152,7 +152,9 @@ are printed by .meas in build/sizing/DECK/ngspice.log. The script then
 prints them with ``benches/sizing/report.tcl``, which also names the stage
 and bit of the least margin and stops with an error if that margin differs
 from the ``least`` measure, or if the least margin of the last four stages
-of a long chain differs from the ``steady`` measure.
+of a long chain differs from the ``steady`` measure. Both checks allow
+10 uV. The decks whose names begin with ``long`` or ``x_long`` are the long
+chains, and their report also stops if the log has no ``steady`` measure.
 
 The chain bench (``chain.inc``) is a PNPN chain of buffers with a fan-out of
 two at every stage:

@@ -1,0 +1,225 @@
+source [file join $root benches sizing report.tcl]
+
+set report_logs [file join $root build tests report]
+file delete -force $report_logs
+file mkdir $report_logs
+
+proc report_log {deck measures} {
+    global report_logs
+    set lines {}
+    foreach {name value} $measures {
+        lappend lines [format "%-20s=  %s" $name $value]
+    }
+    file mkdir [file join $report_logs $deck]
+    set path [file join $report_logs $deck ngspice.log]
+    zu::sizing::write_file $path [join $lines \n]\n
+    return $path
+}
+
+proc report_deck {deck measures} {
+    return [zu::sizing::report $deck [report_log $deck $measures]]
+}
+
+# Margins of stages 0 to last at bits 02 and 03, all different and rising with the stage.
+proc report_margins {last {changes {}}} {
+    set measures [dict create]
+    for {set stage 0} {$stage <= $last} {incr stage} {
+        foreach bit {2 3} {
+            dict set measures [format margin%d_%02d $stage $bit] [format %.4f [expr {0.45 + 0.001 * $stage + 0.0001 * $bit}]]
+        }
+    }
+    return [dict merge $measures $changes]
+}
+
+# LEAST MARGIN
+
+case "report: a least margin 9 uV above the measure least passes" {
+    expect_equal [report_deck chain_typ_200 [report_margins 4 {margin3_02 0.410009 least 0.41}]] "least 0.4100 V (stage 3, bit 02)"
+}
+
+case "report: a least margin 9 uV below the measure least passes" {
+    expect_equal [report_deck chain_typ_200 [report_margins 4 {margin3_02 0.409991 least 0.41}]] "least 0.4100 V (stage 3, bit 02)"
+}
+
+case "report: a least margin 11 uV above the measure least fails" {
+    expect_error "the least margin margin3_02 = 0.410011 differs from the measure least = 0.41" {
+        report_deck chain_typ_200 [report_margins 4 {margin3_02 0.410011 least 0.41}]
+    }
+}
+
+case "report: a least margin 11 uV below the measure least fails" {
+    expect_error "the least margin margin3_02 = 0.409989 differs from the measure least = 0.41" {
+        report_deck chain_typ_200 [report_margins 4 {margin3_02 0.409989 least 0.41}]
+    }
+}
+
+case "report: the least margin is found when it comes first in the log" {
+    expect_equal [report_deck chain_typ_200 [report_margins 4 {margin1_02 0.4000 least 0.4}]] "least 0.4000 V (stage 1, bit 02)"
+}
+
+case "report: the least margin is found when it comes last in the log" {
+    expect_equal [report_deck chain_typ_200 [report_margins 4 {margin4_03 0.4000 least 0.4}]] "least 0.4000 V (stage 4, bit 03)"
+}
+
+case "report: a driver margin below every judged one is not taken" {
+    expect_equal [report_deck chain_typ_200 [report_margins 4 {margin0_03 0.1000 least 0.4512}]] "least 0.4512 V (stage 1, bit 02)"
+}
+
+case "report: the margins of a stack deck carry no stage and are all judged" {
+    set measures {margin_02 0.47 margin_03 0.45 margin_04 0.46 margin_05 0.48 least 0.45}
+    expect_equal [report_deck stack_p_slow_100 $measures] "least 0.4500 V (bit 03)"
+}
+
+case "report: a log without the measure least fails" {
+    expect_error "the log has no measure least" { report_deck chain_typ_200 [report_margins 4] }
+}
+
+case "report: a garbled margin fails" {
+    expect_error "measure margin2_03 has the value '0.45x2', which is not a number" {
+        report_deck chain_typ_200 [report_margins 4 {margin2_03 0.45x2 least 0.4512}]
+    }
+}
+
+case "report: a garbled printed figure fails" {
+    expect_error "measure level_p_low_min has the value '0.1.2', which is not a number" {
+        report_deck chain_typ_200 [report_margins 4 {least 0.4512 level_p_low_min 0.1.2}]
+    }
+}
+
+# STEADY-STATE MARGIN
+# Stage 10 is judged so that a string sort of the stages would take 6 to 9 as the last four.
+
+case "report: a steady margin 9 uV above the measure steady passes" {
+    expect_equal [report_deck long1_typ_200 [report_margins 10 {least 0.4512 steady 0.457209}]] \
+        "least 0.4512 V (stage 1, bit 02)\n    steady 0.4572 V (stage 7, bit 02)"
+}
+
+case "report: a steady margin 9 uV below the measure steady passes" {
+    expect_equal [report_deck long1_typ_200 [report_margins 10 {least 0.4512 steady 0.457191}]] \
+        "least 0.4512 V (stage 1, bit 02)\n    steady 0.4572 V (stage 7, bit 02)"
+}
+
+case "report: a steady margin 11 uV above the measure steady fails" {
+    expect_error "the least margin of stages 7, 8, 9, 10 is margin7_02 = 0.4572, not the measure steady = 0.457211" {
+        report_deck long1_typ_200 [report_margins 10 {least 0.4512 steady 0.457211}]
+    }
+}
+
+case "report: a steady margin 11 uV below the measure steady fails" {
+    expect_error "the least margin of stages 7, 8, 9, 10 is margin7_02 = 0.4572, not the measure steady = 0.457189" {
+        report_deck long1_typ_200 [report_margins 10 {least 0.4512 steady 0.457189}]
+    }
+}
+
+case "report: the steady margin is found at the last of the last four stages" {
+    expect_equal [report_deck long1_typ_200 [report_margins 10 {margin10_03 0.4300 least 0.43 steady 0.43}]] \
+        "least 0.4300 V (stage 10, bit 03)\n    steady 0.4300 V (stage 10, bit 03)"
+}
+
+case "report: the steady margin is found at the first of the last four stages" {
+    expect_equal [report_deck long1_typ_200 [report_margins 10 {margin7_03 0.4400 least 0.44 steady 0.44}]] \
+        "least 0.4400 V (stage 7, bit 03)\n    steady 0.4400 V (stage 7, bit 03)"
+}
+
+case "report: a lower margin one stage before the last four is not taken as steady" {
+    expect_equal [report_deck long1_typ_200 [report_margins 10 {margin6_02 0.4200 least 0.42 steady 0.4572}]] \
+        "least 0.4200 V (stage 6, bit 02)\n    steady 0.4572 V (stage 7, bit 02)"
+}
+
+case "report: a failed steady measure fails" {
+    expect_error "measure steady failed in ngspice" {
+        report_deck long2_typ_200 [report_margins 10 {least 0.4512 steady failed}]
+    }
+}
+
+# LONG CHAINS
+
+foreach deck {long1_typ_200 long2_slow_100 x_long1_typ_200 x_long2_slow_100} {
+    case "report: the log of $deck without the measure steady fails" {
+        expect_error "the log of a long chain has no measure steady" {
+            report_deck $deck [report_margins 10 {least 0.4512}]
+        }
+    }
+}
+
+case "report: the decks that include a long chain are exactly those named as long chains" {
+    foreach path [glob -directory [file join $root benches sizing] *.sp] {
+        set file [open $path]
+        set text [read $file]
+        close $file
+        set deck [file rootname [file tail $path]]
+        expect_equal "$deck [zu::sizing::long_chain $deck]" "$deck [regexp -line {^\.include long\d\.inc$} $text]"
+    }
+}
+
+# COMMAND LINE
+
+set report_script [file join $root benches sizing report.tcl]
+
+# The measures of a deck as ngspice would print them. The swings and levels are made up, and every param measure is worked out from them.
+proc report_standin_log {inc} {
+    set bits $zu::sizing::bits
+    set lines [list "Circuit: zuphase sizing" "" "Measurements for Transient Analysis" ""]
+    set values [dict create]
+    foreach line [split $inc \n] {
+        if {[regexp {^\.meas tran (\w+) find v\(\S+\) at=} $line -> name]} {
+            if {[regexp {^swing(\d*)_(\d\d)$} $name -> stage bit]} {
+                set stage [expr {$stage eq "" ? 1 : $stage}]
+                set bit [scan $bit %d]
+                set magnitude [expr {$stage == 0 ? 0.30 + 0.001 * $bit : 0.45 - 0.004 * $stage + 0.0003 * ((5 * $bit) % 12) + 0.0007 * ($stage % 2)}]
+                set value [expr {[lindex $bits $bit] ? $magnitude : -$magnitude}]
+            } elseif {[regexp {^(high|low)(\d+)_(\d\d)$} $name -> rail stage bit]} {
+                set value [expr {($rail eq "high" ? 1.05 : 0.12) + 0.001 * $stage + 0.0001 * [scan $bit %d]}]
+            } else {
+                set value [expr {[string match *_t $name] ? 0.58 : 0.62}]
+            }
+        } elseif {[regexp {^\.meas tran (\w+) param='(.*)'$} $line -> name expression]} {
+            regsub -all {\m([A-Za-z_]\w*)\M(?!\()} $expression {[dict get $values \1]} expression
+            set value [expr [subst $expression]]
+        } else {
+            continue
+        }
+        dict set values $name $value
+        lappend lines [format "%-20s=  %e" $name $value]
+    }
+    lappend lines "" "Total analysis time (seconds) = 11.2"
+    return [join $lines \n]\n
+}
+
+proc report_command {args} {
+    global report_script report_logs
+    set status [catch {exec [info nameofexecutable] $report_script $report_logs {*}$args 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "report.tcl did not run: $output"
+    }
+    regsub {\nchild process exited abnormally$} $output "" output
+    return [list [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}] $output]
+}
+
+proc report_standin {deck inc} {
+    global report_logs
+    file mkdir [file join $report_logs $deck]
+    zu::sizing::write_file [file join $report_logs $deck ngspice.log] [report_standin_log $inc]
+}
+
+proc report_expected {} {
+    global root
+    set file [open [file join $root tests cases report_lines.txt]]
+    set text [read $file]
+    close $file
+    return [string trimright $text \n]
+}
+
+case "report: the command line prints the stand-in logs of three decks as before" {
+    report_standin chain_typ_200 [zu::sizing::chain_inc]
+    report_standin long1_typ_200 [zu::sizing::long_inc 1]
+    report_standin stack_p_slow_100 [zu::sizing::stack_inc p]
+    expect_equal [report_command chain_typ_200.sp long1_typ_200.sp stack_p_slow_100.sp] [list 0 [report_expected]]
+}
+
+case "report: the command line reports a missing log and exits with 1" {
+    report_standin chain_typ_200 [zu::sizing::chain_inc]
+    set chain [join [lrange [split [report_expected] \n] 0 15] \n]
+    set missing "absent_typ_200: no ngspice log [file join $report_logs absent_typ_200 ngspice.log]"
+    expect_equal [report_command chain_typ_200.sp absent_typ_200.sp] [list 1 "$chain\n$missing"]
+}
