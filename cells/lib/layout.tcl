@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] rules.tcl]
 source [file join [file dirname [info script]] template.tcl]
 source [file join [file dirname [info script]] cdl.tcl]
 
@@ -8,18 +9,40 @@ namespace eval zu {
     variable rows {}
     variable devices {}
     variable pins {}
+    variable sizes {}
     variable lef_class CORE
     variable counter 0
 
-    # Offsets from the generator's own layout (sg13g2::sg13_lv_*mos with nf 1)
-    variable diff_beyond_contact 0.07
-    variable contact_from_gate 0.19
-    variable diff_end 0.34
-    variable poly_end 0.18
-    variable head_far 0.37
-    variable pad_near 0.14
-    variable pad_far 0.30
-    variable strip_half 0.13
+    # DEVICE LIMITS
+    # The rows hold these widths with the gate heads of both sides, and the
+    # circuit note allows no longer gate.
+    variable widest_nmos 0.80
+    variable widest_pmos 1.05
+    variable longest_gate 0.50
+
+    # Generator's own layout (sg13g2::sg13_lv_*mos with nf 1), from the rules it draws by
+    variable half_contact [expr {$rule::contact_size / 2.0}]
+    variable diff_beyond_contact $rule::activ_contact_enclosure
+    variable contact_from_gate [expr {$rule::contact_to_gate + $half_contact}]
+    variable diff_end [expr {$contact_from_gate + $half_contact + $diff_beyond_contact}]
+    variable poly_end $rule::gate_extension
+    variable pad_near $rule::poly_contact_to_activ
+    variable pad_far [expr {$pad_near + $rule::contact_size}]
+    variable head_far [expr {$pad_far + $rule::poly_contact_enclosure}]
+    variable head_half [expr {$half_contact + $rule::poly_contact_enclosure}]
+    variable pad_inset [expr {$rule::poly_contact_enclosure - $rule::metal1_contact_endcap}]
+    variable strip_half [expr {$half_contact + $rule::metal1_contact_endcap}]
+
+    # Magic's via tile holds one cut and the Metal2 enclosure on every side.
+    variable via_half [expr {$rule::via_size / 2.0 + $rule::metal2_via_enclosure}]
+    variable via1_side [expr {$rule::via_size / 2.0 + $rule::metal1_via_enclosure}]
+    variable via_end [expr {$rule::via_size / 2.0 + $rule::metal1_via_endcap}]
+
+    # Diffusion keeps over half of Act.b from the cell edge, so abutted cells meet it.
+    variable edge_margin 0.12
+
+    # Bounding boxes from the generator may differ from ours by half a grid step.
+    variable bbox_tolerance 0.003
 }
 
 # ARGUMENT CHECKS
@@ -44,13 +67,22 @@ proc zu::device_spec {name type w l} {
         nmos - pmos {}
         default { error "device $name: type must be nmos or pmos, got '$type'" }
     }
-    need_number "device $name width" $w 0.15
-    need_number "device $name length" $l 0.13
-    if {$type eq "nmos" && $w > 0.80} {
-        error "device $name width $w exceeds the 0.80 um nMOS row"
+    need_number "device $name width" $w $zu::rule::activ_width
+    need_number "device $name length" $l $zu::rule::gate_length
+    if {$l > $zu::longest_gate + 1e-9} {
+        error "device $name length $l exceeds the $zu::longest_gate um limit"
     }
-    if {$type eq "pmos" && $w > 1.05} {
-        error "device $name width $w exceeds the 1.05 um pMOS row"
+    if {$type eq "nmos" && $w > $zu::widest_nmos + 1e-9} {
+        error "device $name width $w exceeds the $zu::widest_nmos um nMOS row"
+    }
+    if {$type eq "pmos" && $w > $zu::widest_pmos + 1e-9} {
+        error "device $name width $w exceeds the $zu::widest_pmos um pMOS row"
+    }
+}
+
+proc zu::cover_spec {name cover} {
+    if {![string is integer -strict $cover] || $cover < 50 || $cover > 100} {
+        error "device $name: contact cover must be a whole percent from 50 to 100, got '$cover'"
     }
 }
 
@@ -74,10 +106,10 @@ proc zu::rect {layer x0 y0 x1 y1} {
     magic::paint $layer
 }
 
-# A Metal1 or Metal2 wire of the layer's minimum width along a Manhattan path.
+# A wire of the layer's minimum width along a Manhattan path
 proc zu::wire {layer points {width ""}} {
     if {$width eq ""} {
-        set width [dict get {metal1 0.16 metal2 0.20 metal3 0.20} $layer]
+        set width [set zu::rule::${layer}_width]
     }
     set half [expr {$width / 2.0}]
     for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
@@ -90,34 +122,45 @@ proc zu::wire {layer points {width ""}} {
     }
 }
 
-# Via1 with 0.05 um of Metal2 past the cut at the top and bottom. Metal1 takes
-# its 0.05 um at the top and bottom too (v), or at the sides (h) on a gate pad.
+# Via1 with its Metal2 endcaps at the top and bottom. Metal1 takes its endcaps
+# at the top and bottom too (v), or at the sides (h) on a gate pad.
 proc zu::via1 {x y {metal1 v}} {
+    variable via_half
+    variable via1_side
+    variable via_end
     switch -- $metal1 {
-        v { rect metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}] }
-        h { rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}] }
+        v { set reach [list $via1_side $via_end] }
+        h { set reach [list $via_end $via1_side] }
         default { error "via1 Metal1 enclosure must be v or h, got '$metal1'" }
     }
-    rect metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]
-    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    lassign $reach dx dy
+    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect metal2 [expr {$x - $via_half}] [expr {$y - $via_end}] [expr {$x + $via_half}] [expr {$y + $via_end}]
+    rect via1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
 }
 
 proc zu::via2 {x y} {
-    rect metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]
-    rect metal3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-    rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    variable via_half
+    variable via_end
+    rect metal2 [expr {$x - $via_half}] [expr {$y - $via_end}] [expr {$x + $via_half}] [expr {$y + $via_end}]
+    rect metal3 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
+    rect via2 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
 }
 
-# A Metal2 wire, lengthened at both ends to the 0.144 um2 minimum area where short.
+# A Metal2 wire with via endcaps, lengthened at both ends where it is under M2.d.
 proc zu::stub2 {x y0 y1} {
-    set low [expr {min($y0, $y1) - 0.145}]
-    set high [expr {max($y0, $y1) + 0.145}]
-    set short [expr {0.72 - ($high - $low)}]
+    variable via_half
+    variable via_end
+    set least [zu::template::snap [expr {$zu::rule::metal2_area / $zu::rule::metal2_width}]]
+    set low [expr {min($y0, $y1) - $via_end}]
+    set high [expr {max($y0, $y1) + $via_end}]
+    set short [expr {$least - ($high - $low)}]
     if {$short > 0} {
-        set low [zu::template::snap [expr {$low - $short / 2.0 - 0.0025}]]
-        set high [zu::template::snap [expr {$high + $short / 2.0 + 0.0025}]]
+        set half_step [expr {$zu::template::grid / 2.0}]
+        set low [zu::template::snap [expr {$low - $short / 2.0 - $half_step}]]
+        set high [zu::template::snap [expr {$high + $short / 2.0 + $half_step}]]
     }
-    rect metal2 [expr {$x - 0.10}] $low [expr {$x + 0.10}] $high
+    rect metal2 [expr {$x - $via_half}] $low [expr {$x + $via_half}] $high
 }
 
 # CELL
@@ -146,8 +189,12 @@ proc zu::begin {name args} {
 }
 
 # Sets the cell width to the fewest sites that hold x_right plus the end margin.
-proc zu::fit {x_right {margin 0.12}} {
+proc zu::fit {x_right {margin ""}} {
     variable width
+    variable edge_margin
+    if {$margin eq ""} {
+        set margin $edge_margin
+    }
     set site $zu::template::site
     set sites [expr {int(ceil(($x_right + $margin) / $site - 1e-9))}]
     set width [zu::template::width_of $sites]
@@ -169,11 +216,12 @@ proc zu::mos {name type w l x {head near} {cover 100}} {
     variable pad_far
     variable strip_half
     variable diff_beyond_contact
+    variable head_half
+    variable pad_inset
+    variable bbox_tolerance
     device_spec $name $type $w $l
     need_number "device $name gate x" $x
-    if {![string is integer -strict $cover] || $cover < 50 || $cover > 100} {
-        error "device $name: contact cover must be a whole percent from 50 to 100, got '$cover'"
-    }
+    cover_spec $name $cover
     if {[dict exists $devices $name]} {
         error "device $name placed twice"
     }
@@ -211,8 +259,8 @@ proc zu::mos {name type w l x {head near} {cover 100}} {
     set instance "d$counter"
     set want [list $xl $box_y0 $xr $box_y1]
     if {$type eq "pmos"} {
-        # The pMOS generator draws its own NWell 0.31 um around the diffusion.
-        set well 0.31
+        # The pMOS generator draws its own NWell around the diffusion.
+        set well $zu::rule::nwell_pactiv_enclosure
         set want [list [expr {$xl - $well}] [expr {min($box_y0, $y0 - $well)}] \
             [expr {$xr + $well}] [expr {max($box_y1, $y1 + $well)}]]
     }
@@ -223,13 +271,13 @@ proc zu::mos {name type w l x {head near} {cover 100}} {
     magic::select cell $instance
     set got [magic::box values]
     foreach g $got v $want {
-        if {abs($g - $v) > 0.003} {
+        if {abs($g - $v) > $bbox_tolerance} {
             error "device $name: generator drew bbox {$got}, expected {$want}"
         }
     }
     magic::select clear
 
-    set pad_half [expr {max($half, 0.15) - 0.02}]
+    set pad_half [expr {max($half, $head_half) - $pad_inset}]
     # The generator shortens the contact column about its centre by the cover.
     set inset [zu::template::snap [expr {$diff_beyond_contact + ($w - 2 * $diff_beyond_contact) * (100 - $cover) / 200.0}]]
     set geometry [dict create type $type w $w l $l x $x \
@@ -259,7 +307,7 @@ proc zu::chain_plan {x0 items} {
             set extra [string range $item 1 end]
             if {$extra eq ""} { set extra 0 }
             need_number "break" $extra 0
-            set gap [expr {0.21 + $extra}]
+            set gap [expr {$zu::rule::activ_space + $extra}]
             continue
         }
         lassign $item name type w l head cover
@@ -288,6 +336,15 @@ proc zu::chain_plan {x0 items} {
         set gap ""
     }
     return [list $gates $columns]
+}
+
+# The start of a row of devices of gate length l that share their diffusion,
+# such that its contact column k (0 at the left end) lies at x.
+proc zu::column_start {x k l} {
+    variable contact_from_gate
+    variable diff_end
+    set pitch [expr {$l + 2 * $contact_from_gate}]
+    return [zu::template::snap [expr {$x - $k * $pitch - ($diff_end - $contact_from_gate)}]]
 }
 
 # Places the planned row and returns its contact columns.
@@ -369,13 +426,13 @@ proc zu::bridge {left_device right_device} {
         [expr {[zu::device $right_device left] + $strip_half}] $y1
 }
 
-# Metal1 over a contact column that must stand alone: widened about x where
-# it would be under the 0.09 um2 minimum area.
+# Metal1 over a lone contact column, widened about x where it is under M1.d
 proc zu::island {x y0 y1} {
     variable strip_half
+    set grid $zu::template::grid
     set height [expr {abs($y1 - $y0)}]
-    set half [expr {max($strip_half, 0.045 / $height)}]
-    set half [expr {ceil($half / 0.005 - 1e-6) * 0.005}]
+    set half [expr {max($strip_half, $zu::rule::metal1_area / 2.0 / $height)}]
+    set half [expr {ceil($half / $grid - 1e-6) * $grid}]
     rect metal1 [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
     return $half
 }
@@ -386,8 +443,8 @@ proc zu::island {x y0 y1} {
 proc zu::pin_bar {name device side} {
     lassign [zu::device $device pad] x0 y0 x1 y1
     set tracks [zu::template::pin_tracks [expr {($x0 + $x1) / 2.0}] $side]
-    set left [zu::template::snap [expr {min($x0, [lindex $tracks 0] - 0.145)}]]
-    set right [zu::template::snap [expr {max($x1, [lindex $tracks 1] + 0.145)}]]
+    set left [zu::template::snap [expr {min($x0, [lindex $tracks 0] - $zu::via_end)}]]
+    set right [zu::template::snap [expr {max($x1, [lindex $tracks 1] + $zu::via_end)}]]
     rect metal1 $left $y0 $right $y1
     zu::pin $name $left $y0 $right $y1
     return $tracks
@@ -396,6 +453,50 @@ proc zu::pin_bar {name device side} {
 proc zu::pin {name x0 y0 x1 y1 {class input}} {
     variable pins
     dict set pins $name [list metal1 $x0 $y0 $x1 $y1 $class]
+}
+
+# SHARED STEPS
+
+# Reads the device sizes of a cell from its CDL, so a size is changed there alone.
+# Each device named in split is drawn as that many fingers (MDP1 2 gives MDP1A, MDP1B).
+proc zu::read_sizes {path cell {split {}}} {
+    variable sizes
+    set sizes [zu::cdl::read_sizes $path $cell]
+    foreach {name parts} $split {
+        set sizes [zu::cdl::fingers $sizes $name $parts]
+    }
+    return $sizes
+}
+
+# One entry of a row for zu::chain, with the device's size from the CDL
+proc zu::item {name {head near} {cover 100}} {
+    variable sizes
+    if {![dict exists $sizes $name]} {
+        error "device $name is not in the schematic of $zu::cell"
+    }
+    lassign [dict get $sizes $name] type w l
+    return [list $name $type $w $l $head $cover]
+}
+
+# The gate pad of device stretched along y to reach, then Via1, Metal2 and Via2
+# up to the stripe. The stretch keeps the pad over M1.d.
+proc zu::gate_to_stripe {device stripe reach} {
+    lassign [zu::device $device pad] x0 y0 x1 y1
+    set gate [zu::device $device x]
+    set centre [expr {($y0 + $y1) / 2.0}]
+    set y [dict get $zu::template::stripes $stripe]
+    zu::rect metal1 $x0 [expr {min($y0, $reach)}] $x1 [expr {max($y1, $reach)}]
+    zu::via1 $gate $centre h
+    zu::stub2 $gate $centre $y
+    zu::via2 $gate $y
+}
+
+# An input pin: the gate pad stretched along y to reach, and along the row into
+# a bar over two Metal2 tracks
+proc zu::input_pin {name device side reach} {
+    lassign [zu::device $device pad] x0 y0 x1 y1
+    zu::rect metal1 $x0 [expr {min($y0, $reach)}] $x1 [expr {max($y1, $reach)}]
+    return [zu::pin_bar $name $device $side]
 }
 
 # FINISH
@@ -423,19 +524,22 @@ proc zu::paint_template {} {
         set middle [expr {($y0 + $y1) / 2.0}]
         for {set i 0} {$i < $sites} {incr i} {
             set x [expr {$i * $zu::template::site}]
-            rect $contact [expr {$x + $c0}] [expr {$middle - 0.08}] [expr {$x + $c1}] [expr {$middle + 0.08}]
+            rect $contact [expr {$x + $c0}] [expr {$middle - $zu::half_contact}] [expr {$x + $c1}] [expr {$middle + $zu::half_contact}]
         }
     }
 }
 
-proc zu::label_port {name layer x0 y0 x1 y1 index class use} {
+# Each port is set by name, because an area selection also catches the labels
+# of other pins that lie inside a stripe's box.
+proc zu::label_port {name layer x0 y0 x1 y1 index class use {shape ""}} {
     zu::area $x0 $y0 $x1 $y1
     magic::label $name FreeSans 0.1um 0 0 0 c $layer
-    magic::select area label
-    magic::port make $index
-    magic::port class $class
-    magic::port use $use
-    magic::select clear
+    magic::port $name make $index
+    magic::port $name class $class
+    magic::port $name use $use
+    if {$shape ne ""} {
+        magic::port $name shape $shape
+    }
 }
 
 proc zu::finish {outdir signals} {
@@ -465,12 +569,10 @@ proc zu::finish {outdir signals} {
     }
     set w $width
     lassign [dict get $zu::template::rails VDD] y0 y1
-    zu::label_port VDD metal1 0 $y0 $w $y1 $index inout power
-    magic::port shape abutment
+    zu::label_port VDD metal1 0 $y0 $w $y1 $index inout power abutment
     incr index
     lassign [dict get $zu::template::rails VSS] y0 y1
-    zu::label_port VSS metal1 0 $y0 $w $y1 $index inout ground
-    magic::port shape abutment
+    zu::label_port VSS metal1 0 $y0 $w $y1 $index inout ground abutment
     incr index
     foreach {name use} {VPC clock VBP analog VBN analog} {
         lassign [zu::template::stripe_span $name] y0 y1
@@ -509,5 +611,25 @@ proc zu::finish {outdir signals} {
     }
     exec $python [file join $zu::library implant.py] $gds $cell $w \
         {*}$zu::template::psd_band {*}$zu::template::psd_tie $zu::template::psd_overhang
-    magic::lef write [file join $outdir lef $cell.lef] -nomaster
+    zu::write_lef [file join $outdir lef $cell.lef] [info script]
+}
+
+# Magic writes NOWIREEXTENSIONATPIN, which OpenROAD warns is obsolete since LEF 5.6,
+# so the line is dropped. The header names the generator.
+proc zu::write_lef {path generator} {
+    magic::lef write $path -nomaster
+    set handle [open $path]
+    set lines [split [read -nonewline $handle] \n]
+    close $handle
+    set lines [lsearch -all -inline -not -regexp $lines {^\s*NOWIREEXTENSIONATPIN\s}]
+
+    set root [file dirname [file dirname $zu::library]]
+    set generator [file normalize $generator]
+    if {[string first $root/ $generator] == 0} {
+        set generator [string range $generator [string length $root/] end]
+    }
+    set handle [open $path w]
+    puts $handle "# Written by Magic's lef write from $generator (cells/lib/make_cell.tcl). Do not edit."
+    puts $handle [join $lines \n]
+    close $handle
 }
