@@ -438,6 +438,14 @@ proc zu::label_port {name layer x0 y0 x1 y1 index class use} {
     magic::select clear
 }
 
+# The GDS steps need a python with the klayout module.
+proc zu::python {} {
+    if {[info exists ::env(PYTHON_EXE)]} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
+}
+
 proc zu::finish {outdir signals} {
     variable cell
     variable width
@@ -503,11 +511,7 @@ proc zu::finish {outdir signals} {
     magic::gds write $gds
 
     # Magic draws pSD only around diffusion, so the kit's full band is added in the GDS.
-    set python python3
-    if {[info exists ::env(PYTHON_EXE)]} {
-        set python $::env(PYTHON_EXE)
-    }
-    exec $python [file join $zu::library implant.py] $gds $cell $w \
+    exec [zu::python] [file join $zu::library implant.py] $gds $cell $w \
         {*}$zu::template::psd_band {*}$zu::template::psd_tie $zu::template::psd_overhang
     magic::lef write [file join $outdir lef $cell.lef] -nomaster
 }
