@@ -1,6 +1,15 @@
-# MDP1 and MDP2 are drawn as two fingers each, which LVS merges.
 zu::begin zu_nbuf -n_top 1.44 -p_bottom 2.36
-set sizes [zu::read_sizes [file join $root cells zu_nbuf.cdl] zu_nbuf {MDP1 2 MDP2 2}]
+zu::read_sizes [file join $root cells zu_nbuf.cdl] zu_nbuf
+
+# WIDTHS THE LAYOUT HOLDS
+# The source, cascode and first tree device share one diffusion, so zu::chain
+# also refuses them unless their widths are equal.
+zu::width_range {MN1 MN2} 0.30 0.35
+zu::width_range {MDP1 MDP2} 0.30 1.40
+zu::width_range {MN8 MN7 MN5 MN6} 0.30 0.50
+zu::width_range {MN3 MN4} 0.15 0.74
+zu::fingers MDP1 2
+zu::fingers MDP2 2
 
 # NMOS ROW
 # VSS MN8 ncas MN7 nsrc MN5 nf | MN3 Y_F | MN1 VPC | MN2 Y_T | MN4 nt | MN6 nsrc
@@ -18,7 +27,7 @@ set vpc [zu::template::snap [expr {($vpc1 + $vpc2) / 2.0}]]
 
 # PMOS ROW
 # VPC MDP2 Y_T MDP2 VPC MDP1 Y_F MDP1 VPC, centred on the pair source
-set diodes [zu::chain [zu::column_start $vpc 2 [lindex [dict get $sizes MDP1A] 2]] \
+set diodes [zu::chain [zu::column_start $vpc 2 [zu::size MDP1A l]] \
     [list [zu::item MDP2A] [zu::item MDP2B] [zu::item MDP1A] [zu::item MDP1B]]]
 lassign $diodes pvpc1 pyt pvpc pyf pvpc2
 if {abs($pvpc - $vpc) > 1e-6} {

@@ -1,5 +1,13 @@
 zu::begin zu_pbuf -n_top 1.22 -p_bottom 2.14
-set sizes [zu::read_sizes [file join $root cells zu_pbuf.cdl] zu_pbuf]
+zu::read_sizes [file join $root cells zu_pbuf.cdl] zu_pbuf
+
+# WIDTHS THE LAYOUT HOLDS
+# The source, cascode and first tree device share one diffusion, so zu::chain
+# also refuses them unless their widths are equal.
+zu::width_range {MP1 MP2} 0.30 0.55
+zu::width_range {MDN1 MDN2} 0.15 0.74
+zu::width_range {MP8 MP7 MP5 MP6} 0.30 0.55
+zu::width_range {MP3 MP4} 0.15 1.00
 
 # PMOS ROW
 # VDD MP8 ncas MP7 nsrc MP5 nt | MP3 Y_T | MP2 VPC | MP1 Y_F | MP4 nf | MP6 nsrc
@@ -18,7 +26,7 @@ set vpc [zu::template::snap [expr {($vpc1 + $vpc2) / 2.0}]]
 
 # NMOS ROW
 # Y_F MDN1 VPC MDN2 Y_T, with VPC under the source of the pair
-set diodes [zu::chain [zu::column_start $vpc 1 [lindex [dict get $sizes MDN1] 2]] \
+set diodes [zu::chain [zu::column_start $vpc 1 [zu::size MDN1 l]] \
     [list [zu::item MDN1] [zu::item MDN2]]]
 lassign $diodes nyf nvpc nyt
 if {abs($nvpc - $vpc) > 1e-6} {

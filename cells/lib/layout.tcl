@@ -172,6 +172,7 @@ proc zu::begin {name args} {
     variable lef_class CORE
     variable devices [dict create]
     variable pins [dict create]
+    variable sizes [dict create]
     variable counter 0
     foreach {key value} $args {
         switch -- $key {
@@ -458,24 +459,41 @@ proc zu::pin {name x0 y0 x1 y1 {class input}} {
 # SHARED STEPS
 
 # Reads the device sizes of a cell from its CDL, so a size is changed there alone.
-# Each device named in split is drawn as that many fingers (MDP1 2 gives MDP1A, MDP1B).
-proc zu::read_sizes {path cell {split {}}} {
+proc zu::read_sizes {path cell} {
     variable sizes
     set sizes [zu::cdl::read_sizes $path $cell]
-    foreach {name parts} $split {
-        set sizes [zu::cdl::fingers $sizes $name $parts]
-    }
     return $sizes
 }
 
-# One entry of a row for zu::chain, with the device's size from the CDL
-proc zu::item {name {head near} {cover 100}} {
+proc zu::size {name key} {
     variable sizes
     if {![dict exists $sizes $name]} {
         error "device $name is not in the schematic of $zu::cell"
     }
     lassign [dict get $sizes $name] type w l
-    return [list $name $type $w $l $head $cover]
+    return [dict get [dict create type $type w $w l $l] $key]
+}
+
+# Refuses a schematic width that the cell's layout does not hold.
+proc zu::width_range {names low high} {
+    foreach name $names {
+        set w [zu::size $name w]
+        if {$w < $low - 1e-9 || $w > $high + 1e-9} {
+            error "device $name width $w is outside the $low to $high um that the layout of $zu::cell holds"
+        }
+    }
+}
+
+# Draws a device as parts of equal width (MDP1 2 gives MDP1A and MDP1B), which LVS merges.
+proc zu::fingers {name parts} {
+    variable sizes
+    zu::size $name w
+    set sizes [zu::cdl::fingers $sizes $name $parts]
+}
+
+# One entry of a row for zu::chain, with the device's size from the CDL
+proc zu::item {name {head near} {cover 100}} {
+    return [list $name [zu::size $name type] [zu::size $name w] [zu::size $name l] $head $cover]
 }
 
 # The gate pad of device stretched along y to reach, then Via1, Metal2 and Via2
