@@ -6,21 +6,29 @@ CONFIG := signoff/zuphase.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATOR := cells/lib/make_cell.tcl
 LIBRARY := $(wildcard cells/lib/*.tcl cells/lib/*.py)
+PYTHON := $(or $(PYTHON_EXE),python3)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all cells extract lef lef-update signoff test clean
+.PHONY: all cells extract lef lef-update signoff test clean kit
 
 all: cells extract lef signoff
+
+# KIT
+# Without the kit Magic stops at its first device with "No import routine", so it is checked first.
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "no Magic setup of the kit at $(MAGICRC): PDK_ROOT must hold ihp-sg13g2"; exit 1; }
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "$(PYTHON) has no klayout module: set PYTHON_EXE to a python that has it"; exit 1; }
 
 # LAYOUT
 cells: $(GDS)
 
 # Magic can exit 0 after a Tcl error, so the old views are removed first and every view is required afterwards.
 # The generators read their device sizes from the CDL, so it is a prerequisite too.
-build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/%.tcl cells/%.cdl $(GENERATOR) $(LIBRARY)
+build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/%.tcl cells/%.cdl $(GENERATOR) $(LIBRARY) | kit
 	@mkdir -p build/gds build/mag build/lef build/log
 	@rm -f build/gds/$*.gds build/mag/$*.mag build/lef/$*.lef
 	@echo "magic $*"
@@ -33,7 +41,7 @@ build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/%.tcl cells/%.cdl $(GENER
 # EXTRACTION
 extract: $(NETLISTS)
 
-$(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
+$(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG) | kit
 	signoff extract $(CONFIG) $(CELLS)
 
 # ABSTRACTS
@@ -48,11 +56,12 @@ signoff: cells extract lef
 	signoff run $(CONFIG)
 
 # TESTS
-# The flow still runs after a failed unit test, so one run reports both.
-test:
+# The flow still runs after a failed unit test, so one run reports both, and the test count is repeated last.
+test: | kit
 	@mkdir -p build; status=0; \
 	set -o pipefail; tclsh tests/all.tcl | tee build/tests.log || status=1; \
 	$(MAKE) all || status=1; \
+	echo "unit tests: $$(tail -n 1 build/tests.log)"; \
 	exit $$status
 
 clean:

@@ -3,7 +3,9 @@ Row template
 
 Every zuphase cell is built on the kit's CoreSite, so zuphase rows share the
 floorplan of the ORFS platform and abut the kit's own cells in every flip. The
-numbers below are fixed in ``cells/lib/template.tcl``. The generator library
+numbers below are fixed in ``cells/lib/template.tcl``, and the kit's layout
+rules that the generators draw by are named once in ``cells/lib/rules.tcl``,
+each after its rule (M1.e, Cnt.f). The generator library
 paints the rails, stripes, well and tie strips itself, and refuses a cell whose
 saved layout moves any of them (``zu::template::check``).
 
@@ -13,25 +15,26 @@ share their rails, so a rail or strip centred on an edge is half in each row.
 Numbers
 -------
 
-=====================  ==============================  =========================================
-Item                   Value                           Layer
-=====================  ==============================  =========================================
-SITE                   CoreSite, 0.48 wide             width is a whole number of sites, at least two
-Height                 3.78                            nine Metal1 tracks of 0.42
-VSS rail               y -0.22 to 0.22, full width     Metal1
-VDD rail               y 3.56 to 4.00, full width      Metal1
-VBN stripe             y 0.74 to 0.94 (centre 0.84)    Metal3, full width
-VPC stripe             y 1.58 to 1.78 (centre 1.68)    Metal3, full width
-VBP stripe             y 2.84 to 3.04 (centre 2.94)    Metal3, full width
-NWell                  y 1.75 to 4.17, x -0.24 to W+0.24
-pSD band               y 1.76 to 3.60, x -0.07 to W+0.07
-Substrate tie          Activ y -0.15 to 0.15, full width, pSD y -0.18 to 0.18, x -0.07 to W+0.07
-NWell tie              Activ y 3.63 to 3.93, full width
-Tie contacts           0.16 square, x 0.16 to 0.32 in every site, centred on each tie
-nMOS diffusion         y 0.48 to 1.44
-pMOS diffusion         y 2.06 to 3.24
-Metal2 tracks          x = k * 0.48 (vertical)         the kit's technology LEF pitch
-=====================  ==============================  =========================================
+==============  ===============  =====================================================
+Item            Layer            Value
+==============  ===============  =====================================================
+SITE                             CoreSite, 0.48 wide, at least two sites to a cell
+Height                           3.78, nine Metal1 tracks of 0.42
+VSS rail        Metal1           y -0.22 to 0.22, full width
+VDD rail        Metal1           y 3.56 to 4.00, full width
+VBN stripe      Metal3           y 0.74 to 0.94 (centre 0.84), full width
+VPC stripe      Metal3           y 1.58 to 1.78 (centre 1.68), full width
+VBP stripe      Metal3           y 2.84 to 3.04 (centre 2.94), full width
+NWell           NWell            y 1.75 to 4.17, x -0.24 to W+0.24
+pSD band        pSD              y 1.76 to 3.60, x -0.07 to W+0.07
+Substrate tie   Activ            y -0.15 to 0.15, full width
+Substrate tie   pSD              y -0.18 to 0.18, x -0.07 to W+0.07
+NWell tie       Activ            y 3.63 to 3.93, full width
+Tie contacts    Cont             0.16 square, x 0.16 to 0.32 in every site, centred on each tie
+nMOS diffusion  Activ            y 0.48 to 1.44
+pMOS diffusion  Activ            y 2.06 to 3.24
+Metal2 tracks   Metal2           x = k * 0.48 (vertical), the kit's technology LEF pitch
+==============  ===============  =====================================================
 
 The stripe centres lie on the 0.42 um Metal3 pitch of the kit's technology
 LEF. Each stripe is 0.20 um wide. A 0.30 um stripe would block its own track
@@ -95,7 +98,13 @@ VBN     Metal3 stripe   input       ANALOG, as VBP
 ======  ==============  ==========  ==========================================
 
 In the LEF every cell is CLASS CORE on CoreSite with SYMMETRY X Y, and zu_tap
-is CORE WELLTAP.
+is CORE WELLTAP. The generator sets the direction and use of each port on its
+own label by name, because the box of a stripe also holds the labels of the
+input pins in zu_nbuf. The committed LEF starts with a comment that names its
+generator and carries no NOWIREEXTENSIONATPIN, which OpenROAD reports as
+obsolete. The unit tests in ``tests/test_lef.tcl`` compare the pins of every
+committed LEF with this table and with the PININFO line of the cell's CDL,
+and load them in OpenROAD after the kit's LEF, where no warning may appear.
 
 The LEF USE does not make a net special in OpenROAD. The block's PDN script
 must connect VPC, VBP and VBN with ``add_global_connection -power`` to straps

@@ -51,6 +51,23 @@ foreach {label text pattern} {
     }
 }
 
+foreach {label size message} {
+    "a size without a unit"  130.00  "size '130.00' has no unit: write it in u or n"
+    "a size in metres"       0.13m   "size '0.13m' has the unit 'm': write it in u or n"
+    "a size with a word unit" 130nm  "size '130nm' has the unit 'nm': write it in u or n"
+    "a size of two numbers"  1.0.3u  "size '1.0.3u' is not a number"
+} {
+    case "cdl: $label fails" {
+        expect_error $message { zu::cdl::sizes ".SUBCKT zu_x A\nMN1 A A A A sg13_lv_nmos w=1u l=$size\n.ENDS\n" zu_x }
+    }
+}
+
+case "cdl: sizes in u and n give the same width" {
+    set text ".SUBCKT zu_x A\nMN1 A A A A sg13_lv_nmos w=0.74u l=130n\nMN2 A A A A sg13_lv_nmos w=740n l=0.13u\n.ENDS\n"
+    set sizes [zu::cdl::sizes $text zu_x]
+    expect_equal [dict get $sizes MN1] [dict get $sizes MN2]
+}
+
 case "cdl: a missing file fails" {
     expect_error "*no CDL file*" { zu::cdl::read_sizes [file join $root cells zu_missing.cdl] zu_missing }
 }

@@ -1,15 +1,18 @@
+source [file join [file dirname [info script]] template.tcl]
+
 namespace eval zu::cdl {}
 
-# A CDL size (300.00n, 1.00u, 0.3) in um.
+# A CDL size (300.00n, 1.00u) in um. A bare number would be metres, which no
+# device of the kit has, so a size without u or n is refused.
 proc zu::cdl::microns {text} {
-    if {![regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([unm]?)$} $text -> number unit]} {
-        error "size '$text' is not a number with an optional u, n or m"
+    if {![regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $text -> number unit]} {
+        error "size '$text' is not a number"
     }
     switch -- $unit {
-        "" { return [expr {$number * 1e6}] }
         u { return [expr {double($number)}] }
         n { return [expr {$number * 1e-3}] }
-        m { return [expr {$number * 1e3}] }
+        "" { error "size '$text' has no unit: write it in u or n" }
+        default { error "size '$text' has the unit '$unit': write it in u or n" }
     }
 }
 

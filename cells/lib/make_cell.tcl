@@ -13,6 +13,15 @@ if {[info exists env(BUILD)]} {
     set outdir [file normalize $env(BUILD)]
 }
 
+# The places in a Tcl error trace, innermost first: each file and procedure with its line
+proc places {trace} {
+    set places {}
+    foreach {- kind name line} [regexp -all -inline {\((file|procedure) "([^"]+)" line (\d+)\)} $trace] {
+        lappend places "$kind $name line $line"
+    }
+    return $places
+}
+
 if {[catch {
     if {![file exists $source]} {
         error "no generator $source"
@@ -21,6 +30,9 @@ if {[catch {
     source $source
 } message]} {
     puts stderr "make_cell $cell: $message"
+    foreach place [places $::errorInfo] {
+        puts stderr "    in $place"
+    }
     if {[info exists env(ZU_DEBUG)]} { puts stderr $::errorInfo }
     exit 1
 }

@@ -1,0 +1,192 @@
+# LEF READER
+
+# Returns a dict pin -> {direction use} from the text of a one-macro LEF.
+proc lef_pins {text} {
+    set pins [dict create]
+    set pin ""
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set words [regexp -all -inline {[^\s;]+} $line]
+        switch -- [lindex $words 0] {
+            PIN {
+                if {$pin ne ""} {
+                    error "line $lineno: PIN [lindex $words 1] inside PIN $pin"
+                }
+                set pin [lindex $words 1]
+                dict set pins $pin [list "" ""]
+            }
+            DIRECTION - USE {
+                if {$pin eq ""} continue
+                if {[llength $words] != 2} {
+                    error "line $lineno: cannot read '[string trim $line]'"
+                }
+                set index [expr {[lindex $words 0] eq "DIRECTION" ? 0 : 1}]
+                dict set pins $pin [lreplace [dict get $pins $pin] $index $index [lindex $words 1]]
+            }
+            END {
+                if {$pin ne "" && [lindex $words 1] eq $pin} {
+                    set pin ""
+                }
+            }
+        }
+    }
+    if {$pin ne ""} {
+        error "PIN $pin has no END"
+    }
+    if {![dict size $pins]} {
+        error "no PIN in the LEF"
+    }
+    return $pins
+}
+
+# Pins of the rails and stripes, as the template note gives them
+set supply_pins {VDD {INOUT POWER} VSS {INOUT GROUND} VPC {INPUT CLOCK} VBP {INPUT ANALOG} VBN {INPUT ANALOG}}
+
+# The expected pins of a cell: its signal ports from the CDL's PININFO, then the rails and stripes.
+proc expected_pins {cell} {
+    global root supply_pins
+    set handle [open [file join $root cells $cell.cdl]]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\*\.PININFO\s+(.*)$} $text -> info]} {
+        error "cells/$cell.cdl has no PININFO line"
+    }
+    set pins [dict create]
+    foreach entry $info {
+        lassign [split $entry :] name kind
+        if {[dict exists $supply_pins $name]} continue
+        set direction [dict get {I INPUT O OUTPUT B INOUT} $kind]
+        dict set pins $name [list $direction SIGNAL]
+    }
+    return [dict merge $pins $supply_pins]
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        error "no LEF $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+case "lef reader: direction and use come back per pin" {
+    set text "MACRO zu_x\n  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n  END A\n  PIN VPC\n    DIRECTION INPUT ;\n    USE CLOCK ;\n  END VPC\nEND zu_x\n"
+    expect_equal [lef_pins $text] {A {INPUT SIGNAL} VPC {INPUT CLOCK}}
+}
+
+case "lef reader: a pin without direction or use comes back empty" {
+    expect_equal [lef_pins "PIN VPC\n  PORT\n  END\nEND VPC\n"] {VPC {{} {}}}
+}
+
+case "lef reader: a pin without END fails" {
+    expect_error "PIN A has no END" { lef_pins "PIN A\n  DIRECTION INPUT ;\n" }
+}
+
+case "lef reader: a garbled USE line fails" {
+    expect_error "line 2: cannot read 'USE SIGNAL CLOCK ;'" { lef_pins "PIN A\n  USE SIGNAL CLOCK ;\nEND A\n" }
+}
+
+case "lef reader: a LEF with no pin fails" {
+    expect_error "no PIN in the LEF" { lef_pins "MACRO zu_x\nEND zu_x\n" }
+}
+
+# COMMITTED AND BUILT ABSTRACTS
+# signoff's rebuilt check holds lef/ equal to build/lef, so the committed views
+# stand for the built ones here. The bare cell comes from the generator test.
+
+set lef_cells {}
+foreach path [lsort [glob -nocomplain -directory [file join $root lef] *.lef]] {
+    lappend lef_cells [file rootname [file tail $path]]
+}
+
+case "lef: every cell of the Makefile has a committed LEF" {
+    set handle [open [file join $root Makefile]]
+    set makefile [read $handle]
+    close $handle
+    if {![regexp -line {^CELLS\s*:=\s*(.*)$} $makefile -> cells]} {
+        error "the Makefile has no CELLS line"
+    }
+    expect_equal [lsort $lef_cells] [lsort $cells]
+}
+
+foreach cell $lef_cells {
+    case "lef: $cell has the direction and use of every pin" {
+        set pins [lef_pins [read_text [file join $root lef $cell.lef]]]
+        set want [expected_pins $cell]
+        expect_equal [lsort [dict keys $pins]] [lsort [dict keys $want]]
+        dict for {name value} $want {
+            if {[dict get $pins $name] ne $value} {
+                error "pin $name is '[dict get $pins $name]', expected '$value'"
+            }
+        }
+    }
+
+    case "lef: $cell names its generator and has no NOWIREEXTENSIONATPIN" {
+        set text [read_text [file join $root lef $cell.lef]]
+        expect_equal [lindex [split $text \n] 0] "# Written by Magic's lef write from cells/$cell.tcl (cells/lib/make_cell.tcl). Do not edit."
+        expect_equal [regexp {NOWIREEXTENSIONATPIN} $text] 0
+    }
+}
+
+case "lef: the bare cell built by the generator has the rails and stripes" {
+    set path [file join $root build tests generator lef zu_on_template.lef]
+    expect_equal [lef_pins [read_text $path]] $supply_pins
+}
+
+# OPENROAD
+
+# Reads the kit's technology and cell LEF (for CoreSite), then ours, and prints each pin's type.
+proc openroad_pins {lefs} {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef]
+    set script [file join $::root build tests lef read.tcl]
+    file mkdir [file dirname $script]
+    set handle [open $script w]
+    puts $handle "read_lef [file join $kit sg13g2_tech.lef]"
+    puts $handle "read_lef [file join $kit sg13g2_stdcell.lef]"
+    puts $handle "puts ZUPHASE_LEF"
+    foreach lef $lefs {
+        puts $handle "read_lef $lef"
+    }
+    puts $handle {foreach lib [[ord::get_db] getLibs] {
+    foreach master [$lib getMasters] {
+        if {![string match zu_* [$master getName]]} continue
+        foreach term [$master getMTerms] {
+            puts "PIN [$master getName] [$term getName] [$term getIoType] [$term getSigType]"
+        }
+    }
+}}
+    close $handle
+    if {[catch {exec openroad -no_init -exit $script 2>@1} output]} {
+        error "openroad failed: $output"
+    }
+    return $output
+}
+
+case "openroad: the committed LEF loads with no warning and VPC as a clock" {
+    set lefs [lmap cell $lef_cells {file join $root lef $cell.lef}]
+    set output [openroad_pins $lefs]
+    set after [string range $output [string first ZUPHASE_LEF $output] end]
+    if {[string first ZUPHASE_LEF $output] < 0} {
+        error "openroad did not read the kit's LEF: $output"
+    }
+    set warnings [regexp -all -inline -line {^.*(?:WARNING|ERROR).*$} $after]
+    if {[llength $warnings]} {
+        error "openroad warns on our LEF: [join $warnings { | }]"
+    }
+    set seen 0
+    foreach cell $lef_cells {
+        dict for {name value} [expected_pins $cell] {
+            lassign $value direction use
+            if {![regexp -line "^PIN $cell $name $direction $use\$" $after]} {
+                error "openroad does not give $cell $name as $direction $use"
+            }
+            incr seen
+        }
+    }
+    if {$seen == 0} {
+        error "no pin was compared"
+    }
+}

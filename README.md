@@ -4,7 +4,9 @@ zuphase is a library of adiabatic logic cells for IHP SG13G2 at 1.2 V, in source
 
 ## Building
 
-We build and sign off the library with
+The flow needs Magic, Netgen, KLayout, ngspice, OpenROAD and the sign-off tool `signoff`, which are installed on the machine (`signoff` is /usr/local/bin/signoff). `PDK_ROOT` must name the folder that holds ihp-sg13g2, and the python that the generators call must have the `klayout` module. That python is `$PYTHON_EXE` where it is set, and `python3` otherwise. The Makefile checks all three before it starts Magic.
+
+We build and sign off the library from the project's root with
 
 ```
 make -j$(nproc)
@@ -16,13 +18,13 @@ and run the unit tests, then the whole flow and sign-off, with
 make -j$(nproc) test
 ```
 
-Cells are generated in parallel, one Magic process per cell. `make lef-update` copies the abstracts just built into lef/, where they are committed.
+Cells are generated in parallel, one Magic process per cell. `make lef-update` copies the abstracts just built into lef/, where they are committed. Each committed LEF says in its first line that Magic wrote it.
 
-The flow needs Magic, Netgen, KLayout, ngspice and the PDK in `$PDK_ROOT`, and the sign-off tool `signoff`, which is installed on the machine (/usr/local/bin/signoff). `.ci/run` checks that they are present, installs Tcl, make and patch from Debian where they are missing, runs `make -j$(nproc) test` and prints signoff/pending.
+`.ci/run` is what CI runs on a new machine. It checks that the tools and the PDK are present, installs Tcl, make and patch from Debian where they are missing (that step needs root), runs `make -j$(nproc) test` and prints signoff/pending and the unit-test count.
 
 ## Sign-off
 
-`signoff run signoff/zuphase.toml` judges what the flow has built. Its last line is the verdict:
+`signoff run signoff/zuphase.toml` judges what the flow has built, and must be started from the project's root. Its last line is the verdict:
 
 | Last line | Meaning |
 |---|---|
@@ -30,20 +32,22 @@ The flow needs Magic, Netgen, KLayout, ngspice and the PDK in `$PDK_ROOT`, and t
 | SIGNOFF OPEN | every failure is a row of signoff/pending, with its reason |
 | SIGNOFF FAIL | a failure is not on the pending list |
 
+While cells, models and benches are missing, SIGNOFF OPEN is the expected verdict. It comes with about a hundred error lines, each marked `[open: ...]` with the reason of its pending row. An error line without that mark is a real failure and turns the verdict into SIGNOFF FAIL.
+
 The specification's corners and limits are in signoff/zuphase.limits.toml, which is a locked copy and is never edited here. Every cell of the library is listed in the configuration from the start, so a cell that is not drawn yet stands in signoff/pending until it is.
 
 ## Where things are
 
 | Path | Holds |
 |---|---|
-| cells/lib/ | generator library: the row template and its check, device placement, wiring, labels and the pSD band step |
+| cells/lib/ | generator library: the kit's rules by name, the row template and its check, device placement, wiring, labels, the shared cell steps and the pSD band step |
 | cells/CELL.tcl | generator of one cell |
-| cells/CELL.cdl | schematic of one cell, written by hand |
+| cells/CELL.cdl | schematic of one cell, written apart from the layout |
 | lef/ | committed abstracts, written by Magic from the built layout (`make lef-update`) |
 | benches/sizing/ | schematic sizing study of the buffers (`benches/sizing/run.sh`) |
 | doc/ | circuit, row template, characterisation and design review notes |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit tests (`tclsh tests/all.tcl`), their cases, fixtures and fault patches |
+| tests/ | unit tests (`tclsh tests/all.tcl`, or `tclsh tests/all.tcl test_lef.tcl` for one file), their cases and fault patches |
 | build/ | everything generated, never committed |
 
 ## CI stage times
