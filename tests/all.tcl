@@ -6,7 +6,7 @@ set passed 0
 set failed 0
 set missed {}
 
-# Cases listed here are known misses: they run and are reported, but do not fail the run.
+# Known misses run and are reported, but do not fail the run.
 set known_misses {}
 
 proc case {name body} {

@@ -43,7 +43,7 @@ proc lef_pins {text} {
 # Pins of the rails and stripes, as the template note gives them
 set supply_pins {VDD {INOUT POWER} VSS {INOUT GROUND} VPC {INPUT CLOCK} VBP {INPUT ANALOG} VBN {INPUT ANALOG}}
 
-# The expected pins of a cell: its signal ports from the CDL's PININFO, then the rails and stripes.
+# Expected pins of a cell, its signal ports from the CDL's PININFO and the rails and stripes
 proc expected_pins {cell} {
     global root supply_pins
     set handle [open [file join $root cells $cell.cdl]]

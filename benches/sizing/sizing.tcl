@@ -441,7 +441,7 @@ proc zu::sizing::run_ngspice {dir deck} {
 
 # LOG AND WAVEFORM READERS
 
-# Measures of an ngspice log as a dictionary; a failed measure keeps the word "failed".
+# Measures of an ngspice log as a dictionary. A failed measure keeps the word "failed".
 proc zu::sizing::read_measures {text} {
     set measures [dict create]
     foreach line [split $text \n] {

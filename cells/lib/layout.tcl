@@ -20,7 +20,7 @@ namespace eval zu {
     variable widest_pmos 1.05
     variable longest_gate 0.50
 
-    # Generator's own layout (sg13g2::sg13_lv_*mos with nf 1), from the rules it draws by
+    # Geometry of sg13g2::sg13_lv_*mos with nf 1, from the rules it draws by
     variable half_contact [expr {$rule::contact_size / 2.0}]
     variable diff_beyond_contact $rule::activ_contact_enclosure
     variable contact_from_gate [expr {$rule::contact_to_gate + $half_contact}]
@@ -204,7 +204,7 @@ proc zu::fit {x_right {margin ""}} {
 
 # Places one transistor with its gate centred at x and returns its geometry.
 # Each row keeps the diffusion edge nearest the cell centre fixed, so gate heads
-# line up; head is the side of the gate contact (near: toward the cell centre).
+# line up. A head that is near puts the gate contact toward the cell centre.
 proc zu::mos {name type w l x {head near} {cover 100}} {
     variable rows
     variable devices
@@ -292,8 +292,8 @@ proc zu::mos {name type w l x {head near} {cover 100}} {
 }
 
 # Plans a row of devices from left to right, starting with the diffusion edge
-# at x0. A "|" between two devices breaks the diffusion by 0.21 um ("|0.1" by
-# 0.1 um more); otherwise neighbours share the contact column between them.
+# at x0. Neighbours share the contact column between them, and a "|" between
+# two devices breaks the diffusion by Act.b ("|0.1" by 0.1 um more).
 # Returns a dict device -> gate x, and the contact columns in order.
 proc zu::chain_plan {x0 items} {
     variable diff_end
@@ -439,8 +439,7 @@ proc zu::island {x y0 y1} {
 }
 
 # Stretches a gate pad along its row into a Metal1 bar that crosses two Metal2
-# tracks: the two either side of the pad, or the one under it and its
-# neighbour on the given side.
+# tracks, the one under the pad and its neighbour on the given side.
 proc zu::pin_bar {name device side} {
     lassign [zu::device $device pad] x0 y0 x1 y1
     set tracks [zu::template::pin_tracks [expr {($x0 + $x1) / 2.0}] $side]
@@ -491,7 +490,7 @@ proc zu::fingers {name parts} {
     set sizes [zu::cdl::fingers $sizes $name $parts]
 }
 
-# One entry of a row for zu::chain, with the device's size from the CDL
+# Row entry for zu::chain
 proc zu::item {name {head near} {cover 100}} {
     return [list $name [zu::size $name type] [zu::size $name w] [zu::size $name l] $head $cover]
 }
@@ -509,8 +508,8 @@ proc zu::gate_to_stripe {device stripe reach} {
     zu::via2 $gate $y
 }
 
-# An input pin: the gate pad stretched along y to reach, and along the row into
-# a bar over two Metal2 tracks
+# An input pin is its gate pad stretched along y to reach, and along the row
+# into a bar over two Metal2 tracks.
 proc zu::input_pin {name device side reach} {
     lassign [zu::device $device pad] x0 y0 x1 y1
     zu::rect metal1 $x0 [expr {min($y0, $reach)}] $x1 [expr {max($y1, $reach)}]

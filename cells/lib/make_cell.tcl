@@ -13,7 +13,7 @@ if {[info exists env(BUILD)]} {
     set outdir [file normalize $env(BUILD)]
 }
 
-# The places in a Tcl error trace, innermost first: each file and procedure with its line
+# Files and procedures of an error trace with their lines, innermost first
 proc places {trace} {
     set places {}
     foreach {- kind name line} [regexp -all -inline {\((file|procedure) "([^"]+)" line (\d+)\)} $trace] {

@@ -232,7 +232,7 @@ proc zu::template::inside {box x0 y0 x1 y1} {
     return [expr {$bx0 >= $x0 - $eps && $by0 >= $y0 - $eps && $bx1 <= $x1 + $eps && $by1 <= $y1 + $eps}]
 }
 
-# Returns a list of faults; an empty list means the cell keeps the template.
+# Returns the list of faults, which is empty for a cell that keeps the template.
 proc zu::template::check {shapes width {stripe_names {}}} {
     variable height
     variable site
@@ -339,8 +339,8 @@ proc zu::template::check {shapes width {stripe_names {}}} {
 
 # PIN TRACKS
 
-# The two Metal2 tracks that a pin at x = centre crosses: the one under it
-# (within 0.10 um) and its neighbour on the given side.
+# The two Metal2 tracks that a pin at x = centre crosses, the one under it
+# (within 0.10 um) and its neighbour on the given side
 proc zu::template::pin_tracks {centre side} {
     variable m2_pitch
     if {![string is double -strict $centre]} {
