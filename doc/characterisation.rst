@@ -3,7 +3,8 @@ Characterisation
 
 The characteriser is not written yet. This note fixes the rules that it must
 follow, so that the Liberty files and the Verilog delays agree with what
-signoff simulates again.
+signoff simulates again. No run stands behind its figures, which are
+calculated from the sinusoid VPC = VDD/2 (1 - cos wt).
 
 VPC is the clock pin. A P cell is characterised as a flip-flop clocked on the
 rising VPC and an N cell on the falling VPC. Every run works on the netlist

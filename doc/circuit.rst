@@ -10,12 +10,13 @@ cells and replaces only the evaluation tree.
 Gate netlists
 -------------
 
-The P gate is the reading of Section II.A in the architecture note. The N
-gate is its dual. Every device changes type, the current source hangs from
-VSS and is biased by VBN, the diodes are pMOS, and the bulks follow the row
-wells (pMOS on VDD, nMOS on VSS). In the N tree a literal A is an nMOS gated
-by A_T that pulls the branch of Y_F (node nf), so the switch on that branch
-(MN3) is the one on Y_F and is gated by Y_T.
+The P gate is the plan's reading of "A True Single-Phase Energy-Recovery
+Multiplier", Section II.A. The N gate is its dual. Every device changes
+type, the current source hangs from VSS and is biased by VBN, the diodes are
+pMOS, and the bulks follow the row wells (pMOS on VDD, nMOS on VSS). In the
+N tree a literal A is an nMOS gated by A_T that pulls the branch of Y_F
+(node nf), so the switch on that branch (MN3) is the one on Y_F and is gated
+by Y_T.
 
 ======  ==================  =================  ====  ==================  =================  ====
 Part    P device            d g s b            Type  N device            d g s b            Type
@@ -32,9 +33,10 @@ switch  MP3                 Y_T Y_F nt VDD     pMOS  MN3                 Y_F Y_T
 switch  MP4                 Y_F Y_T nf VDD     pMOS  MN4                 Y_T Y_F nt VSS     nMOS
 ======  ==================  =================  ====  ==================  =================  ====
 
-The diodes are named DN1, DN2, DP1 and DP2 in the architecture note. In
-the CDL they carry an M prefix (MDN1, MDP1) because CDL takes the element
-type from the first letter, and a name starting with D is a junction diode.
+The plan names the P diodes DN1 and DN2, and we name the N diodes DP1 and
+DP2. In the CDL they carry an M prefix (MDN1, MDP1) because CDL takes the
+element type from the first letter, and a name starting with D is a junction
+diode.
 
 Both cells have the ports ``A_T A_F Y_T Y_F VDD VSS VPC VBP VBN`` in that
 order. VBN has no connection inside zu_pbuf and VBP has none inside
@@ -81,13 +83,14 @@ VBP    vdd - 0.70    0.50 V               0.38 V
 VBN    0.50          0.50 V               0.50 V
 =====  ============  ===================  ===================
 
-The values are set once in the testbench include ``bias.inc``.
+The sizing benches read the values from ``bias.inc`` and signoff from the
+``bias`` key of signoff/zuphase.toml, so the two must agree.
 
 Operation in simulation
 -----------------------
 
-The chain runs show the gate working as the architecture note reads it,
-so no change to the netlist was needed:
+The chain runs show the gate working as the plan reads it, so no change to
+the netlist was needed:
 
 - Recovery. As VPC falls, the high rail of a P gate follows it through its
   cross-coupled device and then through its diode, and both rails end near
@@ -104,25 +107,24 @@ With weak diodes the recovery is incomplete, so the rails of a gate start
 the next evaluation up to 0.1 V apart in the direction of the previous bit.
 After a change of bit this residual has to be overturned by the new input,
 the margin of that bit falls from stage to stage, and the chain ends with
-wrong bits. In a run of the long1 bench with the earlier CDL and a coarser
-time step, the earlier sizes (both diodes at L = 0.30 um, VBP at
-vdd - 0.75 and VBN at 0.75) failed in this way at typ_1p20V_25C. With
-strong diodes the residual is gone, but the rails are held one diode drop
-above (P) or below (N) VPC while the source still injects, so the
-evaluation leaves only a small difference and the swing decays towards
-zero along the chain.
+wrong bits. The earlier sizes (both diodes at L = 0.30 um, VBP at
+vdd - 0.75 and VBN at 0.75) failed in this way on the long1 bench at
+typ_1p20V_25C. With strong diodes the residual is gone, but the rails are
+held one diode drop above (P) or below (N) VPC while the source still
+injects, so the evaluation leaves only a small difference and the swing
+decays towards zero along the chain.
 
 We therefore size the two gates differently:
 
-- The N diodes are as strong as the layout allows (1.40 um by 0.13 um).
-  This removes the residual of the N gate and raises its precharge level
-  (0.79 V in chain_typ_200, against 0.69 V with the earlier sizes), which
-  gives the N switches and the N sense pair more gate drive.
+- The N diodes are as strong as the layout allows. This removes the
+  residual of the N gate and raises its precharge level (``precharge_n``
+  of chain_typ_200 in Results, against 0.69 V with the earlier sizes),
+  which gives the N switches and the N sense pair more gate drive.
 - With these diodes the margin rises as VBN is lowered towards 0.50 V. Below
   about 0.45 V the N source current is too small and the margin falls at
   both corners.
-- The P diodes are as long as allowed (0.74 um by 0.50 um), which keeps the
-  P evaluation difference large. Shorter P diodes lowered the margin.
+- The P diodes are as long as allowed, which keeps the P evaluation
+  difference large. Shorter P diodes lowered the margin.
 - The P switches stay at their widest so that the tree and not the switch
   sets the current split.
 
@@ -130,12 +132,17 @@ The route capacitance to VPC pulls the losing rail towards VPC during the
 sense, and capacitance to ground reduces that pull. The swing therefore
 grows with the load, and the lightest load is the hardest case.
 
+The residual, the VBN limit and the figures of the earlier sizes in this
+section come from runs that were not kept (the earlier sizes with an
+earlier CDL and a coarser time step).
+
 Testbenches
 -----------
 
 The decks are in benches/sizing and are run by ``benches/sizing/run.sh``
-with the deck names as arguments (all decks when none are given). The top
-decks (``DECK.sp``) and ``bias.inc`` are written by hand. The script first
+with the deck names as arguments (all thirteen decks when none are given,
+which needs ``make extract`` first for the ``x_*`` decks). The top decks
+(``DECK.sp``) and ``bias.inc`` are not generated. The script first
 runs the generator ``benches/sizing/decks.tcl``, which writes:
 
 - ``chain.inc``, ``long1.inc``, ``long2.inc``, ``stack_p.inc`` and
@@ -188,11 +195,12 @@ block's LFSR:
 - The pattern and the flush are those of the chain bench, so every stage is
   judged at 12 sampling points after two flush cycles.
 
-The extraction of the present layouts gives each output rail 1.5 fF to
-2.2 fF of its own wiring, of which 0.3 fF to 0.5 fF couples to VPC. The
-lightest real load is therefore the rail's own wiring, one gate input and
-about 0.5 fF of route. We model it as 1.5 fF to ground and 0.4 fF to VPC
-on every rail in addition to the gates.
+In the netlists that ``make cells extract`` writes on commit 52d8f12, each
+output rail has 1.5 fF to 2.3 fF of wiring inside its cell. Of this,
+0.50 fF to 0.55 fF couples to the other rail of the pair and 0.3 fF to
+0.6 fF to VPC. The lightest real load is therefore the rail's own wiring,
+one gate input and about 0.5 fF of route. We model it with the capacitors
+of the table below on every rail, in addition to the gates.
 
 ======  ========  ============  ==========
 Bench   Fan-out   ``c_ground``  ``c_vpc``
@@ -212,10 +220,11 @@ device becomes three series devices of its own size, the switch gates are
 moved to the VSW source, and every other device is copied unchanged. All
 three devices of a branch are gated by the same input rail, so the off
 branch has three devices off, where a real sum tree has partly conducting
-paths. The switch gates are held at the precharge level
-measured by chain_slow_100 (0.31 V for P, 0.71 V for N), so the switches never
-help by closing. The gate has the real sense amplifier, diodes and source of
-the buffer, is driven by buffers, and drives two buffers and 1 fF of wiring.
+paths. The switch gates are held at ``v_switch``, which each stack deck
+sets to the precharge level of chain_slow_100 (Results) rounded to 10 mV, so
+the switches never help by closing. The gate has the real sense amplifier,
+diodes and source of the buffer, is driven by buffers, and drives two
+buffers and 1 fF of wiring.
 The P stack is stage 1 after a zu_nbuf, and the N stack is stage 2 after a
 zu_nbuf and a zu_pbuf.
 
@@ -229,12 +238,18 @@ t = 10 T (``precharge_p``) and of stage 2 at t = 10.5 T (``precharge_n``).
 Results
 -------
 
-Every figure in this section was made by ``benches/sizing/run.sh DECK.sp``
-with the deck named in its row (``benches/sizing/run.sh`` alone runs all
-nine), at the corner and frequency of the first table, and is the measure
-of the same name in build/sizing/DECK/ngspice.log. The report script prints
-them all. The whole study takes 4.5 minutes on four runs at a time (12.3
-CPU-minutes), and long2_slow_100 alone takes 4 minutes.
+Every figure in this section comes from one run of the nine schematic
+decks on commit 52d8f12::
+
+    benches/sizing/run.sh chain_slow_100.sp chain_slow_200.sp chain_typ_200.sp \
+        long1_slow_100.sp long1_typ_200.sp long2_slow_100.sp long2_typ_200.sp \
+        stack_n_slow_100.sp stack_p_slow_100.sp
+
+A figure is the measure of the same name in build/sizing/DECK/ngspice.log of
+the deck named in its row or column, at the corner and frequency of the first
+table, and the report script prints them all. The run took 5 min 41 s of wall
+time on four runs at a time (14.8 CPU-minutes), of which long2_slow_100 alone
+took 5.1 minutes.
 
 The least margin is taken over the 12 judged sampling points of every judged
 stage.
@@ -332,19 +347,27 @@ from a ``wrdata`` file of the same run at t = 7.5 T, a time written into the
 test and not taken from the generator. The two swings must agree within
 5 mV, VPC must be at its peak there (stage 3 is a P gate), and the swing must
 be negative because bit 5 is a 0. A gain of 2 in the differential source, a
-sample on the wrong edge or a turned sense therefore fails the case. The run
-takes about 11 s of ngspice on one thread.
+sample on the wrong edge or a turned sense therefore fails the case. On
+commit 52d8f12, ``tclsh tests/all.tcl test_sizing.tcl`` took 21 s, nearly all
+of it this ngspice run on one thread.
 
 Extracted cells
 ---------------
 
 The decks named ``x_*`` run the long chains on the netlists that
-``signoff extract`` writes from the generated layouts (``make extract``,
-then ``benches/sizing/run.sh x_long1_typ_200.sp`` and so on). The cells then
+``signoff extract`` writes from the generated layouts. The cells then
 carry their own wiring, so each output rail gets only the route beyond the
 cell: 0.5 fF to ground for a fan-out of one and 1.5 fF for a fan-out of two,
-and no added capacitance to VPC. The figures below are from one run of the
-four decks on the layouts of commit 17eadd4 (3 min 21 s of wall time).
+and no added capacitance to VPC. The figures below come from one run on
+commit 52d8f12, whose layouts equal those of 17eadd4::
+
+    make cells extract
+    benches/sizing/run.sh x_long1_typ_200.sp x_long1_slow_100.sp \
+        x_long2_typ_200.sp x_long2_slow_100.sp
+
+The four decks took 5 min 37 s of wall time (12.7 CPU-minutes). The steady
+margin is the ``steady`` measure, and the first wrong bit is at the first
+stage N whose ``leastN`` is negative.
 
 ================  ===============  ========  =============  ================
 Deck              Corner           Fan-out   Steady (V)     First wrong bit
@@ -357,15 +380,12 @@ x_long2_slow_100  slow_1p08V_125C  2         0.358          none
 
 Every extracted chain misses the 0.40 V threshold, and with a fan-out of one
 at typ_1p20V_25C the chain gives wrong bits from stage 7 on. The extraction
-adds two couplings that the schematic benches do not model well: 0.5 fF to
-0.55 fF between Y_T and Y_F of each cell, and 0.3 fF to 0.6 fF from each
-output to VPC. Most of both lies between the gates of the pair and the
-switches and the contact columns beside them, which any compact layout of
-this netlist has. In scratch runs of x_long1_typ_200 with these capacitors
-taken out of the netlist, the steady margin came to 0.313 V without the
-Y_T to Y_F coupling, 0.374 V without the coupling to VPC and 0.408 V without
-both. Those edited netlists are not kept, so these three figures are
-pointers for the next sizing and not results.
+adds two couplings that the schematic benches do not model well, between
+Y_T and Y_F of each cell and from each output to VPC (Testbenches). Most of
+both lies between the gates of the pair and the switches and the contact
+columns beside them, which any compact layout of this netlist has. Runs of
+x_long1_typ_200 on edited copies of the netlist without these capacitors,
+which were not kept, pointed to both couplings as the cause.
 
 Misses and caveats
 ------------------
@@ -376,28 +396,27 @@ Misses and caveats
   with the cells' own parasitics in the loop.
 
 - With a fan-out of one and the lightest real load, the steady-state margin
-  misses the 0.40 V threshold at both rated corners, by 44 mV at
-  typ_1p20V_25C (0.356 V in long1_typ_200) and by 40 mV at slow_1p08V_125C
-  (0.360 V in long1_slow_100). Every bit still has the right sign. The
-  limit at typ is the P gate, whose losing rail is pulled to 0.71 V to
-  0.78 V, and at slow it is the N gate, whose winning rail falls to 0.36 V.
-  A local search of about 90 points of size and bias inside the layout
-  limits, run on the long1 bench with a coarser time step, found none
-  better than about 0.36 V at both corners for this load, so a
-  fan-out of one needs either more route capacitance to ground on the
-  rail, a change of the circuit, or a lower threshold.
+  misses the 0.40 V threshold at both rated corners, by 44 mV in
+  long1_typ_200 and by 40 mV in long1_slow_100. Every bit still has the
+  right sign. The limit at typ is the P gate, whose losing rail is pulled
+  up (P low in the levels table), and at slow it is the N gate, whose
+  winning rail falls (N high). A local search of size and bias inside the
+  layout limits found nothing better for this load, in long1 runs with a
+  coarser time step that were not kept, so a fan-out of one needs either
+  more route capacitance to ground on the rail, a change of the circuit,
+  or a lower threshold.
 - With a fan-out of two and 1 fF more route, both corners pass in steady
-  state (0.414 V and 0.402 V). The slow corner passes by 2 mV.
-- The four-stage chain at slow_1p08V_125C and 100 MHz now misses by 7 mV
-  (0.393 V in chain_slow_100), because its N stages carry only 1 fF of
-  wiring to ground. It was 0.428 V with the earlier sizes.
-- The slow corner at 200 MHz misses the 0.40 V threshold by 67 mV (0.333 V
-  in chain_slow_200). 200 MHz is a goal at that corner, and its rating is
+  state (long2_typ_200 and long2_slow_100), the slow corner by 2 mV.
+- The four-stage chain at slow_1p08V_125C and 100 MHz misses by 7 mV
+  (chain_slow_100), because its N stages carry only 1 fF of wiring to
+  ground.
+- The slow corner at 200 MHz misses the 0.40 V threshold by 67 mV
+  (chain_slow_200). 200 MHz is a goal at that corner, and its rating is
   100 MHz.
 - The stack figures are for the simplified three-deep tree described above,
   with the switches never closing. They show that the series stack and the
   switch at its precharge-level gate still carry enough current at
   slow_1p08V_125C. They do not replace a run of the real sum cells.
-- The runs are schematic-level with the kit's pre-layout junction
-  estimates and ideal bias sources. Only the typical and slow corners were
+- The schematic runs use the kit's pre-layout junction estimates. Every
+  run has ideal bias sources, and only the typical and slow corners were
   run.

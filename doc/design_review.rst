@@ -1,15 +1,19 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the
-requirements and the plan and who worked concrete cases through it. Changes
-to the architecture since then were reviewed the same way. Each row below is
-a fault that a review showed with a failing case, what we changed, and the
-test or run that covers it. A row whose part is not built yet names the part
-that will cover it, and its checks stand in signoff/pending until then.
+Rows P1 to P10 are the findings of the plan's review, recorded in "Design
+review of the architecture". Rows C1, T1, T2 and R1 to R5 come from the later
+reviews of the characterisation plan and of the template and the first
+cells. Each row is a fault that a review showed with a failing case, what we
+changed, and the test or run that covers it. A row whose part is not built
+yet names the part that will cover it, and its checks stand in
+signoff/pending until then.
 
 Review of the plan
 ------------------
+
+The figures of the failing cases come from the hand calculations and small
+runs of that review, which the project does not keep.
 
 .. list-table::
    :header-rows: 1
@@ -50,14 +54,15 @@ Review of the plan
      - Each corner has its own rated frequency in the locked limits: 200 MHz
        at typ_1p20V_25C and 100 MHz at slow_1p08V_125C.
      - The sizing study runs both corners at their rated frequency and the
-       slow corner at 200 MHz, where it misses with 0.294 V
-       (chain_slow_200, circuit note). Later the cascade and fmax benches.
+       slow corner at 200 MHz, where it misses the threshold (chain_slow_200
+       in the circuit note, Results). Later the cascade and fmax benches.
    * - P4
      - Output rails never reach 10% or 90% of the supply, so no slew can be
        measured at the usual thresholds.
      - high
      - Liberty thresholds are 40% and 60% for slews and 50% for delays, and
-       the VPC transition is quoted on that basis (0.0641 T).
+       the VPC transition is quoted on that basis (the characterisation note,
+       Thresholds).
      - The characterisation note fixes the rule. Not built yet: signoff's
        liberty and arcs checks.
    * - P5
@@ -95,10 +100,10 @@ Review of the plan
      - A fixed VBP loses control of the evaluation current at the slow
        corner, where the P stack has about 0.2 V of headroom.
      - medium
-     - VBP is written relative to vdd (vdd - 0.75) and VBN relative to ground
-       (0.75 V), in the configuration and in the sizing benches.
+     - VBP is written relative to vdd and VBN relative to ground, in the
+       configuration and in the sizing benches (the circuit note, Bias).
      - The stack benches of the sizing study, at the slow corner with the
-       deepest tree (circuit note).
+       deepest tree (the circuit note, Testbenches and Results).
    * - P10
      - The polynomial 1 + x + x^4 + x^7 + x^10 + x^16 is not primitive. The
        order of x is 32764, and the all-ones state is a fixed point.
@@ -120,11 +125,10 @@ Review of the characterisation plan
      - Fix, or reason for none
      - Covered by
    * - C1
-     - Scalar setup and hold cannot hold across the frequency range. A P gate
-       that decides at VPC = 0.8 V does so 0.054 T after the rising 50%
-       crossing, 0.27 ns at 200 MHz and 0.54 ns at 100 MHz. A hold value
-       taken at 200 MHz passes an input that changes 0.4 ns after the edge at
-       100 MHz, before the gate has decided.
+     - Scalar setup and hold cannot hold across the frequency range. A gate
+       decides at a fixed phase of VPC, so a hold value taken at 200 MHz
+       passes an input that changes after the edge at 100 MHz, before the
+       gate has decided (the characterisation note, Tables, works the case).
      - high
      - Setup and hold are tables against the VPC transition at the three
        points of the delay tables. Each bisection starts from a state saved
@@ -139,7 +143,8 @@ Review of the template and the first cells
 The first cells changed the plan in four places: every cell is now tied
 under its rails, the kit's pSD is added to the GDS, the stripes moved to
 fixed tracks, and the buffers were sized. The template note gives the
-numbers.
+numbers. Where a failing case below gives a measured figure, it comes from a
+run on earlier layouts or sizes that was not kept.
 
 .. list-table::
    :header-rows: 1
@@ -159,9 +164,10 @@ numbers.
      - Every cell carries the kit's tie strips under its rails, with one
        contact a site on the kit's grid. zu_tap keeps only the rails,
        stripes, wells and ties.
-     - signoff abutment, which passes for zu_pbuf, zu_nbuf and zu_tap with the
-       kit's cells in every flip. Unit tests that move each tie strip by one
-       grid step.
+     - signoff's abutment check. Side by side, it places every pair of the
+       listed row cells and three of the kit's cells in every flip. Above
+       and below, a cell meets itself and a sample of the others. Unit tests
+       that move each tie strip by one grid step.
    * - T2
      - Magic draws pSD only around diffusion, so the pSD islands of a cell
        made notches of 0.01 to 0.23 um against the kit's band and against
@@ -182,14 +188,14 @@ numbers.
      - high
      - Open. A long-chain bench (16 stages, two loads, both corners) was
        added and the sizes chosen again on it. In schematic runs a fan-out of
-       two now holds 0.414 V (typ) and 0.402 V (slow), but a fan-out of one
-       settles at 0.356 V and 0.360 V. On the extracted layouts every long
-       chain misses, and a fan-out of one at typ gives wrong bits from stage
-       7, because of the coupling between Y_T and Y_F and from the outputs
-       to VPC. The misses stand in signoff/pending under the swing rows.
-     - Decks long1, long2 and x_long1, x_long2 of the sizing study (circuit
-       note, Results and Extracted cells). Later the cascade bench and the
-       block bench.
+       two now meets the threshold at both corners and a fan-out of one
+       misses it. On the extracted layouts every long chain misses, and a
+       fan-out of one at typ gives wrong bits, because of the coupling
+       between Y_T and Y_F and from the outputs to VPC. The misses stand in
+       signoff/pending under the swing rows.
+     - Decks long1, long2 and x_long1, x_long2 of the sizing study (the
+       circuit note, Results and Extracted cells). Later the cascade bench
+       and the block bench.
    * - R2
      - A one-site cell alone fails pSD.k, because the pSD of its substrate tie
        is 0.62 x 0.36 um, and Magic grows that pSD by only 0.03 um.
@@ -228,6 +234,6 @@ numbers.
 The reviews also checked these and found them sound: the tie strips and the
 NWell against the kit's cells, flip symmetry of rails, strips and stripes,
 the nMOS band against NWell and pSD (NW.d, pSD.j), the pMOS band (NW.c,
-pSD.i), contact spacing across an abutment, the 0.0641 T transition of the
-sinusoid, and that tables of setup and hold against the VPC transition follow
-from a fixed cutoff phase.
+pSD.i), contact spacing across an abutment, the transition of the sinusoid
+at the Liberty thresholds, and that tables of setup and hold against the VPC
+transition follow from a fixed cutoff phase.
