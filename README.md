@@ -61,4 +61,4 @@ Measured one stage after another on a clean clone of commit de359bd, on the 8-co
 | extract | `make extract` | 1.1 s | 2.5 s |
 | signoff run, faults included | `signoff run signoff/zuphase.toml` | 13.4 s | 44.1 s |
 
-Most of the unit-test time is the one ngspice run of the swing cross-check. The sizing study is not part of CI. On the same machine `benches/sizing/run.sh` took 4 min 33 s for its schematic decks, and the four `x_long*` decks on the extracted cells took 3 min 21 s.
+The sizing study is not part of CI. On commit 52d8f12, with four runs at a time on the same machine while other work shared it, `benches/sizing/run.sh` took 5 min 41 s of wall time for the nine schematic decks (named on its command line) and 5 min 37 s for the four `x_long*` decks on the extracted cells.
