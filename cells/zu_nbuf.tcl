@@ -4,10 +4,10 @@ zu::read_sizes [file join $root cells zu_nbuf.cdl] zu_nbuf
 # WIDTHS THE LAYOUT HOLDS
 # The source, cascode and first tree device share one diffusion, so zu::chain
 # also refuses them unless their widths are equal.
-zu::width_range {MN1 MN2} 0.30 0.35
-zu::width_range {MDP1 MDP2} 0.30 1.40
-zu::width_range {MN8 MN7 MN5 MN6} 0.30 0.50
-zu::width_range {MN3 MN4} 0.15 0.74
+zu::width_range {MN1 MN2} 0.30 0.31
+zu::width_range {MDP1 MDP2} 0.74 1.40
+zu::width_range {MN8 MN7 MN5 MN6} 0.30 0.30
+zu::width_range {MN3 MN4} 0.74 0.74
 zu::fingers MDP1 2
 zu::fingers MDP2 2
 

@@ -4,10 +4,10 @@ zu::read_sizes [file join $root cells zu_pbuf.cdl] zu_pbuf
 # WIDTHS THE LAYOUT HOLDS
 # The source, cascode and first tree device share one diffusion, so zu::chain
 # also refuses them unless their widths are equal.
-zu::width_range {MP1 MP2} 0.30 0.55
-zu::width_range {MDN1 MDN2} 0.15 0.74
+zu::width_range {MP1 MP2} 0.30 0.52
+zu::width_range {MDN1 MDN2} 0.49 0.74
 zu::width_range {MP8 MP7 MP5 MP6} 0.30 0.55
-zu::width_range {MP3 MP4} 0.15 1.00
+zu::width_range {MP3 MP4} 1.00 1.00
 
 # PMOS ROW
 # VDD MP8 ncas MP7 nsrc MP5 nt | MP3 Y_T | MP2 VPC | MP1 Y_F | MP4 nf | MP6 nsrc
