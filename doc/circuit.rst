@@ -47,7 +47,7 @@ Device sizes
 
 Every device is a single finger (ng=1). The sizes are written only in the
 CDL of the two cells, and the sizing benches read them from there. The
-layout generators set the limits of the search: the source, cascode and
+layout generators set the limits of the search. The source, cascode and
 first tree device of a cell share one diffusion and have one width, the
 pairs, switches and diodes are equal in each cell, and the N diodes are
 drawn as two fingers in the layout.
@@ -55,23 +55,35 @@ drawn as two fingers in the layout.
 =========================  ==========  =====  ======  ======  =================
 Devices                    Part        Type   W (um)  L (um)  Allowed W (um)
 =========================  ==========  =====  ======  ======  =================
-MP1, MP2                   pair        pMOS   0.30    0.13    0.30 to 0.55
-MDN1, MDN2                 diode       nMOS   0.74    0.50    up to 0.74
+MP1, MP2                   pair        pMOS   0.30    0.13    0.30 to 0.52
+MDN1, MDN2                 diode       nMOS   0.74    0.50    0.49 to 0.74
 MP8                        source      pMOS   0.34    0.35    0.30 to 0.55
 MP7                        cascode     pMOS   0.34    0.24    as MP8
 MP5                        tree        pMOS   0.34    0.13    as MP8
 MP6                        tree        pMOS   0.34    0.13    0.30 to 0.55
-MP3, MP4                   switch      pMOS   1.00    0.13    up to 1.00
-MN1, MN2                   pair        nMOS   0.30    0.21    0.30 to 0.35
-MDP1, MDP2                 diode       pMOS   1.40    0.13    up to 1.40
-MN8                        source      nMOS   0.30    0.26    0.30 to 0.50
+MP3, MP4                   switch      pMOS   1.00    0.13    1.00
+MN1, MN2                   pair        nMOS   0.30    0.21    0.30 to 0.31
+MDP1, MDP2                 diode       pMOS   1.40    0.13    0.74 to 1.40
+MN8                        source      nMOS   0.30    0.26    0.30
 MN7                        cascode     nMOS   0.30    0.20    as MN8
 MN5                        tree        nMOS   0.30    0.13    as MN8
-MN6                        tree        nMOS   0.30    0.13    0.30 to 0.50
-MN3, MN4                   switch      nMOS   0.74    0.18    up to 0.74
+MN6                        tree        nMOS   0.30    0.13    0.30
+MN3, MN4                   switch      nMOS   0.74    0.18    0.74
 =========================  ==========  =====  ======  ======  =================
 
-Every length may lie between 0.13 um and 0.50 um.
+The generators refuse a width outside its allowed range
+(``zu::width_range``). The ranges are those that the present layouts draw
+cleanly, and they depend on each other. A wider pair brings its Y_F via
+closer to the nsrc wire above the switch, so the switches are held at their
+width and the pairs get what is left. We built every corner of each cell's
+ranges (every group at its lower or upper end, 8 layouts of zu_pbuf and 4 of
+zu_nbuf) with the generators of commit bebeac1, and each passed
+``signoff run signoff/zuphase.toml --only drc,lvs``. The kit's device
+generator draws only widths on a 0.01 um step (0.02 um for the diodes of
+zu_nbuf, which are split into two fingers), and any other width stops at
+the generator's bounding-box check with an error. The generators accept every
+length from 0.13 um to 0.50 um, but only the committed lengths have been
+drawn and checked.
 
 Bias
 ----
