@@ -52,13 +52,15 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 
 ## CI stage times
 
-Measured one stage after another on a clean clone of commit de359bd, on the 8-core CI machine. The whole `.ci/run` took 26 s of wall time and 58 s of CPU time there.
+Measured one stage after another on a clean clone of commit c94ad79, on the 8-core CI machine with an empty HOME. The whole `.ci/run` took 53 s of wall time and 104 s of CPU time there.
 
 | Stage | Command | Wall time | CPU time |
 |---|---|---|---|
-| unit tests | `tclsh tests/all.tcl` | 13.2 s | 13.2 s |
-| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 0.7 s | 1.9 s |
-| extract | `make extract` | 1.1 s | 2.5 s |
-| signoff run, faults included | `signoff run signoff/zuphase.toml` | 13.4 s | 44.1 s |
+| unit tests | `tclsh tests/all.tcl` | 42.6 s | 42.6 s |
+| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 2.1 s | 3.9 s |
+| extract | `make extract` | 1.8 s | 3.7 s |
+| signoff run, faults included | `signoff run signoff/zuphase.toml` | 15.5 s | 55.9 s |
+
+Most of the unit-test time is spent in three places. The swing cross-check runs ngspice once, the implant tests start KLayout's python for each case, and the generator tests start Magic for each case.
 
 The sizing study is not part of CI. On commit 52d8f12, with four runs at a time on the same machine while other work shared it, `benches/sizing/run.sh` took 5 min 41 s of wall time for the nine schematic decks (named on its command line) and 5 min 37 s for the four `x_long*` decks on the extracted cells.
