@@ -1,5 +1,6 @@
 .SUBCKT zu_pbuf A_T A_F Y_T Y_F VDD VSS VPC VBP VBN
 *.PININFO A_T:I A_F:I Y_T:O Y_F:O VDD:B VSS:B VPC:B VBP:I VBN:I
+*.SYMMETRY Y_T:Y_F A_T:A_F nt:nf
 MP1 Y_F Y_T VPC VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP2 Y_T Y_F VPC VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MDN1 Y_F Y_F VPC VSS sg13_lv_nmos m=1 w=740.00n l=500.00n ng=1
@@ -10,4 +11,6 @@ MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1
 MP6 nf A_T nsrc VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1
 MP3 Y_T Y_F nt VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MP4 Y_F Y_T nf VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MC1 VSS Y_F VSS VSS sg13_lv_nmos m=1 w=1.00u l=500.00n ng=1
+MC2 VSS Y_T VSS VSS sg13_lv_nmos m=1 w=1.00u l=500.00n ng=1
 .ENDS
