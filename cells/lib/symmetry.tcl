@@ -1,0 +1,473 @@
+#!/usr/bin/env tclsh
+namespace eval zu::symmetry {
+    variable area_tolerance 0.01        ;# relative, on ad, as, pd and ps
+    variable size_tolerance 1e-6        ;# relative, on w and l
+    variable scales {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+}
+
+# SPICE NUMBERS
+# The mantissa is read by scan, because expr reads an integer with a leading zero (064f) as octal.
+proc zu::symmetry::number {text} {
+    variable scales
+    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> mantissa suffix]} {
+        error "'$text' is not a number"
+    }
+    scan $mantissa %g value
+    return [expr {$value * [dict get $scales [string tolower $suffix]]}]
+}
+
+# NETLIST
+# Continuation lines are joined to the line that they continue, which keeps its number.
+proc zu::symmetry::statements {text cell} {
+    set statements {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {![llength $statements]} {
+                error "$cell: line $lineno: a continuation with no line before it"
+            }
+            lset statements end 1 "[lindex $statements end 1] [string trim [string range $line 1 end]]"
+            continue
+        }
+        lappend statements [list $lineno $line]
+    }
+    return $statements
+}
+
+proc zu::symmetry::capacitor {words line lineno cell} {
+    if {[llength $words] != 4 || [catch {number [lindex $words 3]} farads]} {
+        error "$cell: line $lineno: cannot read '$line'"
+    }
+    return [list [lsort [lrange $words 1 2]] $farads]
+}
+
+proc zu::symmetry::device {words line lineno cell} {
+    if {[llength $words] < 6 || [lsearch -glob [lrange $words 0 5] *=*] >= 0} {
+        error "$cell: line $lineno: cannot read '$line'"
+    }
+    lassign $words name drain gate source bulk model
+    set device [dict create name $name line $lineno model $model \
+        terminals [list $drain $gate $source $bulk] text [lrange $words 1 5]]
+    foreach word [lrange $words 6 end] {
+        if {![regexp {^([^=]+)=([^=]+)$} $word -> key value]} {
+            error "$cell: line $lineno: cannot read '$word' of $name"
+        }
+        set key [string tolower $key]
+        if {$key ni {w l ad as pd ps}} continue
+        if {[catch {number $value} parsed]} {
+            error "$cell: line $lineno: $name has $key=$value, which is not a number"
+        }
+        dict set device $key $parsed
+        if {$key in {w l}} {
+            dict lappend device text $word
+        }
+    }
+    foreach key {w l ad as pd ps} {
+        if {![dict exists $device $key]} {
+            error "$cell: line $lineno: $name has no $key"
+        }
+    }
+    return $device
+}
+
+# Returns a dict of the capacitance between each two nets in farads (the key is the sorted
+# pair), the transistors and the nets that they touch.
+proc zu::symmetry::read_netlist {text cell} {
+    set capacitors [dict create]
+    set devices {}
+    set nets [dict create]
+    set state before
+    foreach statement [statements $text $cell] {
+        lassign $statement lineno line
+        set words [regexp -all -inline {\S+} $line]
+        set first [lindex $words 0]
+        switch -glob -nocase -- $first {
+            .subckt {
+                if {$state ne "before"} {
+                    error "$cell: line $lineno: a second .subckt"
+                }
+                if {[lindex $words 1] ne $cell} {
+                    error "$cell: line $lineno: the netlist holds subcircuit [lindex $words 1], not $cell"
+                }
+                set state inside
+            }
+            .ends {
+                if {$state ne "inside"} {
+                    error "$cell: line $lineno: .ends without .subckt"
+                }
+                set state after
+            }
+            C* - X* {
+                if {$state ne "inside"} {
+                    error "$cell: line $lineno: $first lies outside the subcircuit"
+                }
+                if {[string match -nocase C* $first]} {
+                    lassign [capacitor $words $line $lineno $cell] key farads
+                    set total [expr {[dict exists $capacitors $key] ? [dict get $capacitors $key] : 0.0}]
+                    dict set capacitors $key [expr {$total + $farads}]
+                    set touched $key
+                } else {
+                    set device [device $words $line $lineno $cell]
+                    lappend devices $device
+                    set touched [dict get $device terminals]
+                }
+                foreach net $touched {
+                    dict set nets $net 1
+                }
+            }
+            .* {
+                error "$cell: line $lineno: cannot read '$line'"
+            }
+            default {
+                error "$cell: line $lineno: $first is neither a capacitor nor a transistor"
+            }
+        }
+    }
+    if {$state eq "inside"} {
+        error "$cell: the subcircuit has no .ends"
+    }
+    if {![dict size $capacitors] && ![llength $devices]} {
+        error "$cell: the netlist holds no devices and no capacitors"
+    }
+    return [dict create cell $cell capacitors $capacitors devices $devices nets $nets]
+}
+
+# PERMUTATION
+# Returns the pairs of the *.SYMMETRY line of a CDL, each as {T F}.
+proc zu::symmetry::read_permutation {text cell} {
+    set found {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set words [regexp -all -inline {\S+} $line]
+        if {[string toupper [lindex $words 0]] eq "*.SYMMETRY"} {
+            lappend found $lineno [lrange $words 1 end]
+        }
+    }
+    if {![llength $found]} {
+        error "$cell: the CDL has no *.SYMMETRY line"
+    }
+    if {[llength $found] > 2} {
+        error "$cell: the CDL has more than one *.SYMMETRY line (lines [join [dict keys $found] {, }])"
+    }
+    lassign $found lineno tokens
+    if {![llength $tokens]} {
+        error "$cell: CDL line $lineno: the *.SYMMETRY line names no pair"
+    }
+    set pairs {}
+    set seen [dict create]
+    foreach token $tokens {
+        if {![regexp {^([^:]+):([^:]+)$} $token -> true false]} {
+            error "$cell: CDL line $lineno: cannot read the pair '$token'"
+        }
+        foreach net [list $true $false] {
+            if {[dict exists $seen $net]} {
+                error "$cell: CDL line $lineno: net $net is mapped twice"
+            }
+            dict set seen $net 1
+        }
+        lappend pairs [list $true $false]
+    }
+    return $pairs
+}
+
+# CELL
+proc zu::symmetry::read {netlist cdl cell} {
+    set data [read_netlist $netlist $cell]
+    set pairs [read_permutation $cdl $cell]
+    set image [dict create]
+    foreach pair $pairs {
+        foreach net $pair {
+            if {![dict exists $data nets $net]} {
+                error "$cell: net $net of the permutation is not in the netlist"
+            }
+        }
+        lassign $pair true false
+        dict set image $true $false
+        dict set image $false $true
+    }
+    dict set data pairs $pairs
+    dict set data image $image
+    return $data
+}
+
+proc zu::symmetry::slurp {path} {
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+    return $text
+}
+
+proc zu::symmetry::load {cell netlist_path cdl_path} {
+    if {![file isfile $netlist_path]} {
+        error "$cell: no extracted netlist $netlist_path"
+    }
+    if {![file isfile $cdl_path]} {
+        error "$cell: no CDL file $cdl_path"
+    }
+    return [read [slurp $netlist_path] [slurp $cdl_path] $cell]
+}
+
+proc zu::symmetry::image {data net} {
+    if {[dict exists $data image $net]} {
+        return [dict get $data image $net]
+    }
+    return $net
+}
+
+# CAPACITANCE
+
+proc zu::symmetry::mirror {data key} {
+    return [lsort [lmap net $key {image $data $net}]]
+}
+
+proc zu::symmetry::farads {data key} {
+    if {[dict exists $data capacitors $key]} {
+        return [dict get $data capacitors $key]
+    }
+    return 0.0
+}
+
+# C(net,other) with the net of the pair first.
+proc zu::symmetry::label {key net} {
+    set other [lindex $key [expr {[lindex $key 0] eq $net}]]
+    return "C($net,$other)"
+}
+
+# Returns {difference capacitor value image value} in fF for the capacitor that touches
+# the pair and differs most from its image, or an empty list if none touches the pair.
+# The capacitor on the T side is named first, and the first of equal differences is kept.
+proc zu::symmetry::worst {data pair} {
+    lassign $pair true false
+    set worst {}
+    set largest -1.0
+    foreach key [dict keys [dict get $data capacitors]] {
+        if {$true ni $key && $false ni $key} continue
+        set mirror [mirror $data $key]
+        if {$true ni $key} {
+            lassign [list $mirror $key] key mirror
+        }
+        set value [expr {[farads $data $key] * 1e15}]
+        set image_value [expr {[farads $data $mirror] * 1e15}]
+        set difference [expr {abs($value - $image_value)}]
+        if {$difference > $largest} {
+            set largest $difference
+            set worst [list $difference [label $key $true] $value [label $mirror $false] $image_value]
+        }
+    }
+    return $worst
+}
+
+proc zu::symmetry::summary {data pair} {
+    set cell [dict get $data cell]
+    set name [join $pair :]
+    set worst [worst $data $pair]
+    if {![llength $worst]} {
+        return "$cell $name worst 0.000 fF: no capacitor touches [join $pair { or }]"
+    }
+    return [format "%s %s worst %.3f fF: %s %.3f fF, image %s %.3f fF" $cell $name {*}$worst]
+}
+
+# TRANSISTORS
+
+proc zu::symmetry::near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b))}]
+}
+
+# Orientations in which other is an image of device: direct keeps drain and source, exchanged swaps them.
+proc zu::symmetry::orientations {data device other} {
+    variable size_tolerance
+    if {[dict get $device model] ne [dict get $other model]} {
+        return {}
+    }
+    foreach key {w l} {
+        if {![near [dict get $device $key] [dict get $other $key] $size_tolerance]} {
+            return {}
+        }
+    }
+    lassign [lmap net [dict get $device terminals] {image $data $net}] drain gate source bulk
+    set fits {}
+    if {[dict get $other terminals] eq [list $drain $gate $source $bulk]} {
+        lappend fits direct
+    }
+    if {[dict get $other terminals] eq [list $source $gate $drain $bulk]} {
+        lappend fits exchanged
+    }
+    return $fits
+}
+
+# Returns {ratio key value other_key other_value} for ad, as, pd and ps, ratio being the relative difference.
+proc zu::symmetry::areas {device other orientation} {
+    set keys {ad as pd ps}
+    set other_keys [expr {$orientation eq "direct" ? $keys : {as ad ps pd}}]
+    set result {}
+    foreach key $keys other_key $other_keys {
+        set value [dict get $device $key]
+        set other_value [dict get $other $other_key]
+        set largest [expr {max(abs($value), abs($other_value))}]
+        set ratio [expr {$largest > 0 ? abs($value - $other_value) / $largest : 0.0}]
+        lappend result [list $ratio $key $value $other_key $other_value]
+    }
+    return $result
+}
+
+proc zu::symmetry::largest_ratio {areas} {
+    return [lindex [lsort -real -decreasing -index 0 $areas] 0]
+}
+
+# One-to-one matching of devices onto their images by augmenting paths, searched breadth first so
+# that a large netlist does not recurse. Returns the image index of each device, or -1.
+proc zu::symmetry::matching {candidates} {
+    set count [llength $candidates]
+    set matched [lrepeat $count -1]
+    set partner [lrepeat $count -1]
+    for {set start 0} {$start < $count} {incr start} {
+        set queue [list $start]
+        set reached [dict create]
+        set free -1
+        for {set head 0} {$head < [llength $queue] && $free < 0} {incr head} {
+            set left [lindex $queue $head]
+            foreach right [lindex $candidates $left] {
+                if {[dict exists $reached $right]} continue
+                dict set reached $right $left
+                if {[lindex $partner $right] < 0} {
+                    set free $right
+                    break
+                }
+                lappend queue [lindex $partner $right]
+            }
+        }
+
+        # flip the path
+        set right $free
+        while {$right >= 0} {
+            set left [dict get $reached $right]
+            set next [lindex $matched $left]
+            lset partner $right $left
+            lset matched $left $right
+            set right $next
+        }
+    }
+    return $matched
+}
+
+proc zu::symmetry::describe {device} {
+    return "line [dict get $device line]: [dict get $device name] ([dict get $device text])"
+}
+
+proc zu::symmetry::device_failures {data} {
+    variable area_tolerance
+    set cell [dict get $data cell]
+    set devices [dict get $data devices]
+
+    # candidates
+    set shaped {}
+    set fitting {}
+    foreach device $devices {
+        set shapes {}
+        set fits {}
+        set index 0
+        foreach other $devices {
+            set orientations [orientations $data $device $other]
+            if {[llength $orientations]} {
+                lappend shapes $index
+            }
+            foreach orientation $orientations {
+                if {[lindex [largest_ratio [areas $device $other $orientation]] 0] <= $area_tolerance} {
+                    lappend fits $index
+                    break
+                }
+            }
+            incr index
+        }
+        lappend shaped $shapes
+        lappend fitting $fits
+    }
+    set matched [matching $fitting]
+
+    # A device whose areas differ from its image's leaves the image unmatched too, so the
+    # image is not reported a second time.
+    set failures {}
+    set reported [dict create]
+    foreach device $devices shapes $shaped fits $fitting image $matched {
+        if {$image >= 0 || [dict exists $reported [dict get $device name]]} continue
+        if {![llength $shapes]} {
+            lappend failures "$cell: [describe $device] has no image"
+        } elseif {![llength $fits]} {
+            set other [lindex $devices [lindex $shapes 0]]
+            set least {}
+            foreach orientation [orientations $data $device $other] {
+                set worst [largest_ratio [areas $device $other $orientation]]
+                if {![llength $least] || [lindex $worst 0] < [lindex $least 0]} {
+                    set least $worst
+                }
+            }
+            lassign $least - key value other_key other_value
+            set scale [expr {$key in {ad as} ? 1e12 : 1e6}]
+            set unit [expr {$key in {ad as} ? "um2" : "um"}]
+            lappend failures [format "%s: line %d: %s has %s %.4f %s and its image %s (line %d) has %s %.4f %s, more than %g%% apart" \
+                $cell [dict get $device line] [dict get $device name] $key [expr {$value * $scale}] $unit \
+                [dict get $other name] [dict get $other line] $other_key [expr {$other_value * $scale}] $unit \
+                [expr {$area_tolerance * 100}]]
+            dict set reported [dict get $other name] 1
+        } else {
+            set taken [lmap index $fits {
+                set owner [lsearch -exact -integer $matched $index]
+                string cat [dict get [lindex $devices $index] name] " by " [dict get [lindex $devices $owner] name]
+            }]
+            lappend failures "$cell: [describe $device] has no image of its own: the images that fit it are taken ([join $taken {, }])"
+        }
+    }
+    return $failures
+}
+
+# CHECK
+# Returns the verdict, or fails with one line for each pair outside the tolerance and each device without an image.
+proc zu::symmetry::check {data tolerance} {
+    set cell [dict get $data cell]
+    if {![string is double -strict $tolerance] || $tolerance < 0} {
+        error "$cell: tolerance '$tolerance' is not a capacitance in fF"
+    }
+    set failures {}
+    foreach pair [dict get $data pairs] {
+        set worst [worst $data $pair]
+        if {[llength $worst] && [lindex $worst 0] > $tolerance} {
+            lappend failures [format "%s %s outside %.3f fF: %s %.3f fF, image %s %.3f fF" \
+                $cell [join $pair :] $tolerance {*}[lrange $worst 1 end]]
+        }
+    }
+    lappend failures {*}[device_failures $data]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return [format "%s symmetric within %.3f fF" $cell $tolerance]
+}
+
+# COMMAND LINE
+# The tests source this file for its procedures, so cells are checked only when it is run as a script.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    if {[llength $argv] < 3 || [lindex $argv 0] ne "-tolerance"} {
+        puts stderr "usage: tclsh cells/lib/symmetry.tcl -tolerance FF CELL ..."
+        exit 1
+    }
+    set status 0
+    foreach cell [lrange $argv 2 end] {
+        set failed [catch {
+            set data [zu::symmetry::load $cell \
+                [file join $root build extracted $cell.spice] [file join $root cells $cell.cdl]]
+            foreach pair [dict get $data pairs] {
+                puts [zu::symmetry::summary $data $pair]
+            }
+            puts [zu::symmetry::check $data [lindex $argv 1]]
+        } message]
+        if {$failed} {
+            puts stderr $message
+            set status 1
+        }
+    }
+    exit $status
+}

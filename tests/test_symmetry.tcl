@@ -1,0 +1,331 @@
+source [file join $root cells lib symmetry.tcl]
+
+set symmetry_script [file join $root cells lib symmetry.tcl]
+set symmetry_spice [file join $here cases symmetry_cell.spice]
+set symmetry_cdl [file join $here cases symmetry_cell.cdl]
+set symmetry_base [zu::symmetry::slurp $symmetry_spice]
+set symmetry_permutation [zu::symmetry::slurp $symmetry_cdl]
+
+# The test cell zu_x with lines added before its .ends (line 20) and text replaced.
+proc symmetry_netlist {{extra ""} {changes {}}} {
+    global symmetry_base
+    set text $symmetry_base
+    foreach {old new} $changes {
+        if {[string first $old $text] < 0} {
+            error "the test cell has no '$old'"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    if {$extra ne ""} {
+        set text [string map [list ".ends zu_x" "$extra\n.ends zu_x"] $text]
+    }
+    return $text
+}
+
+proc symmetry_cell {{extra ""} {changes {}}} {
+    global symmetry_permutation
+    return [zu::symmetry::read [symmetry_netlist $extra $changes] $symmetry_permutation zu_x]
+}
+
+# The exact refusal text, with no pattern characters.
+proc symmetry_refusal {message body} {
+    if {![catch {uplevel 1 $body} got]} {
+        error "no error, expected '$message'"
+    }
+    if {$got ne $message} {
+        error "error '$got', expected '$message'"
+    }
+}
+
+# Runs the script, returning its exit status and its output with stderr.
+proc symmetry_run {args} {
+    global symmetry_script
+    set status 0
+    if {[catch {exec tclsh $symmetry_script {*}$args 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind - status
+        if {$kind ne "CHILDSTATUS"} {
+            error $output
+        }
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    return [list $status $output]
+}
+
+proc symmetry_cdl {line} {
+    global symmetry_permutation
+    return [string map [list "*.SYMMETRY Y_T:Y_F A_T:A_F nt:nf" $line] $symmetry_permutation]
+}
+
+# SYMMETRIC CELL
+
+case "symmetry: the symmetric test cell passes" {
+    set data [zu::symmetry::load zu_x $symmetry_spice $symmetry_cdl]
+    expect_equal [zu::symmetry::check $data 0.05] "zu_x symmetric within 0.050 fF"
+}
+
+case "symmetry: each pair is reported with the first capacitor that touches it, T side first" {
+    set data [symmetry_cell]
+    expect_equal [lmap pair [dict get $data pairs] {zu::symmetry::summary $data $pair}] [list \
+        "zu_x Y_T:Y_F worst 0.000 fF: C(Y_T,VPC) 0.300 fF, image C(Y_F,VPC) 0.300 fF" \
+        "zu_x A_T:A_F worst 0.000 fF: C(A_T,VPC) 0.094 fF, image C(A_F,VPC) 0.094 fF" \
+        "zu_x nt:nf worst 0.000 fF: C(nt,A_F) 0.094 fF, image C(nf,A_T) 0.094 fF"]
+}
+
+case "symmetry: the permutation of the committed buffers is read" {
+    foreach cell {zu_pbuf zu_nbuf} {
+        set text [zu::symmetry::slurp [file join $root cells $cell.cdl]]
+        expect_equal [zu::symmetry::read_permutation $text $cell] {{Y_T Y_F} {A_T A_F} {nt nf}}
+    }
+}
+
+# TOLERANCE
+
+case "symmetry: a difference of 0.049 fF passes a tolerance of 0.05 fF" {
+    set data [symmetry_cell "Cx0 Y_T VDD 0.300f\nCx1 Y_F VDD 0.349f"]
+    expect_equal [zu::symmetry::summary $data {Y_T Y_F}] \
+        "zu_x Y_T:Y_F worst 0.049 fF: C(Y_T,VDD) 0.300 fF, image C(Y_F,VDD) 0.349 fF"
+    expect_equal [zu::symmetry::check $data 0.05] "zu_x symmetric within 0.050 fF"
+}
+
+case "symmetry: a difference of 0.051 fF on the F side fails a tolerance of 0.05 fF" {
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,VDD) 0.300 fF, image C(Y_F,VDD) 0.351 fF" {
+        zu::symmetry::check [symmetry_cell "Cx0 Y_T VDD 0.300f\nCx1 Y_F VDD 0.351f"] 0.05
+    }
+}
+
+case "symmetry: a difference of 0.051 fF on the T side fails a tolerance of 0.05 fF" {
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,VDD) 0.351 fF, image C(Y_F,VDD) 0.300 fF" {
+        zu::symmetry::check [symmetry_cell "Cx0 Y_T VDD 0.351f\nCx1 Y_F VDD 0.300f"] 0.05
+    }
+}
+
+case "symmetry: a tolerance that is not a number fails" {
+    symmetry_refusal "zu_x: tolerance '0.05fF' is not a capacitance in fF" { zu::symmetry::check [symmetry_cell] 0.05fF }
+}
+
+# WORST DIFFERENCE
+
+foreach {order extra} {
+    "smaller first" "Cx0 Y_T VDD 0.30f\nCx1 Y_F VDD 0.32f\nCx2 Y_T VSS 0.40f\nCx3 Y_F VSS 0.44f"
+    "larger first"  "Cx2 Y_T VSS 0.40f\nCx3 Y_F VSS 0.44f\nCx0 Y_T VDD 0.30f\nCx1 Y_F VDD 0.32f"
+} {
+    case "symmetry: the larger of two differences of a pair is the worst, $order" {
+        expect_equal [zu::symmetry::summary [symmetry_cell $extra] {Y_T Y_F}] \
+            "zu_x Y_T:Y_F worst 0.040 fF: C(Y_T,VSS) 0.400 fF, image C(Y_F,VSS) 0.440 fF"
+    }
+}
+
+foreach {order extra worse better} {
+    "Y larger"  "Cx0 Y_T VDD 0.30f\nCx1 Y_F VDD 0.34f\nCx2 A_T VDD 0.30f\nCx3 A_F VDD 0.32f" Y_T:Y_F A_T:A_F
+    "A larger"  "Cx0 Y_T VDD 0.30f\nCx1 Y_F VDD 0.32f\nCx2 A_T VDD 0.30f\nCx3 A_F VDD 0.34f" A_T:A_F Y_T:Y_F
+} {
+    case "symmetry: two pairs keep their own worst difference, $order" {
+        set data [symmetry_cell $extra]
+        lassign [split $worse :] true false
+        expect_equal [zu::symmetry::summary $data [list $true $false]] \
+            "zu_x $worse worst 0.040 fF: C($true,VDD) 0.300 fF, image C($false,VDD) 0.340 fF"
+        lassign [split $better :] true false
+        expect_equal [zu::symmetry::summary $data [list $true $false]] \
+            "zu_x $better worst 0.020 fF: C($true,VDD) 0.300 fF, image C($false,VDD) 0.320 fF"
+        lassign [split $worse :] true false
+        symmetry_refusal "zu_x $worse outside 0.030 fF: C($true,VDD) 0.300 fF, image C($false,VDD) 0.340 fF" {
+            zu::symmetry::check $data 0.03
+        }
+    }
+}
+
+case "symmetry: a pair that no capacitor touches has a worst difference of zero" {
+    set text [regsub -all -line {^Cw.*\n} $symmetry_base ""]
+    set data [zu::symmetry::read $text $symmetry_permutation zu_x]
+    expect_equal [zu::symmetry::summary $data {A_T A_F}] "zu_x A_T:A_F worst 0.000 fF: no capacitor touches A_T or A_F"
+    expect_equal [zu::symmetry::check $data 0.05] "zu_x symmetric within 0.050 fF"
+}
+
+# CAPACITANCE
+
+case "symmetry: capacitors between the same nets add up, in either net order" {
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,VDD) 0.300 fF, image C(Y_F,VDD) 0.360 fF" {
+        zu::symmetry::check [symmetry_cell "Cx0 Y_T VDD 0.20f\nCx1 VDD Y_T 0.10f\nCx2 Y_F VDD 0.36f"] 0.05
+    }
+    expect_equal [zu::symmetry::check [symmetry_cell "Cx0 Y_T VDD 0.20f\nCx1 VDD Y_T 0.10f\nCx2 Y_F VDD 0.30f"] 0.05] \
+        "zu_x symmetric within 0.050 fF"
+}
+
+case "symmetry: a capacitor on the T side without an image is compared with zero" {
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,VDD) 0.060 fF, image C(Y_F,VDD) 0.000 fF" {
+        zu::symmetry::check [symmetry_cell "Cx0 Y_T VDD 0.06f"] 0.05
+    }
+}
+
+case "symmetry: a capacitor on the F side without an image is compared with zero" {
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,VDD) 0.000 fF, image C(Y_F,VDD) 0.060 fF" {
+        zu::symmetry::check [symmetry_cell "Cx0 VDD Y_F 0.06f"] 0.05
+    }
+}
+
+case "symmetry: values with a suffix and with an exponent are read alike" {
+    set data [symmetry_cell "Cx0 Y_T VDD 1.2f\nCx1 Y_F VDD 1.2e-15\nCx2 A_T VDD 0.0012p\nCx3 A_F VDD 1.2F"]
+    expect_equal [zu::symmetry::check $data 1e-9] "zu_x symmetric within 0.000 fF"
+    expect_near [zu::symmetry::number 064f] 64e-15 1e-20
+}
+
+case "symmetry: a capacitor between two pairs fails both, each side named from its own pair" {
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,nf) 0.000 fF, image C(Y_F,nt) 0.100 fF\nzu_x nt:nf outside 0.050 fF: C(nt,Y_F) 0.100 fF, image C(nf,Y_T) 0.000 fF" {
+        zu::symmetry::check [symmetry_cell "Cx0 Y_F nt 0.1f"] 0.05
+    }
+}
+
+# TRANSISTORS
+
+case "symmetry: a device without an image fails" {
+    symmetry_refusal "zu_x: line 20: X7 (Y_T A_T VDD VDD sg13_lv_pmos w=0.34u l=0.13u) has no image" {
+        zu::symmetry::check [symmetry_cell "X7 Y_T A_T VDD VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.34u l=0.13u"] 0.05
+    }
+}
+
+case "symmetry: a device whose image has another width fails" {
+    symmetry_refusal "zu_x: line 3: X0 (Y_T Y_F nt VDD sg13_lv_pmos w=1u l=0.13u) has no image\nzu_x: line 4: X1 (nf Y_T Y_F VDD sg13_lv_pmos w=1.01u l=0.13u) has no image" {
+        zu::symmetry::check [symmetry_cell "" {"ps=2.68u w=1u" "ps=2.68u w=1.01u"}] 0.05
+    }
+}
+
+case "symmetry: a device whose image has another model fails" {
+    symmetry_refusal "zu_x: line 8: X5 (VSS Y_F VSS VSS sg13_lv_nmos w=1u l=0.5u) has no image\nzu_x: line 9: X6 (VSS Y_T VSS VSS sg13_hv_nmos w=1u l=0.5u) has no image" {
+        zu::symmetry::check [symmetry_cell "" {"X6 VSS Y_T VSS VSS sg13_lv_nmos" "X6 VSS Y_T VSS VSS sg13_hv_nmos"}] 0.05
+    }
+}
+
+case "symmetry: two devices with one image between them fail" {
+    set copy "X7 Y_T Y_F nt VDD sg13_lv_pmos ad=0.34p pd=2.68u as=0.3p ps=2.6u w=1u l=0.13u"
+    symmetry_refusal "zu_x: line 20: X7 (Y_T Y_F nt VDD sg13_lv_pmos w=1u l=0.13u) has no image of its own: the images that fit it are taken (X1 by X0)" {
+        zu::symmetry::check [symmetry_cell $copy] 0.05
+    }
+}
+
+case "symmetry: an ad 1.5% larger than the image's fails" {
+    symmetry_refusal "zu_x: line 5: X2 has ad 0.1173 um2 and its image X3 (line 6) has ad 0.1156 um2, more than 1% apart" {
+        zu::symmetry::check [symmetry_cell "" {"X2 nt A_F nsrc VDD sg13_lv_pmos ad=0.1156p" "X2 nt A_F nsrc VDD sg13_lv_pmos ad=0.1173p"}] 0.05
+    }
+}
+
+case "symmetry: an ad 0.5% larger than the image's passes" {
+    set data [symmetry_cell "" {"X2 nt A_F nsrc VDD sg13_lv_pmos ad=0.1156p" "X2 nt A_F nsrc VDD sg13_lv_pmos ad=0.1162p"}]
+    expect_equal [zu::symmetry::check $data 0.05] "zu_x symmetric within 0.050 fF"
+}
+
+case "symmetry: a ps 1.5% smaller than the image's fails" {
+    symmetry_refusal "zu_x: line 5: X2 has ps 0.7092 um and its image X3 (line 6) has ps 0.7200 um, more than 1% apart" {
+        zu::symmetry::check [symmetry_cell "" {"as=64.6f ps=0.72u w=0.34u l=0.13u pre_layout=0\nX3" "as=64.6f ps=0.7092u w=0.34u l=0.13u pre_layout=0\nX3"}] 0.05
+    }
+}
+
+case "symmetry: an image with drain and source exchanged passes" {
+    set exchanged "X3 nsrc A_T nf VDD sg13_lv_pmos ad=64.6f pd=0.72u as=0.1156p ps=1.36u w=0.34u l=0.13u pre_layout=0"
+    set data [symmetry_cell "" [list "X3 nf A_T nsrc VDD sg13_lv_pmos ad=0.1156p pd=1.36u as=64.6f ps=0.72u w=0.34u l=0.13u pre_layout=0" $exchanged]]
+    expect_equal [zu::symmetry::check $data 0.05] "zu_x symmetric within 0.050 fF"
+}
+
+case "symmetry: an image with drain and source exchanged but not its areas fails" {
+    symmetry_refusal "zu_x: line 5: X2 has pd 1.3600 um and its image X3 (line 6) has ps 0.7200 um, more than 1% apart" {
+        zu::symmetry::check [symmetry_cell "" {"X3 nf A_T nsrc" "X3 nsrc A_T nf"}] 0.05
+    }
+}
+
+case "symmetry: a device with source and drain on one net matches its image in the fitting orientation" {
+    set swapped "X6 VSS Y_T VSS VSS sg13_lv_nmos ad=0.2p pd=2u as=0.1p ps=1.2u"
+    set data [symmetry_cell "" [list "X6 VSS Y_T VSS VSS sg13_lv_nmos ad=0.1p pd=1.2u as=0.2p ps=2u" $swapped]]
+    expect_equal [zu::symmetry::check $data 0.05] "zu_x symmetric within 0.050 fF"
+}
+
+case "symmetry: capacitor and device failures are all reported" {
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,VDD) 0.060 fF, image C(Y_F,VDD) 0.000 fF\nzu_x: line 21: X7 (Y_T A_T VDD VDD sg13_lv_pmos w=0.34u l=0.13u) has no image" {
+        zu::symmetry::check [symmetry_cell "Cx0 Y_T VDD 0.06f\nX7 Y_T A_T VDD VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.34u l=0.13u"] 0.05
+    }
+}
+
+# NETLIST SYNTAX
+
+case "symmetry: a device continued on the next line, past a comment, is read whole" {
+    set split "X0 Y_T Y_F nt VDD sg13_lv_pmos\n* areas\n+ ad=0.34p pd=2.68u\n+ as=0.3p ps=2.6u w=1u l=0.13u pre_layout=0"
+    set data [symmetry_cell "" [list "X0 Y_T Y_F nt VDD sg13_lv_pmos ad=0.34p pd=2.68u as=0.3p ps=2.6u w=1u l=0.13u pre_layout=0" $split]]
+    expect_equal [zu::symmetry::check $data 0.05] "zu_x symmetric within 0.050 fF"
+    symmetry_refusal "zu_x: line 23: X7 (Y_T A_T VDD VDD sg13_lv_pmos w=0.34u l=0.13u) has no image" {
+        zu::symmetry::check [symmetry_cell "X7 Y_T A_T VDD VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.34u l=0.13u" \
+            [list "X0 Y_T Y_F nt VDD sg13_lv_pmos ad=0.34p pd=2.68u as=0.3p ps=2.6u w=1u l=0.13u pre_layout=0" $split]] 0.05
+    }
+}
+
+case "symmetry: a garbled line in a continuation is reported at its first line" {
+    symmetry_refusal "zu_x: line 20: cannot read 'Cx0 Y_T VDD 0.3f 1'" { symmetry_cell "Cx0 Y_T VDD\n+ 0.3f 1" }
+}
+
+foreach {label extra message} {
+    "a capacitor value with a wrong suffix" "Cx0 Y_T VDD 0.3x"          "zu_x: line 20: cannot read 'Cx0 Y_T VDD 0.3x'"
+    "a capacitor with three fields"    "Cx0 Y_T 0.3f"                      "zu_x: line 20: cannot read 'Cx0 Y_T 0.3f'"
+    "a negative capacitor"             "Cx0 Y_T VDD -0.3f"                 "zu_x: line 20: cannot read 'Cx0 Y_T VDD -0.3f'"
+    "a device with five fields"        "X7 Y_T A_T VDD sg13_lv_pmos w=1u"  "zu_x: line 20: cannot read 'X7 Y_T A_T VDD sg13_lv_pmos w=1u'"
+    "a device parameter without a value" "X7 Y_T A_T VDD VDD sg13_lv_pmos w=1u l"  "zu_x: line 20: cannot read 'l' of X7"
+    "a device area that is not a number" "X7 Y_T A_T VDD VDD sg13_lv_pmos ad=0.1.2p pd=1u as=0.1p ps=1u w=1u l=1u" "zu_x: line 20: X7 has ad=0.1.2p, which is not a number"
+    "a device without ps"              "X7 Y_T A_T VDD VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p w=1u l=1u" "zu_x: line 20: X7 has no ps"
+    "a resistor"                       "R0 Y_T VDD 1k"                     "zu_x: line 20: R0 is neither a capacitor nor a transistor"
+    "a MOSFET element"                 "M0 Y_T A_T VDD VDD pmos w=1u l=1u" "zu_x: line 20: M0 is neither a capacitor nor a transistor"
+    "a dot command"                    ".param scale=1"                    "zu_x: line 20: cannot read '.param scale=1'"
+    "a second subcircuit"              ".subckt zu_x A"                    "zu_x: line 20: a second .subckt"
+} {
+    case "symmetry: $label fails with its line" {
+        symmetry_refusal $message { symmetry_cell $extra }
+    }
+}
+
+foreach {label text message} {
+    "an empty netlist"                ""                                            "zu_x: the netlist holds no devices and no capacitors"
+    "a subcircuit with no element"    "* zu_x\n.subckt zu_x A\n.ends zu_x\n"       "zu_x: the netlist holds no devices and no capacitors"
+    "a netlist of another cell"       ".subckt zu_y A B\nC0 A B 1f\n.ends zu_y\n"   "zu_x: line 1: the netlist holds subcircuit zu_y, not zu_x"
+    "a netlist cut before .ends"      ".subckt zu_x A B\nC0 A B 1f\n"               "zu_x: the subcircuit has no .ends"
+    "an element before .subckt"       "C0 A B 1f\n.subckt zu_x A B\n.ends zu_x\n"   "zu_x: line 1: C0 lies outside the subcircuit"
+    "an element after .ends"          ".subckt zu_x A B\nC0 A B 1f\n.ends zu_x\nC1 A B 1f\n" "zu_x: line 4: C1 lies outside the subcircuit"
+    "an .ends without .subckt"        ".ends zu_x\n"                                "zu_x: line 1: .ends without .subckt"
+    "a continuation on the first line" "+ C0 A B 1f\n"                              "zu_x: line 1: a continuation with no line before it"
+} {
+    case "symmetry: $label fails" {
+        symmetry_refusal $message { zu::symmetry::read_netlist $text zu_x }
+    }
+}
+
+# PERMUTATION
+
+foreach {label line message} {
+    "a net of the permutation not in the netlist" "*.SYMMETRY Y_T:Y_F A_T:A_F nt:nx" "zu_x: net nx of the permutation is not in the netlist"
+    "a net mapped twice"              "*.SYMMETRY Y_T:Y_F A_T:A_F nt:Y_T"  "zu_x: CDL line 3: net Y_T is mapped twice"
+    "a net mapped onto itself"        "*.SYMMETRY Y_T:Y_F A_T:A_T"         "zu_x: CDL line 3: net A_T is mapped twice"
+    "a pair without a colon"          "*.SYMMETRY Y_T:Y_F A_T"             "zu_x: CDL line 3: cannot read the pair 'A_T'"
+    "a pair with two colons"          "*.SYMMETRY Y_T:Y_F:A_T"             "zu_x: CDL line 3: cannot read the pair 'Y_T:Y_F:A_T'"
+    "a line that names no pair"       "*.SYMMETRY"                         "zu_x: CDL line 3: the *.SYMMETRY line names no pair"
+    "a CDL without a *.SYMMETRY line" "*"                                  "zu_x: the CDL has no *.SYMMETRY line"
+    "a second *.SYMMETRY line"        "*.SYMMETRY Y_T:Y_F\n*.SYMMETRY A_T:A_F" "zu_x: the CDL has more than one *.SYMMETRY line (lines 3, 4)"
+} {
+    case "symmetry: $label fails" {
+        symmetry_refusal $message { zu::symmetry::read $symmetry_base [symmetry_cdl $line] zu_x }
+    }
+}
+
+# FILES AND COMMAND LINE
+
+case "symmetry: a missing netlist fails" {
+    set path [file join $here cases zu_missing.spice]
+    symmetry_refusal "zu_x: no extracted netlist $path" { zu::symmetry::load zu_x $path $symmetry_cdl }
+}
+
+case "symmetry: a missing CDL fails" {
+    set path [file join $here cases zu_missing.cdl]
+    symmetry_refusal "zu_x: no CDL file $path" { zu::symmetry::load zu_x $symmetry_spice $path }
+}
+
+case "symmetry: the script without a tolerance fails" {
+    expect_equal [symmetry_run zu_pbuf] [list 1 "usage: tclsh cells/lib/symmetry.tcl -tolerance FF CELL ..."]
+}
+
+case "symmetry: the script fails on a cell that has no netlist" {
+    expect_equal [symmetry_run -tolerance 0.05 zu_missing] \
+        [list 1 "zu_missing: no extracted netlist [file join $root build extracted zu_missing.spice]"]
+}
