@@ -2,6 +2,7 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 CELLS := zu_pbuf zu_nbuf zu_tap
+LOGIC_CELLS := zu_pbuf zu_nbuf
 CONFIG := signoff/zuphase.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATOR := cells/lib/make_cell.tcl
@@ -12,9 +13,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all cells extract lef lef-update signoff test clean kit
+.PHONY: all cells extract symmetry lef lef-update signoff test clean kit
 
-all: cells extract lef signoff
+all: cells extract symmetry lef signoff
 
 # KIT
 # Without the kit Magic stops at its first device with "No import routine", so it is checked first.
@@ -43,6 +44,13 @@ extract: $(NETLISTS)
 
 $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG) | kit
 	signoff extract $(CONFIG) $(CELLS)
+
+# SYMMETRY
+# A working value in fF until the long-chain run with a planted asymmetry sets it.
+SYMMETRY_TOLERANCE := 0.05
+
+symmetry: $(LOGIC_CELLS:%=build/extracted/%.spice)
+	tclsh cells/lib/symmetry.tcl -tolerance $(SYMMETRY_TOLERANCE) $(LOGIC_CELLS)
 
 # ABSTRACTS
 lef: $(LEF)
