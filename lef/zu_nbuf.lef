@@ -6,7 +6,7 @@ MACRO zu_nbuf
   CLASS CORE ;
   FOREIGN zu_nbuf ;
   ORIGIN 0.000 0.000 ;
-  SIZE 8.640 BY 3.780 ;
+  SIZE 10.080 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A_T
@@ -15,8 +15,7 @@ MACRO zu_nbuf
     ANTENNAGATEAREA 0.039000 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.790 1.740 2.050 1.950 ;
-        RECT 1.775 1.580 2.545 1.740 ;
+        RECT 4.175 1.580 4.945 1.740 ;
     END
   END A_T
   PIN A_F
@@ -25,48 +24,46 @@ MACRO zu_nbuf
     ANTENNAGATEAREA 0.039000 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.550 1.740 7.810 1.950 ;
-        RECT 7.055 1.580 7.825 1.740 ;
+        RECT 5.135 1.580 5.905 1.740 ;
     END
   END A_F
   PIN Y_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.378200 ;
-    ANTENNADIFFAREA 0.619600 ;
+    ANTENNAGATEAREA 0.909000 ;
+    ANTENNADIFFAREA 0.534000 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.960 2.220 4.220 2.990 ;
-        RECT 2.835 2.060 4.475 2.220 ;
-        RECT 2.835 1.765 3.095 2.060 ;
-        RECT 2.820 1.555 3.110 1.765 ;
-        RECT 5.315 1.210 6.085 1.370 ;
-        RECT 3.610 1.000 3.900 1.025 ;
-        RECT 5.315 1.000 5.575 1.210 ;
-        RECT 3.610 0.840 5.575 1.000 ;
-        RECT 3.610 0.815 3.900 0.840 ;
-        RECT 5.825 0.800 6.085 1.210 ;
+        RECT 1.620 2.650 1.880 3.170 ;
+        RECT 2.640 2.650 2.900 3.170 ;
+        RECT 4.655 2.650 4.945 2.675 ;
+        RECT 1.620 2.490 5.020 2.650 ;
+        RECT 2.260 1.580 2.520 2.490 ;
+        RECT 4.655 2.465 4.945 2.490 ;
+        RECT 5.615 2.105 5.905 2.130 ;
+        RECT 5.615 1.945 6.720 2.105 ;
+        RECT 5.615 1.920 5.905 1.945 ;
+        RECT 6.460 0.910 6.720 1.945 ;
       LAYER Metal2 ;
-        RECT 2.865 1.020 3.065 1.805 ;
-        RECT 3.655 1.020 3.855 1.065 ;
-        RECT 2.865 0.820 3.855 1.020 ;
-        RECT 3.655 0.775 3.855 0.820 ;
+        RECT 4.700 2.215 4.900 2.715 ;
+        RECT 4.700 2.015 5.860 2.215 ;
+        RECT 5.660 1.880 5.860 2.015 ;
     END
   END Y_T
   PIN Y_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.378200 ;
-    ANTENNADIFFAREA 0.619600 ;
+    ANTENNAGATEAREA 0.909000 ;
+    ANTENNADIFFAREA 0.534000 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.980 2.220 5.240 2.990 ;
-        RECT 4.725 2.060 5.495 2.220 ;
-        RECT 4.980 1.740 5.240 2.060 ;
-        RECT 3.625 1.580 6.365 1.740 ;
-        RECT 3.625 1.370 3.885 1.580 ;
-        RECT 3.115 1.210 3.885 1.370 ;
-        RECT 3.115 0.800 3.375 1.210 ;
+        RECT 7.180 2.650 7.440 3.170 ;
+        RECT 8.200 2.650 8.460 3.170 ;
+        RECT 5.200 2.490 8.460 2.650 ;
+        RECT 5.200 2.105 5.360 2.490 ;
+        RECT 3.360 1.945 5.360 2.105 ;
+        RECT 3.360 0.910 3.620 1.945 ;
+        RECT 7.560 1.580 7.820 2.490 ;
     END
   END Y_F
   PIN VDD
@@ -75,7 +72,12 @@ MACRO zu_nbuf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 8.640 4.000 ;
+        RECT 0.000 3.560 10.080 4.000 ;
+        RECT 3.150 2.860 3.410 3.560 ;
+        RECT 4.030 2.860 4.290 3.560 ;
+        RECT 4.910 2.860 5.170 3.560 ;
+        RECT 5.790 2.860 6.050 3.560 ;
+        RECT 6.670 2.860 6.930 3.560 ;
     END
   END VDD
   PIN VSS
@@ -84,31 +86,41 @@ MACRO zu_nbuf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.315 0.220 0.575 1.370 ;
-        RECT 0.000 -0.220 8.640 0.220 ;
+        RECT 0.590 0.220 0.850 1.370 ;
+        RECT 9.230 0.220 9.490 1.370 ;
+        RECT 0.000 -0.220 10.080 0.220 ;
     END
   END VSS
   PIN VPC
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.060000 ;
-    ANTENNADIFFAREA 0.946000 ;
+    ANTENNAGATEAREA 0.120000 ;
+    ANTENNADIFFAREA 0.750000 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.450 3.170 5.750 3.330 ;
-        RECT 3.450 2.430 3.710 3.170 ;
-        RECT 4.470 2.430 4.730 3.170 ;
-        RECT 5.490 2.430 5.750 3.170 ;
-        RECT 1.245 1.765 1.505 1.950 ;
-        RECT 1.230 1.555 1.520 1.765 ;
-        RECT 4.455 1.370 4.745 1.395 ;
-        RECT 4.215 1.210 4.985 1.370 ;
-        RECT 4.455 1.185 4.745 1.210 ;
+        RECT 2.130 3.120 2.390 3.340 ;
+        RECT 7.690 3.120 7.950 3.340 ;
+        RECT 2.115 2.910 2.405 3.120 ;
+        RECT 7.675 2.910 7.965 3.120 ;
+        RECT 2.130 2.860 2.390 2.910 ;
+        RECT 7.690 2.860 7.950 2.910 ;
+        RECT 1.760 1.765 2.020 1.930 ;
+        RECT 8.060 1.765 8.320 1.930 ;
+        RECT 1.745 1.555 2.035 1.765 ;
+        RECT 8.045 1.555 8.335 1.765 ;
+        RECT 2.560 0.910 2.820 1.370 ;
+        RECT 7.260 0.910 7.520 1.370 ;
       LAYER Metal2 ;
-        RECT 1.275 1.310 1.475 2.035 ;
-        RECT 4.500 1.145 4.700 2.855 ;
+        RECT 2.160 1.825 2.360 3.160 ;
+        RECT 7.720 1.825 7.920 3.160 ;
+        RECT 1.790 1.535 2.790 1.825 ;
+        RECT 1.790 1.515 1.990 1.535 ;
+        RECT 2.590 0.995 2.790 1.535 ;
+        RECT 7.290 1.535 8.290 1.825 ;
+        RECT 7.290 0.995 7.490 1.535 ;
+        RECT 8.090 1.515 8.290 1.535 ;
       LAYER Metal3 ;
-        RECT 0.000 1.580 8.640 1.780 ;
+        RECT 0.000 1.580 10.080 1.780 ;
     END
   END VPC
   PIN VBP
@@ -116,33 +128,55 @@ MACRO zu_nbuf
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.840 8.640 3.040 ;
+        RECT 0.000 2.840 10.080 3.040 ;
     END
   END VBP
   PIN VBN
     DIRECTION INPUT ;
     USE ANALOG ;
-    ANTENNAGATEAREA 0.078000 ;
+    ANTENNAGATEAREA 0.300000 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.635 1.765 0.895 1.950 ;
-        RECT 0.620 1.555 0.910 1.765 ;
+        RECT 0.930 1.580 1.390 1.780 ;
+        RECT 8.690 1.580 9.150 1.780 ;
+        RECT 1.015 1.555 1.305 1.580 ;
+        RECT 8.775 1.555 9.065 1.580 ;
       LAYER Metal2 ;
-        RECT 0.665 0.695 0.865 1.805 ;
+        RECT 1.060 0.695 1.260 1.805 ;
+        RECT 8.820 0.695 9.020 1.805 ;
       LAYER Metal3 ;
-        RECT 0.000 0.740 8.640 0.940 ;
+        RECT 0.000 0.740 10.080 0.940 ;
     END
   END VBN
   OBS
       LAYER Metal1 ;
-        RECT 0.955 0.840 1.215 1.370 ;
-        RECT 1.535 0.620 1.795 1.370 ;
-        RECT 2.045 1.210 2.815 1.370 ;
-        RECT 2.555 0.800 2.815 1.210 ;
-        RECT 6.385 1.210 7.555 1.370 ;
-        RECT 6.385 0.800 6.645 1.210 ;
-        RECT 7.805 0.620 8.065 1.370 ;
-        RECT 1.535 0.460 8.065 0.620 ;
+        RECT 1.470 1.020 1.730 1.370 ;
+        RECT 2.050 0.730 2.310 1.370 ;
+        RECT 3.890 1.210 4.660 1.370 ;
+        RECT 3.890 0.910 4.150 1.210 ;
+        RECT 2.035 0.520 2.325 0.730 ;
+        RECT 4.175 0.705 4.465 0.730 ;
+        RECT 4.910 0.705 5.170 1.370 ;
+        RECT 5.420 1.210 6.190 1.370 ;
+        RECT 5.930 0.910 6.190 1.210 ;
+        RECT 7.770 0.730 8.030 1.370 ;
+        RECT 8.350 1.020 8.610 1.370 ;
+        RECT 5.615 0.705 5.905 0.730 ;
+        RECT 4.175 0.545 5.905 0.705 ;
+        RECT 4.175 0.520 4.465 0.545 ;
+        RECT 5.615 0.520 5.905 0.545 ;
+        RECT 7.755 0.520 8.045 0.730 ;
+      LAYER Metal2 ;
+        RECT 2.080 0.725 2.280 0.770 ;
+        RECT 4.220 0.725 4.420 0.770 ;
+        RECT 2.080 0.525 4.420 0.725 ;
+        RECT 2.080 0.480 2.280 0.525 ;
+        RECT 4.220 0.480 4.420 0.525 ;
+        RECT 5.660 0.725 5.860 0.770 ;
+        RECT 7.800 0.725 8.000 0.770 ;
+        RECT 5.660 0.525 8.000 0.725 ;
+        RECT 5.660 0.480 5.860 0.525 ;
+        RECT 7.800 0.480 8.000 0.525 ;
   END
 END zu_nbuf
 END LIBRARY

@@ -242,9 +242,15 @@ proc zu::mos {name type w l x {head near} {cover 100}} {
     switch -- $head {
         near { set side $inward }
         far { set side [expr {$inward eq "top" ? "bottom" : "top"}] }
-        default { error "device $name: head must be near or far, got '$head'" }
+        bare { set side none }
+        default { error "device $name: head must be near, far or bare, got '$head'" }
     }
-    if {$side eq "top"} {
+    if {$side eq "none"} {
+        set box_y0 [expr {$y0 - $poly_end}]
+        set box_y1 [expr {$y1 + $poly_end}]
+        set pad {}
+        set options {topc 0 botc 0}
+    } elseif {$side eq "top"} {
         set box_y0 [expr {$y0 - $poly_end}]
         set box_y1 [expr {$y1 + $head_far}]
         set pad [list [expr {$y1 + $pad_near}] [expr {$y1 + $pad_far}]]
@@ -286,7 +292,7 @@ proc zu::mos {name type w l x {head near} {cover 100}} {
         left [expr {$x - $half - $contact_from_gate}] \
         right [expr {$x + $half + $contact_from_gate}] \
         strip [list [expr {$y0 + $inset}] [expr {$y1 - $inset}]] \
-        pad [list [expr {$x - $pad_half}] [lindex $pad 0] [expr {$x + $pad_half}] [lindex $pad 1]]]
+        pad [expr {$pad eq "" ? {} : [list [expr {$x - $pad_half}] [lindex $pad 0] [expr {$x + $pad_half}] [lindex $pad 1]]}]]
     dict set devices $name $geometry
     return $geometry
 }
@@ -654,3 +660,5 @@ proc zu::write_lef {path generator} {
     puts $handle [join $lines \n]
     close $handle
 }
+
+source [file join [file dirname [info script]] gate.tcl]

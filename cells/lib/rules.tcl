@@ -6,6 +6,7 @@ namespace eval zu::rule {
     variable gate_length 0.13               ;# Gat.a
     variable gate_extension 0.18            ;# Gat.c, GatPoly past Activ
     variable contact_size 0.16              ;# Cnt.a
+    variable poly_space 0.18                ;# Gat.b
     variable activ_contact_enclosure 0.07   ;# Cnt.c
     variable poly_contact_enclosure 0.07    ;# Cnt.d
     variable poly_contact_to_activ 0.14     ;# Cnt.e
@@ -16,6 +17,7 @@ namespace eval zu::rule {
     variable metal1_area 0.09               ;# M1.d
     variable metal1_wide_space 0.22         ;# M1.e, beside a rail
     variable metal2_width 0.20              ;# M2.a
+    variable metal2_space 0.21              ;# M2.b
     variable metal2_via_enclosure 0.005     ;# M2.c
     variable metal2_via_endcap 0.05         ;# M2.c1
     variable metal2_area 0.144              ;# M2.d

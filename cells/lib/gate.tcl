@@ -1,0 +1,519 @@
+# The SCAL-D gate, drawn mirror-symmetric about the cell's vertical axis so
+# that its extracted netlist maps onto itself when T and F are exchanged. The
+# F side (Y_F, nf, ncasf and their devices) is on the left.
+#
+# The main row holds the devices of the gate's own type, the other row the
+# diodes and the load capacitors. Y_T and Y_F exchange sides once, at the
+# axis, between the gate contacts and the other row:
+#
+#   pad    gate contacts and the input pins A_T | A_F
+#   upper  Y_F on the left, Y_T on the right
+#   lower  Y_T on the left, Y_F on the right, and the output pins
+#
+# Metal2 tracks x = axis +- 0.24 hold the pins of both pairs. They carry no
+# Metal2 of the cell outside the crossing, so a router reaches the inputs from
+# the main row's side and the outputs from the other row's side.
+
+namespace eval zu::gate {
+    variable axis 0.0
+    variable sign 1
+    variable edge 0.0
+    variable roles {}
+
+    # Depths from the main row's inward diffusion edge toward the other row
+    variable pad_depth [expr {($zu::pad_near + $zu::pad_far) / 2.0}]
+    variable upper_depth [expr {$zu::pad_far + $zu::rule::metal1_space + $zu::via1_side}]
+    # The crossing's Metal2 keeps M2.b from a router's via on either pin
+    variable hop_depth [expr {$pad_depth + $zu::via_end + $zu::rule::metal2_space + $zu::rule::metal2_width / 2.0}]
+    variable lower_depth [expr {$hop_depth + $zu::rule::metal2_width / 2.0 + $zu::rule::metal2_space + $zu::via_end}]
+    variable other_depth [expr {$lower_depth + $pad_depth}]
+
+    # Pin tracks beside the axis
+    variable inner_track [expr {$zu::template::m2_pitch / 2.0}]
+    variable outer_track [expr {$zu::template::m2_pitch * 1.5}]
+}
+
+# MIRROR
+
+proc zu::gate::image {x} {
+    variable axis
+    return [zu::template::snap [expr {2 * $axis - $x}]]
+}
+
+proc zu::gate::at {offset} {
+    variable axis
+    return [zu::template::snap [expr {$axis + $offset}]]
+}
+
+# A y that lies depth from the main row's inward edge, toward the other row
+proc zu::gate::inward {depth} {
+    variable edge
+    variable sign
+    return [zu::template::snap [expr {$edge - $sign * $depth}]]
+}
+
+proc zu::gate::outward {height} {
+    variable edge
+    variable sign
+    return [zu::template::snap [expr {$edge + $sign * $height}]]
+}
+
+proc zu::gate::box {layer x0 y0 x1 y1} {
+    zu::rect $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+}
+
+# A rectangle and its image
+proc zu::gate::pair {layer x0 y0 x1 y1} {
+    box $layer $x0 $y0 $x1 $y1
+    box $layer [image $x0] $y0 [image $x1] $y1
+}
+
+proc zu::gate::bar {x0 x1 y} {
+    set half [expr {$zu::rule::metal1_width / 2.0}]
+    box metal1 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+proc zu::gate::column {x y0 y1} {
+    zu::strip $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]
+}
+
+proc zu::gate::net_label {name x y} {
+    zu::area $x $y $x $y
+    magic::label $name FreeSans 0.1um 0 0 0 c metal1
+}
+
+proc zu::gate::role {name side} {
+    variable roles
+    return [dict get $roles $name $side]
+}
+
+# The devices of a role, fingers included, from the axis outward
+proc zu::gate::parts {name side} {
+    set device [role $name $side]
+    set found {}
+    foreach letter {"" A B C D} {
+        if {[dict exists $zu::sizes $device$letter]} {
+            lappend found $device$letter
+        }
+    }
+    if {![llength $found]} {
+        error "no device $device in the schematic of $zu::cell"
+    }
+    return $found
+}
+
+# Row items of the left half, written from the axis outward, then laid out
+# from the left edge: the left half reversed, then the right half.
+proc zu::gate::row {left right} {
+    set items [lreverse $left]
+    foreach item $right {
+        lappend items $item
+    }
+    return $items
+}
+
+# A break wherever two neighbours differ in width
+proc zu::gate::joined {items} {
+    set out {}
+    set last ""
+    foreach item $items {
+        if {$item eq "|"} {
+            lappend out $item
+            set last ""
+            continue
+        }
+        set w [lindex $item 2]
+        if {$last ne "" && $last != $w} {
+            lappend out |
+        }
+        lappend out $item
+        set last $w
+    }
+    return $out
+}
+
+# Half the span of a planned row from its first to its last contact column
+proc zu::gate::span {items} {
+    lassign [zu::chain_plan 0 $items] - columns
+    return [list [lindex $columns 0] [lindex $columns end]]
+}
+
+# PLACE DEVICES
+
+proc zu::gate::plan {} {
+    variable main
+    variable other
+    set inner [list [zu::item [role tree F] near] [zu::item [role switch F] bare] [zu::item [role pair F] bare]]
+    set inner_right [list [zu::item [role tree T] near] [zu::item [role switch T] bare] [zu::item [role pair T] bare]]
+    set source [list | [zu::item [role cascode F] near] [zu::item [role source F] near]]
+    set source_right [list | [zu::item [role cascode T] near] [zu::item [role source T] near]]
+    set main [joined [row [concat $inner $source] [concat $inner_right $source_right]]]
+
+    set loads {}
+    foreach part [parts load T] {
+        lappend loads [zu::item $part near]
+    }
+    set loads_right {}
+    foreach part [parts load F] {
+        lappend loads_right [zu::item $part near]
+    }
+    set diodes {}
+    foreach part [parts diode T] {
+        lappend diodes [zu::item $part near]
+    }
+    set diodes_right {}
+    foreach part [parts diode F] {
+        lappend diodes_right [zu::item $part near]
+    }
+    set other [row [concat $loads | $diodes] [concat $loads_right | $diodes_right]]
+}
+
+# Sets the cell width to the fewest odd number of sites that holds both rows,
+# so that the axis lies midway between two Metal2 tracks.
+proc zu::gate::fit {} {
+    variable main
+    variable other
+    variable axis
+    set half 0
+    foreach items [list $main $other] {
+        lassign [span $items] first last
+        set half [expr {max($half, ($last - $first) / 2.0 + $zu::diff_end - $zu::contact_from_gate + $zu::edge_margin)}]
+    }
+    set sites [expr {int(ceil($half / ($zu::template::site / 2.0) - 1e-9))}]
+    if {$sites % 2 == 0} {
+        incr sites
+    }
+    set zu::width [zu::template::width_of $sites]
+    set axis [expr {$zu::width / 2.0}]
+}
+
+proc zu::gate::place {items} {
+    variable axis
+    lassign [span $items] first last
+    set start [zu::template::snap [expr {$axis - ($first + $last) / 2.0}]]
+    return [zu::chain $start $items]
+}
+
+# ROUTE SUPPLIES
+
+proc zu::gate::rail_reach {rail} {
+    lassign [dict get $zu::template::rails $rail] y0 y1
+    return [expr {($y0 + $y1) / 2.0}]
+}
+
+# Source columns to the main row's rail, load columns to the other rail
+proc zu::gate::route_supplies {rail other_rail} {
+    set y [rail_reach $rail]
+    foreach side {F T} {
+        set device [role source $side]
+        lassign [zu::device $device strip] s0 s1
+        set x [expr {$side eq "F" ? [zu::device $device left] : [zu::device $device right]}]
+        column $x $s0 $y
+    }
+
+    set y [rail_reach $other_rail]
+    foreach side {F T} {
+        foreach part [parts load $side] {
+            lassign [zu::device $part strip] s0 s1
+            foreach x [list [zu::device $part left] [zu::device $part right]] {
+                column $x $s0 $y
+                column $x $s1 $y
+            }
+        }
+    }
+}
+
+# The y to which a near gate pad is stretched inward so that it meets M1.d
+proc zu::gate::stretch {device} {
+    lassign [zu::device $device pad] x0 y0 x1 y1
+    set height [expr {$zu::rule::metal1_area / ($x1 - $x0)}]
+    set height [expr {ceil($height / $zu::template::grid - 1e-6) * $zu::template::grid}]
+    if {$zu::gate::sign > 0} {
+        return [expr {min($y0, $y1 - $height)}]
+    }
+    return [expr {max($y1, $y0 + $height)}]
+}
+
+# Source gates to the bias stripe, cascode gates to VPC, and the tree's
+# source joined to both source halves outside the pin tracks
+proc zu::gate::route_source {bias} {
+    variable outer_track
+    foreach side {F T} {
+        zu::gate_to_stripe [role source $side] $bias [stretch [role source $side]]
+
+        # The lone ncas column is lengthened outward to meet M1.d.
+        set source [role source $side]
+        set x [expr {$side eq "F" ? [zu::device $source right] : [zu::device $source left]}]
+        lassign [zu::device $source strip] s0 s1
+        set length [zu::template::snap [expr {$zu::rule::metal1_area / (2 * $zu::strip_half) + $zu::template::grid}]]
+        if {$zu::gate::sign > 0} {
+            column $x $s0 [expr {$s0 + $length}]
+        } else {
+            column $x [expr {$s1 - $length}] $s1
+        }
+        # Both halves of the source look alike to LVS, so their middle nets are named here.
+        net_label [expr {$side eq "F" ? "ncasf" : "ncast"}] $x [expr {($s0 + $s1) / 2.0}]
+    }
+
+    # The strap clears the switch columns beside the outer tracks.
+    set tree [role tree F]
+    set axis_x [zu::device $tree right]
+    lassign [zu::device $tree strip] s0 s1
+    lassign [zu::device [role switch F] strip] w0 w1
+    set top [expr {$zu::gate::sign > 0 ? $w1 : $w0}]
+    set strap [zu::template::snap [expr {$top + $zu::gate::sign * ($zu::rule::metal1_space + $zu::via1_side)}]]
+    column $axis_x $s0 $strap
+    set left [at -$outer_track]
+    set right [at $outer_track]
+    bar [expr {$left - $zu::via_end}] [expr {$right + $zu::via_end}] $strap
+    foreach side {F T} x [list $left $right] {
+        set cascode [role cascode $side]
+        set column_x [expr {$side eq "F" ? [zu::device $cascode right] : [zu::device $cascode left]}]
+        lassign [zu::device $cascode strip] c0 c1
+        column $column_x $c0 $strap
+        zu::via1 $x $strap h
+        zu::via1 $column_x $strap h
+        zu::wire metal2 [list $x $strap $column_x $strap]
+    }
+}
+
+proc zu::gate::stub {x y0 y1} {
+    box metal2 [expr {$x - $zu::via_half}] [expr {min($y0, $y1) - $zu::via_end}] [expr {$x + $zu::via_half}] [expr {max($y0, $y1) + $zu::via_end}]
+}
+
+# Every VPC stub of one side (cascode gate, pair source, diode source) runs
+# to the stripe, where one Metal2 bar joins them all. Neighbouring stubs can
+# lie closer than M2.b, so a via2 is placed only at those that keep V2.b.
+proc zu::gate::route_vpc {} {
+    set stripe [dict get $zu::template::stripes VPC]
+    foreach side {F T} {
+        set stubs {}
+
+        set cascode [role cascode $side]
+        lassign [zu::device $cascode pad] x0 y0 x1 y1
+        set reach [stretch $cascode]
+        zu::rect metal1 $x0 [expr {min($y0, $reach)}] $x1 [expr {max($y1, $reach)}]
+        set x [zu::device $cascode x]
+        set y [expr {($y0 + $y1) / 2.0}]
+        zu::via1 $x $y h
+        stub $x $y $stripe
+        lappend stubs $x
+
+        set device [role pair $side]
+        set x [expr {$side eq "F" ? [zu::device $device left] : [zu::device $device right]}]
+        lassign [zu::device $device strip] s0 s1
+        set y [expr {($s0 + $s1) / 2.0}]
+        zu::via1 $x $y
+        stub $x $y $stripe
+        lappend stubs $x
+
+        # The other row's left half holds the T side's diode.
+        set across [expr {$side eq "F" ? "T" : "F"}]
+        set part [lindex [parts diode $across] end]
+        lassign [zu::device $part strip] d0 d1
+        set y [expr {($d0 + $d1) / 2.0}]
+        set x [diode_source $part $across]
+        zu::via1 $x $y h
+        set rail [expr {$zu::gate::sign > 0 ? [lindex [dict get $zu::template::rails VSS] 1] + $zu::rule::metal1_wide_space : [lindex [dict get $zu::template::rails VDD] 0] - $zu::rule::metal1_wide_space}]
+        zu::island $x $rail [expr {$y + $zu::gate::sign * $zu::via1_side}]
+        stub $x $y $stripe
+        lappend stubs $x
+
+        set stubs [lsort -real $stubs]
+        zu::rect metal2 [expr {[lindex $stubs 0] - $zu::via_half}] [expr {$stripe - $zu::via_end}] \
+            [expr {[lindex $stubs end] + $zu::via_half}] [expr {$stripe + $zu::via_end}]
+        set last ""
+        foreach x $stubs {
+            if {$last eq "" || $x - $last >= 2 * $zu::via_half + $zu::rule::metal2_space} {
+                zu::via2 $x $stripe
+                set last $x
+            }
+        }
+    }
+}
+
+# The diode's VPC column is the inner column of its outermost finger, which
+# keeps its stub clear of the source gate's bias stub.
+proc zu::gate::diode_source {part side} {
+    set parts [parts diode $side]
+    set inner [expr {$side eq "F" ? "left" : "right"}]
+    return [zu::device [lindex $parts end] $inner]
+}
+
+# Metal1 across the breaks between the tree and the switches
+proc zu::gate::route_breaks {} {
+    zu::bridge [role switch F] [role tree F]
+    zu::bridge [role tree T] [role switch T]
+}
+
+# ROUTE OUTPUTS
+
+# A bare gate pair (switch and pair of one side) joined by a poly strap at
+# the pad depth, with its contact outside the pair's VPC column
+proc zu::gate::strap {side} {
+    variable pad_depth
+    set switch [role switch $side]
+    set pair [role pair $side]
+    set far_x [expr {$side eq "F" ? [zu::device $pair left] : [zu::device $pair right]}]
+    set outward_step [expr {$side eq "F" ? -1 : 1}]
+    set contact [zu::template::snap [expr {$far_x + $outward_step * 0.30}]]
+    set y [inward $pad_depth]
+    set half [expr {$zu::half_contact + $zu::rule::poly_contact_enclosure}]
+    set x_switch [zu::device $switch x]
+    box poly [expr {min($x_switch, $contact) - $half}] [expr {$y - $half}] [expr {max($x_switch, $contact) + $half}] [expr {$y + $half}]
+    foreach device [list $switch $pair] {
+        set x [zu::device $device x]
+        set l [zu::device $device l]
+        lassign [zu::device $device diff] - d0 - d1
+        set inner [expr {$zu::gate::sign > 0 ? $d0 : $d1}]
+        box poly [expr {$x - $l / 2.0}] $inner [expr {$x + $l / 2.0}] $y
+    }
+    box polycont [expr {$contact - $zu::half_contact}] [expr {$y - $zu::half_contact}] \
+        [expr {$contact + $zu::half_contact}] [expr {$y + $zu::half_contact}]
+    box metal1 [expr {$contact - $zu::half_contact - $zu::rule::metal1_contact_endcap}] [expr {$y - $zu::half_contact}] \
+        [expr {$contact + $zu::half_contact + $zu::rule::metal1_contact_endcap}] [expr {$y + $zu::half_contact}]
+    return $contact
+}
+
+proc zu::gate::route_outputs {} {
+    variable pad_depth
+    variable upper_depth
+    variable hop_depth
+    variable lower_depth
+    variable inner_track
+    variable outer_track
+    set pad [inward $pad_depth]
+    set upper [inward $upper_depth]
+    set hop [inward $hop_depth]
+    set lower [inward $lower_depth]
+    set half [expr {$zu::rule::metal1_width / 2.0}]
+
+    # Output columns down to the upper level
+    foreach side {F T} {
+        set switch [role switch $side]
+        set x [expr {$side eq "F" ? [zu::device $switch left] : [zu::device $switch right]}]
+        lassign [zu::device $switch strip] s0 s1
+        column $x [expr {$zu::gate::sign > 0 ? $s1 : $s0}] [expr {$upper - $zu::gate::sign * $half}]
+        dict set columns $side $x
+    }
+
+    # Gate straps, each to the lower level on its own side
+    set contact_F [strap F]
+    set contact_T [strap T]
+    set below [expr {$lower - $zu::gate::sign * $half}]
+    column $contact_F $pad $below
+    column $contact_T $pad $below
+
+    # Upper level: Y_F from its column across the axis to the jog, Y_T from
+    # the crossing's via to its column
+    set jog [at $inner_track]
+    set via_x [at $outer_track]
+    bar [expr {[dict get $columns F] - $zu::strip_half}] [expr {$jog + $half}] $upper
+    bar [expr {$via_x - $zu::via_end}] [expr {[dict get $columns T] + $zu::strip_half}] $upper
+
+    # Lower level: Y_T from its contact to the crossing's via on the inner
+    # track, Y_F from the jog to its contact
+    set landing [at -$inner_track]
+    set gap_end [zu::template::snap [expr {$jog - $half - $zu::rule::metal1_space}]]
+    bar $contact_F $gap_end $lower
+    bar [expr {$jog - $half}] $contact_T $lower
+    box metal1 [expr {$jog - $half}] $lower [expr {$jog + $half}] $upper
+
+    # Crossing: Y_T in Metal2 from the lower level on the inner track, over
+    # the jog, up to the upper level on the outer track
+    zu::via1 $landing $lower h
+    zu::via1 $via_x $upper h
+    zu::wire metal2 [list $landing $lower $landing $hop $via_x $hop $via_x $upper]
+
+    return [list $contact_F $contact_T $gap_end]
+}
+
+# Diodes and loads join the lower level with their gates, and a diode's
+# drain columns reach up to it as well.
+proc zu::gate::route_other_row {lower_ends} {
+    variable lower_depth
+    set lower [inward $lower_depth]
+    set half [expr {$zu::rule::metal1_width / 2.0}]
+
+    foreach side {F T} {
+        set reach {}
+        foreach part [parts diode $side] {
+            foreach x [list [zu::device $part left] [zu::device $part right]] {
+                if {abs($x - [diode_source $part $side]) > 1e-6} {
+                    lassign [zu::device $part strip] s0 s1
+                    column $x [expr {$zu::gate::sign > 0 ? $s1 : $s0}] [expr {$lower + $zu::gate::sign * $half}]
+                    lappend reach $x
+                }
+            }
+            lappend reach [zu::device $part x]
+        }
+        dict set ends $side [expr {$side eq "F" ? [tcl::mathfunc::max {*}$reach] : [tcl::mathfunc::min {*}$reach]}]
+    }
+
+    # Lower level out to the diodes, over the load gates
+    lassign $lower_ends contact_F contact_T gap_end
+    set left_end [expr {min($contact_F, [dict get $ends T]) - $zu::strip_half}]
+    set right_end [expr {max($contact_T, [dict get $ends F]) + $zu::strip_half}]
+    bar $left_end $gap_end $lower
+    bar [expr {[at $zu::gate::inner_track] - $half}] $right_end $lower
+    return [list $left_end $right_end]
+}
+
+# PINS
+
+proc zu::gate::pins {lower_ends} {
+    variable pad_depth
+    variable lower_depth
+    variable inner_track
+    variable outer_track
+    set half [expr {$zu::rule::metal1_width / 2.0}]
+    set reach [expr {$inner_track - $zu::via_end}]
+    set far [expr {$outer_track + $zu::via_end}]
+
+    foreach side {F T} net {A_T A_F} sign {-1 1} {
+        lassign [zu::device [role tree $side] pad] x0 y0 x1 y1
+        set inner [at [expr {$sign * $reach}]]
+        set outer [at [expr {$sign * $far}]]
+        box metal1 $inner $y0 $outer $y1
+        zu::pin $net [expr {min($inner, $outer)}] $y0 [expr {max($inner, $outer)}] $y1
+    }
+
+    set lower [inward $lower_depth]
+    lassign $lower_ends - - gap_end
+    zu::pin Y_T [at -$far] [expr {$lower - $half}] $gap_end [expr {$lower + $half}] output
+    zu::pin Y_F [at [expr {$inner_track - $half}]] [expr {$lower - $half}] [at $far] [expr {$lower + $half}] output
+}
+
+# DRAW
+
+# roles: dict of role -> {F device T device} for pair, switch, tree, cascode,
+# source, diode and load. The main row's inward edge is the begin option of
+# its type, and the other row's is set here from it.
+proc zu::gate::draw {main_type roles_in bias rail other_rail} {
+    variable roles $roles_in
+    variable sign
+    variable edge
+    variable other_depth
+    if {$main_type eq "pmos"} {
+        set sign 1
+        set edge [dict get $zu::rows p_bottom]
+        dict set zu::rows n_top [inward $other_depth]
+    } else {
+        set sign -1
+        set edge [dict get $zu::rows n_top]
+        dict set zu::rows p_bottom [inward $other_depth]
+    }
+
+    plan
+    fit
+    place $zu::gate::main
+    place $zu::gate::other
+
+    route_supplies $rail $other_rail
+    route_source $bias
+    route_vpc
+    route_breaks
+    set ends [route_outputs]
+    route_other_row $ends
+    pins $ends
+}
