@@ -1,4 +1,4 @@
-zu::begin zu_pbuf -p_bottom 2.14
+zu::begin zu_pbuf -p_bottom 2.26
 zu::read_sizes [file join $root cells zu_pbuf.cdl] zu_pbuf
 
 # WIDTHS THE LAYOUT HOLDS

@@ -20,12 +20,18 @@ namespace eval zu::gate {
     variable edge 0.0
     variable roles {}
 
-    # Depths from the main row's inward diffusion edge toward the other row
+    # Depths from the main row's inward diffusion edge toward the other row.
+    # Y_F's upper piece runs under the input pins further than Y_T's, so the
+    # upper level keeps pin_clearance from them to hold the difference of
+    # their coupling small.
+    variable pin_clearance 0.45
     variable pad_depth [expr {($zu::pad_near + $zu::pad_far) / 2.0}]
-    variable upper_depth [expr {$zu::pad_far + $zu::rule::metal1_space + $zu::via1_side}]
-    # The crossing's Metal2 keeps M2.b from a router's via on either pin
-    variable hop_depth [expr {$pad_depth + $zu::via_end + $zu::rule::metal2_space + $zu::rule::metal2_width / 2.0}]
-    variable lower_depth [expr {$hop_depth + $zu::rule::metal2_width / 2.0 + $zu::rule::metal2_space + $zu::via_end}]
+    variable upper_depth [expr {$zu::pad_far + $pin_clearance + $zu::via1_side}]
+    variable lower_depth [expr {max($pad_depth + 2 * ($zu::via_end + $zu::rule::metal2_space) + $zu::rule::metal2_width, \
+        $upper_depth + 2 * $zu::via1_side + $zu::rule::metal1_space)}]
+    # The crossing's Metal2 keeps M2.b from a router's via on the output pins,
+    # and lies as deep as that allows, away from the input pins and VPC.
+    variable hop_depth [expr {$lower_depth - $zu::via_end - $zu::rule::metal2_space - $zu::rule::metal2_width / 2.0}]
     variable other_depth [expr {$lower_depth + $pad_depth}]
 
     # Pin tracks beside the axis
@@ -281,9 +287,9 @@ proc zu::gate::stub {x y0 y1} {
     box metal2 [expr {$x - $zu::via_half}] [expr {min($y0, $y1) - $zu::via_end}] [expr {$x + $zu::via_half}] [expr {max($y0, $y1) + $zu::via_end}]
 }
 
-# Every VPC stub of one side (cascode gate, pair source, diode source) runs
-# to the stripe, where one Metal2 bar joins them all. Neighbouring stubs can
-# lie closer than M2.b, so a via2 is placed only at those that keep V2.b.
+# Every VPC stub of one side (cascode gate, pair source, diode sources) runs
+# to the stripe. Stubs that lie closer than M2.b are joined there by Metal2,
+# and a via2 is placed only where it keeps V2.b from the last one.
 proc zu::gate::route_vpc {} {
     set stripe [dict get $zu::template::stripes VPC]
     foreach side {F T} {
@@ -309,35 +315,56 @@ proc zu::gate::route_vpc {} {
 
         # The other row's left half holds the T side's diode.
         set across [expr {$side eq "F" ? "T" : "F"}]
-        set part [lindex [parts diode $across] end]
-        lassign [zu::device $part strip] d0 d1
+        lassign [zu::device [lindex [parts diode $across] 0] strip] d0 d1
         set y [expr {($d0 + $d1) / 2.0}]
-        set x [diode_source $part $across]
-        zu::via1 $x $y h
         set rail [expr {$zu::gate::sign > 0 ? [lindex [dict get $zu::template::rails VSS] 1] + $zu::rule::metal1_wide_space : [lindex [dict get $zu::template::rails VDD] 0] - $zu::rule::metal1_wide_space}]
-        zu::island $x $rail [expr {$y + $zu::gate::sign * $zu::via1_side}]
-        stub $x $y $stripe
-        lappend stubs $x
+        foreach x [lindex [diode_columns $across] 0] {
+            zu::via1 $x $y h
+            zu::island $x $rail [expr {$y + $zu::gate::sign * $zu::via1_side}]
+            stub $x $y $stripe
+            lappend stubs $x
+        }
 
-        set stubs [lsort -real $stubs]
-        zu::rect metal2 [expr {[lindex $stubs 0] - $zu::via_half}] [expr {$stripe - $zu::via_end}] \
-            [expr {[lindex $stubs end] + $zu::via_half}] [expr {$stripe + $zu::via_end}]
+        set apart [expr {2 * $zu::via_half + $zu::rule::metal2_space}]
         set last ""
-        foreach x $stubs {
-            if {$last eq "" || $x - $last >= 2 * $zu::via_half + $zu::rule::metal2_space} {
-                zu::via2 $x $stripe
-                set last $x
+        set placed ""
+        foreach x [lsort -real $stubs] {
+            if {$last ne "" && $x - $last < $apart} {
+                zu::rect metal2 $last [expr {$stripe - $zu::via_end}] $x [expr {$stripe + $zu::via_end}]
             }
+            if {$placed eq "" || $x - $placed >= $apart} {
+                zu::via2 $x $stripe
+                set placed $x
+            }
+            set last $x
         }
     }
 }
 
-# The diode's VPC column is the inner column of its outermost finger, which
-# keeps its stub clear of the source gate's bias stub.
-proc zu::gate::diode_source {part side} {
+# The columns of one side's diode from the axis outward. Its fingers
+# alternate drain and source, and the outermost finger's inner column is a
+# source (VPC), which keeps the source stubs clear of the bias stubs.
+proc zu::gate::diode_columns {side} {
     set parts [parts diode $side]
     set inner [expr {$side eq "F" ? "left" : "right"}]
-    return [zu::device [lindex $parts end] $inner]
+    set outer [expr {$side eq "F" ? "right" : "left"}]
+    set columns [list [zu::device [lindex $parts 0] $inner]]
+    foreach part $parts {
+        lappend columns [zu::device $part $outer]
+    }
+    set parity [expr {([llength $parts] - 1) % 2}]
+    set sources {}
+    set drains {}
+    set i 0
+    foreach x $columns {
+        if {$i % 2 == $parity} {
+            lappend sources $x
+        } else {
+            lappend drains $x
+        }
+        incr i
+    }
+    return [list $sources $drains]
 }
 
 # Metal1 across the breaks between the tree and the switches
@@ -437,14 +464,12 @@ proc zu::gate::route_other_row {lower_ends} {
 
     foreach side {F T} {
         set reach {}
+        lassign [zu::device [lindex [parts diode $side] 0] strip] s0 s1
+        foreach x [lindex [diode_columns $side] 1] {
+            column $x [expr {$zu::gate::sign > 0 ? $s1 : $s0}] [expr {$lower + $zu::gate::sign * $half}]
+            lappend reach $x
+        }
         foreach part [parts diode $side] {
-            foreach x [list [zu::device $part left] [zu::device $part right]] {
-                if {abs($x - [diode_source $part $side]) > 1e-6} {
-                    lassign [zu::device $part strip] s0 s1
-                    column $x [expr {$zu::gate::sign > 0 ? $s1 : $s0}] [expr {$lower + $zu::gate::sign * $half}]
-                    lappend reach $x
-                }
-            }
             lappend reach [zu::device $part x]
         }
         dict set ends $side [expr {$side eq "F" ? [tcl::mathfunc::max {*}$reach] : [tcl::mathfunc::min {*}$reach]}]
