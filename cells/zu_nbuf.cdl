@@ -13,6 +13,6 @@ MN5 nf A_T nsrc VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN6 nt A_F nsrc VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN3 Y_F Y_T nf VSS sg13_lv_nmos m=1 w=500.00n l=150.00n ng=1
 MN4 Y_T Y_F nt VSS sg13_lv_nmos m=1 w=500.00n l=150.00n ng=1
-MC1 VDD Y_F VDD VDD sg13_lv_pmos m=1 w=900.00n l=500.00n ng=1
-MC2 VDD Y_T VDD VDD sg13_lv_pmos m=1 w=900.00n l=500.00n ng=1
+MC1 VSS Y_F VSS VSS sg13_lv_nmos m=1 w=800.00n l=500.00n ng=1
+MC2 VSS Y_T VSS VSS sg13_lv_nmos m=1 w=800.00n l=500.00n ng=1
 .ENDS

@@ -10,9 +10,7 @@ zu::width_range {MN8A MN8B MN7A MN7B} 0.30 0.60
 zu::fingers MDP1 2
 zu::fingers MDP2 2
 zu::width_range {MDP1A MDP1B MDP2A MDP2B} 0.30 0.45
-zu::fingers MC1 2
-zu::fingers MC2 2
-zu::width_range {MC1A MC1B MC2A MC2B} 0.30 0.45
+zu::width_range {MC1 MC2} 0.30 0.80
 
 # GATE
 zu::gate::draw nmos {
@@ -23,6 +21,6 @@ zu::gate::draw nmos {
     source {F MN8A T MN8B}
     diode {F MDP1 T MDP2}
     load {F MC1 T MC2}
-} VBN VSS VDD
+} VBN VSS
 
 zu::finish $outdir {A_T A_F Y_T Y_F}

@@ -13,6 +13,6 @@ MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1
 MP6 nf A_T nsrc VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1
 MP3 Y_T Y_F nt VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MP4 Y_F Y_T nf VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
-MC1 VSS Y_F VSS VSS sg13_lv_nmos m=1 w=900.00n l=500.00n ng=1
-MC2 VSS Y_T VSS VSS sg13_lv_nmos m=1 w=900.00n l=500.00n ng=1
+MC1 VDD Y_F VDD VDD sg13_lv_pmos m=1 w=800.00n l=500.00n ng=1
+MC2 VDD Y_T VDD VDD sg13_lv_pmos m=1 w=800.00n l=500.00n ng=1
 .ENDS

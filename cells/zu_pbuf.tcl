@@ -8,9 +8,7 @@ zu::width_range {MP1 MP2 MP3 MP4} 0.30 0.60
 zu::width_range {MP5 MP6} 0.30 0.60
 zu::width_range {MP8A MP8B MP7A MP7B} 0.30 0.60
 zu::width_range {MDN1 MDN2} 0.30 0.30
-zu::fingers MC1 3
-zu::fingers MC2 3
-zu::width_range {MC1A MC1B MC1C MC2A MC2B MC2C} 0.30 0.30
+zu::width_range {MC1 MC2} 0.30 0.80
 
 # GATE
 zu::gate::draw pmos {
@@ -21,6 +19,6 @@ zu::gate::draw pmos {
     source {F MP8A T MP8B}
     diode {F MDN1 T MDN2}
     load {F MC1 T MC2}
-} VBP VDD VSS
+} VBP VDD
 
 zu::finish $outdir {A_T A_F Y_T Y_F}

@@ -148,43 +148,25 @@ proc zu::gate::span {items} {
 
 proc zu::gate::plan {} {
     variable main
-    variable other
-    set inner [list [zu::item [role tree F] near] [zu::item [role switch F] bare] [zu::item [role pair F] bare]]
-    set inner_right [list [zu::item [role tree T] near] [zu::item [role switch T] bare] [zu::item [role pair T] bare]]
-    set source [list | [zu::item [role cascode F] near] [zu::item [role source F] near]]
-    set source_right [list | [zu::item [role cascode T] near] [zu::item [role source T] near]]
-    set main [joined [row [concat $inner $source] [concat $inner_right $source_right]]]
-
-    set loads {}
-    foreach part [parts load T] {
-        lappend loads [zu::item $part near]
+    set rows {}
+    foreach side {F T} load {T F} {
+        set items [list [zu::item [role tree $side] near] [zu::item [role switch $side] bare] [zu::item [role pair $side] bare] |]
+        foreach part [parts load $load] {
+            lappend items [zu::item $part bare]
+        }
+        lappend items | [zu::item [role cascode $side] near] [zu::item [role source $side] near]
+        lappend rows $items
     }
-    set loads_right {}
-    foreach part [parts load F] {
-        lappend loads_right [zu::item $part near]
-    }
-    set diodes {}
-    foreach part [parts diode T] {
-        lappend diodes [zu::item $part near]
-    }
-    set diodes_right {}
-    foreach part [parts diode F] {
-        lappend diodes_right [zu::item $part near]
-    }
-    set other [row [concat $loads | $diodes] [concat $loads_right | $diodes_right]]
+    set main [joined [row {*}$rows]]
 }
 
-# Sets the cell width to the fewest odd number of sites that holds both rows,
-# so that the axis lies midway between two Metal2 tracks.
+# Sets the cell width to the fewest odd number of sites that holds the main
+# row, so that the axis lies midway between two Metal2 tracks.
 proc zu::gate::fit {} {
     variable main
-    variable other
     variable axis
-    set half 0
-    foreach items [list $main $other] {
-        lassign [span $items] first last
-        set half [expr {max($half, ($last - $first) / 2.0 + $zu::diff_end - $zu::contact_from_gate + $zu::edge_margin)}]
-    }
+    lassign [span $main] first last
+    set half [expr {($last - $first) / 2.0 + $zu::diff_end - $zu::contact_from_gate + $zu::edge_margin}]
     set sites [expr {int(ceil($half / ($zu::template::site / 2.0) - 1e-9))}]
     if {$sites % 2 == 0} {
         incr sites
@@ -200,6 +182,30 @@ proc zu::gate::place {items} {
     return [zu::chain $start $items]
 }
 
+# Each diode sits in the other row under its side of the gate, with its
+# outermost VPC column under the pair's VPC column, so that one stub serves
+# both.
+proc zu::gate::place_diodes {} {
+    foreach side {F T} across {T F} {
+        set pair [role pair $side]
+        set x [expr {$side eq "F" ? [zu::device $pair left] : [zu::device $pair right]}]
+        set parts [parts diode $across]
+        set count [llength $parts]
+        set outermost [expr {$count % 2 ? $count : $count - 1}]
+        set items {}
+        foreach part $parts {
+            lappend items [zu::item $part near]
+        }
+        if {$side eq "F"} {
+            set items [lreverse $items]
+            set index [expr {$count - $outermost}]
+        } else {
+            set index $outermost
+        }
+        zu::chain [zu::column_start $x $index [zu::size [lindex $parts 0] l]] $items
+    }
+}
+
 # ROUTE SUPPLIES
 
 proc zu::gate::rail_reach {rail} {
@@ -207,8 +213,8 @@ proc zu::gate::rail_reach {rail} {
     return [expr {($y0 + $y1) / 2.0}]
 }
 
-# Source columns to the main row's rail, load columns to the other rail
-proc zu::gate::route_supplies {rail other_rail} {
+# Source and load columns to the main row's rail
+proc zu::gate::route_supplies {rail} {
     set y [rail_reach $rail]
     foreach side {F T} {
         set device [role source $side]
@@ -217,7 +223,6 @@ proc zu::gate::route_supplies {rail other_rail} {
         column $x $s0 $y
     }
 
-    set y [rail_reach $other_rail]
     foreach side {F T} {
         foreach part [parts load $side] {
             lassign [zu::device $part strip] s0 s1
@@ -302,16 +307,14 @@ proc zu::gate::route_vpc {} {
         set x [zu::device $cascode x]
         set y [expr {($y0 + $y1) / 2.0}]
         zu::via1 $x $y h
-        stub $x $y $stripe
-        lappend stubs $x
+        lappend stubs [list $x $y]
 
         set device [role pair $side]
         set x [expr {$side eq "F" ? [zu::device $device left] : [zu::device $device right]}]
         lassign [zu::device $device strip] s0 s1
         set y [expr {($s0 + $s1) / 2.0}]
         zu::via1 $x $y
-        stub $x $y $stripe
-        lappend stubs $x
+        lappend stubs [list $x $y]
 
         # The other row's left half holds the T side's diode.
         set across [expr {$side eq "F" ? "T" : "F"}]
@@ -321,29 +324,52 @@ proc zu::gate::route_vpc {} {
         foreach x [lindex [diode_columns $across] 0] {
             zu::via1 $x $y h
             zu::island $x $rail [expr {$y + $zu::gate::sign * $zu::via1_side}]
-            stub $x $y $stripe
-            lappend stubs $x
+            lappend stubs [list $x $y]
         }
 
         set apart [expr {2 * $zu::via_half + $zu::rule::metal2_space}]
+        set groups {}
         set last ""
-        set placed ""
-        foreach x [lsort -real $stubs] {
+        foreach stub [lsort -real -index 0 $stubs] {
+            set x [lindex $stub 0]
             if {$last ne "" && $x - $last < $apart} {
-                zu::rect metal2 $last [expr {$stripe - $zu::via_end}] $x [expr {$stripe + $zu::via_end}]
-            }
-            if {$placed eq "" || $x - $placed >= $apart} {
-                zu::via2 $x $stripe
-                set placed $x
+                lset groups end [concat [lindex $groups end] [list $stub]]
+            } else {
+                lappend groups [list $stub]
             }
             set last $x
+        }
+        foreach group $groups {
+            if {[llength $group] == 1} {
+                lassign [lindex $group 0] x y
+                zu::stub2 $x $y $stripe
+                zu::via2 $x $stripe
+                continue
+            }
+            set xs {}
+            foreach stub $group {
+                lassign $stub x y
+                stub $x $y $stripe
+                lappend xs $x
+            }
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [tcl::mathfunc::max {*}$xs]
+            if {$high > $low} {
+                zu::rect metal2 $low [expr {$stripe - $zu::via_end}] $high [expr {$stripe + $zu::via_end}]
+            }
+            set placed ""
+            foreach x [lsort -real -unique $xs] {
+                if {$placed eq "" || $x - $placed >= $apart} {
+                    zu::via2 $x $stripe
+                    set placed $x
+                }
+            }
         }
     }
 }
 
 # The columns of one side's diode from the axis outward. Its fingers
-# alternate drain and source, and the outermost finger's inner column is a
-# source (VPC), which keeps the source stubs clear of the bias stubs.
+# alternate drain and source, the innermost column being a drain (Y).
 proc zu::gate::diode_columns {side} {
     set parts [parts diode $side]
     set inner [expr {$side eq "F" ? "left" : "right"}]
@@ -352,12 +378,11 @@ proc zu::gate::diode_columns {side} {
     foreach part $parts {
         lappend columns [zu::device $part $outer]
     }
-    set parity [expr {([llength $parts] - 1) % 2}]
     set sources {}
     set drains {}
     set i 0
     foreach x $columns {
-        if {$i % 2 == $parity} {
+        if {$i % 2} {
             lappend sources $x
         } else {
             lappend drains $x
@@ -375,8 +400,9 @@ proc zu::gate::route_breaks {} {
 
 # ROUTE OUTPUTS
 
-# A bare gate pair (switch and pair of one side) joined by a poly strap at
-# the pad depth, with its contact outside the pair's VPC column
+# The bare gates of one side (switch, pair and the loads of the opposite
+# rail) joined by a poly strap at the pad depth, with its contact between the
+# pair's VPC column and the loads
 proc zu::gate::strap {side} {
     variable pad_depth
     set switch [role switch $side]
@@ -386,9 +412,13 @@ proc zu::gate::strap {side} {
     set contact [zu::template::snap [expr {$far_x + $outward_step * 0.30}]]
     set y [inward $pad_depth]
     set half [expr {$zu::half_contact + $zu::rule::poly_contact_enclosure}]
-    set x_switch [zu::device $switch x]
-    box poly [expr {min($x_switch, $contact) - $half}] [expr {$y - $half}] [expr {max($x_switch, $contact) + $half}] [expr {$y + $half}]
-    foreach device [list $switch $pair] {
+    set devices [concat [list $switch $pair] [parts load [expr {$side eq "F" ? "T" : "F"}]]]
+    set xs [list $contact]
+    foreach device $devices {
+        lappend xs [zu::device $device x]
+    }
+    box poly [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {$y - $half}] [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$y + $half}]
+    foreach device $devices {
         set x [zu::device $device x]
         set l [zu::device $device l]
         lassign [zu::device $device diff] - d0 - d1
@@ -514,7 +544,7 @@ proc zu::gate::pins {lower_ends} {
 # roles: dict of role -> {F device T device} for pair, switch, tree, cascode,
 # source, diode and load. The main row's inward edge is the begin option of
 # its type, and the other row's is set here from it.
-proc zu::gate::draw {main_type roles_in bias rail other_rail} {
+proc zu::gate::draw {main_type roles_in bias rail} {
     variable roles $roles_in
     variable sign
     variable edge
@@ -532,9 +562,9 @@ proc zu::gate::draw {main_type roles_in bias rail other_rail} {
     plan
     fit
     place $zu::gate::main
-    place $zu::gate::other
+    place_diodes
 
-    route_supplies $rail $other_rail
+    route_supplies $rail
     route_source $bias
     route_vpc
     route_breaks
