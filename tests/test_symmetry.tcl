@@ -74,7 +74,7 @@ case "symmetry: each pair is reported with the first capacitor that touches it, 
 case "symmetry: the permutation of the committed buffers is read" {
     foreach cell {zu_pbuf zu_nbuf} {
         set text [zu::symmetry::slurp [file join $root cells $cell.cdl]]
-        expect_equal [zu::symmetry::read_permutation $text $cell] {{Y_T Y_F} {A_T A_F} {nt nf}}
+        expect_equal [zu::symmetry::read_permutation $text $cell] {{Y_T Y_F} {A_T A_F} {nt nf} {ncast ncasf}}
     }
 }
 
@@ -235,6 +235,18 @@ case "symmetry: a device with source and drain on one net matches its image in t
     set swapped "X6 VSS Y_T VSS VSS sg13_lv_nmos ad=0.2p pd=2u as=0.1p ps=1.2u"
     set data [symmetry_cell "" [list "X6 VSS Y_T VSS VSS sg13_lv_nmos ad=0.1p pd=1.2u as=0.2p ps=2u" $swapped]]
     expect_equal [zu::symmetry::check $data 0.05] "zu_x symmetric within 0.050 fF"
+}
+
+case "symmetry: a junction on the bulk net is not compared, as Magic gives a shared supply diffusion to one device" {
+    set pair "X7 nt VBP VDD VDD sg13_lv_pmos ad=0.1p pd=1.2u as=4.9p ps=26u w=0.3u l=0.5u\nX8 nf VBP VDD VDD sg13_lv_pmos ad=0.1p pd=1.2u as=0 ps=0 w=0.3u l=0.5u"
+    expect_equal [zu::symmetry::check [symmetry_cell $pair] 0.05] "zu_x symmetric within 0.050 fF"
+}
+
+case "symmetry: a junction off the bulk net is compared on the same devices" {
+    set pair "X7 nt VBP VDD VDD sg13_lv_pmos ad=0.102p pd=1.2u as=4.9p ps=26u w=0.3u l=0.5u\nX8 nf VBP VDD VDD sg13_lv_pmos ad=0.1p pd=1.2u as=0 ps=0 w=0.3u l=0.5u"
+    symmetry_refusal "zu_x: line 20: X7 has ad 0.1020 um2 and its image X8 (line 21) has ad 0.1000 um2, more than 1% apart" {
+        zu::symmetry::check [symmetry_cell $pair] 0.05
+    }
 }
 
 case "symmetry: capacitor and device failures are all reported" {

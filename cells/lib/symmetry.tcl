@@ -300,11 +300,16 @@ proc zu::symmetry::orientations {data device other} {
 }
 
 # Returns {ratio key value other_key other_value} for ad, as, pd and ps, ratio being the relative difference.
+# A junction whose terminal is on the device's bulk is shorted and has no capacitance, and Magic
+# gives the whole area of a shared supply diffusion to one of the devices on it, so such a
+# junction is not compared.
 proc zu::symmetry::areas {device other orientation} {
     set keys {ad as pd ps}
     set other_keys [expr {$orientation eq "direct" ? $keys : {as ad ps pd}}]
+    lassign [dict get $device terminals] drain - source bulk
     set result {}
     foreach key $keys other_key $other_keys {
+        if {($key in {ad pd} && $drain eq $bulk) || ($key in {as ps} && $source eq $bulk)} continue
         set value [dict get $device $key]
         set other_value [dict get $other $other_key]
         set largest [expr {max(abs($value), abs($other_value))}]
