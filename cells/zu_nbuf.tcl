@@ -4,7 +4,7 @@ zu::read_sizes [file join $root cells zu_nbuf.cdl] zu_nbuf
 # WIDTHS THE LAYOUT HOLDS
 # The pair and switch of one side share a diffusion, and so do the source
 # and cascode of one side.
-zu::width_range {MN1 MN2 MN3 MN4} 0.30 0.50
+zu::width_range {MN1 MN2 MN3 MN4} 0.30 0.54
 zu::width_range {MN5 MN6} 0.30 0.80
 zu::width_range {MN8A MN8B MN7A MN7B} 0.30 0.60
 zu::fingers MDP1 2

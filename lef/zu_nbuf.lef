@@ -6,7 +6,7 @@ MACRO zu_nbuf
   CLASS CORE ;
   FOREIGN zu_nbuf ;
   ORIGIN 0.000 0.000 ;
-  SIZE 12.000 BY 3.780 ;
+  SIZE 12.960 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A_T
@@ -15,7 +15,7 @@ MACRO zu_nbuf
     ANTENNAGATEAREA 0.039000 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.135 1.440 5.905 1.600 ;
+        RECT 5.615 1.440 6.385 1.600 ;
     END
   END A_T
   PIN A_F
@@ -24,46 +24,50 @@ MACRO zu_nbuf
     ANTENNAGATEAREA 0.039000 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.095 1.440 6.865 1.600 ;
+        RECT 6.575 1.440 7.345 1.600 ;
     END
   END A_F
   PIN Y_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.802000 ;
-    ANTENNADIFFAREA 0.496000 ;
+    ANTENNAGATEAREA 0.677200 ;
+    ANTENNADIFFAREA 0.591600 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.010 2.625 3.270 3.145 ;
-        RECT 4.030 2.625 4.290 3.145 ;
-        RECT 5.615 2.625 5.905 2.650 ;
-        RECT 3.010 2.465 5.980 2.625 ;
-        RECT 3.220 1.440 3.480 2.465 ;
-        RECT 5.615 2.440 5.905 2.465 ;
-        RECT 6.575 2.235 6.865 2.260 ;
-        RECT 6.575 2.075 7.680 2.235 ;
-        RECT 6.575 2.050 6.865 2.075 ;
-        RECT 7.420 0.870 7.680 2.075 ;
+        RECT 3.160 2.625 3.420 3.145 ;
+        RECT 4.180 2.625 4.440 3.145 ;
+        RECT 6.095 2.625 6.385 2.650 ;
+        RECT 3.160 2.465 6.460 2.625 ;
+        RECT 3.270 1.440 3.530 2.465 ;
+        RECT 6.095 2.440 6.385 2.465 ;
+        RECT 7.055 2.235 7.345 2.260 ;
+        RECT 7.055 2.075 8.190 2.235 ;
+        RECT 7.055 2.050 7.345 2.075 ;
+        RECT 7.930 1.230 8.190 2.075 ;
+        RECT 7.930 1.070 8.700 1.230 ;
+        RECT 7.930 0.830 8.190 1.070 ;
       LAYER Metal2 ;
-        RECT 5.660 2.190 5.860 2.690 ;
-        RECT 6.620 2.190 6.820 2.300 ;
-        RECT 5.660 1.990 6.820 2.190 ;
+        RECT 6.140 2.190 6.340 2.690 ;
+        RECT 7.100 2.190 7.300 2.300 ;
+        RECT 6.140 1.990 7.300 2.190 ;
     END
   END Y_T
   PIN Y_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.802000 ;
-    ANTENNADIFFAREA 0.496000 ;
+    ANTENNAGATEAREA 0.677200 ;
+    ANTENNADIFFAREA 0.591600 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.710 2.625 7.970 3.145 ;
-        RECT 8.730 2.625 8.990 3.145 ;
-        RECT 6.160 2.465 8.990 2.625 ;
-        RECT 6.160 2.235 6.320 2.465 ;
-        RECT 4.320 2.075 6.320 2.235 ;
-        RECT 4.320 0.870 4.580 2.075 ;
-        RECT 8.520 1.440 8.780 2.465 ;
+        RECT 8.520 2.625 8.780 3.145 ;
+        RECT 9.540 2.625 9.800 3.145 ;
+        RECT 6.640 2.465 9.800 2.625 ;
+        RECT 6.640 2.235 6.800 2.465 ;
+        RECT 4.770 2.075 6.800 2.235 ;
+        RECT 4.770 1.230 5.030 2.075 ;
+        RECT 9.430 1.440 9.690 2.465 ;
+        RECT 4.260 1.070 5.030 1.230 ;
+        RECT 4.770 0.830 5.030 1.070 ;
     END
   END Y_F
   PIN VDD
@@ -72,7 +76,7 @@ MACRO zu_nbuf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 12.000 4.000 ;
+        RECT 0.000 3.560 12.960 4.000 ;
     END
   END VDD
   PIN VSS
@@ -81,41 +85,43 @@ MACRO zu_nbuf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.160 0.220 0.420 1.230 ;
-        RECT 2.130 0.220 2.390 1.230 ;
-        RECT 3.010 0.220 3.270 1.230 ;
-        RECT 8.730 0.220 8.990 1.230 ;
-        RECT 9.610 0.220 9.870 1.230 ;
-        RECT 11.580 0.220 11.840 1.230 ;
-        RECT 0.000 -0.220 12.000 0.220 ;
+        RECT 0.310 0.220 0.570 1.230 ;
+        RECT 2.280 0.220 2.540 1.230 ;
+        RECT 3.160 0.220 3.420 1.230 ;
+        RECT 9.540 0.220 9.800 1.230 ;
+        RECT 10.420 0.220 10.680 1.230 ;
+        RECT 12.390 0.220 12.650 1.230 ;
+        RECT 0.000 -0.220 12.960 0.220 ;
     END
   END VSS
   PIN VPC
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAGATEAREA 0.120000 ;
-    ANTENNADIFFAREA 0.682000 ;
+    ANTENNADIFFAREA 0.546000 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.520 3.095 3.780 3.340 ;
-        RECT 8.220 3.095 8.480 3.340 ;
-        RECT 3.505 2.885 3.795 3.095 ;
-        RECT 8.205 2.885 8.495 3.095 ;
-        RECT 3.520 2.835 3.780 2.885 ;
-        RECT 8.220 2.835 8.480 2.885 ;
-        RECT 1.330 1.625 1.590 1.790 ;
-        RECT 10.410 1.625 10.670 1.790 ;
-        RECT 1.315 1.415 1.605 1.625 ;
-        RECT 10.395 1.415 10.685 1.625 ;
-        RECT 3.520 0.870 3.780 1.230 ;
-        RECT 8.220 0.870 8.480 1.230 ;
+        RECT 3.670 3.095 3.930 3.340 ;
+        RECT 9.030 3.095 9.290 3.340 ;
+        RECT 3.655 2.885 3.945 3.095 ;
+        RECT 9.015 2.885 9.305 3.095 ;
+        RECT 3.670 2.835 3.930 2.885 ;
+        RECT 9.030 2.835 9.290 2.885 ;
+        RECT 1.480 1.625 1.740 1.790 ;
+        RECT 11.220 1.625 11.480 1.790 ;
+        RECT 1.465 1.415 1.755 1.625 ;
+        RECT 11.205 1.415 11.495 1.625 ;
+        RECT 3.695 1.230 3.905 1.295 ;
+        RECT 9.055 1.230 9.265 1.295 ;
+        RECT 3.670 0.880 3.930 1.230 ;
+        RECT 9.030 0.880 9.290 1.230 ;
       LAYER Metal2 ;
-        RECT 1.360 1.240 1.560 1.965 ;
-        RECT 3.550 0.905 3.750 3.135 ;
-        RECT 8.250 0.905 8.450 3.135 ;
-        RECT 10.440 1.240 10.640 1.965 ;
+        RECT 1.510 1.240 1.710 1.965 ;
+        RECT 3.700 1.005 3.900 3.135 ;
+        RECT 9.060 1.005 9.260 3.135 ;
+        RECT 11.250 1.240 11.450 1.965 ;
       LAYER Metal3 ;
-        RECT 0.000 1.580 12.000 1.780 ;
+        RECT 0.000 1.580 12.960 1.780 ;
     END
   END VPC
   PIN VBP
@@ -123,7 +129,7 @@ MACRO zu_nbuf
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.840 12.000 3.040 ;
+        RECT 0.000 2.840 12.960 3.040 ;
     END
   END VBP
   PIN VBN
@@ -132,46 +138,46 @@ MACRO zu_nbuf
     ANTENNAGATEAREA 0.300000 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.500 1.440 0.960 1.640 ;
-        RECT 11.040 1.440 11.500 1.640 ;
-        RECT 0.585 1.415 0.875 1.440 ;
-        RECT 11.125 1.415 11.415 1.440 ;
+        RECT 0.650 1.440 1.110 1.640 ;
+        RECT 11.850 1.440 12.310 1.640 ;
+        RECT 0.735 1.415 1.025 1.440 ;
+        RECT 11.935 1.415 12.225 1.440 ;
       LAYER Metal2 ;
-        RECT 0.630 0.695 0.830 1.665 ;
-        RECT 11.170 0.695 11.370 1.665 ;
+        RECT 0.780 0.695 0.980 1.665 ;
+        RECT 11.980 0.695 12.180 1.665 ;
       LAYER Metal3 ;
-        RECT 0.000 0.740 12.000 0.940 ;
+        RECT 0.000 0.740 12.960 0.940 ;
     END
   END VBN
   OBS
       LAYER Metal1 ;
-        RECT 1.040 0.880 1.300 1.230 ;
-        RECT 1.620 0.690 1.880 1.230 ;
-        RECT 4.850 1.070 5.620 1.230 ;
-        RECT 4.850 0.870 5.110 1.070 ;
-        RECT 1.605 0.480 1.895 0.690 ;
-        RECT 5.135 0.665 5.425 0.690 ;
-        RECT 5.870 0.665 6.130 1.230 ;
-        RECT 6.380 1.070 7.150 1.230 ;
-        RECT 6.890 0.870 7.150 1.070 ;
-        RECT 10.120 0.690 10.380 1.230 ;
-        RECT 10.700 0.880 10.960 1.230 ;
-        RECT 6.575 0.665 6.865 0.690 ;
-        RECT 5.135 0.505 6.865 0.665 ;
-        RECT 5.135 0.480 5.425 0.505 ;
-        RECT 6.575 0.480 6.865 0.505 ;
-        RECT 10.105 0.480 10.395 0.690 ;
+        RECT 1.190 0.880 1.450 1.230 ;
+        RECT 1.770 0.650 2.030 1.230 ;
+        RECT 5.330 1.070 6.100 1.230 ;
+        RECT 5.330 0.830 5.590 1.070 ;
+        RECT 1.755 0.440 2.045 0.650 ;
+        RECT 5.615 0.625 5.905 0.650 ;
+        RECT 6.350 0.625 6.610 1.230 ;
+        RECT 6.860 1.070 7.630 1.230 ;
+        RECT 7.370 0.830 7.630 1.070 ;
+        RECT 10.930 0.650 11.190 1.230 ;
+        RECT 11.510 0.880 11.770 1.230 ;
+        RECT 7.055 0.625 7.345 0.650 ;
+        RECT 5.615 0.465 7.345 0.625 ;
+        RECT 5.615 0.440 5.905 0.465 ;
+        RECT 7.055 0.440 7.345 0.465 ;
+        RECT 10.915 0.440 11.205 0.650 ;
       LAYER Metal2 ;
-        RECT 1.650 0.685 1.850 0.730 ;
-        RECT 5.180 0.685 5.380 0.730 ;
-        RECT 1.650 0.485 5.380 0.685 ;
-        RECT 1.650 0.440 1.850 0.485 ;
-        RECT 5.180 0.440 5.380 0.485 ;
-        RECT 6.620 0.685 6.820 0.730 ;
-        RECT 10.150 0.685 10.350 0.730 ;
-        RECT 6.620 0.485 10.350 0.685 ;
-        RECT 6.620 0.440 6.820 0.485 ;
-        RECT 10.150 0.440 10.350 0.485 ;
+        RECT 1.800 0.645 2.000 0.690 ;
+        RECT 5.660 0.645 5.860 0.690 ;
+        RECT 1.800 0.445 5.860 0.645 ;
+        RECT 1.800 0.400 2.000 0.445 ;
+        RECT 5.660 0.400 5.860 0.445 ;
+        RECT 7.100 0.645 7.300 0.690 ;
+        RECT 10.960 0.645 11.160 0.690 ;
+        RECT 7.100 0.445 11.160 0.645 ;
+        RECT 7.100 0.400 7.300 0.445 ;
+        RECT 10.960 0.400 11.160 0.445 ;
   END
 END zu_nbuf
 END LIBRARY

@@ -118,8 +118,10 @@ proc zu::gate::row {left right} {
     return $items
 }
 
-# A break wherever two neighbours differ in width
+# A break wherever two neighbours that share a net differ in width. The
+# pairs of devices across such breaks are kept for route_breaks.
 proc zu::gate::joined {items} {
+    variable bridged {}
     set out {}
     set last ""
     foreach item $items {
@@ -129,11 +131,12 @@ proc zu::gate::joined {items} {
             continue
         }
         set w [lindex $item 2]
-        if {$last ne "" && $last != $w} {
+        if {$last ne "" && [lindex $last 2] != $w} {
             lappend out |
+            lappend bridged [list [lindex $last 0] [lindex $item 0]]
         }
         lappend out $item
-        set last $w
+        set last $item
     }
     return $out
 }
@@ -234,6 +237,16 @@ proc zu::gate::route_supplies {rail} {
     }
 }
 
+# A lone contact column lengthened outward to meet M1.d
+proc zu::gate::lengthen {x s0 s1} {
+    set length [zu::template::snap [expr {$zu::rule::metal1_area / (2 * $zu::strip_half) + $zu::template::grid}]]
+    if {$zu::gate::sign > 0} {
+        column $x $s0 [expr {$s0 + $length}]
+    } else {
+        column $x [expr {$s1 - $length}] $s1
+    }
+}
+
 # The y to which a near gate pad is stretched inward so that it meets M1.d
 proc zu::gate::stretch {device} {
     lassign [zu::device $device pad] x0 y0 x1 y1
@@ -252,16 +265,10 @@ proc zu::gate::route_source {bias} {
     foreach side {F T} {
         zu::gate_to_stripe [role source $side] $bias [stretch [role source $side]]
 
-        # The lone ncas column is lengthened outward to meet M1.d.
         set source [role source $side]
         set x [expr {$side eq "F" ? [zu::device $source right] : [zu::device $source left]}]
         lassign [zu::device $source strip] s0 s1
-        set length [zu::template::snap [expr {$zu::rule::metal1_area / (2 * $zu::strip_half) + $zu::template::grid}]]
-        if {$zu::gate::sign > 0} {
-            column $x $s0 [expr {$s0 + $length}]
-        } else {
-            column $x [expr {$s1 - $length}] $s1
-        }
+        lengthen $x $s0 $s1
         # Both halves of the source look alike to LVS, so their middle nets are named here.
         net_label [expr {$side eq "F" ? "ncasf" : "ncast"}] $x [expr {($s0 + $s1) / 2.0}]
     }
@@ -314,6 +321,7 @@ proc zu::gate::route_vpc {} {
         lassign [zu::device $device strip] s0 s1
         set y [expr {($s0 + $s1) / 2.0}]
         zu::via1 $x $y
+        lengthen $x $s0 $s1
         lappend stubs [list $x $y]
 
         # The other row's left half holds the T side's diode.
@@ -392,10 +400,12 @@ proc zu::gate::diode_columns {side} {
     return [list $sources $drains]
 }
 
-# Metal1 across the breaks between the tree and the switches
+# Metal1 across the breaks that only a difference of width made
 proc zu::gate::route_breaks {} {
-    zu::bridge [role switch F] [role tree F]
-    zu::bridge [role tree T] [role switch T]
+    variable bridged
+    foreach pair $bridged {
+        zu::bridge {*}$pair
+    }
 }
 
 # ROUTE OUTPUTS
@@ -409,7 +419,7 @@ proc zu::gate::strap {side} {
     set pair [role pair $side]
     set far_x [expr {$side eq "F" ? [zu::device $pair left] : [zu::device $pair right]}]
     set outward_step [expr {$side eq "F" ? -1 : 1}]
-    set contact [zu::template::snap [expr {$far_x + $outward_step * 0.30}]]
+    set contact [zu::template::snap [expr {$far_x + $outward_step * 0.40}]]
     set y [inward $pad_depth]
     set half [expr {$zu::half_contact + $zu::rule::poly_contact_enclosure}]
     set devices [concat [list $switch $pair] [parts load [expr {$side eq "F" ? "T" : "F"}]]]
