@@ -173,6 +173,8 @@ proc report_standin_log {inc} {
             } else {
                 set value [expr {[string match *_t $name] ? 0.58 : 0.62}]
             }
+        } elseif {[regexp {^\.meas tran (energy_\w+) integ } $line -> name]} {
+            set value [dict get {energy_vdd 4.9513e-15 energy_vpc 3.4103e-15 energy_vbp 2.0e-18 energy_vbn -1.0e-18} $name]
         } elseif {[regexp {^\.meas tran (\w+) param='(.*)'$} $line -> name expression]} {
             regsub -all {\m([A-Za-z_]\w*)\M(?!\()} $expression {[dict get $values \1]} expression
             set value [expr [subst $expression]]

@@ -46,7 +46,7 @@ case "sizing: every stage of the long chain has its own fan-out and route load" 
         expect_equal [regexp -all -line {^X\d+ s\d+_t s\d+_f \S+_t \S+_f } $text] [expr {$stages + 1}]
         expect_equal [regexp -all -line {^XL\d+ } $text] [expr {$fanout == 2 ? $stages + 1 : 0}]
         expect_equal [regexp -all -line {^CG\S+ \S+ vss \{c_ground\}$} $text] [expr {2 * (($fanout == 2) ? 2 * $stages + 3 : $stages + 2)}]
-        expect_equal [regexp -all -line {^CV\S+ \S+ vpc \{c_vpc\}$} $text] [expr {2 * (($fanout == 2) ? 2 * $stages + 3 : $stages + 2)}]
+        expect_equal [regexp -all -line {^CV\S+ \S+ vpc(?:_e)? \{c_vpc\}$} $text] [expr {2 * (($fanout == 2) ? 2 * $stages + 3 : $stages + 2)}]
     }
 }
 

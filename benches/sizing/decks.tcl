@@ -9,6 +9,9 @@ foreach fanout {1 2} {
 foreach kind {p n} {
     zu::sizing::write_file [file join $here stack_$kind.inc] [zu::sizing::stack_inc $kind]
 }
+foreach variant [dict keys $zu::sizing::load_variants] {
+    zu::sizing::write_file [file join $here cells_mc_$variant.inc] [zu::sizing::cell_netlist $variant]
+}
 
 # The cell netlist is not committed, so it goes to the build folder when one is given.
 if {[llength $argv]} {

@@ -49,11 +49,29 @@ proc zu::sizing::report {deck log} {
     }
 
     foreach name [lsort -dictionary [dict keys $measures]] {
-        if {[regexp {^(least\d+|precharge_[pn]|level_[pn]_\w+)$} $name]} {
+        if {[regexp {^(least\d+|precharge_[pn]|level_[pn]_\w+|recovery_[pn]_\w+)$} $name]} {
             lappend lines [format "    %-18s %.4f" $name [measure $measures $name]]
         }
     }
     return [join $lines \n]
+}
+
+# Energy per gate and cycle in fJ, which every long chain measures over its steady-state stages.
+proc zu::sizing::energy_line {measures} {
+    foreach node {vdd vpc vbp vbn} {
+        set $node [expr {[measure $measures energy_$node] * 1e15}]
+    }
+    set bias [expr {$vbp + $vbn}]
+    return [format "    energy %.3f fJ per gate and cycle: VDD %.3f, VPC %.3f, VBP and VBN %.3f" \
+        [expr {$vdd + $vpc + $bias}] $vdd $vpc $bias]
+}
+
+proc zu::sizing::deck_report {deck log} {
+    set text [report $deck $log]
+    if {[long_chain $deck]} {
+        append text \n[energy_line [read_log $log]]
+    }
+    return $text
 }
 
 # COMMAND LINE
@@ -63,7 +81,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set status 0
     foreach deck [lrange $argv 1 end] {
         set name [file rootname [file tail $deck]]
-        if {[catch {zu::sizing::report $name [file join $out $name ngspice.log]} text]} {
+        if {[catch {zu::sizing::deck_report $name [file join $out $name ngspice.log]} text]} {
             puts "$name: $text"
             set status 1
         } else {

@@ -5,7 +5,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 out=$root/build/sizing
 spiceinit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-jobs=4
+jobs=${SIZING_JOBS:-4}             # parallel ngspice runs
 
 if [ $# -eq 0 ]; then
     set -- $(cd "$here" && ls *.sp)

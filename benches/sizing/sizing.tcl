@@ -12,6 +12,14 @@ namespace eval zu::sizing {
     variable depth 3                    ;# series devices on each stack branch
     variable long_stages 16             ;# judged stages of the long chain
     variable steady 4                   ;# last stages of the steady-state margin
+    variable energy_window {10 12}      ;# first period and periods of the energy measures
+    variable load_models {nmos {sg13_lv_nmos VSS} pmos {sg13_lv_pmos VDD}}
+    variable load_variants {
+        none        {zu_pbuf none zu_nbuf none}
+        planned     {zu_pbuf {nmos 0.50 0.48} zu_nbuf {pmos 0.50 0.48}}
+        swapped     {zu_pbuf {pmos 0.50 0.48} zu_nbuf {nmos 0.50 0.48}}
+        placeholder {zu_pbuf {nmos 1.00 0.50} zu_nbuf {pmos 1.00 0.50}}
+    }
 }
 
 # CELL NETLIST
@@ -21,12 +29,67 @@ proc zu::sizing::device_line {name drain gate source bulk model parameters} {
     return [join [concat X$name $drain $gate $source $bulk $model $parameters] " "]
 }
 
-proc zu::sizing::cell_netlist {} {
+# A size in um as the CDL writes it (500.00n, 1.00u).
+proc zu::sizing::cdl_size {microns} {
+    if {![string is double -strict $microns] || $microns <= 0} {
+        error "load device size '$microns' is not a positive number of um"
+    }
+    if {$microns >= 1} {
+        return [format %.2fu $microns]
+    }
+    return [format %.2fn [expr {$microns * 1e3}]]
+}
+
+# The devices of one cell with its load devices MC1 and MC2 given as {type w l} in um, or none to drop them.
+# Each keeps its gate rail and has drain, source and bulk on the supply of its type.
+proc zu::sizing::replace_loads {cell devices load} {
+    variable load_models
+    set kept {}
+    set found {}
+    foreach device $devices {
+        lassign $device name - gate
+        if {$name ni {MC1 MC2}} {
+            lappend kept $device
+            continue
+        }
+        lappend found $name
+        if {$load eq "none"} {
+            continue
+        }
+        if {[llength $load] != 3} {
+            error "load device of $cell is '$load', expected none or {type w l}"
+        }
+        lassign $load type w l
+        if {![dict exists $load_models $type]} {
+            error "load device of $cell has the type '$type', expected nmos or pmos"
+        }
+        lassign [dict get $load_models $type] model rail
+        lappend kept [list $name $rail $gate $rail $rail $model [list m=1 w=[cdl_size $w] l=[cdl_size $l] ng=1]]
+    }
+    if {[lsort $found] ne {MC1 MC2}} {
+        error "$cell has the load devices '[join $found { }]', expected MC1 and MC2"
+    }
+    return $kept
+}
+
+# The two buffers as in the CDL, or with the load devices of a study variant (see load_variants).
+proc zu::sizing::cell_netlist {{variant ""}} {
     variable root
     variable generator
-    set lines [list "* Written by $generator from cells/zu_pbuf.cdl and cells/zu_nbuf.cdl. Do not edit."]
+    variable load_variants
+    set source "from cells/zu_pbuf.cdl and cells/zu_nbuf.cdl"
+    if {$variant ne ""} {
+        if {![dict exists $load_variants $variant]} {
+            error "no load variant '$variant', expected one of [join [dict keys $load_variants] {, }]"
+        }
+        append source " with the load devices MC1 and MC2 of the variant $variant"
+    }
+    set lines [list "* Written by $generator $source. Do not edit."]
     foreach cell {zu_pbuf zu_nbuf} {
         lassign [zu::cdl::read [file join $root cells $cell.cdl] $cell] ports devices
+        if {$variant ne ""} {
+            set devices [replace_loads $cell $devices [dict get $load_variants $variant $cell]]
+        }
         lappend lines ".SUBCKT $cell $ports"
         foreach device $devices {
             lappend lines [device_line {*}$device]
@@ -204,11 +267,47 @@ proc zu::sizing::long_cell {stage} {
     return [expr {$stage % 2 ? "zu_pbuf" : "zu_nbuf"}]
 }
 
+# The steady-state stages draw their supplies, and their outputs their route to VPC, through the branch of the energy measures.
+proc zu::sizing::measured_stage {stage} {
+    variable long_stages
+    variable steady
+    return [expr {$stage > $long_stages - $steady && $stage <= $long_stages}]
+}
+
+proc zu::sizing::long_supplies {stage} {
+    if {[measured_stage $stage]} {
+        return "vdd_e vss vpc_e vbp_e vbn_e"
+    }
+    return "vdd vss vpc vbp vbn"
+}
+
+# ENERGY MEASURES
+
+# Each measure integrates v * i of one zero-volt branch source, the power that the supply delivers to the
+# gates behind it, so energy returned to VPC counts negative. Divided by gates and periods.
+proc zu::sizing::energy_measures {gates first periods} {
+    if {![string is integer -strict $gates] || $gates < 1 || ![string is integer -strict $periods] || $periods < 1} {
+        error "energy measures need whole numbers of gates and periods, got $gates and $periods"
+    }
+    set from "{$first*per}"
+    set to "{[expr {$first + $periods}]*per}"
+    set lines [list "* ENERGY PER GATE AND CYCLE" "* The measured gates draw every supply through its own zero-volt source."]
+    foreach node {vdd vpc vbp vbn} {
+        lappend lines "[string toupper $node]E $node ${node}_e 0"
+    }
+    foreach node {vdd vpc vbp vbn} {
+        set source ${node}e
+        lappend lines ".meas tran energy_$node integ par('v(${node}_e)*i($source)/[expr {$gates * $periods}]') from=$from to=$to"
+    }
+    return $lines
+}
+
 proc zu::sizing::long_inc {fanout {bits ""}} {
     variable generator
     variable flush
     variable long_stages
     variable steady
+    variable energy_window
     if {$bits eq ""} {
         set bits $zu::sizing::bits
     }
@@ -225,7 +324,7 @@ proc zu::sizing::long_inc {fanout {bits ""}} {
         set cell [long_cell $s]
         set previous s[expr {$s - 1}]
         set output [expr {$s <= $last ? "s$s" : "end"}]
-        lappend lines "X$s ${previous}_t ${previous}_f ${output}_t ${output}_f vdd vss vpc vbp vbn $cell"
+        lappend lines "X$s ${previous}_t ${previous}_f ${output}_t ${output}_f [long_supplies $s] $cell"
         lappend outputs $output
         if {$fanout == 2} {
             lappend lines "XL$s ${previous}_t ${previous}_f side${s}_t side${s}_f vdd vss vpc vbp vbn $cell"
@@ -237,9 +336,10 @@ proc zu::sizing::long_inc {fanout {bits ""}} {
     lappend lines "* ROUTE LOAD ON EVERY OUTPUT RAIL"
     foreach output $outputs {
         set upper [string toupper $output]
+        set clock [expr {[regexp {^s(\d+)$} $output -> stage] && [measured_stage $stage] ? "vpc_e" : "vpc"}]
         foreach rail {t f} {
             set name $upper[string toupper $rail]
-            lappend lines "CG$name ${output}_$rail vss {c_ground}" "CV$name ${output}_$rail vpc {c_vpc}"
+            lappend lines "CG$name ${output}_$rail vss {c_ground}" "CV$name ${output}_$rail $clock {c_vpc}"
         }
     }
     lappend lines ""
@@ -272,6 +372,9 @@ proc zu::sizing::long_inc {fanout {bits ""}} {
             lappend tail least$s
         }
     }
+    lassign $energy_window first periods
+    lappend lines {*}[energy_measures $steady $first $periods] ""
+
     lappend lines "* LEAST MARGIN" "* Stage 0 is the driver and is not judged. The steady-state margin is the least of the last stages."
     lappend lines ".meas tran least param='[nest min $judged]'"
     lappend lines ".meas tran steady param='[nest min $tail]'"
@@ -442,10 +545,11 @@ proc zu::sizing::run_ngspice {dir deck} {
 # LOG AND WAVEFORM READERS
 
 # Measures of an ngspice log as a dictionary. A failed measure keeps the word "failed".
+# An integral is printed with its interval after the value.
 proc zu::sizing::read_measures {text} {
     set measures [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$} $line -> name value]} {
             if {[dict exists $measures $name] && [dict get $measures $name] ne $value} {
                 error "measure $name appears twice with different values"
             }
