@@ -135,6 +135,11 @@ case "energy: an integral is read from its log line with its interval" {
     expect_near [zu::sizing::measure $measures energy_vpc] 3.41027e-15 1e-21
 }
 
+case "energy: a maximum is read from its log line with its time" {
+    set measures [zu::sizing::read_measures "recovery_p_high     =  1.123459e+00 at=  9.285250e-08\n"]
+    expect_near [zu::sizing::measure $measures recovery_p_high] 1.123459
+}
+
 case "energy: an integral line cut after its start fails as a missing measure" {
     set measures [zu::sizing::read_measures "energy_vpc          =   3.41027e-15 from=  5.00000e-08\n"]
     expect_error "the log has no measure energy_vpc" { zu::sizing::measure $measures energy_vpc }

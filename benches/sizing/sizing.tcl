@@ -545,11 +545,11 @@ proc zu::sizing::run_ngspice {dir deck} {
 # LOG AND WAVEFORM READERS
 
 # Measures of an ngspice log as a dictionary. A failed measure keeps the word "failed".
-# An integral is printed with its interval after the value.
+# An integral or average is printed with its interval after the value, a maximum or minimum with its time.
 proc zu::sizing::read_measures {text} {
     set measures [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$} $line -> name value]} {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+|\s+at=\s*\S+)?\s*$} $line -> name value]} {
             if {[dict exists $measures $name] && [dict get $measures $name] ne $value} {
                 error "measure $name appears twice with different values"
             }
