@@ -5,7 +5,7 @@ zu::read_sizes [file join $root cells zu_pbuf.cdl] zu_pbuf
 # The pair and switch of one side share a diffusion, and so do the source
 # and cascode of one side.
 zu::width_range {MP1 MP2 MP3 MP4} 0.30 0.76
-zu::width_range {MP5 MP6} 0.30 0.60
+zu::width_range {MP5 MP6} 0.30 0.76
 zu::width_range {MP8A MP8B MP7A MP7B} 0.30 0.60
 zu::width_range {MDN1 MDN2} 0.30 0.30
 zu::width_range {MC1 MC2} 0.30 0.80
