@@ -178,6 +178,9 @@ MACRO zu_nbuf
         RECT 7.100 0.445 11.160 0.645 ;
         RECT 7.100 0.400 7.300 0.445 ;
         RECT 10.960 0.400 11.160 0.445 ;
+      LAYER Metal3 ;
+        RECT 0.000 2.000 12.960 2.200 ;
+        RECT 0.000 1.160 12.960 1.360 ;
   END
 END zu_nbuf
 END LIBRARY

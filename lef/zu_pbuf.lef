@@ -172,6 +172,9 @@ MACRO zu_pbuf
         RECT 7.100 3.135 11.030 3.335 ;
         RECT 7.100 3.090 7.300 3.135 ;
         RECT 10.830 3.090 11.030 3.135 ;
+      LAYER Metal3 ;
+        RECT 0.000 2.000 12.960 2.200 ;
+        RECT 0.000 1.160 12.960 1.360 ;
   END
 END zu_pbuf
 END LIBRARY

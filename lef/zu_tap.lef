@@ -51,6 +51,11 @@ MACRO zu_tap
         RECT 0.000 0.740 0.960 0.940 ;
     END
   END VBN
+  OBS
+      LAYER Metal3 ;
+        RECT 0.000 2.000 0.960 2.200 ;
+        RECT 0.000 1.160 0.960 1.360 ;
+  END
 END zu_tap
 END LIBRARY
 

@@ -535,6 +535,12 @@ proc zu::paint_template {} {
         lassign [zu::template::stripe_span $name] y0 y1
         rect metal3 0 $y0 $w $y1
     }
+    # The kit's tech file locks its obstruction types against painting by hand.
+    magic::tech unlock obsm3
+    set half [expr {$zu::template::stripe_width / 2.0}]
+    foreach y $zu::template::keepout_tracks {
+        rect obsm3 0 [expr {$y - $half}] $w [expr {$y + $half}]
+    }
     lassign $zu::template::nwell y0 y1
     set o $zu::template::nwell_overhang
     rect nwell [expr {-$o}] $y0 [expr {$w + $o}] $y1

@@ -21,6 +21,10 @@ namespace eval zu::template {
         VBP 2.94
     }
 
+    # The Metal3 tracks beside VPC are obstructed in every LEF, because a
+    # floating losing rail follows any route that couples it to the clock.
+    variable keepout_tracks {1.26 2.10}
+
     # Same edges as the kit's cells, so wells merge with theirs in every flip.
     variable nwell {1.75 4.17}
     variable nwell_overhang 0.24
