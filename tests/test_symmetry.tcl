@@ -51,6 +51,9 @@ proc symmetry_run {args} {
     return [list $status $output]
 }
 
+set symmetry_usage "usage: tclsh cells/lib/symmetry.tcl -tolerance FF ?-quiet NET,NET,... -quiet-tolerance FF? CELL ..."
+set symmetry_quiet {VDD VSS VBP VBN}
+
 proc symmetry_cdl {line} {
     global symmetry_permutation
     return [string map [list "*.SYMMETRY Y_T:Y_F A_T:A_F nt:nf" $line] $symmetry_permutation]
@@ -172,6 +175,192 @@ case "symmetry: values with a suffix and with an exponent are read alike" {
 case "symmetry: a capacitor between two pairs fails both, each side named from its own pair" {
     symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,nf) 0.000 fF, image C(Y_F,nt) 0.100 fF\nzu_x nt:nf outside 0.050 fF: C(nt,Y_F) 0.100 fF, image C(nf,Y_T) 0.000 fF" {
         zu::symmetry::check [symmetry_cell "Cx0 Y_F nt 0.1f"] 0.05
+    }
+}
+
+# QUIET NETS
+
+case "symmetry: a difference of 0.06 fF to VSS passes a quiet tolerance of 0.20 fF" {
+    set data [symmetry_cell "Cx0 Y_T VSS 0.30f\nCx1 Y_F VSS 0.36f"]
+    expect_equal [zu::symmetry::summary $data {Y_T Y_F} $symmetry_quiet] \
+        "zu_x Y_T:Y_F worst 0.000 fF to moving nets: C(Y_T,VPC) 0.300 fF, image C(Y_F,VPC) 0.300 fF; worst 0.060 fF to quiet nets: C(Y_T,VSS) 0.300 fF, image C(Y_F,VSS) 0.360 fF"
+    expect_equal [zu::symmetry::check $data 0.05 $symmetry_quiet 0.20] \
+        "zu_x symmetric within 0.050 fF (moving) and 0.200 fF (quiet)"
+}
+
+case "symmetry: a difference of 0.06 fF to VPC fails a tolerance of 0.05 fF beside a quiet tolerance of 0.20 fF" {
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF to moving nets: C(Y_T,VPC) 0.300 fF, image C(Y_F,VPC) 0.360 fF" {
+        zu::symmetry::check [symmetry_cell "" {"Cw5 VPC Y_F 0.3f" "Cw5 VPC Y_F 0.36f"}] 0.05 $symmetry_quiet 0.20
+    }
+}
+
+case "symmetry: a difference of 0.049 fF to VPC passes a tolerance of 0.05 fF beside a quiet tolerance" {
+    set data [symmetry_cell "" {"Cw6 VPC Y_T 0.3f" "Cw6 VPC Y_T 0.349f"}]
+    expect_equal [zu::symmetry::check $data 0.05 $symmetry_quiet 0.20] \
+        "zu_x symmetric within 0.050 fF (moving) and 0.200 fF (quiet)"
+}
+
+case "symmetry: a difference of 0.199 fF to VDD passes a quiet tolerance of 0.20 fF" {
+    set data [symmetry_cell "Cx0 Y_T VDD 0.300f\nCx1 Y_F VDD 0.499f"]
+    expect_equal [zu::symmetry::check $data 0.05 $symmetry_quiet 0.20] \
+        "zu_x symmetric within 0.050 fF (moving) and 0.200 fF (quiet)"
+}
+
+foreach {side extra first second} {
+    T "Cx0 Y_T VDD 0.501f\nCx1 Y_F VDD 0.300f" 0.501 0.300
+    F "Cx0 Y_T VDD 0.300f\nCx1 Y_F VDD 0.501f" 0.300 0.501
+} {
+    case "symmetry: a difference of 0.201 fF to VDD on the $side side fails a quiet tolerance of 0.20 fF" {
+        symmetry_refusal "zu_x Y_T:Y_F outside 0.200 fF to quiet nets: C(Y_T,VDD) $first fF, image C(Y_F,VDD) $second fF" {
+            zu::symmetry::check [symmetry_cell $extra] 0.05 $symmetry_quiet 0.20
+        }
+    }
+}
+
+case "symmetry: a pair outside both tolerances fails once in each class" {
+    set extra "Cx0 Y_T VBN 0.10f\nCx1 Y_F VBN 0.35f"
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF to moving nets: C(Y_T,nsrc) 0.241 fF, image C(Y_F,nsrc) 0.341 fF\nzu_x Y_T:Y_F outside 0.200 fF to quiet nets: C(Y_T,VBN) 0.100 fF, image C(Y_F,VBN) 0.350 fF" {
+        zu::symmetry::check [symmetry_cell $extra {"Cw8 Y_F nsrc 2.4121e-16" "Cw8 Y_F nsrc 3.4121e-16"}] 0.05 $symmetry_quiet 0.20
+    }
+}
+
+# The moving pairs change Cw5 (Y_F) and Cw8 (Y_F), which precede Cw6 and Cw9 of Y_T.
+foreach {order moving quiet} {
+    "smaller first" {"Cw5 VPC Y_F 0.3f" "Cw5 VPC Y_F 0.32f" "Cw8 Y_F nsrc 2.4121e-16" "Cw8 Y_F nsrc 2.8121e-16"}
+                    "Cx0 Y_T VDD 0.30f\nCx1 Y_F VDD 0.33f\nCx2 Y_T VSS 0.40f\nCx3 Y_F VSS 0.49f"
+    "larger first"  {"Cw5 VPC Y_F 0.3f" "Cw5 VPC Y_F 0.34f" "Cw8 Y_F nsrc 2.4121e-16" "Cw8 Y_F nsrc 2.6121e-16"}
+                    "Cx2 Y_T VSS 0.40f\nCx3 Y_F VSS 0.49f\nCx0 Y_T VDD 0.30f\nCx1 Y_F VDD 0.33f"
+} {
+    case "symmetry: each class keeps its own worst difference, $order" {
+        set data [symmetry_cell $quiet $moving]
+        set moving_worst [expr {$order eq "smaller first" ? "C(Y_T,nsrc) 0.241 fF, image C(Y_F,nsrc) 0.281 fF" : "C(Y_T,VPC) 0.300 fF, image C(Y_F,VPC) 0.340 fF"}]
+        expect_equal [zu::symmetry::summary $data {Y_T Y_F} $symmetry_quiet] \
+            "zu_x Y_T:Y_F worst 0.040 fF to moving nets: $moving_worst; worst 0.090 fF to quiet nets: C(Y_T,VSS) 0.400 fF, image C(Y_F,VSS) 0.490 fF"
+        symmetry_refusal "zu_x Y_T:Y_F outside 0.030 fF to moving nets: $moving_worst\nzu_x Y_T:Y_F outside 0.080 fF to quiet nets: C(Y_T,VSS) 0.400 fF, image C(Y_F,VSS) 0.490 fF" {
+            zu::symmetry::check $data 0.03 $symmetry_quiet 0.08
+        }
+    }
+}
+
+foreach {order extra} {
+    "quiet first"  "Cx0 Y_T VSS 0.30f\nCx1 Y_F VSS 0.34f\nCx2 Y_T A_F 0.30f\nCx3 Y_F A_T 0.39f"
+    "moving first" "Cx2 Y_T A_F 0.30f\nCx3 Y_F A_T 0.39f\nCx0 Y_T VSS 0.30f\nCx1 Y_F VSS 0.34f"
+} {
+    case "symmetry: a larger moving difference is not taken for the quiet worst, $order" {
+        expect_equal [zu::symmetry::summary [symmetry_cell $extra] {Y_T Y_F} $symmetry_quiet] \
+            "zu_x Y_T:Y_F worst 0.090 fF to moving nets: C(Y_T,A_F) 0.300 fF, image C(Y_F,A_T) 0.390 fF; worst 0.040 fF to quiet nets: C(Y_T,VSS) 0.300 fF, image C(Y_F,VSS) 0.340 fF"
+    }
+}
+
+case "symmetry: a capacitor between a quiet net and VPC maps onto itself" {
+    set data [symmetry_cell "Cx0 VSS VPC 0.5f\nCx1 VPC VBN 0.7f"]
+    expect_equal [zu::symmetry::summary $data {Y_T Y_F} $symmetry_quiet] \
+        "zu_x Y_T:Y_F worst 0.000 fF to moving nets: C(Y_T,VPC) 0.300 fF, image C(Y_F,VPC) 0.300 fF; worst 0.000 fF to quiet nets: no capacitor joins Y_T or Y_F to a quiet net"
+    expect_equal [zu::symmetry::check $data 0 $symmetry_quiet 0] \
+        "zu_x symmetric within 0.000 fF (moving) and 0.000 fF (quiet)"
+}
+
+case "symmetry: a pair that no moving capacitor touches has a moving worst of zero" {
+    set text [regsub -all -line {^Cw.*\n} $symmetry_base ""]
+    set data [zu::symmetry::read $text $symmetry_permutation zu_x]
+    expect_equal [zu::symmetry::summary $data {A_T A_F} $symmetry_quiet] \
+        "zu_x A_T:A_F worst 0.000 fF to moving nets: no capacitor joins A_T or A_F to a moving net; worst 0.000 fF to quiet nets: no capacitor joins A_T or A_F to a quiet net"
+}
+
+case "symmetry: without quiet nets a difference to VSS is held to the one tolerance" {
+    set data [symmetry_cell "Cx0 Y_T VSS 0.30f\nCx1 Y_F VSS 0.36f"]
+    expect_equal [zu::symmetry::summary $data {Y_T Y_F}] \
+        "zu_x Y_T:Y_F worst 0.060 fF: C(Y_T,VSS) 0.300 fF, image C(Y_F,VSS) 0.360 fF"
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,VSS) 0.300 fF, image C(Y_F,VSS) 0.360 fF" {
+        zu::symmetry::check $data 0.05
+    }
+    expect_equal [zu::symmetry::check [symmetry_cell "Cx0 Y_T VSS 0.30f\nCx1 Y_F VSS 0.349f"] 0.05] \
+        "zu_x symmetric within 0.050 fF"
+}
+
+# QUIET OPTIONS
+
+foreach {label quiet message} {
+    "a quiet net that is a T net"      {VDD Y_T} "zu_x: quiet net Y_T is also in the permutation, in the pair Y_T:Y_F"
+    "a quiet net that is an F net"     {VSS nf}  "zu_x: quiet net nf is also in the permutation, in the pair nt:nf"
+} {
+    case "symmetry: $label fails" {
+        symmetry_refusal $message { zu::symmetry::check [symmetry_cell] 0.05 $quiet 0.20 }
+        symmetry_refusal $message { zu::symmetry::summary [symmetry_cell] {A_T A_F} $quiet }
+    }
+}
+
+foreach {label tolerance quiet_tolerance message} {
+    "a quiet tolerance with a unit"       0.05  0.2fF  "zu_x: quiet tolerance '0.2fF' is not a capacitance in fF"
+    "a quiet tolerance that is NaN"       0.05  NaN    "zu_x: quiet tolerance 'NaN' is not a capacitance in fF"
+    "a negative quiet tolerance"          0.05  -0.2   "zu_x: quiet tolerance '-0.2' is negative"
+    "a negative tolerance"                -0.05 0.2    "zu_x: tolerance '-0.05' is negative"
+    "a hexadecimal tolerance"             0x1   0.2    "zu_x: tolerance '0x1' is not a capacitance in fF"
+} {
+    case "symmetry: $label fails" {
+        symmetry_refusal $message { zu::symmetry::check [symmetry_cell] $tolerance $symmetry_quiet $quiet_tolerance }
+    }
+}
+
+case "symmetry: a tolerance with a leading zero is read as decimal" {
+    expect_equal [zu::symmetry::check [symmetry_cell] 0.05 $symmetry_quiet 08] \
+        "zu_x symmetric within 0.050 fF (moving) and 8.000 fF (quiet)"
+}
+
+case "symmetry: quiet nets without a quiet tolerance fail" {
+    symmetry_refusal "zu_x: the quiet nets VDD, VSS, VBP, VBN have no quiet tolerance" {
+        zu::symmetry::check [symmetry_cell] 0.05 $symmetry_quiet
+    }
+}
+
+case "symmetry: a quiet tolerance without quiet nets fails" {
+    symmetry_refusal "zu_x: the quiet tolerance 0.20 fF has no quiet nets" {
+        zu::symmetry::check [symmetry_cell] 0.05 {} 0.20
+    }
+}
+
+case "symmetry: a quiet net list is read" {
+    expect_equal [zu::symmetry::quiet_nets VDD,VSS,VBP,VBN] {VDD VSS VBP VBN}
+    expect_equal [zu::symmetry::quiet_nets VSS] VSS
+}
+
+foreach {label text message} {
+    "an empty quiet net list"            ""          "the quiet net list is empty"
+    "a quiet net list of a comma"        ","         "the quiet net list ',' has an empty name"
+    "a quiet net list with two commas"   "VDD,,VSS"  "the quiet net list 'VDD,,VSS' has an empty name"
+    "a quiet net list ending in a comma" "VDD,VSS,"  "the quiet net list 'VDD,VSS,' has an empty name"
+    "a quiet net list with a space"      "VDD,V SS"  "the quiet net list 'VDD,V SS' holds 'V SS', which is not a net name"
+    "a quiet net list with a pair"       "VDD:VSS"   "the quiet net list 'VDD:VSS' holds 'VDD:VSS', which is not a net name"
+    "a quiet net list that is an option" "-quiet-tolerance" "the quiet net list '-quiet-tolerance' holds '-quiet-tolerance', which is not a net name"
+    "a quiet net named twice"            "VDD,VSS,VDD" "the quiet net list 'VDD,VSS,VDD' names VDD twice"
+} {
+    case "symmetry: $label fails" {
+        symmetry_refusal $message { zu::symmetry::quiet_nets $text }
+    }
+}
+
+case "symmetry: the command line is read with and without quiet nets" {
+    expect_equal [zu::symmetry::options {-tolerance 0.05 zu_pbuf zu_nbuf}] \
+        {tolerance 0.05 quiet {} quiet_tolerance {} cells {zu_pbuf zu_nbuf}}
+    expect_equal [zu::symmetry::options {-quiet-tolerance 0.20 -quiet VDD,VSS -tolerance 0.05 zu_pbuf}] \
+        {tolerance 0.05 quiet {VDD VSS} quiet_tolerance 0.2 cells zu_pbuf}
+}
+
+foreach {label words message} {
+    "-quiet without -quiet-tolerance"   {-tolerance 0.05 -quiet VDD,VSS zu_pbuf}  "option -quiet is given without -quiet-tolerance"
+    "-quiet-tolerance without -quiet"   {-tolerance 0.05 -quiet-tolerance 0.2 zu_pbuf} "option -quiet-tolerance is given without -quiet"
+    "an empty -quiet"                   {-tolerance 0.05 -quiet {} -quiet-tolerance 0.2 zu_pbuf} "the quiet net list is empty"
+    "a garbled -quiet"                  {-tolerance 0.05 -quiet VDD,,VSS -quiet-tolerance 0.2 zu_pbuf} "the quiet net list 'VDD,,VSS' has an empty name"
+    "a -quiet-tolerance in fF"          {-tolerance 0.05 -quiet VDD -quiet-tolerance 0.2fF zu_pbuf} "quiet tolerance '0.2fF' is not a capacitance in fF"
+    "a negative -quiet-tolerance"       {-tolerance 0.05 -quiet VDD -quiet-tolerance -0.2 zu_pbuf} "quiet tolerance '-0.2' is negative"
+    "a negative -tolerance"             {-tolerance -0.05 zu_pbuf}                "tolerance '-0.05' is negative"
+    "an option given twice"             {-tolerance 0.05 -quiet VDD -quiet VSS -quiet-tolerance 0.2 zu_pbuf} "option -quiet is given twice"
+    "an option without a value"         {-tolerance}                              "option -tolerance has no value"
+    "an unknown option"                 {-tolerance 0.05 -quiet_tolerance 0.2 zu_pbuf} "unknown option -quiet_tolerance\n$symmetry_usage"
+    "no cell"                           {-tolerance 0.05 -quiet VDD -quiet-tolerance 0.2} $symmetry_usage
+} {
+    case "symmetry: the script with $label fails" {
+        expect_equal [symmetry_run {*}$words] [list 1 [subst $message]]
     }
 }
 
@@ -334,7 +523,7 @@ case "symmetry: a missing CDL fails" {
 }
 
 case "symmetry: the script without a tolerance fails" {
-    expect_equal [symmetry_run zu_pbuf] [list 1 "usage: tclsh cells/lib/symmetry.tcl -tolerance FF CELL ..."]
+    expect_equal [symmetry_run zu_pbuf] [list 1 $symmetry_usage]
 }
 
 case "symmetry: the script fails on a cell that has no netlist" {

@@ -237,15 +237,38 @@ proc zu::symmetry::label {key net} {
     return "C($net,$other)"
 }
 
-# Returns {difference capacitor value image value} in fF for the capacitor that touches
-# the pair and differs most from its image, or an empty list if none touches the pair.
+# A quiet net is a supply or bias, which does not push a floating rail, so a capacitor between
+# it and a net of the permutation is compared with its own, wider tolerance. A quiet net must
+# map onto itself, because otherwise a capacitor and its image could fall in different classes.
+proc zu::symmetry::quiet_clash {data quiet} {
+    foreach pair [dict get $data pairs] {
+        foreach net $pair {
+            if {$net in $quiet} {
+                error "[dict get $data cell]: quiet net $net is also in the permutation, in the pair [join $pair :]"
+            }
+        }
+    }
+}
+
+proc zu::symmetry::class {key quiet} {
+    foreach net $key {
+        if {$net in $quiet} {
+            return quiet
+        }
+    }
+    return moving
+}
+
+# Returns a dict from class (moving, quiet) to {difference capacitor value image value} in fF for
+# the capacitor of that class that touches the pair and differs most from its image. A class that
+# no such capacitor falls in is left out, and without quiet nets every capacitor is moving.
 # The capacitor on the T side is named first, and the first of equal differences is kept.
-proc zu::symmetry::worst {data pair} {
+proc zu::symmetry::worst {data pair {quiet {}}} {
     lassign $pair true false
-    set worst {}
-    set largest -1.0
+    set worst [dict create]
     foreach key [dict keys [dict get $data capacitors]] {
         if {$true ni $key && $false ni $key} continue
+        set class [class $key $quiet]
         set mirror [mirror $data $key]
         if {$true ni $key} {
             lassign [list $mirror $key] key mirror
@@ -253,22 +276,38 @@ proc zu::symmetry::worst {data pair} {
         set value [expr {[farads $data $key] * 1e15}]
         set image_value [expr {[farads $data $mirror] * 1e15}]
         set difference [expr {abs($value - $image_value)}]
-        if {$difference > $largest} {
-            set largest $difference
-            set worst [list $difference [label $key $true] $value [label $mirror $false] $image_value]
+        if {![dict exists $worst $class] || $difference > [lindex [dict get $worst $class] 0]} {
+            dict set worst $class [list $difference [label $key $true] $value [label $mirror $false] $image_value]
         }
     }
     return $worst
 }
 
-proc zu::symmetry::summary {data pair} {
+proc zu::symmetry::summary {data pair {quiet {}}} {
+    quiet_clash $data $quiet
     set cell [dict get $data cell]
-    set name [join $pair :]
-    set worst [worst $data $pair]
-    if {![llength $worst]} {
-        return "$cell $name worst 0.000 fF: no capacitor touches [join $pair { or }]"
+    set worst [worst $data $pair $quiet]
+    set nets [join $pair { or }]
+
+    # single class
+    if {![llength $quiet]} {
+        if {![dict exists $worst moving]} {
+            return "$cell [join $pair :] worst 0.000 fF: no capacitor touches $nets"
+        }
+        return [format "%s %s worst %.3f fF: %s %.3f fF, image %s %.3f fF" $cell [join $pair :] {*}[dict get $worst moving]]
     }
-    return [format "%s %s worst %.3f fF: %s %.3f fF, image %s %.3f fF" $cell $name {*}$worst]
+
+    # moving and quiet
+    set parts {}
+    foreach class {moving quiet} {
+        if {![dict exists $worst $class]} {
+            lappend parts "worst 0.000 fF to $class nets: no capacitor joins $nets to a $class net"
+            continue
+        }
+        lappend parts [format "worst %.3f fF to %s nets: %s %.3f fF, image %s %.3f fF" \
+            [lindex [dict get $worst $class] 0] $class {*}[lrange [dict get $worst $class] 1 end]]
+    }
+    return "$cell [join $pair :] [join $parts {; }]"
 }
 
 # TRANSISTORS
@@ -430,44 +469,138 @@ proc zu::symmetry::device_failures {data} {
 }
 
 # CHECK
-# Returns the verdict, or fails with one line for each pair outside the tolerance and each device without an image.
-proc zu::symmetry::check {data tolerance} {
-    set cell [dict get $data cell]
-    if {![string is double -strict $tolerance] || $tolerance < 0} {
-        error "$cell: tolerance '$tolerance' is not a capacitance in fF"
+# Decimal numbers only, because string is double also takes NaN, Inf and hexadecimal, and the
+# value is read by scan, as a leading zero would make it octal.
+proc zu::symmetry::capacitance {name text} {
+    if {![regexp {^-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]} {
+        error "$name '$text' is not a capacitance in fF"
     }
+    scan $text %g value
+    if {$value < 0} {
+        error "$name '$text' is negative"
+    }
+    return $value
+}
+
+# Returns the verdict, or fails with one line for each pair and class outside its tolerance and
+# each device without an image. Without quiet nets there is one class, and the lines do not name it.
+proc zu::symmetry::check {data tolerance {quiet {}} {quiet_tolerance ""}} {
+    set cell [dict get $data cell]
+
+    # tolerances
+    set limits [dict create]
+    foreach {class name text} [list moving tolerance $tolerance quiet "quiet tolerance" $quiet_tolerance] {
+        if {$class eq "quiet" && $text eq ""} continue
+        if {[catch {capacitance $name $text} value]} {
+            error "$cell: $value"
+        }
+        dict set limits $class $value
+    }
+    if {[llength $quiet] && ![dict exists $limits quiet]} {
+        error "$cell: the quiet nets [join $quiet {, }] have no quiet tolerance"
+    }
+    if {![llength $quiet] && [dict exists $limits quiet]} {
+        error "$cell: the quiet tolerance $quiet_tolerance fF has no quiet nets"
+    }
+    quiet_clash $data $quiet
+
+    # capacitors
     set failures {}
     foreach pair [dict get $data pairs] {
-        set worst [worst $data $pair]
-        if {[llength $worst] && [lindex $worst 0] > $tolerance} {
-            lappend failures [format "%s %s outside %.3f fF: %s %.3f fF, image %s %.3f fF" \
-                $cell [join $pair :] $tolerance {*}[lrange $worst 1 end]]
+        set worst [worst $data $pair $quiet]
+        dict for {class limit} $limits {
+            if {![dict exists $worst $class] || [lindex [dict get $worst $class] 0] <= $limit} continue
+            set named [expr {[llength $quiet] ? " to $class nets" : ""}]
+            lappend failures [format "%s %s outside %.3f fF%s: %s %.3f fF, image %s %.3f fF" \
+                $cell [join $pair :] $limit $named {*}[lrange [dict get $worst $class] 1 end]]
         }
     }
     lappend failures {*}[device_failures $data]
     if {[llength $failures]} {
         error [join $failures \n]
     }
-    return [format "%s symmetric within %.3f fF" $cell $tolerance]
+    if {![llength $quiet]} {
+        return [format "%s symmetric within %.3f fF" $cell [dict get $limits moving]]
+    }
+    return [format "%s symmetric within %.3f fF (moving) and %.3f fF (quiet)" $cell \
+        [dict get $limits moving] [dict get $limits quiet]]
 }
 
 # COMMAND LINE
+proc zu::symmetry::quiet_nets {text} {
+    if {$text eq ""} {
+        error "the quiet net list is empty"
+    }
+    set nets {}
+    foreach net [split $text ,] {
+        if {$net eq ""} {
+            error "the quiet net list '$text' has an empty name"
+        }
+        if {![regexp {^[A-Za-z0-9_][^\s,:=()]*$} $net]} {
+            error "the quiet net list '$text' holds '$net', which is not a net name"
+        }
+        if {$net in $nets} {
+            error "the quiet net list '$text' names $net twice"
+        }
+        lappend nets $net
+    }
+    return $nets
+}
+
+# Returns a dict of tolerance, quiet (a list of nets), quiet_tolerance and cells.
+proc zu::symmetry::options {words} {
+    set usage "usage: tclsh cells/lib/symmetry.tcl -tolerance FF ?-quiet NET,NET,... -quiet-tolerance FF? CELL ..."
+    set given [dict create]
+    while {[string match -* [lindex $words 0]]} {
+        set option [lindex $words 0]
+        if {$option ni {-tolerance -quiet -quiet-tolerance}} {
+            error "unknown option $option\n$usage"
+        }
+        if {[llength $words] < 2} {
+            error "option $option has no value"
+        }
+        if {[dict exists $given $option]} {
+            error "option $option is given twice"
+        }
+        dict set given $option [lindex $words 1]
+        set words [lrange $words 2 end]
+    }
+    if {![dict exists $given -tolerance] || ![llength $words]} {
+        error $usage
+    }
+    if {[dict exists $given -quiet] && ![dict exists $given -quiet-tolerance]} {
+        error "option -quiet is given without -quiet-tolerance"
+    }
+    if {[dict exists $given -quiet-tolerance] && ![dict exists $given -quiet]} {
+        error "option -quiet-tolerance is given without -quiet"
+    }
+
+    set options [dict create tolerance [capacitance tolerance [dict get $given -tolerance]] \
+        quiet {} quiet_tolerance "" cells $words]
+    if {[dict exists $given -quiet]} {
+        dict set options quiet [quiet_nets [dict get $given -quiet]]
+        dict set options quiet_tolerance [capacitance "quiet tolerance" [dict get $given -quiet-tolerance]]
+    }
+    return $options
+}
+
 # The tests source this file for its procedures, so cells are checked only when it is run as a script.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    if {[llength $argv] < 3 || [lindex $argv 0] ne "-tolerance"} {
-        puts stderr "usage: tclsh cells/lib/symmetry.tcl -tolerance FF CELL ..."
+    if {[catch {zu::symmetry::options $argv} options]} {
+        puts stderr $options
         exit 1
     }
     set status 0
-    foreach cell [lrange $argv 2 end] {
+    foreach cell [dict get $options cells] {
         set failed [catch {
             set data [zu::symmetry::load $cell \
                 [file join $root build extracted $cell.spice] [file join $root cells $cell.cdl]]
             foreach pair [dict get $data pairs] {
-                puts [zu::symmetry::summary $data $pair]
+                puts [zu::symmetry::summary $data $pair [dict get $options quiet]]
             }
-            puts [zu::symmetry::check $data [lindex $argv 1]]
+            puts [zu::symmetry::check $data [dict get $options tolerance] \
+                [dict get $options quiet] [dict get $options quiet_tolerance]]
         } message]
         if {$failed} {
             puts stderr $message
