@@ -49,8 +49,16 @@ $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG) | kit
 # A working value in fF until the long-chain run with a planted asymmetry sets it.
 SYMMETRY_TOLERANCE := 0.05
 
+# A capacitor between a T or F net and a quiet net (supply or bias) is held to its own tolerance
+# in fF, a working value until the bench runs with a planted asymmetry set it.
+QUIET_NETS := VDD VSS VBP VBN
+SYMMETRY_QUIET_TOLERANCE := 0.20
+comma := ,
+space := $(subst x, ,x)
+
 symmetry: $(LOGIC_CELLS:%=build/extracted/%.spice)
-	tclsh cells/lib/symmetry.tcl -tolerance $(SYMMETRY_TOLERANCE) $(LOGIC_CELLS)
+	tclsh cells/lib/symmetry.tcl -tolerance $(SYMMETRY_TOLERANCE) \
+		-quiet $(subst $(space),$(comma),$(strip $(QUIET_NETS))) -quiet-tolerance $(SYMMETRY_QUIET_TOLERANCE) $(LOGIC_CELLS)
 
 # ABSTRACTS
 lef: $(LEF)
