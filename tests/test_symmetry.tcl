@@ -364,6 +364,52 @@ foreach {label words message} {
     }
 }
 
+# The script finds its cells from its own place, so a copy of it is run from a scratch root that
+# holds the test cell as build/extracted/zu_x.spice and cells/zu_x.cdl.
+proc symmetry_run_cell {netlist args} {
+    global root symmetry_script symmetry_permutation
+    set scratch [file join $root build test_symmetry]
+    file delete -force $scratch
+    file mkdir [file join $scratch cells lib] [file join $scratch build extracted]
+    file copy $symmetry_script [file join $scratch cells lib symmetry.tcl]
+    foreach {path text} [list build/extracted/zu_x.spice $netlist cells/zu_x.cdl $symmetry_permutation] {
+        set handle [open [file join $scratch $path] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    set symmetry_script [file join $scratch cells lib symmetry.tcl]
+    try {
+        return [symmetry_run {*}$args zu_x]
+    } finally {
+        set symmetry_script [file join $root cells lib symmetry.tcl]
+    }
+}
+
+case "symmetry: the script prints both classes of each pair and both tolerances" {
+    set netlist [symmetry_netlist "Cx0 Y_T VSS 0.30f\nCx1 Y_F VSS 0.36f"]
+    expect_equal [symmetry_run_cell $netlist -tolerance 0.05 -quiet VDD,VSS,VBP,VBN -quiet-tolerance 0.20] [list 0 [join {
+        "zu_x Y_T:Y_F worst 0.000 fF to moving nets: C(Y_T,VPC) 0.300 fF, image C(Y_F,VPC) 0.300 fF; worst 0.060 fF to quiet nets: C(Y_T,VSS) 0.300 fF, image C(Y_F,VSS) 0.360 fF"
+        "zu_x A_T:A_F worst 0.000 fF to moving nets: C(A_T,VPC) 0.094 fF, image C(A_F,VPC) 0.094 fF; worst 0.000 fF to quiet nets: no capacitor joins A_T or A_F to a quiet net"
+        "zu_x nt:nf worst 0.000 fF to moving nets: C(nt,A_F) 0.094 fF, image C(nf,A_T) 0.094 fF; worst 0.000 fF to quiet nets: no capacitor joins nt or nf to a quiet net"
+        "zu_x symmetric within 0.050 fF (moving) and 0.200 fF (quiet)"
+    } \n]]
+}
+
+case "symmetry: the script without quiet nets holds a difference to VSS to the one tolerance" {
+    set netlist [symmetry_netlist "Cx0 Y_T VSS 0.30f\nCx1 Y_F VSS 0.36f"]
+    expect_equal [symmetry_run_cell $netlist -tolerance 0.05] [list 1 [join {
+        "zu_x Y_T:Y_F worst 0.060 fF: C(Y_T,VSS) 0.300 fF, image C(Y_F,VSS) 0.360 fF"
+        "zu_x A_T:A_F worst 0.000 fF: C(A_T,VPC) 0.094 fF, image C(A_F,VPC) 0.094 fF"
+        "zu_x nt:nf worst 0.000 fF: C(nt,A_F) 0.094 fF, image C(nf,A_T) 0.094 fF"
+        "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,VSS) 0.300 fF, image C(Y_F,VSS) 0.360 fF"
+    } \n]]
+}
+
+case "symmetry: the script fails a quiet net that is in the permutation before it prints a pair" {
+    expect_equal [symmetry_run_cell $symmetry_base -tolerance 0.05 -quiet VDD,A_F -quiet-tolerance 0.20] \
+        [list 1 "zu_x: quiet net A_F is also in the permutation, in the pair A_T:A_F"]
+}
+
 # TRANSISTORS
 
 case "symmetry: a device without an image fails" {
