@@ -62,12 +62,16 @@ MACRO zu_nbuf
         RECT 8.520 2.625 8.780 3.145 ;
         RECT 9.540 2.625 9.800 3.145 ;
         RECT 6.640 2.465 9.800 2.625 ;
+        RECT 5.615 2.235 5.905 2.260 ;
         RECT 6.640 2.235 6.800 2.465 ;
         RECT 4.770 2.075 6.800 2.235 ;
         RECT 4.770 1.230 5.030 2.075 ;
+        RECT 5.615 2.050 5.905 2.075 ;
         RECT 9.430 1.440 9.690 2.465 ;
         RECT 4.260 1.070 5.030 1.230 ;
         RECT 4.770 0.830 5.030 1.070 ;
+      LAYER Metal2 ;
+        RECT 5.360 2.010 5.860 2.300 ;
     END
   END Y_F
   PIN VDD

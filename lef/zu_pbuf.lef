@@ -30,7 +30,7 @@ MACRO zu_pbuf
   PIN Y_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.597800 ;
+    ANTENNAGATEAREA 0.627800 ;
     ANTENNADIFFAREA 0.462400 ;
     PORT
       LAYER Metal1 ;
@@ -43,7 +43,7 @@ MACRO zu_pbuf
         RECT 7.055 1.300 7.345 1.325 ;
         RECT 6.095 1.095 6.385 1.120 ;
         RECT 3.400 0.935 6.460 1.095 ;
-        RECT 4.380 0.565 4.640 0.935 ;
+        RECT 4.480 0.565 4.740 0.935 ;
         RECT 6.095 0.910 6.385 0.935 ;
       LAYER Metal2 ;
         RECT 6.140 1.370 7.300 1.570 ;
@@ -54,18 +54,22 @@ MACRO zu_pbuf
   PIN Y_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.597800 ;
+    ANTENNAGATEAREA 0.627800 ;
     ANTENNADIFFAREA 0.462400 ;
     PORT
       LAYER Metal1 ;
         RECT 4.820 2.490 5.080 2.950 ;
         RECT 4.310 2.330 5.080 2.490 ;
         RECT 4.820 1.485 5.080 2.330 ;
+        RECT 5.615 1.485 5.905 1.510 ;
         RECT 4.820 1.325 6.800 1.485 ;
+        RECT 5.615 1.300 5.905 1.325 ;
         RECT 6.640 1.095 6.800 1.325 ;
         RECT 9.300 1.095 9.560 2.120 ;
         RECT 6.640 0.935 9.560 1.095 ;
-        RECT 8.320 0.565 8.580 0.935 ;
+        RECT 8.220 0.565 8.480 0.935 ;
+      LAYER Metal2 ;
+        RECT 5.360 1.260 5.860 1.550 ;
     END
   END Y_F
   PIN VDD

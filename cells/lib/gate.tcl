@@ -492,6 +492,14 @@ proc zu::gate::route_outputs {} {
     zu::via1 $via_x $upper h
     zu::wire metal2 [list $landing $lower $landing $hop $via_x $hop $via_x $upper]
 
+    # The crossing's upper via lies next to the VPC stripe. A Metal2 stub on
+    # Y_F at its image keeps the coupling of both rails to VPC alike.
+    set mirror [image $via_x]
+    set length [expr {ceil($zu::rule::metal2_area / (2 * $zu::via_end) / $zu::template::grid) * $zu::template::grid}]
+    zu::via1 $mirror $upper h
+    box metal2 [expr {$mirror + $zu::via_half}] [expr {$upper - $zu::via_end}] \
+        [expr {$mirror + $zu::via_half - $length}] [expr {$upper + $zu::via_end}]
+
     return [list $contact_F $contact_T $gap_end]
 }
 
