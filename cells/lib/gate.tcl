@@ -406,6 +406,18 @@ proc zu::gate::route_breaks {} {
     foreach pair $bridged {
         zu::bridge {*}$pair
     }
+
+    # The tree's nets are named in the layout too, so that an extraction
+    # without LVS (as of a faulty copy) still has the nets of the permutation.
+    foreach side {F T} net {nf nt} {
+        set tree [role tree $side]
+        set x [expr {$side eq "F" ? [zu::device $tree left] : [zu::device $tree right]}]
+        lassign [zu::device $tree strip] s0 s1
+        net_label $net $x [expr {($s0 + $s1) / 2.0}]
+    }
+    set tree [role tree F]
+    lassign [zu::device $tree strip] s0 s1
+    net_label nsrc [zu::device $tree right] [expr {($s0 + $s1) / 2.0}]
 }
 
 # ROUTE OUTPUTS
