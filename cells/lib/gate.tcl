@@ -280,7 +280,7 @@ proc zu::gate::route_source {bias} {
     lassign [zu::device [role switch F] strip] w0 w1
     set top [expr {$zu::gate::sign > 0 ? $w1 : $w0}]
     set strap [zu::template::snap [expr {$top + $zu::gate::sign * ($zu::rule::metal1_space + $zu::via1_side)}]]
-    column $axis_x $s0 $strap
+    column $axis_x [expr {min($s0, $strap)}] [expr {max($s1, $strap)}]
     set left [at -$outer_track]
     set right [at $outer_track]
     bar [expr {$left - $zu::via_end}] [expr {$right + $zu::via_end}] $strap
