@@ -1,0 +1,10 @@
+zuphase sizing chain of extracted cells, typ_1p20V_25C at 200 MHz
+.param vdd=1.2 per=5n edge=50p c_wire=1.5f c_term=3f
+.include bias.inc
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include zuphase_cells.spice
+.include chain.inc
+.option num_threads=1
+.temp 25
+.tran 5p {16.25*per}
+.end
