@@ -13,7 +13,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all cells extract symmetry lef lef-update signoff test clean kit
+.PHONY: all cells extract symmetry symmetry-check lef lef-update signoff test clean kit
 
 all: cells extract symmetry lef signoff
 
@@ -56,9 +56,16 @@ SYMMETRY_QUIET_TOLERANCE := 0.20
 comma := ,
 space := $(subst x, ,x)
 
-symmetry: $(LOGIC_CELLS:%=build/extracted/%.spice)
-	tclsh cells/lib/symmetry.tcl -tolerance $(SYMMETRY_TOLERANCE) \
-		-quiet $(subst $(space),$(comma),$(strip $(QUIET_NETS))) -quiet-tolerance $(SYMMETRY_QUIET_TOLERANCE) $(LOGIC_CELLS)
+CHECK_SYMMETRY = tclsh cells/lib/symmetry.tcl -tolerance $(SYMMETRY_TOLERANCE) \
+	-quiet $(subst $(space),$(comma),$(strip $(QUIET_NETS))) -quiet-tolerance $(SYMMETRY_QUIET_TOLERANCE) $(LOGIC_CELLS)
+
+symmetry: extract
+	$(CHECK_SYMMETRY)
+
+# The same check on the netlists as they stand in build/extracted, for a faulty
+# layout that signoff extract refuses and Magic alone has extracted.
+symmetry-check:
+	$(CHECK_SYMMETRY)
 
 # ABSTRACTS
 lef: $(LEF)

@@ -20,6 +20,8 @@ make -j$(nproc) test
 
 After extraction, `make symmetry` checks every logic cell (LOGIC_CELLS in the Makefile) against the T/F permutation on the `*.SYMMETRY` line of its CDL. Every capacitance in build/extracted/CELL.spice that touches a net of the permutation must equal that of its image within SYMMETRY_TOLERANCE (in fF). A capacitance to a quiet net (QUIET_NETS, the supplies and biases) is held to SYMMETRY_QUIET_TOLERANCE instead, because a quiet net does not push a floating rail. Every transistor must have its own image of the same model, width and length whose ad, as, pd and ps agree within 1%, drain and source exchanged where the terminals are. The check prints the worst difference of each pair to moving and to quiet nets, and a cell that fails it stops the build.
 
+`make symmetry-check` runs the same check on the netlists already in build/extracted, without extracting first. The fault nbuf_load_removed uses it. Its layout fails LVS, which signoff extract refuses, so its build extracts with Magic alone (tests/faults/extract_with_magic.tcl).
+
 Cells are generated in parallel, one Magic process per cell. `make lef-update` copies the abstracts just built into lef/, where they are committed. Each committed LEF says in its first line that Magic wrote it.
 
 `.ci/run` is what CI runs on a new machine. It checks that the tools and the PDK are present, installs Tcl, make and patch from Debian where they are missing (that step needs root), runs `make -j$(nproc) test` and prints signoff/pending and the unit-test count.
