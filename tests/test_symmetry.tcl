@@ -413,32 +413,32 @@ case "symmetry: the script fails a quiet net that is in the permutation before i
 # TRANSISTORS
 
 case "symmetry: a device without an image fails" {
-    symmetry_refusal "zu_x: line 20: X7 (Y_T A_T VDD VDD sg13_lv_pmos w=0.34u l=0.13u) has no image" {
+    symmetry_refusal "zu_x Y_T:Y_F A_T:A_F: line 20: X7 (Y_T A_T VDD VDD sg13_lv_pmos w=0.34u l=0.13u) has no image" {
         zu::symmetry::check [symmetry_cell "X7 Y_T A_T VDD VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.34u l=0.13u"] 0.05
     }
 }
 
 case "symmetry: a device whose image has another width fails" {
-    symmetry_refusal "zu_x: line 3: X0 (Y_T Y_F nt VDD sg13_lv_pmos w=1u l=0.13u) has no image\nzu_x: line 4: X1 (nf Y_T Y_F VDD sg13_lv_pmos w=1.01u l=0.13u) has no image" {
+    symmetry_refusal "zu_x Y_T:Y_F nt:nf: line 3: X0 (Y_T Y_F nt VDD sg13_lv_pmos w=1u l=0.13u) has no image\nzu_x Y_T:Y_F nt:nf: line 4: X1 (nf Y_T Y_F VDD sg13_lv_pmos w=1.01u l=0.13u) has no image" {
         zu::symmetry::check [symmetry_cell "" {"ps=2.68u w=1u" "ps=2.68u w=1.01u"}] 0.05
     }
 }
 
 case "symmetry: a device whose image has another model fails" {
-    symmetry_refusal "zu_x: line 8: X5 (VSS Y_F VSS VSS sg13_lv_nmos w=1u l=0.5u) has no image\nzu_x: line 9: X6 (VSS Y_T VSS VSS sg13_hv_nmos w=1u l=0.5u) has no image" {
+    symmetry_refusal "zu_x Y_T:Y_F: line 8: X5 (VSS Y_F VSS VSS sg13_lv_nmos w=1u l=0.5u) has no image\nzu_x Y_T:Y_F: line 9: X6 (VSS Y_T VSS VSS sg13_hv_nmos w=1u l=0.5u) has no image" {
         zu::symmetry::check [symmetry_cell "" {"X6 VSS Y_T VSS VSS sg13_lv_nmos" "X6 VSS Y_T VSS VSS sg13_hv_nmos"}] 0.05
     }
 }
 
 case "symmetry: two devices with one image between them fail" {
     set copy "X7 Y_T Y_F nt VDD sg13_lv_pmos ad=0.34p pd=2.68u as=0.3p ps=2.6u w=1u l=0.13u"
-    symmetry_refusal "zu_x: line 20: X7 (Y_T Y_F nt VDD sg13_lv_pmos w=1u l=0.13u) has no image of its own: the images that fit it are taken (X1 by X0)" {
+    symmetry_refusal "zu_x Y_T:Y_F nt:nf: line 20: X7 (Y_T Y_F nt VDD sg13_lv_pmos w=1u l=0.13u) has no image of its own: the images that fit it are taken (X1 by X0)" {
         zu::symmetry::check [symmetry_cell $copy] 0.05
     }
 }
 
 case "symmetry: an ad 1.5% larger than the image's fails" {
-    symmetry_refusal "zu_x: line 5: X2 has ad 0.1173 um2 and its image X3 (line 6) has ad 0.1156 um2, more than 1% apart" {
+    symmetry_refusal "zu_x A_T:A_F nt:nf: line 5: X2 has ad 0.1173 um2 and its image X3 (line 6) has ad 0.1156 um2, more than 1% apart" {
         zu::symmetry::check [symmetry_cell "" {"X2 nt A_F nsrc VDD sg13_lv_pmos ad=0.1156p" "X2 nt A_F nsrc VDD sg13_lv_pmos ad=0.1173p"}] 0.05
     }
 }
@@ -449,7 +449,7 @@ case "symmetry: an ad 0.5% larger than the image's passes" {
 }
 
 case "symmetry: a ps 1.5% smaller than the image's fails" {
-    symmetry_refusal "zu_x: line 5: X2 has ps 0.7092 um and its image X3 (line 6) has ps 0.7200 um, more than 1% apart" {
+    symmetry_refusal "zu_x A_T:A_F nt:nf: line 5: X2 has ps 0.7092 um and its image X3 (line 6) has ps 0.7200 um, more than 1% apart" {
         zu::symmetry::check [symmetry_cell "" {"as=64.6f ps=0.72u w=0.34u l=0.13u pre_layout=0\nX3" "as=64.6f ps=0.7092u w=0.34u l=0.13u pre_layout=0\nX3"}] 0.05
     }
 }
@@ -461,7 +461,7 @@ case "symmetry: an image with drain and source exchanged passes" {
 }
 
 case "symmetry: an image with drain and source exchanged but not its areas fails" {
-    symmetry_refusal "zu_x: line 5: X2 has pd 1.3600 um and its image X3 (line 6) has ps 0.7200 um, more than 1% apart" {
+    symmetry_refusal "zu_x A_T:A_F nt:nf: line 5: X2 has pd 1.3600 um and its image X3 (line 6) has ps 0.7200 um, more than 1% apart" {
         zu::symmetry::check [symmetry_cell "" {"X3 nf A_T nsrc" "X3 nsrc A_T nf"}] 0.05
     }
 }
@@ -479,13 +479,13 @@ case "symmetry: a junction on the bulk net is not compared, as Magic gives a sha
 
 case "symmetry: a junction off the bulk net is compared on the same devices" {
     set pair "X7 nt VBP VDD VDD sg13_lv_pmos ad=0.102p pd=1.2u as=4.9p ps=26u w=0.3u l=0.5u\nX8 nf VBP VDD VDD sg13_lv_pmos ad=0.1p pd=1.2u as=0 ps=0 w=0.3u l=0.5u"
-    symmetry_refusal "zu_x: line 20: X7 has ad 0.1020 um2 and its image X8 (line 21) has ad 0.1000 um2, more than 1% apart" {
+    symmetry_refusal "zu_x nt:nf: line 20: X7 has ad 0.1020 um2 and its image X8 (line 21) has ad 0.1000 um2, more than 1% apart" {
         zu::symmetry::check [symmetry_cell $pair] 0.05
     }
 }
 
 case "symmetry: capacitor and device failures are all reported" {
-    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,VDD) 0.060 fF, image C(Y_F,VDD) 0.000 fF\nzu_x: line 21: X7 (Y_T A_T VDD VDD sg13_lv_pmos w=0.34u l=0.13u) has no image" {
+    symmetry_refusal "zu_x Y_T:Y_F outside 0.050 fF: C(Y_T,VDD) 0.060 fF, image C(Y_F,VDD) 0.000 fF\nzu_x Y_T:Y_F A_T:A_F: line 21: X7 (Y_T A_T VDD VDD sg13_lv_pmos w=0.34u l=0.13u) has no image" {
         zu::symmetry::check [symmetry_cell "Cx0 Y_T VDD 0.06f\nX7 Y_T A_T VDD VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.34u l=0.13u"] 0.05
     }
 }
@@ -496,7 +496,7 @@ case "symmetry: a device continued on the next line, past a comment, is read who
     set split "X0 Y_T Y_F nt VDD sg13_lv_pmos\n* areas\n+ ad=0.34p pd=2.68u\n+ as=0.3p ps=2.6u w=1u l=0.13u pre_layout=0"
     set data [symmetry_cell "" [list "X0 Y_T Y_F nt VDD sg13_lv_pmos ad=0.34p pd=2.68u as=0.3p ps=2.6u w=1u l=0.13u pre_layout=0" $split]]
     expect_equal [zu::symmetry::check $data 0.05] "zu_x symmetric within 0.050 fF"
-    symmetry_refusal "zu_x: line 23: X7 (Y_T A_T VDD VDD sg13_lv_pmos w=0.34u l=0.13u) has no image" {
+    symmetry_refusal "zu_x Y_T:Y_F A_T:A_F: line 23: X7 (Y_T A_T VDD VDD sg13_lv_pmos w=0.34u l=0.13u) has no image" {
         zu::symmetry::check [symmetry_cell "X7 Y_T A_T VDD VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.34u l=0.13u" \
             [list "X0 Y_T Y_F nt VDD sg13_lv_pmos ad=0.34p pd=2.68u as=0.3p ps=2.6u w=1u l=0.13u pre_layout=0" $split]] 0.05
     }

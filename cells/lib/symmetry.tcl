@@ -398,6 +398,19 @@ proc zu::symmetry::matching {candidates} {
     return $matched
 }
 
+# The cell and the permutation pairs that a device's terminals touch, to head its failure line
+proc zu::symmetry::device_head {data device} {
+    set head [dict get $data cell]
+    set terminals [dict get $device terminals]
+    foreach pair [dict get $data pairs] {
+        lassign $pair true false
+        if {$true in $terminals || $false in $terminals} {
+            append head " $true:$false"
+        }
+    }
+    return $head
+}
+
 proc zu::symmetry::describe {device} {
     return "line [dict get $device line]: [dict get $device name] ([dict get $device text])"
 }
@@ -439,7 +452,7 @@ proc zu::symmetry::device_failures {data} {
     foreach device $devices shapes $shaped fits $fitting image $matched {
         if {$image >= 0 || [dict exists $reported [dict get $device name]]} continue
         if {![llength $shapes]} {
-            lappend failures "$cell: [describe $device] has no image"
+            lappend failures "[device_head $data $device]: [describe $device] has no image"
         } elseif {![llength $fits]} {
             set other [lindex $devices [lindex $shapes 0]]
             set least {}
@@ -453,7 +466,7 @@ proc zu::symmetry::device_failures {data} {
             set scale [expr {$key in {ad as} ? 1e12 : 1e6}]
             set unit [expr {$key in {ad as} ? "um2" : "um"}]
             lappend failures [format "%s: line %d: %s has %s %.4f %s and its image %s (line %d) has %s %.4f %s, more than %g%% apart" \
-                $cell [dict get $device line] [dict get $device name] $key [expr {$value * $scale}] $unit \
+                [device_head $data $device] [dict get $device line] [dict get $device name] $key [expr {$value * $scale}] $unit \
                 [dict get $other name] [dict get $other line] $other_key [expr {$other_value * $scale}] $unit \
                 [expr {$area_tolerance * 100}]]
             dict set reported [dict get $other name] 1
@@ -462,7 +475,7 @@ proc zu::symmetry::device_failures {data} {
                 set owner [lsearch -exact -integer $matched $index]
                 string cat [dict get [lindex $devices $index] name] " by " [dict get [lindex $devices $owner] name]
             }]
-            lappend failures "$cell: [describe $device] has no image of its own: the images that fit it are taken ([join $taken {, }])"
+            lappend failures "[device_head $data $device]: [describe $device] has no image of its own: the images that fit it are taken ([join $taken {, }])"
         }
     }
     return $failures
