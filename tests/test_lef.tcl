@@ -93,6 +93,91 @@ case "lef reader: a LEF with no pin fails" {
     expect_error "no PIN in the LEF" { lef_pins "MACRO zu_x\nEND zu_x\n" }
 }
 
+# Returns a dict pin -> list of Metal1 rectangles {x0 y0 x1 y1} of its ports.
+proc lef_metal1 {text} {
+    set shapes [dict create]
+    set pin ""
+    set layer ""
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set words [regexp -all -inline {[^\s;]+} $line]
+        switch -- [lindex $words 0] {
+            PIN { set pin [lindex $words 1]; dict set shapes $pin {} }
+            LAYER { set layer [lindex $words 1] }
+            RECT {
+                if {$pin eq "" || $layer ne "Metal1"} continue
+                set box [lrange $words 1 end]
+                if {[llength $box] != 4 || [lsearch -not -regexp $box {^-?[0-9.]+$}] >= 0} {
+                    error "line $lineno: cannot read '[string trim $line]'"
+                }
+                dict lappend shapes $pin $box
+            }
+            END {
+                if {$pin ne "" && [lindex $words 1] eq $pin} {
+                    set pin ""
+                    set layer ""
+                }
+            }
+        }
+    }
+    return $shapes
+}
+
+# The Metal2 tracks (k * pitch) on which a via cut fits inside one of the rectangles
+proc pin_tracks {boxes} {
+    set pitch 0.48
+    set half [expr {0.19 / 2.0}]
+    set tracks {}
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        if {$y1 - $y0 < 0.16 - 1e-6} continue
+        for {set k [expr {int(ceil(($x0 + $half) / $pitch - 1e-6))}]} {$k * $pitch + $half <= $x1 + 1e-6} {incr k} {
+            if {[lsearch -integer $tracks $k] < 0} {
+                lappend tracks $k
+            }
+        }
+    }
+    return [lsort -integer $tracks]
+}
+
+# Whether some track of the first list neighbours some track of the second
+proc neighbouring {true false} {
+    foreach k $true {
+        if {[expr {$k - 1}] in $false || [expr {$k + 1}] in $false} {
+            return 1
+        }
+    }
+    return 0
+}
+
+case "pins: a rail reached on tracks 1 and 2 neighbours one reached on track 3" {
+    set text "PIN A\n PORT\n LAYER Metal1 ;\n RECT 0.38 1.0 1.06 1.16 ;\n END\nEND A\nPIN B\n PORT\n LAYER Metal1 ;\n RECT 1.34 1.0 1.55 1.16 ;\n END\nEND B"
+    set shapes [lef_metal1 $text]
+    expect_equal [pin_tracks [dict get $shapes A]] {1 2}
+    expect_equal [pin_tracks [dict get $shapes B]] {3}
+    expect_equal [neighbouring {1 2} {3}] 1
+    expect_equal [neighbouring {3} {1 2}] 1
+}
+
+case "pins: a cut that leaves the rectangle by one grid step reaches no track" {
+    set text "PIN A\n PORT\n LAYER Metal1 ;\n RECT 0.390 1.0 0.575 1.16 ;\n END\nEND A"
+    expect_equal [pin_tracks [dict get [lef_metal1 $text] A]] {}
+    set text "PIN A\n PORT\n LAYER Metal1 ;\n RECT 0.385 1.0 0.575 1.16 ;\n END\nEND A"
+    expect_equal [pin_tracks [dict get [lef_metal1 $text] A]] {1}
+}
+
+case "pins: tracks two apart are not neighbours" {
+    expect_equal [neighbouring {1} {3}] 0
+    expect_equal [neighbouring {3} {1}] 0
+}
+
+case "pins: a garbled rectangle fails" {
+    expect_error "line 4: cannot read 'RECT 0.38 1.0 x 1.16 ;'" {
+        lef_metal1 "PIN A\n PORT\n LAYER Metal1 ;\n RECT 0.38 1.0 x 1.16 ;\n END\nEND A"
+    }
+}
+
 # COMMITTED AND BUILT ABSTRACTS
 # signoff's rebuilt check holds lef/ equal to build/lef, so the committed views
 # stand for the built ones here. The bare cell comes from the generator test.
@@ -128,6 +213,33 @@ foreach cell $lef_cells {
         set text [read_text [file join $root lef $cell.lef]]
         expect_equal [lindex [split $text \n] 0] "# Written by Magic's lef write from cells/$cell.tcl (cells/lib/make_cell.tcl). Do not edit."
         expect_equal [regexp {NOWIREEXTENSIONATPIN} $text] 0
+    }
+}
+
+# The two rails of each input and of the output lie on neighbouring Metal2
+# tracks, each reachable from at least two, as the template note states.
+foreach cell $lef_cells {
+    set cdl [read_text [file join $root cells $cell.cdl]]
+    if {![regexp -line {^\*\.SYMMETRY\s+(.*)$} $cdl -> permutation]} continue
+    case "pins: $cell has each pair of rails on neighbouring Metal2 tracks" {
+        set shapes [lef_metal1 [read_text [file join $root lef $cell.lef]]]
+        set pairs 0
+        foreach entry $permutation {
+            lassign [split $entry :] true false
+            if {![dict exists $shapes $true]} continue
+            incr pairs
+            set reach_true [pin_tracks [dict get $shapes $true]]
+            set reach_false [pin_tracks [dict get $shapes $false]]
+            foreach name [list $true $false] reach [list $reach_true $reach_false] {
+                if {[llength $reach] < 2} {
+                    error "$name is reached on tracks {$reach}, fewer than two"
+                }
+            }
+            if {![neighbouring $reach_true $reach_false]} {
+                error "$true on tracks {$reach_true} and $false on tracks {$reach_false} have no neighbouring pair"
+            }
+        }
+        expect_equal $pairs 2
     }
 }
 
