@@ -91,12 +91,12 @@ case "report: a garbled printed figure fails" {
 
 case "report: a steady margin 9 uV above the measure steady passes" {
     expect_equal [report_deck long1_typ_200 [report_margins 10 {least 0.4512 steady 0.457209}]] \
-        "least 0.4512 V (stage 1, bit 02)\n    steady 0.4572 V (stage 7, bit 02)"
+        "least 0.4512 V (stage 1, bit 02)\n    steady 0.4572 V (stage 7, bit 02)\n    first wrong bit none"
 }
 
 case "report: a steady margin 9 uV below the measure steady passes" {
     expect_equal [report_deck long1_typ_200 [report_margins 10 {least 0.4512 steady 0.457191}]] \
-        "least 0.4512 V (stage 1, bit 02)\n    steady 0.4572 V (stage 7, bit 02)"
+        "least 0.4512 V (stage 1, bit 02)\n    steady 0.4572 V (stage 7, bit 02)\n    first wrong bit none"
 }
 
 case "report: a steady margin 11 uV above the measure steady fails" {
@@ -113,22 +113,190 @@ case "report: a steady margin 11 uV below the measure steady fails" {
 
 case "report: the steady margin is found at the last of the last four stages" {
     expect_equal [report_deck long1_typ_200 [report_margins 10 {margin10_03 0.4300 least 0.43 steady 0.43}]] \
-        "least 0.4300 V (stage 10, bit 03)\n    steady 0.4300 V (stage 10, bit 03)"
+        "least 0.4300 V (stage 10, bit 03)\n    steady 0.4300 V (stage 10, bit 03)\n    first wrong bit none"
 }
 
 case "report: the steady margin is found at the first of the last four stages" {
     expect_equal [report_deck long1_typ_200 [report_margins 10 {margin7_03 0.4400 least 0.44 steady 0.44}]] \
-        "least 0.4400 V (stage 7, bit 03)\n    steady 0.4400 V (stage 7, bit 03)"
+        "least 0.4400 V (stage 7, bit 03)\n    steady 0.4400 V (stage 7, bit 03)\n    first wrong bit none"
 }
 
 case "report: a lower margin one stage before the last four is not taken as steady" {
     expect_equal [report_deck long1_typ_200 [report_margins 10 {margin6_02 0.4200 least 0.42 steady 0.4572}]] \
-        "least 0.4200 V (stage 6, bit 02)\n    steady 0.4572 V (stage 7, bit 02)"
+        "least 0.4200 V (stage 6, bit 02)\n    steady 0.4572 V (stage 7, bit 02)\n    first wrong bit none"
 }
 
 case "report: a failed steady measure fails" {
     expect_error "measure steady failed in ngspice" {
         report_deck long2_typ_200 [report_margins 10 {least 0.4512 steady failed}]
+    }
+}
+
+# FIRST WRONG BIT
+
+case "report: a wrong bit in an earlier stage is first when it comes first" {
+    expect_equal [zu::sizing::first_wrong {margin5_03 -0.0100 margin9_02 -0.2000 margin7_02 0.4000}] {5 3}
+}
+
+case "report: a wrong bit in an earlier stage is first when it comes last" {
+    expect_equal [zu::sizing::first_wrong {margin9_02 -0.2000 margin7_02 0.4000 margin5_03 -0.0100}] {5 3}
+}
+
+case "report: the earliest wrong bit of a stage is first in either order" {
+    expect_equal [zu::sizing::first_wrong {margin6_11 -0.3000 margin6_04 -0.0010}] {6 4}
+    expect_equal [zu::sizing::first_wrong {margin6_04 -0.0010 margin6_11 -0.3000}] {6 4}
+}
+
+case "report: bits 08 and 09 are read as numbers" {
+    expect_equal [zu::sizing::first_wrong {margin6_09 -0.3000 margin6_08 -0.0010 margin6_10 -0.1}] {6 8}
+}
+
+case "report: a margin 1 uV below zero is a wrong bit and 1 uV above is not" {
+    expect_equal [zu::sizing::first_wrong {margin3_02 0.000001 margin4_02 -0.000001}] {4 2}
+}
+
+case "report: a chain with every margin positive has no wrong bit" {
+    expect_equal [zu::sizing::first_wrong {margin3_02 0.4 margin4_02 0.41}] {}
+}
+
+case "report: the first wrong bit of a long chain is printed after its steady margin" {
+    expect_equal [report_deck x_long1_typ_200 [report_margins 10 {margin9_03 -0.0100 margin4_02 -0.0050 least -0.01 steady -0.01}]] \
+        [join {"least -0.0100 V (stage 9, bit 03)" "    steady -0.0100 V (stage 9, bit 03)" "    first wrong bit stage 4, bit 02"} \n]
+}
+
+case "report: a chain that is not long has no first wrong bit line" {
+    expect_equal [report_deck chain_typ_200 [report_margins 4 {margin2_02 -0.0050 least -0.005}]] "least -0.0050 V (stage 2, bit 02)"
+}
+
+# SWEEPS
+
+set sweep_deck {zuphase sizing sweep stand-in
+.control
+foreach load 2f 4f
+  alterparam c_ground = $load
+  reset
+  echo "step c_ground=$load"
+  run
+end
+foreach seed 7
+  echo "step seed=$seed"
+  run
+end
+quit
+.endc
+.end
+}
+
+# A sweep log of the given steps, each a label and its measures, beside a copy of the deck.
+proc sweep_log {deck steps {text ""}} {
+    global report_logs sweep_deck
+    set folder [file join $report_logs $deck]
+    file delete -force $folder
+    file mkdir $folder
+    if {$text eq ""} {
+        set text $sweep_deck
+    }
+    zu::sizing::write_file [file join $folder $deck.sp] $text
+    set lines {"Circuit: zuphase sizing sweep stand-in" ""}
+    foreach {label measures} $steps {
+        lappend lines "Reset re-loads circuit zuphase sizing sweep stand-in" "step $label" "  Measurements for Transient Analysis"
+        foreach {name value} $measures {
+            lappend lines [format "%-20s=  %s" $name $value]
+        }
+        lappend lines ""
+    }
+    set path [file join $folder ngspice.log]
+    zu::sizing::write_file $path [join $lines \n]\n
+    return $path
+}
+
+set sweep_right [report_margins 10 {least 0.4512 steady 0.4572}]
+set sweep_wrong [report_margins 10 {margin9_03 -0.0100 margin4_02 -0.0050 least -0.01 steady -0.01}]
+set sweep_expected [join {
+    "c_ground=2f least 0.4512 V (stage 1, bit 02)"
+    "    steady 0.4572 V (stage 7, bit 02)"
+    "    first wrong bit none"
+    "c_ground=4f least -0.0100 V (stage 9, bit 03)"
+    "    steady -0.0100 V (stage 9, bit 03)"
+    "    first wrong bit stage 4, bit 02"
+    "seed=7 least 0.4512 V (stage 1, bit 02)"
+    "    steady 0.4572 V (stage 7, bit 02)"
+    "    first wrong bit none"
+} \n]
+
+case "report: a sweep gives the least, steady and first wrong bit of every step" {
+    set log [sweep_log x_long1_ladder_typ_200 [list c_ground=2f $sweep_right c_ground=4f $sweep_wrong seed=7 $sweep_right]]
+    expect_equal [zu::sizing::report x_long1_ladder_typ_200 $log] $sweep_expected
+}
+
+case "report: the values of every loop of a deck are read in order" {
+    expect_equal [zu::sizing::sweep_values $sweep_deck] {2f 4f 7}
+}
+
+case "report: a sweep log without its last step fails" {
+    set log [sweep_log x_long1_skew_typ_200 [list c_ground=2f $sweep_right c_ground=4f $sweep_right]]
+    expect_error "the log has the steps {2f 4f}, but the deck runs {2f 4f 7}" { zu::sizing::report x_long1_skew_typ_200 $log }
+}
+
+case "report: a sweep log with one step more fails" {
+    set log [sweep_log x_long1_skew_typ_200 [list c_ground=2f $sweep_right c_ground=4f $sweep_right seed=7 $sweep_right seed=8 $sweep_right]]
+    expect_error "the log has the steps {2f 4f 7 8}, but the deck runs {2f 4f 7}" { zu::sizing::report x_long1_skew_typ_200 $log }
+}
+
+case "report: a sweep log with two steps exchanged fails" {
+    set log [sweep_log x_long1_ladder_slow_100 [list c_ground=4f $sweep_right c_ground=2f $sweep_right seed=7 $sweep_right]]
+    expect_error "the log has the steps {4f 2f 7}, but the deck runs {2f 4f 7}" { zu::sizing::report x_long1_ladder_slow_100 $log }
+}
+
+case "report: a step printed twice fails" {
+    set log [sweep_log x_long1_mismatch_typ_200 [list c_ground=2f $sweep_right c_ground=2f $sweep_right seed=7 $sweep_right]]
+    expect_error "step c_ground=2f appears twice in the log" { zu::sizing::report x_long1_mismatch_typ_200 $log }
+}
+
+case "report: a step without the measure steady fails and is named" {
+    set log [sweep_log x_long1_ladder_typ_200 [list c_ground=2f $sweep_right c_ground=4f [dict remove $sweep_right steady] seed=7 $sweep_right]]
+    expect_error "step c_ground=4f: the log of a long chain has no measure steady" { zu::sizing::report x_long1_ladder_typ_200 $log }
+}
+
+case "report: a step with a failed measure fails and is named" {
+    set log [sweep_log x_long1_ladder_typ_200 [list c_ground=2f $sweep_right c_ground=4f $sweep_right seed=7 [dict replace $sweep_right least failed]]]
+    expect_error "step seed=7: measure least failed in ngspice" { zu::sizing::report x_long1_ladder_typ_200 $log }
+}
+
+case "report: a measure before the first step fails" {
+    set log [sweep_log x_long1_ladder_typ_200 [list c_ground=2f $sweep_right c_ground=4f $sweep_right seed=7 $sweep_right]]
+    set file [open $log]
+    set text [read $file]
+    close $file
+    zu::sizing::write_file $log "least               =  4.1e-01\n$text"
+    expect_error "line 1 of the log holds a measure before the first step" { zu::sizing::report x_long1_ladder_typ_200 $log }
+}
+
+case "report: a sweep without its deck beside the log fails" {
+    set log [sweep_log x_long1_ladder_typ_200 [list c_ground=2f $sweep_right c_ground=4f $sweep_right seed=7 $sweep_right]]
+    set deck [file join [file dirname $log] x_long1_ladder_typ_200.sp]
+    file delete $deck
+    expect_error "no deck $deck" { zu::sizing::report x_long1_ladder_typ_200 $log }
+}
+
+case "report: a sweep without its log fails" {
+    set log [sweep_log x_long1_ladder_typ_200 {}]
+    file delete $log
+    expect_error "no ngspice log $log" { zu::sizing::report x_long1_ladder_typ_200 $log }
+}
+
+case "report: a sweep deck without a loop fails" {
+    set log [sweep_log x_long1_ladder_typ_200 [list c_ground=2f $sweep_right] "zuphase sizing\n.tran 5p 1n\n.end\n"]
+    expect_error "x_long1_ladder_typ_200.sp has no foreach loop" { zu::sizing::report x_long1_ladder_typ_200 $log }
+}
+
+case "report: the decks named as sweeps are exactly those with a loop in their control block" {
+    foreach path [glob -directory [file join $root benches sizing] *.sp] {
+        set file [open $path]
+        set text [read $file]
+        close $file
+        set deck [file rootname [file tail $path]]
+        expect_equal "$deck [zu::sizing::sweep $deck]" "$deck [expr {[llength [zu::sizing::sweep_values $text]] > 0}]"
     }
 }
 

@@ -6,9 +6,37 @@ proc zu::sizing::long_chain {deck} {
     return [regexp {^(x_)?long} $deck]
 }
 
+# Decks named x_longN_ladder, _skew or _mismatch run once for each step of a loop in their control block.
+proc zu::sizing::sweep {deck} {
+    return [regexp {^x_long\d_(ladder|skew|mismatch)_} $deck]
+}
+
+# The first stage with a wrong bit and its earliest wrong bit, or nothing.
+proc zu::sizing::first_wrong {margins} {
+    set first {}
+    dict for {name value} $margins {
+        if {![regexp {^margin(\d+)_(\d\d)$} $name -> stage bit] || $value >= 0} {
+            continue
+        }
+        set here [list $stage [scan $bit %d]]
+        if {![llength $first] || [lindex $here 0] < [lindex $first 0]
+                || ([lindex $here 0] == [lindex $first 0] && [lindex $here 1] < [lindex $first 1])} {
+            set first $here
+        }
+    }
+    return $first
+}
+
 proc zu::sizing::report {deck log} {
+    if {[sweep $deck]} {
+        return [report_sweep $deck $log]
+    }
+    return [report_measures $deck [read_log $log]]
+}
+
+# With detail 0 only the least, steady and first wrong bit are given.
+proc zu::sizing::report_measures {deck measures {detail 1}} {
     variable steady
-    set measures [read_log $log]
     set least [measure $measures least]
 
     # Stage 0 of a chain is the driver, so its margins are left out.
@@ -47,11 +75,87 @@ proc zu::sizing::report {deck log} {
         regexp {^margin(\d+)_(\d\d)$} $name -> stage bit
         lappend lines [format "    steady %.4f V (stage %s, bit %s)" $steady_margin $stage $bit]
     }
+    if {[long_chain $deck]} {
+        set first [first_wrong $margins]
+        lappend lines [expr {[llength $first] ? [format "    first wrong bit stage %d, bit %02d" {*}$first] : "    first wrong bit none"}]
+    }
+    if {!$detail} {
+        return [join $lines \n]
+    }
 
     foreach name [lsort -dictionary [dict keys $measures]] {
         if {[regexp {^(least\d+|precharge_[pn]|level_[pn]_\w+)$} $name]} {
             lappend lines [format "    %-18s %.4f" $name [measure $measures $name]]
         }
+    }
+    return [join $lines \n]
+}
+
+# SWEEPS
+
+# The values of every foreach loop in a deck, in the order in which they run.
+proc zu::sizing::sweep_values {text} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*foreach\s+\w+\s+(.*\S)\s*$} $line -> list]} {
+            lappend values {*}$list
+        }
+    }
+    return $values
+}
+
+# The log of a sweep as a dictionary of each step's label (name=value) and its part of the log.
+proc zu::sizing::sweep_steps {text} {
+    set steps [dict create]
+    set label ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^step (\w+=\S+)$} $line -> next]} {
+            if {[dict exists $steps $next]} {
+                error "step $next appears twice in the log"
+            }
+            set label $next
+            dict set steps $label ""
+        } elseif {$label ne ""} {
+            dict append steps $label $line\n
+        } elseif {[dict size [read_measures $line]]} {
+            error "line $number of the log holds a measure before the first step"
+        }
+    }
+    return $steps
+}
+
+proc zu::sizing::report_sweep {deck log} {
+    set path [file join [file dirname $log] $deck.sp]
+    foreach {file what} [list $path deck $log "ngspice log"] {
+        if {![file exists $file]} {
+            error "no $what $file"
+        }
+    }
+    set handle [open $path]
+    set values [sweep_values [read $handle]]
+    close $handle
+    if {![llength $values]} {
+        error "$deck.sp has no foreach loop"
+    }
+    set handle [open $log]
+    set steps [sweep_steps [read $handle]]
+    close $handle
+
+    set found {}
+    foreach label [dict keys $steps] {
+        lappend found [lindex [split $label =] 1]
+    }
+    if {$found ne $values} {
+        error "the log has the steps {$found}, but the deck runs {$values}"
+    }
+    set lines {}
+    dict for {label text} $steps {
+        if {[catch {report_measures $deck [read_measures $text] 0} figures]} {
+            error "step $label: $figures"
+        }
+        lappend lines "$label $figures"
     }
     return [join $lines \n]
 }
