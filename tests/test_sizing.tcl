@@ -33,21 +33,37 @@ foreach kind {p n} {
     }
 }
 
-foreach fanout {1 2} {
+foreach fanout {1 2 4} {
     case "sizing: the committed long chain deck with a fan-out of $fanout is what the generator writes" {
         expect_equal [committed long$fanout.inc] [zu::sizing::long_inc $fanout]
     }
 }
 
+case "sizing: the committed load devices of the long chain are what the generator writes" {
+    expect_equal [committed long1_mos_load.inc] [zu::sizing::long_load_inc 1]
+}
+
+case "sizing: the committed planted asymmetry of the long chain is what the generator writes" {
+    expect_equal [committed long1_skew.inc] [zu::sizing::long_skew_inc 1]
+}
+
 case "sizing: every stage of the long chain has its own fan-out and route load" {
     set stages $zu::sizing::long_stages
-    foreach fanout {1 2} {
+    foreach fanout {1 2 4} {
         set text [zu::sizing::long_inc $fanout]
+        set outputs [expr {$stages + 2 + ($stages + 1) * ($fanout - 1)}]
         expect_equal [regexp -all -line {^X\d+ s\d+_t s\d+_f \S+_t \S+_f } $text] [expr {$stages + 1}]
-        expect_equal [regexp -all -line {^XL\d+ } $text] [expr {$fanout == 2 ? $stages + 1 : 0}]
-        expect_equal [regexp -all -line {^CG\S+ \S+ vss \{c_ground\}$} $text] [expr {2 * (($fanout == 2) ? 2 * $stages + 3 : $stages + 2)}]
-        expect_equal [regexp -all -line {^CV\S+ \S+ vpc \{c_vpc\}$} $text] [expr {2 * (($fanout == 2) ? 2 * $stages + 3 : $stages + 2)}]
+        expect_equal [regexp -all -line {^XL\d+(_\d)? } $text] [expr {($stages + 1) * ($fanout - 1)}]
+        expect_equal [regexp -all -line {^CG\S+ \S+ vss \{c_ground\}$} $text] [expr {2 * $outputs}]
+        expect_equal [regexp -all -line {^CV\S+ \S+ vpc \{c_vpc\}$} $text] [expr {2 * $outputs}]
     }
+}
+
+case "sizing: with a fan-out of four, three more buffers of the same type read every stage output" {
+    set text [zu::sizing::long_inc 4]
+    expect_equal [regexp -all -line {^XL5(_[23])? s4_t s4_f side5(_[23])?_t side5(_[23])?_f vdd vss vpc vbp vbn zu_pbuf$} $text] 3
+    expect_equal [regexp -all -line {^XL16(_[23])? s15_t s15_f \S+ \S+ vdd vss vpc vbp vbn zu_nbuf$} $text] 3
+    expect_equal [regexp -all -line {^CGSIDE5_3[TF] side5_3_[tf] vss \{c_ground\}$} $text] 2
 }
 
 case "sizing: the long chain alternates P and N from an N driver" {
@@ -67,8 +83,127 @@ case "sizing: the steady-state margin is the least of the last four stages" {
     expect_equal [lsearch -exact [split $text \n] ".meas tran steady param='[zu::sizing::nest min $names]'"] [expr {[llength [split $text \n]] - 2}]
 }
 
-case "sizing: a long chain with a fan-out of three fails" {
-    expect_error "*fan-out of 1 or 2*" { zu::sizing::long_inc 3 }
+case "sizing: a long chain with a fan-out of five fails" {
+    expect_error "the long chain has a fan-out of 1 to 4, not 5" { zu::sizing::long_inc 5 }
+}
+
+case "sizing: a long chain with a fan-out of zero fails" {
+    expect_error "the long chain has a fan-out of 1 to 4, not 0" { zu::sizing::long_inc 0 }
+}
+
+case "sizing: a long chain with a garbled fan-out fails" {
+    expect_error "the long chain has a fan-out of 1 to 4, not 4x" { zu::sizing::long_load_inc 4x }
+}
+
+# LOAD DEVICES AND PLANTED ASYMMETRY
+
+# Copies of both CDL files with one text replaced in the named cell's file.
+proc sizing_cdl_folder {name cell from to} {
+    global root sizing_files
+    set folder [file join $sizing_files $name]
+    file mkdir $folder
+    foreach other {zu_pbuf zu_nbuf} {
+        set text [committed $other.cdl [file join $root cells]]
+        if {$other eq $cell} {
+            set changed [string map [list $from $to] $text]
+            if {$changed eq $text} {
+                error "'$from' is not in $cell.cdl"
+            }
+            set text $changed
+        }
+        zu::sizing::write_file [file join $folder $other.cdl] $text
+    }
+    return $folder
+}
+
+case "sizing: every output rail of the long chain gets the load devices of its own cell" {
+    set text [zu::sizing::long_load_inc 4]
+    set outputs [expr {$zu::sizing::long_stages + 2 + ($zu::sizing::long_stages + 1) * 3}]
+    expect_equal [regexp -all -line {^X\S+_MC[12] } $text] [expr {2 * $outputs}]
+    expect_equal [regexp -line {^XS1_MC1 vss s1_f vss vss sg13_lv_nmos } $text] 1
+    expect_equal [regexp -line {^XS1_MC2 vss s1_t vss vss sg13_lv_nmos } $text] 1
+    expect_equal [regexp -line {^XSIDE16_3_MC2 vdd side16_3_t vdd vdd sg13_lv_pmos } $text] 1
+    expect_equal [regexp -line {^XEND_MC1 vss end_f vss vss sg13_lv_nmos } $text] 1
+}
+
+case "sizing: a load size changed in the CDL reaches every load device of that cell" {
+    set folder [sizing_cdl_folder larger zu_nbuf "MC2 VDD Y_T VDD VDD sg13_lv_pmos m=1 w=1.00u" "MC2 VDD Y_T VDD VDD sg13_lv_pmos m=1 w=2.50u"]
+    set text [zu::sizing::long_load_inc 1 $folder]
+    expect_equal [regexp -all -line {^X\S+_MC2 vdd \S+ vdd vdd sg13_lv_pmos m=1 w=2.50u } $text] 9
+    expect_equal [regexp -all -line {^X\S+_MC2 vss \S+ vss vss sg13_lv_nmos m=1 w=1.00u } $text] 9
+    expect_equal [regexp -all -line {^X\S+_MC1 \S+ \S+ \S+ \S+ \S+ m=1 w=1.00u } $text] 18
+}
+
+case "sizing: a CDL without a load device on Y_T fails" {
+    set folder [sizing_cdl_folder unloaded zu_pbuf "MC2 VSS Y_T VSS VSS" "MC2 VSS Y_T VPC VSS"]
+    expect_error "zu_pbuf has no load device on Y_T (gate on the rail, drain, source and bulk on one supply)" {
+        zu::sizing::long_load_inc 1 $folder
+    }
+}
+
+case "sizing: a CDL without a load device on Y_F fails" {
+    set folder [sizing_cdl_folder unloaded_false zu_nbuf "MC1 VDD Y_F VDD VDD" "MC1 VDD Y_F VDD VSS"]
+    expect_error "zu_nbuf has no load device on Y_F (gate on the rail, drain, source and bulk on one supply)" {
+        zu::sizing::long_load_inc 1 $folder
+    }
+}
+
+case "sizing: the planted capacitance sits on every true rail of the chain and on no false rail" {
+    set text [zu::sizing::long_skew_inc 1]
+    set outputs [expr {$zu::sizing::long_stages + 2}]
+    expect_equal [regexp -all -line {^CKV\S+ \S+_t vpc \{c_skew_vpc\}$} $text] $outputs
+    expect_equal [regexp -all -line {^CKG\S+ \S+_t vss \{c_skew_ground\}$} $text] $outputs
+    expect_equal [regexp -all -line {_f } $text] 0
+    expect_equal [regexp -line {^CKVS16 s16_t vpc } $text] 1
+}
+
+set extracted_lines {
+* zu_pbuf, extracted by Magic
+.subckt zu_pbuf A_T A_F Y_T Y_F VDD VSS VPC VBP VBN
+X0 Y_T Y_T VPC VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.1406p ps=1.12u w=0.74u l=0.5u pre_layout=0
+X1 VSS Y_F VSS VPC sg13_lv_nmos w=1u l=0.5u pre_layout=0
+Cw49 Y_F Y_T 5.0031e-16
+.ends zu_pbuf
+* zu_nbuf, extracted by Magic
+.subckt zu_nbuf A_T A_F Y_T Y_F VDD VSS VPC VBP VBN
+X0 Y_F Y_F VPC VDD sg13_lv_pmos w=1.4u l=0.13u pre_layout=0
+X1 VDD A_T VDD VDD sg13_lv_pmos w=1u l=0.5u pre_layout=0
+.ends zu_nbuf
+}
+
+case "sizing: an extracted netlist without load devices passes the check" {
+    set path [sizing_file undrawn.spice $extracted_lines]
+    zu::sizing::check_undrawn $path
+    expect_equal [zu::sizing::drawn_loads $extracted_lines zu_pbuf] 0
+}
+
+case "sizing: a load device drawn in the layout is found" {
+    set text [string map {"X1 VDD A_T VDD VDD" "X1 VDD Y_T VDD VDD"} $extracted_lines]
+    expect_equal [zu::sizing::drawn_loads $text zu_nbuf] 1
+    expect_equal [zu::sizing::drawn_loads $text zu_pbuf] 0
+    set path [sizing_file drawn.spice $text]
+    expect_error "zu_nbuf in $path already holds 1 load devices, so the deck must not add them again" {
+        zu::sizing::check_undrawn $path
+    }
+}
+
+case "sizing: the check of drawn loads stops run.sh through its exit status" {
+    set script [file join $root benches sizing sizing.tcl]
+    set drawn [sizing_file drawn_exit.spice [string map {"X1 VSS Y_F VSS VPC" "X1 VSS Y_F VSS VSS"} $extracted_lines]]
+    set undrawn [sizing_file undrawn_exit.spice $extracted_lines]
+    expect_equal [catch {exec [info nameofexecutable] $script undrawn $undrawn 2>@1} output] 0
+    expect_equal [catch {exec [info nameofexecutable] $script undrawn $drawn 2>@1} output] 1
+    expect_equal [lindex [split $output \n] 0] "zu_pbuf in $drawn already holds 1 load devices, so the deck must not add them again"
+}
+
+case "sizing: an extracted netlist without one of the buffers fails the check" {
+    set path [sizing_file pbuf_only.spice [string range $extracted_lines 0 [string first "* zu_nbuf" $extracted_lines]-1]]
+    expect_error "the extracted netlist has no subcircuit zu_nbuf" { zu::sizing::check_undrawn $path }
+}
+
+case "sizing: a missing extracted netlist fails the check" {
+    set path [file join $sizing_files absent.spice]
+    expect_error "no extracted netlist $path" { zu::sizing::check_undrawn $path }
 }
 
 case "sizing: a tree size changed in the CDL reaches all three stack devices of its branch" {

@@ -5,7 +5,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 out=$root/build/sizing
 spiceinit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-jobs=4
+jobs=${SIZING_JOBS:-4}                  # ngspice runs at a time
 
 if [ $# -eq 0 ]; then
     set -- $(cd "$here" && ls *.sp)
@@ -29,6 +29,9 @@ for deck in "$@"; do
                 test -s "$root/build/extracted/$cell.spice" || { echo "$name: no build/extracted/$cell.spice, run make extract first"; exit 1; }
             done
             cat "$root/build/extracted/zu_pbuf.spice" "$root/build/extracted/zu_nbuf.spice" > "$dir/zuphase_cells.spice"
+            if grep -q '^\.include long[0-9]_mos_load\.inc$' "$here/$name.sp"; then
+                tclsh "$here/sizing.tcl" undrawn "$dir/zuphase_cells.spice" || { echo "$name: remove the line .include long*_mos_load.inc"; exit 1; }
+            fi
             ;;
         *)
             cp "$out/zuphase_cells.spice" "$dir/"

@@ -204,6 +204,32 @@ proc zu::sizing::long_cell {stage} {
     return [expr {$stage % 2 ? "zu_pbuf" : "zu_nbuf"}]
 }
 
+# The first extra load of a stage keeps the plain name (side5), so the fan-out-two deck is unchanged.
+proc zu::sizing::side_name {stage extra} {
+    return [expr {$extra == 1 ? "side$stage" : "side${stage}_$extra"}]
+}
+
+proc zu::sizing::check_fanout {fanout} {
+    if {![string is integer -strict $fanout] || $fanout < 1 || $fanout > 4} {
+        error "the long chain has a fan-out of 1 to 4, not $fanout"
+    }
+}
+
+# Every output of the long chain and the cell that drives it, in deck order.
+proc zu::sizing::long_outputs {fanout} {
+    variable long_stages
+    check_fanout $fanout
+    set outputs [list s0 [long_cell 0]]
+    for {set s 1} {$s <= $long_stages + 1} {incr s} {
+        set cell [long_cell $s]
+        lappend outputs [expr {$s <= $long_stages ? "s$s" : "end"}] $cell
+        for {set extra 1} {$extra < $fanout} {incr extra} {
+            lappend outputs [side_name $s $extra] $cell
+        }
+    }
+    return $outputs
+}
+
 proc zu::sizing::long_inc {fanout {bits ""}} {
     variable generator
     variable flush
@@ -212,30 +238,27 @@ proc zu::sizing::long_inc {fanout {bits ""}} {
     if {$bits eq ""} {
         set bits $zu::sizing::bits
     }
-    if {$fanout ni {1 2}} {
-        error "the long chain has a fan-out of 1 or 2, not $fanout"
-    }
+    check_fanout $fanout
     set last $long_stages
     set lines [list "* Written by $generator. Do not edit." [supplies] "" [pattern $bits] ""]
 
     lappend lines "* DRIVER" "X0 in_t in_f s0_t s0_f vdd vss vpc vbp vbn [long_cell 0]" ""
     lappend lines "* CHAIN WITH A FAN-OUT OF $fanout"
-    set outputs {s0}
     for {set s 1} {$s <= $last + 1} {incr s} {
         set cell [long_cell $s]
         set previous s[expr {$s - 1}]
         set output [expr {$s <= $last ? "s$s" : "end"}]
         lappend lines "X$s ${previous}_t ${previous}_f ${output}_t ${output}_f vdd vss vpc vbp vbn $cell"
-        lappend outputs $output
-        if {$fanout == 2} {
-            lappend lines "XL$s ${previous}_t ${previous}_f side${s}_t side${s}_f vdd vss vpc vbp vbn $cell"
-            lappend outputs side$s
+        for {set extra 1} {$extra < $fanout} {incr extra} {
+            set side [side_name $s $extra]
+            set instance [expr {$extra == 1 ? "XL$s" : "XL${s}_$extra"}]
+            lappend lines "$instance ${previous}_t ${previous}_f ${side}_t ${side}_f vdd vss vpc vbp vbn $cell"
         }
     }
     lappend lines ""
 
     lappend lines "* ROUTE LOAD ON EVERY OUTPUT RAIL"
-    foreach output $outputs {
+    foreach output [dict keys [long_outputs $fanout]] {
         set upper [string toupper $output]
         foreach rail {t f} {
             set name $upper[string toupper $rail]
@@ -275,6 +298,117 @@ proc zu::sizing::long_inc {fanout {bits ""}} {
     lappend lines "* LEAST MARGIN" "* Stage 0 is the driver and is not judged. The steady-state margin is the least of the last stages."
     lappend lines ".meas tran least param='[nest min $judged]'"
     lappend lines ".meas tran steady param='[nest min $tail]'"
+    return [join $lines \n]\n
+}
+
+# LOAD DEVICES AT DECK LEVEL
+
+proc zu::sizing::is_load_device {drain gate source bulk} {
+    return [expr {$gate in {Y_T Y_F} && $drain in {VDD VSS} && $source eq $drain && $bulk eq $drain}]
+}
+
+# The load devices of a cell's CDL, each with its gate on an output rail and its other terminals on one supply.
+proc zu::sizing::load_devices {cell {cdl ""}} {
+    variable root
+    if {$cdl eq ""} {
+        set cdl [file join $root cells $cell.cdl]
+    }
+    lassign [zu::cdl::read $cdl $cell] ports devices
+    set loads {}
+    set rails {}
+    foreach device $devices {
+        lassign $device name drain gate source bulk
+        if {[is_load_device $drain $gate $source $bulk]} {
+            lappend loads $device
+            dict incr rails $gate
+        }
+    }
+    foreach rail {Y_T Y_F} {
+        if {![dict exists $rails $rail]} {
+            error "$cell has no load device on $rail (gate on the rail, drain, source and bulk on one supply)"
+        }
+    }
+    return $loads
+}
+
+# The CDL's load devices on every output rail of the long chain, for extracted cells whose layout lacks them.
+proc zu::sizing::long_load_inc {fanout {cdl_folder ""}} {
+    variable generator
+    variable root
+    if {$cdl_folder eq ""} {
+        set cdl_folder [file join $root cells]
+    }
+    set loads [dict create]
+    foreach cell {zu_pbuf zu_nbuf} {
+        dict set loads $cell [load_devices $cell [file join $cdl_folder $cell.cdl]]
+    }
+    set lines [list "* Written by $generator from cells/zu_pbuf.cdl and cells/zu_nbuf.cdl. Do not edit."]
+    lappend lines "* LOAD DEVICES OF THE CDL ON EVERY OUTPUT RAIL"
+    foreach {output cell} [long_outputs $fanout] {
+        set nets [dict create Y_T ${output}_t Y_F ${output}_f VDD vdd VSS vss]
+        foreach device [dict get $loads $cell] {
+            lassign $device name drain gate source bulk model parameters
+            lappend lines [device_line [string toupper $output]_$name [dict get $nets $drain] [dict get $nets $gate] \
+                [dict get $nets $source] [dict get $nets $bulk] $model $parameters]
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# Load devices found in one subcircuit of an extracted netlist (X lines: drain, gate, source, bulk, model).
+proc zu::sizing::drawn_loads {text cell} {
+    set inside 0
+    set found 0
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -nocase -- [lindex $words 0] {
+            .subckt {
+                set inside [expr {[lindex $words 1] eq $cell}]
+                incr found $inside
+            }
+            .ends {
+                set inside 0
+            }
+            default {
+                if {$inside && [string match -nocase X* [lindex $words 0]] && [llength $words] >= 6} {
+                    incr count [is_load_device {*}[lrange $words 1 4]]
+                }
+            }
+        }
+    }
+    if {!$found} {
+        error "the extracted netlist has no subcircuit $cell"
+    }
+    return $count
+}
+
+# A deck that adds the load devices must not run on cells whose layout already holds them.
+proc zu::sizing::check_undrawn {path} {
+    if {![file readable $path]} {
+        error "no extracted netlist $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    foreach cell {zu_pbuf zu_nbuf} {
+        set count [drawn_loads $text $cell]
+        if {$count} {
+            error "$cell in $path already holds $count load devices, so the deck must not add them again"
+        }
+    }
+}
+
+# PLANTED ASYMMETRY
+
+# One-sided capacitance from every true rail of the chain to VPC and to VSS, for the tolerance of the symmetry check.
+proc zu::sizing::long_skew_inc {fanout} {
+    variable generator
+    set lines [list "* Written by $generator. Do not edit." "* ONE-SIDED CAPACITANCE ON EVERY TRUE RAIL"]
+    foreach output [dict keys [long_outputs $fanout]] {
+        set upper [string toupper $output]
+        lappend lines "CKV$upper ${output}_t vpc {c_skew_vpc}" "CKG$upper ${output}_t vss {c_skew_ground}"
+    }
     return [join $lines \n]\n
 }
 
@@ -558,4 +692,17 @@ proc zu::sizing::least_margin {margins} {
         }
     }
     return $least
+}
+
+# COMMAND LINE
+# run.sh checks the cell netlist of a run folder before a deck adds the load devices to it.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ne "undrawn"} {
+        puts stderr "usage: sizing.tcl undrawn NETLIST"
+        exit 2
+    }
+    if {[catch {zu::sizing::check_undrawn [lindex $argv 1]} message]} {
+        puts stderr $message
+        exit 1
+    }
 }
