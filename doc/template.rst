@@ -78,14 +78,38 @@ wants one, such as the ends of a row.
 Pins
 ----
 
-Signal pins are Metal1. Each input pin is its gate pad stretched along the
-row into a bar that crosses two Metal2 tracks (``zu::pin_bar``), so the
-router can reach it from either. The output pins are the Metal1 bridges that
-join the output's gates and drains, and they cross several tracks.
+Signal pins are Metal1. The two rails of each input, and of the output, lie
+on neighbouring Metal2 tracks, so that a router can run each pair side by side
+with equal length and equal neighbours. A routed chain with the rails of a
+pair at opposite ends of the cell gave T and F routes 3:1 in length and 2:1 in
+coupling to VPC, and any such difference is an offset that a chain of gates
+accumulates.
+
+A logic cell is an odd number of sites wide, so its axis lies midway between
+two Metal2 tracks, and both pairs use those two tracks:
+
+- A_T is a Metal1 bar over the tracks at axis - 0.24 and axis - 0.72, and
+  A_F its mirror image. The input bars lie at the depth of the gate
+  contacts, and a router reaches them from the main row's side of the cell.
+- Y_T and Y_F cross at the axis between the gate contacts and the other row,
+  and the lower of their two levels holds Y_T on the left and Y_F on the
+  right. A router reaches them there from the other row's side.
+- No Metal2 of the cell lies on the two tracks beside the axis, except the
+  crossing of Y_T, which lies between the input bars and the output level.
+
+The unit tests in ``tests/test_lef.tcl`` check every logic cell's LEF for
+this rule, with each rail of a pair reachable on at least two tracks.
 
 Inner wiring is Metal1, and Metal2 where a net must cross another (the
-cross-coupled pair, VPC and the bias straps). The LEF covers that metal with
-the pin geometry of its net, or with OBS.
+output crossing, VPC, the tree's source and the bias straps). The LEF covers
+that metal with the pin geometry of its net, or with OBS.
+
+The Metal3 tracks beside the VPC stripe (y 1.26 and 2.10) are obstructed in
+every cell, zu_tap included, because a floating losing rail follows any
+route that couples it to the clock. "Design review of the architecture"
+(second part, row 11) found 0.21 fF per um of route on such a track. Magic writes the obstruction as Metal3 OBS in the LEF
+and as the kit's Metal3 no-fill layer (30/23) in the GDS, which also keeps
+the fill generator off these tracks.
 
 ======  ==============  ==========  ==========================================
 Pin     Layer           Direction   USE
