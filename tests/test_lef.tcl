@@ -243,6 +243,39 @@ foreach cell $lef_cells {
     }
 }
 
+# Metal3 rectangles of a LEF's OBS section
+proc lef_obs_metal3 {text} {
+    set boxes {}
+    set inside 0
+    set layer ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {[^\s;]+} $line]
+        switch -- [lindex $words 0] {
+            OBS { set inside 1 }
+            LAYER { set layer [lindex $words 1] }
+            RECT { if {$inside && $layer eq "Metal3"} { lappend boxes [lrange $words 1 end] } }
+            END { if {$inside && [llength $words] == 1} { set inside 0 } }
+        }
+    }
+    return $boxes
+}
+
+source [file join $root cells lib template.tcl]
+
+foreach cell $lef_cells {
+    case "lef: $cell obstructs the Metal3 tracks beside VPC across its width" {
+        set text [read_text [file join $root lef $cell.lef]]
+        regexp {SIZE\s+(\S+)\s+BY} $text -> width
+        set half [expr {$zu::template::stripe_width / 2.0}]
+        set want {}
+        foreach y $zu::template::keepout_tracks {
+            lappend want [format "%.3f %.3f %.3f %.3f" 0 [expr {$y - $half}] $width [expr {$y + $half}]]
+        }
+        set got [lmap box [lef_obs_metal3 $text] {format "%.3f %.3f %.3f %.3f" {*}$box}]
+        expect_equal [lsort $got] [lsort $want]
+    }
+}
+
 case "lef: the bare cell built by the generator has the rails and stripes" {
     set path [file join $root build tests generator lef zu_on_template.lef]
     expect_equal [lef_pins [read_text $path]] $supply_pins
