@@ -25,19 +25,17 @@ proc expect_relative {name got want tolerance} {
 # LOAD VARIANTS
 
 case "energy: the default cell netlist holds MC1 and MC2 exactly as the CDL" {
+    set want {}
+    foreach cell {zu_pbuf zu_nbuf} {
+        foreach line [split [committed_text [file join $root cells $cell.cdl]] \n] {
+            if {[string match "MC*" $line]} {
+                lappend want X$line
+            }
+        }
+    }
+    expect_equal [llength $want] 4
     set lines [device_lines [zu::sizing::cell_netlist]]
-    expect_equal [lsearch -all -inline -regexp $lines {^XMC}] [list \
-        "XMC1 VSS Y_F VSS VSS sg13_lv_nmos m=1 w=1.00u l=500.00n ng=1" \
-        "XMC2 VSS Y_T VSS VSS sg13_lv_nmos m=1 w=1.00u l=500.00n ng=1" \
-        "XMC1 VDD Y_F VDD VDD sg13_lv_pmos m=1 w=1.00u l=500.00n ng=1" \
-        "XMC2 VDD Y_T VDD VDD sg13_lv_pmos m=1 w=1.00u l=500.00n ng=1"]
-}
-
-case "energy: the placeholder variant differs from the CDL netlist only in its first line" {
-    set default [split [zu::sizing::cell_netlist] \n]
-    set variant [split [zu::sizing::cell_netlist placeholder] \n]
-    expect_equal [lrange $variant 1 end] [lrange $default 1 end]
-    expect_equal [string match "*variant placeholder. Do not edit." [lindex $variant 0]] 1
+    expect_equal [lsearch -all -inline -regexp $lines {^XMC}] $want
 }
 
 case "energy: the swapped variant puts a pMOS on VDD in zu_pbuf and an nMOS on VSS in zu_nbuf" {
@@ -61,7 +59,7 @@ foreach variant [dict keys $zu::sizing::load_variants] {
 }
 
 case "energy: an unknown variant fails" {
-    expect_error "no load variant 'wide', expected one of none, planned, swapped, placeholder" { zu::sizing::cell_netlist wide }
+    expect_error "no load variant 'wide', expected one of none, planned, swapped" { zu::sizing::cell_netlist wide }
 }
 
 case "energy: a cell without MC2 fails" {

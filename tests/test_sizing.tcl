@@ -39,10 +39,6 @@ foreach fanout {1 2 4} {
     }
 }
 
-case "sizing: the committed load devices of the long chain are what the generator writes" {
-    expect_equal [committed long1_mos_load.inc] [zu::sizing::long_load_inc 1]
-}
-
 case "sizing: the committed planted asymmetry of the long chain is what the generator writes" {
     expect_equal [committed long1_skew.inc] [zu::sizing::long_skew_inc 1]
 }
@@ -92,61 +88,10 @@ case "sizing: a long chain with a fan-out of zero fails" {
 }
 
 case "sizing: a long chain with a garbled fan-out fails" {
-    expect_error "the long chain has a fan-out of 1 to 4, not 4x" { zu::sizing::long_load_inc 4x }
+    expect_error "the long chain has a fan-out of 1 to 4, not 4x" { zu::sizing::long_inc 4x }
 }
 
 # LOAD DEVICES AND PLANTED ASYMMETRY
-
-# Copies of both CDL files with one text replaced in the named cell's file.
-proc sizing_cdl_folder {name cell from to} {
-    global root sizing_files
-    set folder [file join $sizing_files $name]
-    file mkdir $folder
-    foreach other {zu_pbuf zu_nbuf} {
-        set text [committed $other.cdl [file join $root cells]]
-        if {$other eq $cell} {
-            set changed [string map [list $from $to] $text]
-            if {$changed eq $text} {
-                error "'$from' is not in $cell.cdl"
-            }
-            set text $changed
-        }
-        zu::sizing::write_file [file join $folder $other.cdl] $text
-    }
-    return $folder
-}
-
-case "sizing: every output rail of the long chain gets the load devices of its own cell" {
-    set text [zu::sizing::long_load_inc 4]
-    set outputs [expr {$zu::sizing::long_stages + 2 + ($zu::sizing::long_stages + 1) * 3}]
-    expect_equal [regexp -all -line {^X\S+_MC[12] } $text] [expr {2 * $outputs}]
-    expect_equal [regexp -line {^XS1_MC1 vss s1_f vss vss sg13_lv_nmos } $text] 1
-    expect_equal [regexp -line {^XS1_MC2 vss s1_t vss vss sg13_lv_nmos } $text] 1
-    expect_equal [regexp -line {^XSIDE16_3_MC2 vdd side16_3_t vdd vdd sg13_lv_pmos } $text] 1
-    expect_equal [regexp -line {^XEND_MC1 vss end_f vss vss sg13_lv_nmos } $text] 1
-}
-
-case "sizing: a load size changed in the CDL reaches every load device of that cell" {
-    set folder [sizing_cdl_folder larger zu_nbuf "MC2 VDD Y_T VDD VDD sg13_lv_pmos m=1 w=1.00u" "MC2 VDD Y_T VDD VDD sg13_lv_pmos m=1 w=2.50u"]
-    set text [zu::sizing::long_load_inc 1 $folder]
-    expect_equal [regexp -all -line {^X\S+_MC2 vdd \S+ vdd vdd sg13_lv_pmos m=1 w=2.50u } $text] 9
-    expect_equal [regexp -all -line {^X\S+_MC2 vss \S+ vss vss sg13_lv_nmos m=1 w=1.00u } $text] 9
-    expect_equal [regexp -all -line {^X\S+_MC1 \S+ \S+ \S+ \S+ \S+ m=1 w=1.00u } $text] 18
-}
-
-case "sizing: a CDL without a load device on Y_T fails" {
-    set folder [sizing_cdl_folder unloaded zu_pbuf "MC2 VSS Y_T VSS VSS" "MC2 VSS Y_T VPC VSS"]
-    expect_error "zu_pbuf has no load device on Y_T (gate on the rail, drain, source and bulk on one supply)" {
-        zu::sizing::long_load_inc 1 $folder
-    }
-}
-
-case "sizing: a CDL without a load device on Y_F fails" {
-    set folder [sizing_cdl_folder unloaded_false zu_nbuf "MC1 VDD Y_F VDD VDD" "MC1 VDD Y_F VDD VSS"]
-    expect_error "zu_nbuf has no load device on Y_F (gate on the rail, drain, source and bulk on one supply)" {
-        zu::sizing::long_load_inc 1 $folder
-    }
-}
 
 case "sizing: the planted capacitance sits on every true rail of the chain and on no false rail" {
     set text [zu::sizing::long_skew_inc 1]
@@ -157,53 +102,60 @@ case "sizing: the planted capacitance sits on every true rail of the chain and o
     expect_equal [regexp -line {^CKVS16 s16_t vpc } $text] 1
 }
 
+# An extracted netlist of both buffers with one load device on each rail
 set extracted_lines {
 * zu_pbuf, extracted by Magic
 .subckt zu_pbuf A_T A_F Y_T Y_F VDD VSS VPC VBP VBN
-X0 Y_T Y_T VPC VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.1406p ps=1.12u w=0.74u l=0.5u pre_layout=0
-X1 VSS Y_F VSS VPC sg13_lv_nmos w=1u l=0.5u pre_layout=0
+X0 Y_T Y_T VPC VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.1406p ps=1.12u w=0.3u l=0.3u pre_layout=0
+X1 VDD Y_F VDD VDD sg13_lv_pmos w=0.8u l=0.5u pre_layout=0
+X2 VDD Y_T VDD VDD sg13_lv_pmos w=0.8u l=0.5u pre_layout=0
 Cw49 Y_F Y_T 5.0031e-16
 .ends zu_pbuf
 * zu_nbuf, extracted by Magic
 .subckt zu_nbuf A_T A_F Y_T Y_F VDD VSS VPC VBP VBN
-X0 Y_F Y_F VPC VDD sg13_lv_pmos w=1.4u l=0.13u pre_layout=0
-X1 VDD A_T VDD VDD sg13_lv_pmos w=1u l=0.5u pre_layout=0
+X0 Y_F Y_F VPC VDD sg13_lv_pmos w=0.45u l=0.13u pre_layout=0
+X1 VSS Y_T VSS VSS sg13_lv_nmos w=0.8u l=0.5u pre_layout=0
+X2 VSS Y_F VSS VSS sg13_lv_nmos w=0.8u l=0.5u pre_layout=0
+X3 VDD A_T VDD VDD sg13_lv_pmos w=1u l=0.5u pre_layout=0
 .ends zu_nbuf
 }
 
-case "sizing: an extracted netlist without load devices passes the check" {
-    set path [sizing_file undrawn.spice $extracted_lines]
-    zu::sizing::check_undrawn $path
-    expect_equal [zu::sizing::drawn_loads $extracted_lines zu_pbuf] 0
+case "sizing: the unloaded netlist loses exactly the devices with their gate on a rail and the rest on one supply" {
+    set text [zu::sizing::unloaded $extracted_lines]
+    expect_equal [regexp -all -line {^X\d+ } $text] 3
+    expect_equal [regexp -all -line {^X\d+ (VDD|VSS) Y_[TF] } $text] 0
+    expect_equal [regexp -line {^X3 VDD A_T VDD VDD } $text] 1
+    expect_equal [regexp -line {^Cw49 Y_F Y_T } $text] 1
 }
 
-case "sizing: a load device drawn in the layout is found" {
-    set text [string map {"X1 VDD A_T VDD VDD" "X1 VDD Y_T VDD VDD"} $extracted_lines]
-    expect_equal [zu::sizing::drawn_loads $text zu_nbuf] 1
-    expect_equal [zu::sizing::drawn_loads $text zu_pbuf] 0
-    set path [sizing_file drawn.spice $text]
-    expect_error "zu_nbuf in $path already holds 1 load devices, so the deck must not add them again" {
-        zu::sizing::check_undrawn $path
+case "sizing: a buffer without a load device on a rail fails the unloaded netlist" {
+    expect_error "zu_pbuf has no load device on Y_T in the extracted netlist" {
+        zu::sizing::unloaded [string map {"X2 VDD Y_T VDD VDD" "X2 VDD Y_T VDD VPC"} $extracted_lines]
+    }
+    expect_error "zu_nbuf has no load device on Y_F in the extracted netlist" {
+        zu::sizing::unloaded [string map {"X2 VSS Y_F VSS VSS" "X2 VSS Y_F VPC VSS"} $extracted_lines]
     }
 }
 
-case "sizing: the check of drawn loads stops run.sh through its exit status" {
+case "sizing: an extracted netlist without one of the buffers fails the unloaded netlist" {
+    expect_error "zu_nbuf has no load device on Y_T in the extracted netlist" {
+        zu::sizing::unloaded [string range $extracted_lines 0 [string first "* zu_nbuf" $extracted_lines]-1]
+    }
+}
+
+case "sizing: the unloaded netlist step stops run.sh through its exit status" {
     set script [file join $root benches sizing sizing.tcl]
-    set drawn [sizing_file drawn_exit.spice [string map {"X1 VSS Y_F VSS VPC" "X1 VSS Y_F VSS VSS"} $extracted_lines]]
-    set undrawn [sizing_file undrawn_exit.spice $extracted_lines]
-    expect_equal [catch {exec [info nameofexecutable] $script undrawn $undrawn 2>@1} output] 0
-    expect_equal [catch {exec [info nameofexecutable] $script undrawn $drawn 2>@1} output] 1
-    expect_equal [lindex [split $output \n] 0] "zu_pbuf in $drawn already holds 1 load devices, so the deck must not add them again"
-}
-
-case "sizing: an extracted netlist without one of the buffers fails the check" {
-    set path [sizing_file pbuf_only.spice [string range $extracted_lines 0 [string first "* zu_nbuf" $extracted_lines]-1]]
-    expect_error "the extracted netlist has no subcircuit zu_nbuf" { zu::sizing::check_undrawn $path }
-}
-
-case "sizing: a missing extracted netlist fails the check" {
-    set path [file join $sizing_files absent.spice]
-    expect_error "no extracted netlist $path" { zu::sizing::check_undrawn $path }
+    set good [sizing_file loaded.spice $extracted_lines]
+    set bad [sizing_file unloadable.spice [string map {"X1 VDD Y_F VDD VDD" "X1 VDD Y_F VDD VPC"} $extracted_lines]]
+    set out [file join $sizing_files unloaded.spice]
+    expect_equal [catch {exec [info nameofexecutable] $script unloaded $good $out 2>@1} output] 0
+    expect_equal [regexp -all -line {^X\d+ } [read [set handle [open $out]]]] 3
+    close $handle
+    expect_equal [catch {exec [info nameofexecutable] $script unloaded $bad $out 2>@1} output] 1
+    expect_equal [lindex [split $output \n] 0] "zu_pbuf has no load device on Y_F in the extracted netlist"
+    set absent [file join $sizing_files absent.spice]
+    expect_equal [catch {exec [info nameofexecutable] $script unloaded $absent $out 2>@1} output] 1
+    expect_equal [lindex [split $output \n] 0] "no extracted netlist $absent"
 }
 
 case "sizing: a tree size changed in the CDL reaches all three stack devices of its branch" {

@@ -6,7 +6,6 @@ zu::sizing::write_file [file join $here chain.inc] [zu::sizing::chain_inc]
 foreach fanout {1 2 4} {
     zu::sizing::write_file [file join $here long$fanout.inc] [zu::sizing::long_inc $fanout]
 }
-zu::sizing::write_file [file join $here long1_mos_load.inc] [zu::sizing::long_load_inc 1]
 zu::sizing::write_file [file join $here long1_skew.inc] [zu::sizing::long_skew_inc 1]
 foreach kind {p n} {
     zu::sizing::write_file [file join $here stack_$kind.inc] [zu::sizing::stack_inc $kind]

@@ -29,9 +29,12 @@ for deck in "$@"; do
                 test -s "$root/build/extracted/$cell.spice" || { echo "$name: no build/extracted/$cell.spice, run make extract first"; exit 1; }
             done
             cat "$root/build/extracted/zu_pbuf.spice" "$root/build/extracted/zu_nbuf.spice" > "$dir/zuphase_cells.spice"
-            if grep -q '^\.include long[0-9]_mos_load\.inc$' "$here/$name.sp"; then
-                tclsh "$here/sizing.tcl" undrawn "$dir/zuphase_cells.spice" || { echo "$name: remove the line .include long*_mos_load.inc"; exit 1; }
-            fi
+            case $name in
+                x_*_noload_*)
+                    mv "$dir/zuphase_cells.spice" "$dir/loaded.spice"
+                    tclsh "$here/sizing.tcl" unloaded "$dir/loaded.spice" "$dir/zuphase_cells.spice" || { echo "$name: no netlist without the load devices"; exit 1; }
+                    ;;
+            esac
             ;;
         *)
             cp "$out/zuphase_cells.spice" "$dir/"

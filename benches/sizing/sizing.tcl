@@ -18,7 +18,6 @@ namespace eval zu::sizing {
         none        {zu_pbuf none zu_nbuf none}
         planned     {zu_pbuf {nmos 0.50 0.48} zu_nbuf {pmos 0.50 0.48}}
         swapped     {zu_pbuf {pmos 0.50 0.48} zu_nbuf {nmos 0.50 0.48}}
-        placeholder {zu_pbuf {nmos 1.00 0.50} zu_nbuf {pmos 1.00 0.50}}
     }
 }
 
@@ -410,54 +409,6 @@ proc zu::sizing::is_load_device {drain gate source bulk} {
     return [expr {$gate in {Y_T Y_F} && $drain in {VDD VSS} && $source eq $drain && $bulk eq $drain}]
 }
 
-# The load devices of a cell's CDL, each with its gate on an output rail and its other terminals on one supply.
-proc zu::sizing::load_devices {cell {cdl ""}} {
-    variable root
-    if {$cdl eq ""} {
-        set cdl [file join $root cells $cell.cdl]
-    }
-    lassign [zu::cdl::read $cdl $cell] ports devices
-    set loads {}
-    set rails {}
-    foreach device $devices {
-        lassign $device name drain gate source bulk
-        if {[is_load_device $drain $gate $source $bulk]} {
-            lappend loads $device
-            dict incr rails $gate
-        }
-    }
-    foreach rail {Y_T Y_F} {
-        if {![dict exists $rails $rail]} {
-            error "$cell has no load device on $rail (gate on the rail, drain, source and bulk on one supply)"
-        }
-    }
-    return $loads
-}
-
-# The CDL's load devices on every output rail of the long chain, for extracted cells whose layout lacks them.
-proc zu::sizing::long_load_inc {fanout {cdl_folder ""}} {
-    variable generator
-    variable root
-    if {$cdl_folder eq ""} {
-        set cdl_folder [file join $root cells]
-    }
-    set loads [dict create]
-    foreach cell {zu_pbuf zu_nbuf} {
-        dict set loads $cell [load_devices $cell [file join $cdl_folder $cell.cdl]]
-    }
-    set lines [list "* Written by $generator from cells/zu_pbuf.cdl and cells/zu_nbuf.cdl. Do not edit."]
-    lappend lines "* LOAD DEVICES OF THE CDL ON EVERY OUTPUT RAIL"
-    foreach {output cell} [long_outputs $fanout] {
-        set nets [dict create Y_T ${output}_t Y_F ${output}_f VDD vdd VSS vss]
-        foreach device [dict get $loads $cell] {
-            lassign $device name drain gate source bulk model parameters
-            lappend lines [device_line [string toupper $output]_$name [dict get $nets $drain] [dict get $nets $gate] \
-                [dict get $nets $source] [dict get $nets $bulk] $model $parameters]
-        }
-    }
-    return [join $lines \n]\n
-}
-
 # Load devices found in one subcircuit of an extracted netlist (X lines: drain, gate, source, bulk, model).
 proc zu::sizing::drawn_loads {text cell} {
     set inside 0
@@ -486,20 +437,35 @@ proc zu::sizing::drawn_loads {text cell} {
     return $count
 }
 
-# A deck that adds the load devices must not run on cells whose layout already holds them.
-proc zu::sizing::check_undrawn {path} {
-    if {![file readable $path]} {
-        error "no extracted netlist $path"
+# An extracted netlist without its load devices, for the energy of the gate before the load.
+# Each of the two buffers must lose at least one device on each rail.
+proc zu::sizing::unloaded {text} {
+    set lines {}
+    set cell ""
+    set removed [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -nocase -- [lindex $words 0] {
+            .subckt { set cell [lindex $words 1] }
+            .ends { set cell "" }
+            default {
+                if {$cell ne "" && [string match -nocase X* [lindex $words 0]] && [llength $words] >= 6
+                        && [is_load_device {*}[lrange $words 1 4]]} {
+                    dict incr removed "$cell [lindex $words 2]"
+                    continue
+                }
+            }
+        }
+        lappend lines $line
     }
-    set file [open $path]
-    set text [read $file]
-    close $file
     foreach cell {zu_pbuf zu_nbuf} {
-        set count [drawn_loads $text $cell]
-        if {$count} {
-            error "$cell in $path already holds $count load devices, so the deck must not add them again"
+        foreach rail {Y_T Y_F} {
+            if {![dict exists $removed "$cell $rail"]} {
+                error "$cell has no load device on $rail in the extracted netlist"
+            }
         }
     }
+    return [join $lines \n]
 }
 
 # PLANTED ASYMMETRY
@@ -799,13 +765,25 @@ proc zu::sizing::least_margin {margins} {
 }
 
 # COMMAND LINE
-# run.sh checks the cell netlist of a run folder before a deck adds the load devices to it.
+# run.sh writes the cell netlist of a deck named x_*_noload_* without the load devices.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2 || [lindex $argv 0] ne "undrawn"} {
-        puts stderr "usage: sizing.tcl undrawn NETLIST"
+    if {[llength $argv] != 3 || [lindex $argv 0] ne "unloaded"} {
+        puts stderr "usage: sizing.tcl unloaded NETLIST OUTPUT"
         exit 2
     }
-    if {[catch {zu::sizing::check_undrawn [lindex $argv 1]} message]} {
+    lassign $argv - input output
+    if {[catch {
+        if {![file readable $input]} {
+            error "no extracted netlist $input"
+        }
+        set file [open $input]
+        set text [read $file]
+        close $file
+        set text [zu::sizing::unloaded $text]
+        set file [open $output w]
+        puts -nonewline $file $text
+        close $file
+    } message]} {
         puts stderr $message
         exit 1
     }

@@ -1,11 +1,9 @@
 zuphase sizing long chain of extracted cells, fan-out one, device mismatch, typ_1p20V_25C at 200 MHz
-* The layouts do not hold the load devices of the CDL yet, so long1_mos_load.inc adds them to every rail.
 .param vdd=1.2 per=5n edge=50p c_ground=0.5f c_vpc=0
 .include bias.inc
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .include zuphase_cells.spice
 .include long1.inc
-.include long1_mos_load.inc
 .option num_threads=1
 .temp 25
 .tran 5p {22.25*per}

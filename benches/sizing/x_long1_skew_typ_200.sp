@@ -1,11 +1,9 @@
 zuphase sizing long chain of extracted cells, fan-out one, one-sided capacitance on every true rail, typ_1p20V_25C at 200 MHz
-* The layouts do not hold the load devices of the CDL yet, so long1_mos_load.inc adds them to every rail.
 .param vdd=1.2 per=5n edge=50p c_ground=0.5f c_vpc=0 c_skew_vpc=0 c_skew_ground=0
 .include bias.inc
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include zuphase_cells.spice
 .include long1.inc
-.include long1_mos_load.inc
 .include long1_skew.inc
 .option num_threads=1
 .temp 25
