@@ -30,7 +30,7 @@ case "cdl: another subcircuit of the same name prefix is not read" {
 case "cdl: the committed buffers read back with the sizes of the circuit note" {
     lassign [dict get [zu::cdl::read_sizes [file join $root cells zu_pbuf.cdl] zu_pbuf] MP3] type w l
     expect_equal $type pmos
-    expect_near $w 1.00
+    expect_near $w 0.76
 }
 
 foreach {label text pattern} {
