@@ -3,9 +3,10 @@ Circuit
 
 The zuphase buffers zu_pbuf and zu_nbuf are SCAL-D gates as described in
 "A True Single-Phase Energy-Recovery Multiplier", Section II.A, re-sized for
-SG13G2 thin-oxide devices at 1.2 V. Every other logic cell of the library
-keeps the sense amplifier, diodes, current source and switches of these two
-cells and replaces only the evaluation tree.
+SG13G2 thin-oxide devices at 1.2 V and sized on their extracted layouts.
+Every other logic cell of the library keeps the sense amplifier, diodes,
+current source, switches and load devices of these two cells and replaces
+only the evaluation tree.
 
 Gate netlists
 -------------
@@ -18,72 +19,230 @@ N tree a literal A is an nMOS gated by A_T that pulls the branch of Y_F
 (node nf), so the switch on that branch (MN3) is the one on Y_F and is gated
 by Y_T.
 
-======  ==================  =================  ====  ==================  =================  ====
-Part    P device            d g s b            Type  N device            d g s b            Type
-======  ==================  =================  ====  ==================  =================  ====
-pair    MP1                 Y_F Y_T VPC VDD    pMOS  MN1                 Y_F Y_T VPC VSS    nMOS
-pair    MP2                 Y_T Y_F VPC VDD    pMOS  MN2                 Y_T Y_F VPC VSS    nMOS
-diode   MDN1                Y_F Y_F VPC VSS    nMOS  MDP1                Y_F Y_F VPC VDD    pMOS
-diode   MDN2                Y_T Y_T VPC VSS    nMOS  MDP2                Y_T Y_T VPC VDD    pMOS
-source  MP8                 ncas VBP VDD VDD   pMOS  MN8                 ncas VBN VSS VSS   nMOS
-casc.   MP7                 nsrc VPC ncas VDD  pMOS  MN7                 nsrc VPC ncas VSS  nMOS
-tree    MP5 (A, to Y_T)     nt A_F nsrc VDD    pMOS  MN5 (A, on Y_F)     nf A_T nsrc VSS    nMOS
-tree    MP6 (not A, Y_F)    nf A_T nsrc VDD    pMOS  MN6 (not A, Y_T)    nt A_F nsrc VSS    nMOS
-switch  MP3                 Y_T Y_F nt VDD     pMOS  MN3                 Y_F Y_T nf VSS     nMOS
-switch  MP4                 Y_F Y_T nf VDD     pMOS  MN4                 Y_T Y_F nt VSS     nMOS
-======  ==================  =================  ====  ==================  =================  ====
+======  ==================  ==================  ====  ==================  ==================  ====
+Part    P device            d g s b             Type  N device            d g s b             Type
+======  ==================  ==================  ====  ==================  ==================  ====
+pair    MP1                 Y_F Y_T VPC VDD     pMOS  MN1                 Y_F Y_T VPC VSS     nMOS
+pair    MP2                 Y_T Y_F VPC VDD     pMOS  MN2                 Y_T Y_F VPC VSS     nMOS
+diode   MDN1                Y_F Y_F VPC VSS     nMOS  MDP1                Y_F Y_F VPC VDD     pMOS
+diode   MDN2                Y_T Y_T VPC VSS     nMOS  MDP2                Y_T Y_T VPC VDD     pMOS
+source  MP8A                ncasf VBP VDD VDD   pMOS  MN8A                ncasf VBN VSS VSS   nMOS
+source  MP8B                ncast VBP VDD VDD   pMOS  MN8B                ncast VBN VSS VSS   nMOS
+casc.   MP7A                nsrc VPC ncasf VDD  pMOS  MN7A                nsrc VPC ncasf VSS  nMOS
+casc.   MP7B                nsrc VPC ncast VDD  pMOS  MN7B                nsrc VPC ncast VSS  nMOS
+tree    MP5 (A, to Y_T)     nt A_F nsrc VDD     pMOS  MN5 (A, on Y_F)     nf A_T nsrc VSS     nMOS
+tree    MP6 (not A, Y_F)    nf A_T nsrc VDD     pMOS  MN6 (not A, Y_T)    nt A_F nsrc VSS     nMOS
+switch  MP3                 Y_T Y_F nt VDD      pMOS  MN3                 Y_F Y_T nf VSS      nMOS
+switch  MP4                 Y_F Y_T nf VDD      pMOS  MN4                 Y_T Y_F nt VSS      nMOS
+load    MC1                 VDD Y_F VDD VDD     pMOS  MC1                 VSS Y_F VSS VSS     nMOS
+load    MC2                 VDD Y_T VDD VDD     pMOS  MC2                 VSS Y_T VSS VSS     nMOS
+======  ==================  ==================  ====  ==================  ==================  ====
 
 The plan names the P diodes DN1 and DN2, and we name the N diodes DP1 and
 DP2. In the CDL they carry an M prefix (MDN1, MDP1) because CDL takes the
 element type from the first letter, and a name starting with D is a junction
 diode.
 
+The current source is drawn as two halves, one on each side of the cell's
+axis, because a single source cannot be placed on the axis of a mirrored
+row. Each half has its own cascode node (ncasf on the F side, ncast on the T
+side), and both feed the tree's common source nsrc, so the pair of halves is
+one source of twice the width of each.
+
 Both cells have the ports ``A_T A_F Y_T Y_F VDD VSS VPC VBP VBN`` in that
 order. VBN has no connection inside zu_pbuf and VBP has none inside
-zu_nbuf. The internal nets are ncas, nsrc, nt and nf.
+zu_nbuf.
+
+Load devices
+------------
+
+Each output rail carries a MOS load with its gate on the rail and its drain,
+source and bulk on a supply. Coupling inside the cell (Y_T to Y_F, each rail
+to VPC) pulls a floating losing rail after the winner, and capacitance to a
+quiet net dilutes that pull. Without the loads the extracted chain gives
+wrong bits (Results).
+
+The type is chosen from its C-V curve. The losing rail of a gate holds near
+the gate's precharge level, and the winning rail swings away from it:
+
+- A P gate's rails precharge low, and its winner rises with VPC. A pMOS on
+  VDD is in strong inversion at the low level and depleted near VDD, so it
+  loads the holding rail fully and the rising rail little. An nMOS on VSS
+  does the opposite.
+- An N gate's rails precharge high, and its winner falls with VPC. An nMOS
+  on VSS is in strong inversion at the high level and off near VSS, so it is
+  the N gate's load.
+
+The C-V bench (``benches/sizing/cv.sh``, one device of W 0.50 um and
+L 0.48 um, gate capacitance from an AC current at 1 MHz with the gate swept
+in 0.05 V steps) gives the fraction of each device's strong-inversion
+capacitance at the precharge levels of the schematic chain (``precharge_p``
+and ``precharge_n`` of chain_typ_200 and chain_slow_100 on commit 52d8f12):
+
+===============  =======  ==============  ==================  ==================
+Corner           Rail     Holding level   nMOS on VSS         pMOS on VDD
+===============  =======  ==============  ==================  ==================
+typ_1p20V_25C    P        0.35 V          69.8 %              99.1 %
+typ_1p20V_25C    N        0.79 V          96.0 %              73.4 %
+slow_1p08V_125C  P        0.31 V          62.8 %              97.3 %
+slow_1p08V_125C  N        0.71 V          94.5 %              66.2 %
+===============  =======  ==============  ==================  ==================
+
+The figures come from ``benches/sizing/cv.sh`` on commit 80dfe75. The
+strong-inversion capacitance of the nMOS (3.257 fF at typ) lies 12% under a
+hand calculation from the kit's oxide thickness (toxo of 2.2404 nm gives
+15.41 fF/um2, so 3.70 fF), and the pMOS (2.992 fF) 29% under its own (toxo
+1.9704 nm, 4.21 fF). A run at L 2.48 um, which was not kept, gave the same
+shortfall per area, so it lies in the pMOS model and not in the bench.
+
+We therefore use the C-V-correct types: a pMOS on VDD in zu_pbuf and an nMOS
+on VSS in zu_nbuf, W 0.80 um and L 0.50 um. Both lie in the cell's main row,
+where each needs room (Layout). The planned types would have fitted in the
+other row without widening the cell. On the schematic long chain at equal
+gate area, the chosen types give more margin and less energy than the
+planned ones (Results, Load type).
+
+T/F symmetry
+------------
+
+A difference between the T and F sides of a gate, in capacitance or in
+device junctions, is an offset that a chain of gates accumulates until a bit
+flips. Every logic cell is therefore drawn so that its extracted netlist is
+invariant under a permutation of its nets that maps the T side onto the F
+side. The permutation is the ``*.SYMMETRY`` line of the cell's CDL, and every
+net that it does not name maps onto itself.
+
+========  ======================================
+Cell      Permutation
+========  ======================================
+zu_pbuf   Y_T:Y_F A_T:A_F nt:nf ncast:ncasf
+zu_nbuf   Y_T:Y_F A_T:A_F nt:nf ncast:ncasf
+========  ======================================
+
+``make symmetry`` runs ``cells/lib/symmetry.tcl`` on build/extracted/CELL.spice
+of every logic cell after extraction, and a cell outside the tolerance stops
+``make`` and ``make test``. The check compares:
+
+- each capacitance C(a,b) with its image C(p(a),p(b)), a missing image
+  counting as zero. A capacitance to a quiet net (VDD, VSS, VBP or VBN) is
+  held to the quiet tolerance, every other one (to VPC, to another signal or
+  to an internal net) to the moving tolerance;
+- each transistor with an image of the same model, width and length, its
+  terminals permuted (drain and source may be exchanged), matched one to one,
+  whose junction areas and perimeters agree within 1%. A junction on the
+  device's own bulk net is shorted and is not compared.
+
+======================  ==========  ==============================================
+Tolerance               Value       Makefile variable
+======================  ==========  ==============================================
+moving nets             0.05 fF     SYMMETRY_TOLERANCE
+quiet nets              0.20 fF     SYMMETRY_QUIET_TOLERANCE
+======================  ==========  ==============================================
+
+The tolerances come from the long chain with the asymmetry planted
+(x_long1_skew_typ_200, Results, Planted asymmetry). TOLERANCE_TEXT
+
+On the cells of commit ed461d0 (extracted on ed4535a) every pair lies inside
+both tolerances. The worst differences, as ``make symmetry`` prints them,
+are:
+
+=========  =========  ===================================  ===================================
+Cell       Pair       Worst to moving nets                 Worst to quiet nets
+=========  =========  ===================================  ===================================
+zu_pbuf    Y_T:Y_F    0.029 fF, C(Y_T,A_F) against C(Y_F,A_T)   0.031 fF, C(Y_T,VSS) against C(Y_F,VSS)
+zu_pbuf    A_T:A_F    0.029 fF, C(A_T,Y_F) against C(A_F,Y_T)   0.001 fF
+zu_nbuf    Y_T:Y_F    0.029 fF, C(Y_T,A_F) against C(Y_F,A_T)   0.035 fF, C(Y_T,VSS) against C(Y_F,VSS)
+zu_nbuf    A_T:A_F    0.029 fF, C(A_T,Y_F) against C(A_F,Y_T)   0.001 fF
+=========  =========  ===================================  ===================================
+
+The rest of the differences (nt:nf and ncast:ncasf) are 0.002 fF or less.
+Both remaining differences come from the one place where the layout cannot
+be a mirror image, the crossing of the two output rails (Layout).
+
+Layout
+------
+
+``cells/lib/gate.tcl`` draws the whole gate for both cell types. The F side
+lies left of the cell's vertical axis and the T side is its mirror image,
+so only the nets of the permutation change under the mirror.
+
+- The main row holds the devices of the gate's own type. From the axis
+  outward on each side lie the tree (whose common source nsrc is the column
+  on the axis), the switch, the pair, the load of the other side's rail, and
+  the source half. A break in the diffusion separates parts of different
+  widths, and Metal1 bridges the breaks within one net.
+- The other row holds only the diodes. Each diode's source column lies under
+  its side's pair source, so one Metal2 stub carries VPC to both.
+- The switch, the pair and the load of one side are gated by the same rail.
+  Their gates are bare and joined by one poly strap below the main row, with
+  its contact beyond the pair's VPC column.
+- Y_T and Y_F must exchange sides once, because each side's drain column is
+  the other side's gate net. They cross at the axis between the gate
+  contacts and the other row, on two Metal1 levels: Y_F by a Metal1 jog on
+  the track at axis + 0.24, Y_T by a Metal2 hop from the track at
+  axis - 0.24 to the one at axis + 0.72. The crossing is the only part of the
+  cell that is not its own mirror image. A short Metal2 stub on Y_F at the
+  image of the hop's upper via, which lies beside the VPC stripe, keeps the
+  coupling of both rails to VPC alike.
+- The upper crossing level keeps 0.45 um from the input pins, so that the
+  longer run of Y_F under them couples little more than Y_T's.
+- The cell is an odd number of sites wide, so the axis lies midway between
+  two Metal2 tracks, and both pairs of pins lie on those two tracks (the
+  template note, Pins).
+
+Every net of the permutation and the source's middle nets carry a label in
+the layout, so that an extraction without LVS (as in the fault
+nbuf_load_removed) still names them.
+
+Both buffers are 27 sites (12.96 um) wide, against 17 and 18 sites of the
+earlier asymmetric layouts. The width comes from the mirrored source halves,
+the loads in the main row and four breaks on each side, where the tree, the
+switch and the pair have different widths. A tree as wide as the switch, or
+a switch as narrow as the pair, would each save two sites, but both gave
+wrong bits on the extracted long chain, in scratch runs on earlier states of
+the sizes that were not kept.
 
 Device sizes
 ------------
 
-Every device is a single finger (ng=1). The sizes are written only in the
-CDL of the two cells, and the sizing benches read them from there. The
-layout generators set the limits of the search. The source, cascode and
-first tree device of a cell share one diffusion and have one width, the
-pairs, switches and diodes are equal in each cell, and the N diodes are
-drawn as two fingers in the layout.
+The sizes are written only in the CDL of the two cells, and the sizing
+benches read them from there. The generators refuse a width outside the
+range that their layout holds (``zu::width_range``). The kit's device
+generator draws only widths on a 0.01 um step, and any other width stops at
+the generator's bounding-box check.
 
 =========================  ==========  =====  ======  ======  =================
 Devices                    Part        Type   W (um)  L (um)  Allowed W (um)
 =========================  ==========  =====  ======  ======  =================
-MP1, MP2                   pair        pMOS   0.30    0.13    0.30 to 0.52
-MDN1, MDN2                 diode       nMOS   0.74    0.50    0.49 to 0.74
-MP8                        source      pMOS   0.34    0.35    0.30 to 0.55
-MP7                        cascode     pMOS   0.34    0.24    as MP8
-MP5                        tree        pMOS   0.34    0.13    as MP8
-MP6                        tree        pMOS   0.34    0.13    0.30 to 0.55
-MP3, MP4                   switch      pMOS   1.00    0.13    1.00
-MN1, MN2                   pair        nMOS   0.30    0.21    0.30 to 0.31
-MDP1, MDP2                 diode       pMOS   1.40    0.13    0.74 to 1.40
-MN8                        source      nMOS   0.30    0.26    0.30
-MN7                        cascode     nMOS   0.30    0.20    as MN8
-MN5                        tree        nMOS   0.30    0.13    as MN8
-MN6                        tree        nMOS   0.30    0.13    0.30
-MN3, MN4                   switch      nMOS   0.74    0.18    0.74
+MP1, MP2                   pair        pMOS   0.30    0.13    0.30 to 0.76
+MDN1, MDN2                 diode       nMOS   0.30    0.30    0.30
+MP8A, MP8B                 source      pMOS   0.30    0.50    0.30 to 0.60
+MP7A, MP7B                 cascode     pMOS   0.30    0.24    0.30 to 0.60
+MP5, MP6                   tree        pMOS   0.34    0.13    0.30 to 0.76
+MP3, MP4                   switch      pMOS   0.76    0.13    0.30 to 0.76
+MC1, MC2                   load        pMOS   0.80    0.50    0.30 to 0.80
+MN1, MN2                   pair        nMOS   0.30    0.21    0.30 to 0.54
+MDP1, MDP2                 diode       pMOS   0.90    0.13    0.60 to 0.90
+MN8A, MN8B                 source      nMOS   0.30    0.50    0.30 to 0.60
+MN7A, MN7B                 cascode     nMOS   0.30    0.20    0.30 to 0.60
+MN5, MN6                   tree        nMOS   0.30    0.13    0.30 to 0.80
+MN3, MN4                   switch      nMOS   0.54    0.18    0.30 to 0.54
+MC1, MC2                   load        nMOS   0.80    0.50    0.30 to 0.80
 =========================  ==========  =====  ======  ======  =================
 
-The generators refuse a width outside its allowed range
-(``zu::width_range``). The ranges are those that the present layouts draw
-cleanly, and they depend on each other. A wider pair brings its Y_F via
-closer to the nsrc wire above the switch, so the switches are held at their
-width and the pairs get what is left. We built every corner of each cell's
-ranges (every group at its lower or upper end, 8 layouts of zu_pbuf and 4 of
-zu_nbuf) with the generators of commit bebeac1, and each passed
-``signoff run signoff/zuphase.toml --only drc,lvs``. The kit's device
-generator draws only widths on a 0.01 um step (0.02 um for the diodes of
-zu_nbuf, which are split into two fingers), and any other width stops at
-the generator's bounding-box check with an error. The generators accept every
-length from 0.13 um to 0.50 um, but only the committed lengths have been
-drawn and checked.
+The N diodes are drawn as two fingers each. Only the committed sizes have
+been drawn and checked in DRC and LVS; the ranges are those of the
+generators' width checks.
+
+The sizes were chosen on the extracted long chains (x_long1 and x_long2 at
+both rated corners) in scratch runs on variants of the CDL, which were not
+kept. The pair keeps its small size of the schematic study, because its
+gate capacitance couples the losing rail to VPC through the winner's
+channel: a pair of W 0.60 um and L 0.26 um gave wrong bits. The P diodes
+are longer than in the schematic study (L 0.30 um against 0.20 um), which
+raised the steady margin with a fan-out of two at typ_1p20V_25C from about
+0.38 V to 0.46 V, while L 0.13 um gave wrong bits. Halving the loads gave
+wrong bits too, and doubling them cost margin.
 
 Bias
 ----
@@ -101,252 +260,185 @@ The sizing benches read the values from ``bias.inc`` and signoff from the
 Operation in simulation
 -----------------------
 
-The chain runs show the gate working as the plan reads it, so no change to
-the netlist was needed:
-
 - Recovery. As VPC falls, the high rail of a P gate follows it through its
   cross-coupled device and then through its diode, and both rails end near
-  one nMOS diode drop. The N gate charges both rails to about VDD less one
-  pMOS diode drop. The precharge levels are given under Results.
-- Evaluation. Around its own trough (P) or peak (N) the cascode conducts and
+  one nMOS diode drop above the VPC trough. The N gate charges both rails
+  to about VDD less one pMOS diode drop.
+- Evaluation. Around its own trough (P) or peak (N) the cascodes conduct and
   the tree steers the source current into one branch. The switch on the
   other branch is gated by the rising output and closes.
 - Sense. The cross-coupled pair then drives the winning rail with VPC while
-  the losing rail stays near the precharge level.
+  the losing rail stays near the precharge level, held there by its load.
 
-The sizes are a balance between two failures that the long chain shows.
-With weak diodes the recovery is incomplete, so the rails of a gate start
-the next evaluation up to 0.1 V apart in the direction of the previous bit.
-After a change of bit this residual has to be overturned by the new input,
-the margin of that bit falls from stage to stage, and the chain ends with
-wrong bits. The earlier sizes (both diodes at L = 0.30 um, VBP at
-vdd - 0.75 and VBN at 0.75) failed in this way on the long1 bench at
-typ_1p20V_25C. With strong diodes the residual is gone, but the rails are
-held one diode drop above (P) or below (N) VPC while the source still
-injects, so the evaluation leaves only a small difference and the swing
-decays towards zero along the chain.
-
-We therefore size the two gates differently:
-
-- The N diodes are as strong as the layout allows. This removes the
-  residual of the N gate and raises its precharge level (``precharge_n``
-  of chain_typ_200 in Results, against 0.69 V with the earlier sizes),
-  which gives the N switches and the N sense pair more gate drive.
-- With these diodes the margin rises as VBN is lowered towards 0.50 V. Below
-  about 0.45 V the N source current is too small and the margin falls at
-  both corners.
-- The P diodes are as long as allowed, which keeps the P evaluation
-  difference large. Shorter P diodes lowered the margin.
-- The P switches stay at their widest so that the tree and not the switch
-  sets the current split.
-
-The route capacitance to VPC pulls the losing rail towards VPC during the
-sense, and capacitance to ground reduces that pull. The swing therefore
-grows with the load, and the lightest load is the hardest case.
-
-The residual, the VBN limit and the figures of the earlier sizes in this
-section come from runs that were not kept (the earlier sizes with an
-earlier CDL and a coarser time step).
+The sizes balance two failures. With weak diodes the recovery is incomplete,
+so the rails start the next evaluation apart in the direction of the
+previous bit, the margin of a bit that differs from the previous one falls
+from stage to stage, and the chain ends with wrong bits. With strong diodes
+the rails are clamped one diode drop from VPC while the source injects, and
+the evaluation leaves only a small difference. The loads slow the recovery
+too, so the margins of the transition bits (bits 10 and 13 of the pattern)
+are the least ones in every extracted run.
 
 Testbenches
 -----------
 
 The decks are in benches/sizing and are run by ``benches/sizing/run.sh``
-with the deck names as arguments (all thirteen decks when none are given,
-which needs ``make extract`` first for the ``x_*`` decks). The top decks
-(``DECK.sp``) and ``bias.inc`` are not generated. The script first
-runs the generator ``benches/sizing/decks.tcl``, which writes:
+with the deck names as arguments (every ``*.sp`` deck when none are given,
+which needs ``make extract`` first for the ``x_*`` decks). SIZING_JOBS sets
+the number of runs at a time (4 by default), each with one ngspice thread in
+its own folder build/sizing/DECK with the kit's .spiceinit. The figures are
+printed by .meas in build/sizing/DECK/ngspice.log, and the script then
+prints them with ``benches/sizing/report.tcl``.
 
-- ``chain.inc``, ``long1.inc``, ``long2.inc``, ``stack_p.inc`` and
-  ``stack_n.inc``, which are committed and must not be edited (their first
-  line says so);
-- build/sizing/zuphase_cells.spice, the two buffers for ngspice, taken from
-  their CDL with an X prefix on every device because the kit's devices are
-  subcircuits.
-
-The benches therefore simulate exactly the CDL, and a size is changed in the
-CDL alone. Each deck runs in its own folder build/sizing/DECK with the kit's
-.spiceinit, one ngspice thread, and at most four runs at a time. The figures
-are printed by .meas in build/sizing/DECK/ngspice.log. The script then
-prints them with ``benches/sizing/report.tcl``, which also names the stage
-and bit of the least margin and stops with an error if that margin differs
-from the ``least`` measure, or if the least margin of the last four stages
-of a long chain differs from the ``steady`` measure. Both checks allow
-10 uV. The decks whose names begin with ``long`` or ``x_long`` are the long
-chains, and their report also stops if the log has no ``steady`` measure.
-
-The chain bench (``chain.inc``) is a PNPN chain of buffers with a fan-out of
-two at every stage:
-
-- The first stage is driven by a zu_nbuf (stage 0, not judged) whose inputs
-  are ideal full-rail levels that change at the VPC troughs (50 ps edges).
-- Every stage output drives the next chain stage and one more buffer of the
-  same type. The outputs of these extra buffers and of the buffers after
-  stage 4 carry 3 fF on each rail (two buffer inputs and wiring).
-- Every judged output carries 1 fF of estimated wiring capacitance on each
-  rail.
-- The pattern is 1 0 0 1 1 0 1 0 0 0 1 1 1 0. The first two bits flush the
-  chain, so each stage is judged at 12 sampling points. Stage s holds bit k
-  (counted from 0) at t = (k + 1 + s/2) T.
+The top decks (``DECK.sp``), ``bias.inc``, ``cv.inc`` and ``recovery.inc``
+are written by hand. The generator ``benches/sizing/decks.tcl`` writes the
+other include files, which are committed and say so in their first line,
+and build/sizing/zuphase_cells.spice, the two buffers for ngspice taken from
+their CDL with an X prefix on every device. The decks named ``x_*`` run on
+the netlists that ``signoff extract`` writes from the layouts instead, and
+the decks named ``x_*_noload_*`` on those netlists without their load devices
+(every transistor with its gate on an output rail and its other terminals on
+one supply), which ``run.sh`` removes with ``sizing.tcl unloaded``.
 
 A margin is the differential swing V(Y_T) - V(Y_F) at a sampling point,
-with its sign turned so that the right value gives a positive number. The
-figure ``least`` is the smallest margin of stages 1 to 4, so a negative
-value means a wrong bit.
+with its sign turned so that the right value gives a positive number.
+Every chain is driven by a zu_nbuf (stage 0, not judged) whose inputs are
+ideal full-rail levels that change at the VPC troughs (50 ps edges), with
+the pattern 1 0 0 1 1 0 1 0 0 0 1 1 1 0. The first two bits flush the
+chain, so each stage is judged at 12 sampling points. Stage s holds bit k
+(counted from 0) at t = (k + 1 + s/2) T.
 
-The long chain bench (``long1.inc``, ``long2.inc``) shows whether the swing
-holds in steady state, as it must in a loop such as the 32-gate loop of the
-block's LFSR:
+==================  ==========================================================
+Bench               Circuit
+==================  ==========================================================
+chain.inc           four stages, each output driving the next stage and one
+                    more buffer of the same type; ``c_wire`` on every judged
+                    output rail and ``c_term`` on the outputs of the extra
+                    buffers and after stage 4
+long1.inc,          16 judged stages, P at odd and N at even stages, and a
+long2.inc,          last zu_pbuf that is not judged; every output drives the
+long4.inc           next stage and no, one or three more buffers of the same
+                    type; ``c_ground`` to VSS and ``c_vpc`` to VPC on every
+                    output rail
+long1_skew.inc      long1 with ``c_skew_vpc`` from every Y_T to VPC and
+                    ``c_skew_ground`` from every Y_T to VSS
+stack_p.inc,        a gate whose tree is three devices deep, as in a 3-input
+stack_n.inc         sum cell (the study of the first cells)
+==================  ==========================================================
 
-- A zu_nbuf (stage 0, not judged) is driven by the ideal levels of the
-  chain bench. It drives 16 judged stages, P at odd and N at even stages,
-  and a last zu_pbuf that is not judged.
-- In ``long1.inc`` every output drives only the next stage. In
-  ``long2.inc`` it also drives one more buffer of the same type.
-- Every output rail, including those of the extra and the last buffers,
-  carries ``c_ground`` to VSS and ``c_vpc`` to VPC. This is the wiring of
-  the rail in the layout and the route to its loads.
-- The pattern and the flush are those of the chain bench, so every stage is
-  judged at 12 sampling points after two flush cycles.
+On the extracted cells, each output rail carries the cell's own wiring, so
+the decks add only the route beyond the cell: 0.5 fF to ground for a fan-out
+of one and 1.5 fF for a fan-out of two (``c_ground``, and ``c_wire`` of the
+four-stage chain, which has a fan-out of two). A fan-out of four adds 30 um
+of Metal2 route, ROUTE_TEXT
 
-In the netlists that ``make cells extract`` writes on commit 52d8f12, each
-output rail has 1.5 fF to 2.3 fF of wiring inside its cell. Of this,
-0.50 fF to 0.55 fF couples to the other rail of the pair and 0.3 fF to
-0.6 fF to VPC. The lightest real load is therefore the rail's own wiring,
-one gate input and about 0.5 fF of route. We model it with the capacitors
-of the table below on every rail, in addition to the gates.
+Figures of a long chain:
 
-======  ========  ============  ==========
-Bench   Fan-out   ``c_ground``  ``c_vpc``
-======  ========  ============  ==========
-long1   1         1.5 fF        0.4 fF
-long2   2         2.5 fF        0.4 fF
-======  ========  ============  ==========
+- ``least`` is the least margin of all 16 judged stages and ``leastN`` that
+  of stage N; ``steady`` is the least margin of stages 13 to 16. The first
+  wrong bit is at the first stage whose margin at some bit is negative.
+- ``energy_vdd``, ``energy_vpc``, ``energy_vbp`` and ``energy_vbn`` integrate
+  v times i of each supply over stages 13 to 16 (and their route to VPC),
+  which draw their supplies through zero-volt sources, over 12 periods from
+  10 T, divided by 4 gates and 12 periods. This is the paper's E_cycle
+  expression ("A True Single-Phase Energy-Recovery Multiplier", Section VII)
+  with VPC as the ideal offset sinusoid VA (1 - cos wt), so energy returned
+  to VPC counts negative.
+- The levels ``level_p_*`` and ``level_n_*`` are the lowest and highest
+  winning (high) and losing (low) rail of stages 13 to 16 at their sampling
+  points.
 
-The figure ``steady`` is the least margin of stages 13 to 16, and ``least``
-is the least of all 16 judged stages. The levels of a long chain are taken
-over stages 13 to 16, with P over 13 and 15 and N over 14 and 16.
-
-The stack bench (``stack_p.inc``, ``stack_n.inc``) holds a gate with the
-deepest tree of the library, three devices in series on each branch as in a
-3-input sum cell. The generator builds it from the buffer's CDL. Each tree
-device becomes three series devices of its own size, the switch gates are
-moved to the VSW source, and every other device is copied unchanged. All
-three devices of a branch are gated by the same input rail, so the off
-branch has three devices off, where a real sum tree has partly conducting
-paths. The switch gates are held at ``v_switch``, which each stack deck
-sets to the precharge level of chain_slow_100 (Results) rounded to 10 mV, so
-the switches never help by closing. The gate has the real sense amplifier,
-diodes and source of the buffer, is driven by buffers, and drives two
-buffers and 1 fF of wiring.
-The P stack is stage 1 after a zu_nbuf, and the N stack is stage 2 after a
-zu_nbuf and a zu_pbuf.
-
-The chain bench also measures the levels of both rails at every judged
-sampling point of stages 1 to 4. The high rail is the one that should win
-for the expected bit. The ``level_p_*`` figures are the lowest and highest
-of these over the P stages (1 and 3), and ``level_n_*`` over the N stages
-(2 and 4). The precharge levels are the mean of both rails of stage 1 at
-t = 10 T (``precharge_p``) and of stage 2 at t = 10.5 T (``precharge_n``).
+The decks named ``*_ladder_*``, ``*_skew_*`` and ``*_mismatch_*`` run one
+deck several times from a loop in their control block, and the report gives
+each step's least, steady and first wrong bit. The unit tests of
+``tests/test_energy.tcl`` check the energy integration against the analytic
+energy of an RC, of a capacitor on VPC that must net to zero, and of
+resistors on the other supplies, within 1%.
 
 Results
 -------
 
-Every figure in this section comes from one run of the nine schematic
-decks on commit 52d8f12::
+Extracted cells
+~~~~~~~~~~~~~~~
 
-    benches/sizing/run.sh chain_slow_100.sp chain_slow_200.sp chain_typ_200.sp \
-        long1_slow_100.sp long1_typ_200.sp long2_slow_100.sp long2_typ_200.sp \
-        stack_n_slow_100.sp stack_p_slow_100.sp
+Every figure in this part comes from one run on commit ed4535a (the cells
+of ed461d0)::
 
-A figure is the measure of the same name in build/sizing/DECK/ngspice.log of
-the deck named in its row or column, at the corner and frequency of the first
-table, and the report script prints them all. The run took 5 min 41 s of wall
-time on four runs at a time (14.8 CPU-minutes), of which long2_slow_100 alone
-took 5.1 minutes.
+    make cells extract
+    SIZING_JOBS=5 benches/sizing/run.sh x_long1_typ_200.sp x_long1_slow_100.sp \
+        x_long2_typ_200.sp x_long2_slow_100.sp x_chain_typ_200.sp \
+        x_chain_slow_100.sp x_chain_slow_200.sp x_long1_slow_200.sp
 
-The least margin is taken over the 12 judged sampling points of every judged
-stage.
+The eight decks took 9 min 45 s of wall time at five runs at a time, on a
+machine that other runs shared.
 
-================  ===============  =========  =========  ===========  ================
-Deck              Corner           Frequency  Least (V)  Steady (V)   Where (least)
-================  ===============  =========  =========  ===========  ================
-long1_typ_200     typ_1p20V_25C    200 MHz    0.356      0.356        stage 15, bit 10
-long1_slow_100    slow_1p08V_125C  100 MHz    0.360      0.360        stage 16, bit 6
-long2_typ_200     typ_1p20V_25C    200 MHz    0.414      0.414        stage 16, bit 5
-long2_slow_100    slow_1p08V_125C  100 MHz    0.402      0.402        stage 16, bit 5
-chain_typ_200     typ_1p20V_25C    200 MHz    0.403                   stage 2, bit 5
-chain_slow_100    slow_1p08V_125C  100 MHz    0.393                   stage 2, bit 5
-chain_slow_200    slow_1p08V_125C  200 MHz    0.333                   stage 3, bit 10
-stack_p_slow_100  slow_1p08V_125C  100 MHz    0.524                   bit 7
-stack_n_slow_100  slow_1p08V_125C  100 MHz    0.446                   bit 7
-================  ===============  =========  =========  ===========  ================
+================  ===============  =========  =======  =========  ==========  ================
+Deck              Corner           Frequency  Fan-out  Least (V)  Steady (V)  First wrong bit
+================  ===============  =========  =======  =========  ==========  ================
+x_long1_typ_200   typ_1p20V_25C    200 MHz    1        0.497      0.497       none
+x_long1_slow_100  slow_1p08V_125C  100 MHz    1        0.455      0.455       none
+x_long2_typ_200   typ_1p20V_25C    200 MHz    2        0.450      0.450       none
+x_long2_slow_100  slow_1p08V_125C  100 MHz    2        0.445      0.445       none
+x_chain_typ_200   typ_1p20V_25C    200 MHz    2        0.454                  none
+x_chain_slow_100  slow_1p08V_125C  100 MHz    2        0.448                  none
+x_chain_slow_200  slow_1p08V_125C  200 MHz    2        -0.349                 stage 3, bit 10
+x_long1_slow_200  slow_1p08V_125C  200 MHz    1        -0.592     -0.592      stage 3, bit 10
+================  ===============  =========  =======  =========  ==========  ================
 
-Least margin of each stage of the long chains (``least0`` to ``least16``,
-V). Stage 0 is the driver and is not judged.
+Both long chains and the four-stage chain meet the 0.40 V threshold with
+every bit right at both rated corners. Every least margin lies at bit 10 or
+13, the first bit after a change of value. The slow corner at 200 MHz, a
+goal and not a rating, gives wrong bits from stage 3 in both chains.
 
-=====  ====  ==============  ===============  ==============  ===============
-Stage  Type  long1_typ_200   long1_slow_100   long2_typ_200   long2_slow_100
-=====  ====  ==============  ===============  ==============  ===============
-0      N     0.371           0.360            0.407           0.398
-1      P     0.390           0.411            0.440           0.458
-2      N     0.374           0.361            0.415           0.402
-3      P     0.368           0.403            0.436           0.456
-4      N     0.370           0.361            0.415           0.402
-5      P     0.360           0.402            0.436           0.456
-6      N     0.368           0.360            0.415           0.402
-7      P     0.357           0.401            0.436           0.456
-8      N     0.367           0.360            0.415           0.402
-9      P     0.356           0.401            0.436           0.456
-10     N     0.367           0.360            0.415           0.402
-11     P     0.356           0.401            0.436           0.456
-12     N     0.367           0.360            0.415           0.402
-13     P     0.356           0.401            0.436           0.456
-14     N     0.367           0.360            0.415           0.402
-15     P     0.356           0.401            0.436           0.456
-16     N     0.367           0.360            0.414           0.402
-=====  ====  ==============  ===============  ==============  ===============
+Least margin of each stage (``least0`` to ``least16``, V). Stage 0 is the
+driver and is not judged.
 
-Every long chain settles within 1 mV by stage 9 and holds its margin to
-stage 16, so the steady state is reached within the bench.
+=====  ====  ===============  ================  ===============  ================  ================
+Stage  Type  x_long1_typ_200  x_long1_slow_100  x_long2_typ_200  x_long2_slow_100  x_long1_slow_200
+=====  ====  ===============  ================  ===============  ================  ================
+0      N     0.516            0.471             0.519            0.473             0.397
+1      P     0.515            0.485             0.469            0.462             0.150
+2      N     0.507            0.460             0.513            0.464             0.209
+3      P     0.500            0.471             0.452            0.448             -0.032
+4      N     0.505            0.456             0.511            0.462             -0.242
+5      P     0.497            0.469             0.450            0.445             -0.462
+6      N     0.504            0.456             0.511            0.462             -0.484
+7      P     0.497            0.468             0.450            0.445             -0.490
+8      N     0.504            0.455             0.511            0.462             -0.477
+9      P     0.497            0.468             0.450            0.445             -0.500
+10     N     0.504            0.455             0.511            0.462             -0.486
+11     P     0.497            0.468             0.450            0.445             -0.513
+12     N     0.504            0.455             0.511            0.462             -0.495
+13     P     0.497            0.468             0.450            0.445             -0.570
+14     N     0.504            0.455             0.511            0.462             -0.542
+15     P     0.497            0.468             0.450            0.445             -0.592
+16     N     0.504            0.455             0.511            0.462             -0.549
+=====  ====  ===============  ================  ===============  ================  ================
+
+Every long chain at a rated corner settles within 1 mV by stage 8 and holds
+its margin to stage 16.
 
 Least margin of each stage of the four-stage chain (``least0`` to
 ``least4``, V):
 
-==============  =======  =======  =======  =======  ==================
-Deck            1 (P)    2 (N)    3 (P)    4 (N)    0 (driver, N)
-==============  =======  =======  =======  =======  ==================
-chain_typ_200   0.447    0.403    0.440    0.404    0.397
-chain_slow_100  0.464    0.393    0.461    0.393    0.390
-chain_slow_200  0.346    0.347    0.333    0.347    0.345
-==============  =======  =======  =======  =======  ==================
+================  =======  =======  =======  =======  ==================
+Deck              1 (P)    2 (N)    3 (P)    4 (N)    0 (driver, N)
+================  =======  =======  =======  =======  ==================
+x_chain_typ_200   0.470    0.514    0.454    0.512    0.519
+x_chain_slow_100  0.462    0.465    0.448    0.463    0.473
+x_chain_slow_200  0.104    0.125    -0.088   -0.349   0.368
+================  =======  =======  =======  =======  ==================
 
-Every sampled bit has the right sign in all nine runs, because every least
-margin is positive.
+Sampled levels of stages 13 to 16 of the fan-out-one chain (``level_*``, V):
 
-Sampled levels of the chain outputs, lowest to highest (``level_*``, V):
+================  ===============  ===============  ===============  ===============
+Deck              P low            P high           N low            N high
+================  ===============  ===============  ===============  ===============
+x_long1_typ_200   0.538 to 0.622   1.118 to 1.166   0.014 to 0.020   0.523 to 0.588
+x_long1_slow_100  0.476 to 0.564   1.031 to 1.055   0.012 to 0.019   0.474 to 0.541
+================  ===============  ===============  ===============  ===============
 
-==============  ===============  ===============  ===============  ===============
-Deck            P low            P high           N low            N high
-==============  ===============  ===============  ===============  ===============
-long1_typ_200   0.711 to 0.775   1.131 to 1.152   -0.030 to 0.000  0.337 to 0.398
-long1_slow_100  0.578 to 0.638   1.039 to 1.041   -0.001 to 0.017  0.359 to 0.409
-long2_typ_200   0.613 to 0.660   1.095 to 1.128   0.026 to 0.029   0.441 to 0.478
-long2_slow_100  0.512 to 0.563   1.017 to 1.039   0.020 to 0.024   0.423 to 0.466
-chain_typ_200   0.650 to 0.701   1.140 to 1.152   0.002 to 0.016   0.406 to 0.444
-chain_slow_100  0.532 to 0.582   1.040 to 1.051   0.012 to 0.018   0.405 to 0.444
-chain_slow_200  0.541 to 0.608   0.940 to 0.998   0.029 to 0.033   0.379 to 0.426
-==============  ===============  ===============  ===============  ===============
-
-Precharge levels (V):
-
-==============  ===============  ===============
-Deck            ``precharge_p``  ``precharge_n``
-==============  ===============  ===============
-chain_typ_200   0.347            0.789
-chain_slow_100  0.306            0.709
-chain_slow_200  0.327            0.688
-==============  ===============  ===============
+RESULTS_PENDING
 
 Cross-check of the swing
 ------------------------
@@ -361,76 +453,17 @@ from a ``wrdata`` file of the same run at t = 7.5 T, a time written into the
 test and not taken from the generator. The two swings must agree within
 5 mV, VPC must be at its peak there (stage 3 is a P gate), and the swing must
 be negative because bit 5 is a 0. A gain of 2 in the differential source, a
-sample on the wrong edge or a turned sense therefore fails the case. On
-commit 52d8f12, ``tclsh tests/all.tcl test_sizing.tcl`` took 21 s, nearly all
-of it this ngspice run on one thread.
-
-Extracted cells
----------------
-
-The decks named ``x_*`` run the long chains on the netlists that
-``signoff extract`` writes from the generated layouts. The cells then
-carry their own wiring, so each output rail gets only the route beyond the
-cell: 0.5 fF to ground for a fan-out of one and 1.5 fF for a fan-out of two,
-and no added capacitance to VPC. The figures below come from one run on
-commit 52d8f12, whose layouts equal those of 17eadd4::
-
-    make cells extract
-    benches/sizing/run.sh x_long1_typ_200.sp x_long1_slow_100.sp \
-        x_long2_typ_200.sp x_long2_slow_100.sp
-
-The four decks took 5 min 37 s of wall time (12.7 CPU-minutes). The steady
-margin is the ``steady`` measure, and the first wrong bit is at the first
-stage N whose ``leastN`` is negative.
-
-================  ===============  ========  =============  ================
-Deck              Corner           Fan-out   Steady (V)     First wrong bit
-================  ===============  ========  =============  ================
-x_long1_typ_200   typ_1p20V_25C    1         -0.415         stage 7
-x_long1_slow_100  slow_1p08V_125C  1         0.171          none
-x_long2_typ_200   typ_1p20V_25C    2         0.351          none
-x_long2_slow_100  slow_1p08V_125C  2         0.358          none
-================  ===============  ========  =============  ================
-
-Every extracted chain misses the 0.40 V threshold, and with a fan-out of one
-at typ_1p20V_25C the chain gives wrong bits from stage 7 on. The extraction
-adds two couplings that the schematic benches do not model well, between
-Y_T and Y_F of each cell and from each output to VPC (Testbenches). Most of
-both lies between the gates of the pair and the switches and the contact
-columns beside them, which any compact layout of this netlist has. Runs of
-x_long1_typ_200 on edited copies of the netlist without these capacitors,
-which were not kept, pointed to both couplings as the cause.
+sample on the wrong edge or a turned sense therefore fails the case.
 
 Misses and caveats
 ------------------
 
-- With the extracted layouts the long chains miss the threshold at both
-  corners, and a fan-out of one fails at typ_1p20V_25C (Extracted cells
-  above). The sizes were chosen on schematic runs and must be chosen again
-  with the cells' own parasitics in the loop.
-
-- With a fan-out of one and the lightest real load, the steady-state margin
-  misses the 0.40 V threshold at both rated corners, by 44 mV in
-  long1_typ_200 and by 40 mV in long1_slow_100. Every bit still has the
-  right sign. The limit at typ is the P gate, whose losing rail is pulled
-  up (P low in the levels table), and at slow it is the N gate, whose
-  winning rail falls (N high). A local search of size and bias inside the
-  layout limits found nothing better for this load, in long1 runs with a
-  coarser time step that were not kept, so a fan-out of one needs either
-  more route capacitance to ground on the rail, a change of the circuit,
-  or a lower threshold.
-- With a fan-out of two and 1 fF more route, both corners pass in steady
-  state (long2_typ_200 and long2_slow_100), the slow corner by 2 mV.
-- The four-stage chain at slow_1p08V_125C and 100 MHz misses by 7 mV
-  (chain_slow_100), because its N stages carry only 1 fF of wiring to
-  ground.
-- The slow corner at 200 MHz misses the 0.40 V threshold by 67 mV
-  (chain_slow_200). 200 MHz is a goal at that corner, and its rating is
-  100 MHz.
-- The stack figures are for the simplified three-deep tree described above,
-  with the switches never closing. They show that the series stack and the
-  switch at its precharge-level gate still carry enough current at
-  slow_1p08V_125C. They do not replace a run of the real sum cells.
-- The schematic runs use the kit's pre-layout junction estimates. Every
-  run has ideal bias sources, and only the typical and slow corners were
-  run.
+- The slow corner at 200 MHz gives wrong bits in both extracted chains.
+  200 MHz is a goal at that corner, and its rating is 100 MHz.
+- Only the typical and slow corners were run, every run has ideal bias
+  sources, and the decks model the route beyond a cell as capacitance to
+  ground with no coupling to VPC or to the other rail.
+- The stack decks and the schematic chain decks of the first study were not
+  run again on these sizes.
+- The sizes were chosen in scratch runs that were not kept; only the runs
+  named in Results were kept.

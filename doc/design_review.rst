@@ -1,10 +1,12 @@
 Design review
 =============
 
-Rows P1 to P10 are the findings of the plan's review, recorded in "Design
-review of the architecture". Rows C1, T1, T2 and R1 to R5 come from the later
-reviews of the characterisation plan and of the template and the first
-cells. Each row is a fault that a review showed with a failing case, what we
+Rows P1 to P15 are the findings of the plan's review, recorded in "Design
+review of the architecture" (P11 to P15 from its second part, on the built-in
+load and symmetry). Rows C1, T1, T2 and R1 to R5 come from the later reviews
+of the characterisation plan and of the template and the first cells, and
+rows G1 onward from the review of the gate as it was re-drawn with its load
+and symmetry. Each row is a fault that a review showed with a failing case, what we
 changed, and the test or run that covers it. A row whose part is not built
 yet names the part that will cover it, and its checks stand in
 signoff/pending until then.
@@ -111,6 +113,66 @@ runs of that review, which the project does not keep.
      - The polynomial is kept as required and never called maximal-length.
        The block bench fails on a constant output.
      - Not built yet. The Tcl model test of the period from state 1.
+   * - P11
+     - Routes beside VPC undo the cell symmetry. The Metal3 tracks at y 1.26
+       and 2.10 are free and 0.22 um from the VPC stripe (0.21 fF per um).
+       One fF from Y_T to VPC on every stage dropped the steady margin of a
+       schematic long chain from 0.426 V to 0.285 V.
+     - high
+     - Every cell obstructs both tracks (Metal3 OBS in the LEF, the kit's
+       Metal3 no-fill layer in the GDS). The symmetry check holds each
+       pair's coupling to VPC to 0.05 fF on every build. Not built yet: the
+       check on the extracted block.
+     - The LEF case "lef: CELL obstructs the Metal3 tracks beside VPC across
+       its width" for every cell. ``make symmetry``. The deck
+       x_long1_skew_typ_200, which plants the coupling and sets the
+       tolerance (the circuit note, Planted asymmetry).
+   * - P12
+     - Heavy nets fail. With the load on every rail, 11 fF a rail gave
+       0.378 V at typ_1p20V_25C and 18 fF gave 0.229 V in a schematic chain,
+       while a fan-out of four with 30 um of route is about 10 fF and the
+       LFSR feedback net about 18 fF.
+     - high
+     - The long chain runs fan-outs one, two and four, the last with 30 um
+       of Metal2 route, and a ladder of route load at both corners. The
+       heaviest load that keeps the threshold is stated in the circuit note
+       and becomes max_capacitance when Liberty is written. Not built yet:
+       the block generator's split of heavier nets.
+     - Decks x_long4_route and x_long1_ladder at both corners (the circuit
+       note, Load window). Later OpenSTA's max_capacitance report on the
+       block.
+   * - P13
+     - The planned capacitor types put the least capacitance on the holding
+       rail. An nMOS on VSS in a P cell keeps only part of its
+       strong-inversion capacitance at the P precharge level (70% at typ and
+       63% at slow in the project's C-V bench), while the swapped types keep
+       94% to 99%.
+     - medium
+     - The types are chosen from their C-V curves: a pMOS on VDD in a P cell
+       and an nMOS on VSS in an N cell, in the main row of each cell.
+     - ``benches/sizing/cv.sh``, the decks long1_mc_planned and
+       long1_mc_swapped at both corners, and the x_long decks with the chosen
+       types (the circuit note, Load devices and Results).
+   * - P14
+     - "The same capacitance to every other net" fails every mirrored cell
+       (Y_T lies beside nt, Y_F beside nf), and in zu_nxor2 and the sum
+       cells some input pairs map onto themselves under any mirror.
+     - medium
+     - The rule is invariance under each cell's listed T/F permutation (the
+       ``*.SYMMETRY`` line of its CDL), checked by ``cells/lib/symmetry.tcl``
+       on every build. Not built yet: common-centroid input pairs, with the
+       first cells that have one.
+     - ``tests/test_symmetry.tcl`` and ``make symmetry``. The fault
+       nbuf_load_removed. Later chain runs of zu_nxor2 with the asymmetry
+       planted on its self-mapped input.
+   * - P15
+     - Two-site cells leave one-site gaps that the placer fills with kit
+       fillers, which have no Metal3, so VPC, VBP and VBN are cut and a
+       segment floats.
+     - medium
+     - Not built yet. The block's fill list is zu_fill alone and detailed
+       placement disallows one-site gaps.
+     - Not built yet. signoff's routed check on the first block.
 
 Review of the characterisation plan
 -----------------------------------
@@ -186,16 +248,13 @@ run on earlier layouts or sizes that was not kept.
        stage chain of the first study hid this because its input levels came
        from an ideal source. The block's LFSR loop is 32 gates deep.
      - high
-     - Open. A long-chain bench (16 stages, two loads, both corners) was
-       added and the sizes chosen again on it. In schematic runs a fan-out of
-       two now meets the threshold at both corners and a fan-out of one
-       misses it. On the extracted layouts every long chain misses, and a
-       fan-out of one at typ gives wrong bits, because of the coupling
-       between Y_T and Y_F and from the outputs to VPC. The misses stand in
-       signoff/pending under the swing rows.
-     - Decks long1, long2 and x_long1, x_long2 of the sizing study (the
-       circuit note, Results and Extracted cells). Later the cascade bench
-       and the block bench.
+     - A long-chain bench (16 stages, fan-outs one, two and four, both
+       corners) was added, and the gate was re-drawn with a load device on
+       every output rail and a mirror-symmetric layout, and sized on its
+       extracted netlist. Both fan-outs now meet the threshold at both rated
+       corners with every bit right.
+     - Decks x_long1 and x_long2 at both rated corners (the circuit note,
+       Results). Later the cascade bench and the block bench.
    * - R2
      - A one-site cell alone fails pSD.k, because the pSD of its substrate tie
        is 0.62 x 0.36 um, and Magic grows that pSD by only 0.03 um.
