@@ -44,11 +44,11 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 
 | Path | Holds |
 |---|---|
-| cells/lib/ | generator library: the kit's rules by name, the row template and its check, device placement, wiring, labels, the shared cell steps and the pSD band step |
+| cells/lib/ | generator library: the kit's rules by name, the row template and its check, device placement, wiring, labels, the shared cell steps, the SCAL-D gate step (gate.tcl), the pSD band step and the symmetry check |
 | cells/CELL.tcl | generator of one cell |
 | cells/CELL.cdl | schematic of one cell, written apart from the layout |
 | lef/ | committed abstracts, written by Magic from the built layout (`make lef-update`) |
-| benches/sizing/ | schematic sizing study of the buffers (`benches/sizing/run.sh`) |
+| benches/sizing/ | sizing study of the buffers on their CDL and on their extracted netlists (`benches/sizing/run.sh`), and the C-V bench of the load devices (`benches/sizing/cv.sh`) |
 | doc/ | circuit, row template, characterisation and design review notes |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests (`tclsh tests/all.tcl`, or `tclsh tests/all.tcl test_lef.tcl` for one file), their cases and fault patches |
