@@ -11,7 +11,7 @@ zuphase sizing long chain of extracted cells, fan-out one, ladder of route load 
 * LADDER
 * Every step reloads the circuit with its own c_ground, and each step's measures follow its step line in the log.
 .control
-foreach load 2f 4f 6f 8f 10f 12f 14f 18f
+foreach load 6f 10f 14f 18f
   alterparam c_ground = $load
   reset
   echo "step c_ground=$load"
