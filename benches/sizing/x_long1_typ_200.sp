@@ -4,6 +4,7 @@ zuphase sizing long chain of extracted cells, fan-out one, typ_1p20V_25C at 200 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include zuphase_cells.spice
 .include long1.inc
+.include recovery.inc
 .option num_threads=1
 .temp 25
 .tran 5p {22.25*per}
