@@ -140,7 +140,13 @@ quiet nets              0.20 fF     SYMMETRY_QUIET_TOLERANCE
 ======================  ==========  ==============================================
 
 The tolerances come from the long chain with the asymmetry planted
-(x_long1_skew_typ_200, Results, Planted asymmetry). TOLERANCE_TEXT
+(x_long1_skew_typ_200, Results, Planted asymmetry). We allow a difference
+to cost about 10 mV of the steady margin, a quarter of the least spare
+margin above the threshold at a rated corner (45 mV in x_long2_slow_100). A
+one-sided 0.05 fF to VPC on every stage cost 10.3 mV. To VSS, 10 mV is
+about 0.7 fF, and we hold quiet nets to 0.20 fF (2.2 mV) because the present
+cells meet it with room to spare and a tighter bound catches a layout
+change sooner.
 
 On the cells of commit ed461d0 (extracted on ed4535a) every pair lies inside
 both tolerances. The worst differences, as ``make symmetry`` prints them,
@@ -330,7 +336,14 @@ On the extracted cells, each output rail carries the cell's own wiring, so
 the decks add only the route beyond the cell: 0.5 fF to ground for a fan-out
 of one and 1.5 fF for a fan-out of two (``c_ground``, and ``c_wire`` of the
 four-stage chain, which has a fan-out of two). A fan-out of four adds 30 um
-of Metal2 route, ROUTE_TEXT
+of Metal2 route at 0.462 fF per um, 13.9 fF a rail. The figure comes from
+Magic's extraction with the kit's tech of a minimum-width Metal2 wire
+between two neighbours at minimum pitch (0.41 um), counted as ground:
+0.007 fF per um to the substrate and 0.228 fF per um to each neighbour, with
+the wire drawn 100 um and 200 um long to remove its ends. The wire alone has
+0.073 fF per um, at the 0.48 um track pitch 0.336 fF per um, and Metal3 at
+minimum pitch 0.448 fF per um. These layouts were drawn for the measurement
+and were not kept.
 
 Figures of a long chain:
 

@@ -39,6 +39,18 @@ foreach fanout {1 2 4} {
     }
 }
 
+case "sizing: the committed rail-to-rail load of the long chain is what the generator writes" {
+    expect_equal [committed long1_pair.inc] [zu::sizing::long_pair_inc 1]
+}
+
+case "sizing: the rail-to-rail capacitance joins the two rails of every output and nothing else" {
+    set text [zu::sizing::long_pair_inc 1]
+    set outputs [expr {$zu::sizing::long_stages + 2}]
+    expect_equal [regexp -all -line {^CP(\S+) (\S+)_t \2_f \{c_pair\}$} $text] $outputs
+    expect_equal [regexp -all -line {^C} $text] $outputs
+    expect_equal [regexp -line {^CPS16 s16_t s16_f } $text] 1
+}
+
 case "sizing: the committed planted asymmetry of the long chain is what the generator writes" {
     expect_equal [committed long1_skew.inc] [zu::sizing::long_skew_inc 1]
 }

@@ -7,6 +7,7 @@ foreach fanout {1 2 4} {
     zu::sizing::write_file [file join $here long$fanout.inc] [zu::sizing::long_inc $fanout]
 }
 zu::sizing::write_file [file join $here long1_skew.inc] [zu::sizing::long_skew_inc 1]
+zu::sizing::write_file [file join $here long1_pair.inc] [zu::sizing::long_pair_inc 1]
 foreach kind {p n} {
     zu::sizing::write_file [file join $here stack_$kind.inc] [zu::sizing::stack_inc $kind]
 }

@@ -6,9 +6,9 @@ proc zu::sizing::long_chain {deck} {
     return [regexp {^(x_)?long} $deck]
 }
 
-# Decks named x_longN_ladder, _skew or _mismatch run once for each step of a loop in their control block.
+# Decks named x_longN_ladder, _skew, _mismatch or _pair run once for each step of a loop in their control block.
 proc zu::sizing::sweep {deck} {
-    return [regexp {^x_long\d_(ladder|skew|mismatch)_} $deck]
+    return [regexp {^x_long\d_(ladder|skew|mismatch|pair)_} $deck]
 }
 
 # The first stage with a wrong bit and its earliest wrong bit, or nothing.

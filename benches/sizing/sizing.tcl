@@ -481,6 +481,17 @@ proc zu::sizing::long_skew_inc {fanout} {
     return [join $lines \n]\n
 }
 
+# Capacitance between the two rails of every output of the chain, as of a
+# route that runs a pair on neighbouring tracks.
+proc zu::sizing::long_pair_inc {fanout} {
+    variable generator
+    set lines [list "* Written by $generator. Do not edit." "* CAPACITANCE BETWEEN THE RAILS OF EVERY OUTPUT"]
+    foreach output [dict keys [long_outputs $fanout]] {
+        lappend lines "CP[string toupper $output] ${output}_t ${output}_f {c_pair}"
+    }
+    return [join $lines \n]\n
+}
+
 # STACK DECK
 
 # The buffer of one type with each tree device replaced by a series stack and the switch gates on VSW.
