@@ -451,7 +451,169 @@ x_long1_typ_200   0.538 to 0.622   1.118 to 1.166   0.014 to 0.020   0.523 to 0.
 x_long1_slow_100  0.476 to 0.564   1.031 to 1.055   0.012 to 0.019   0.474 to 0.541
 ================  ===============  ===============  ===============  ===============
 
-RESULTS_PENDING
+Load window
+~~~~~~~~~~~
+
+The fan-out-four decks (commit 2a3484b) and the ladders of route load
+(``c_ground`` on every rail of the fan-out-one chain; typ_1p20V_25C on
+2a3484b, slow_1p08V_125C on b956d2e) were run as::
+
+    SIZING_JOBS=4 benches/sizing/run.sh x_long4_route_typ_200.sp \
+        x_long4_route_slow_100.sp x_long1_ladder_typ_200.sp x_long1_ladder_slow_100.sp
+
+Steady margin of the ladders in V, with every bit right unless a first wrong
+bit is named:
+
+=========  ================  ================
+c_ground   x_long1_ladder    x_long1_ladder
+           _typ_200          _slow_100
+=========  ================  ================
+0.5 fF     0.497             0.455
+2 fF       0.490
+4 fF       0.450
+6 fF       0.396             0.411
+8 fF       0.339
+10 fF      0.285             0.307
+12 fF      0.233
+14 fF      0.172             0.205
+18 fF      wrong from        wrong from
+           stage 4, bit 10   stage 6, bit 10
+=========  ================  ================
+
+The row of 0.5 fF is x_long1 (Extracted cells). The slow ladder starts at
+6 fF, because the lighter loads pass at the rated corners. With a fan-out of
+four and 30 um of Metal2 route (13.9 fF a rail), both corners give wrong
+bits: from stage 5 at typ_1p20V_25C (least -0.631 V) and from stage 9 at
+slow_1p08V_125C (least -0.574 V). The four decks took 41 min of wall time
+on a machine loaded with other runs.
+
+The window of the buffers is therefore narrow. Beyond its own wiring and
+loads, a rail holds 0.40 V at both rated corners with up to 4 fF of route
+capacitance to quiet nets at a fan-out of one. At typ_1p20V_25C the limit
+lies near 5.8 fF (between the steps of 4 and 6 fF), and at
+slow_1p08V_125C above 6 fF. This is the figure that max_capacitance will
+carry. 4 fF is about 9 um of Metal2 between quiet neighbours at minimum
+pitch, or 55 um of lone Metal2. PAIR_TEXT
+
+Planted asymmetry
+~~~~~~~~~~~~~~~~~
+
+x_long1_skew_typ_200 (commit faaa9d2) adds one-sided capacitance from every
+Y_T of the fan-out-one chain to VPC, then to VSS::
+
+    SIZING_JOBS=3 benches/sizing/run.sh x_long1_mismatch_typ_200.sp \
+        x_long1_skew_typ_200.sp x_long1_noload_typ_200.sp
+
+==================  ==============  ===============
+Planted             Steady (V)      Cost (mV)
+==================  ==============  ===============
+nothing             0.4968
+0.05 fF to VPC      0.4865          10.3
+0.1 fF to VPC       0.4757          21.1
+0.2 fF to VPC       0.4519          44.8
+0.5 fF to VPC       0.3485          148.3
+0.2 fF to VSS       0.4945          2.2
+0.5 fF to VSS       0.4899          6.8
+1 fF to VSS         0.4812          15.6
+==================  ==============  ===============
+
+Every step kept every bit right. One-sided coupling to VPC costs 206 to
+224 mV per fF up to 0.2 fF and more beyond, and to VSS 11 to 16 mV per fF.
+The design review of the plan found about 140 mV per fF to VPC on a
+schematic chain. The tolerances of the symmetry check follow from this table
+(T/F symmetry).
+
+Mismatch
+~~~~~~~~
+
+x_long1_mismatch_typ_200 (commit faaa9d2, same run) uses the kit's
+``mos_tt_mismatch`` library, which draws the threshold, mobility, width and
+length of every device with agauss, and runs the fan-out-one chain once for
+each seed from 1 to 10 (``setseed N``, then ``reset``, which draws every
+device again).
+
+=====  =========  ===============  ==========
+Seed   Least (V)  Where (least)    Steady (V)
+=====  =========  ===============  ==========
+1      0.414      stage 5, bit 13  0.462
+2      0.436      stage 13, bit 13 0.436
+3      0.432      stage 3, bit 13  0.450
+4      0.392      stage 1, bit 13  0.439
+5      0.473      stage 13, bit 10 0.473
+6      0.368      stage 7, bit 13  0.447
+7      0.456      stage 14, bit 10 0.456
+8      0.246      stage 11, bit 10 0.439
+9      0.346      stage 5, bit 13  0.414
+10     0.433      stage 7, bit 10  0.473
+=====  =========  ===============  ==========
+
+Every bit of every sample is right, and every steady margin is above
+0.40 V. Because each stage draws its own offsets, the least over all 16
+stages is the figure to read: it falls under 0.40 V in four samples of ten,
+to 0.246 V at the worst. This is a figure and not a gate.
+
+Energy
+~~~~~~
+
+The energy per gate and cycle of the fan-out-one chain at typ_1p20V_25C,
+with and without the load devices (x_long1_typ_200 on 0cc49ce, which also
+measures the swing and recovery of stages 13 and 14, and
+x_long1_noload_typ_200 on faaa9d2):
+
+==========================  =========  =========  =========
+Deck                        VDD (fJ)   VPC (fJ)   Total (fJ)
+==========================  =========  =========  =========
+x_long1_noload_typ_200      4.953      5.214      10.166
+x_long1_typ_200             5.843      6.623      12.466
+difference                  0.890      1.409      2.300
+==========================  =========  =========  =========
+
+VBP and VBN carry less than 0.001 fJ. Without its loads the chain gives
+wrong bits from stage 5 (least -0.357 V), so the two decks do not switch
+alike, and the figure without the load is for comparison only.
+
+The load's own loss shows in VPC. The winning rail charges the load from
+VPC as it swings, and returns that charge through its diode, which drops
+the recovery voltage. So the added VPC energy per gate is about the load's
+charge over the swing times that drop. From x_long1_typ_200 the P winner
+swings from 0.462 V (``recovery_p_low``) to 1.168 V
+(``recovery_p_high``) with a mean drop of 0.556 V (``recovery_p_drop``), and
+the N winner from 0.695 V to 0.012 V with 0.586 V. The charge of one load
+device (W 0.80, L 0.50) is 0.8 times the integral of the C-V curve of the
+W 1.00, L 0.50 device of ``cv_w100_typ`` (``benches/sizing/cv.sh``) over that
+swing, by the trapezoid rule on its 0.05 V steps: 2.257 fC for the pMOS on
+VDD and 2.279 fC for the nMOS on VSS. The loss is then
+2.257 fC x 0.556 V = 1.255 fJ for a P gate and 2.279 fC x 0.586 V =
+1.335 fJ for an N gate, 1.295 fJ per gate on average, against 1.409 fJ
+measured from VPC (ratio 0.92). A factor of 2 or a sign error would show
+plainly. The added VDD energy (0.890 fJ) is not in this calculation. The
+loaded rails resolve more slowly, so the source injects for longer before
+the switches close.
+
+Load type
+~~~~~~~~~
+
+The schematic long chain (long1, c_ground 1.5 fF and c_vpc 0.4 fF a rail)
+was run with the load devices of both options at equal gate area (W 0.50,
+L 0.48), and without them, on commit 0cc49ce::
+
+    SIZING_JOBS=4 benches/sizing/run.sh long1_mc_none_typ_200.sp \
+        long1_mc_planned_typ_200.sp long1_mc_swapped_typ_200.sp
+    SIZING_JOBS=3 benches/sizing/run.sh long1_mc_none_slow_100.sp \
+        long1_mc_planned_slow_100.sp long1_mc_swapped_slow_100.sp
+
+==============================  =================  ==================  ===========  ============
+Loads                           typ 200 MHz (V)    slow 100 MHz (V)    Energy typ   Energy slow
+==============================  =================  ==================  ===========  ============
+none                            wrong from         wrong from          10.103 fJ    10.288 fJ
+                                stage 7, bit 10    stage 7, bit 10
+planned (nMOS in P, pMOS in N)  0.480              0.440               12.596 fJ    12.905 fJ
+chosen (pMOS in P, nMOS in N)   0.488              0.450               12.373 fJ    12.788 fJ
+==============================  =================  ==================  ===========  ============
+
+The margins are the steady ones and equal the least. At equal area the
+chosen types give 8 mV more margin at typ_1p20V_25C and 10 mV at
+slow_1p08V_125C, for less energy.
 
 Cross-check of the swing
 ------------------------

@@ -296,3 +296,99 @@ the nMOS band against NWell and pSD (NW.d, pSD.j), the pMOS band (NW.c,
 pSD.i), contact spacing across an abutment, the transition of the sinusoid
 at the Liberty thresholds, and that tables of setup and hold against the VPC
 transition follow from a fixed cutoff phase.
+
+Review of the re-drawn gate
+---------------------------
+
+The gate with its load devices, its mirrored layout, the pin rule and the
+symmetry check was given, as changes to the plan, with the requirements and
+the plan to one reviewer who had no part in it. The reviewer built the
+buffers from the netlist and sizes in ngspice with lumped parasitics (an
+8-stage chain on a random pattern), extracted wires with the kit's Magic
+rules, and placed a row with OpenROAD and the platform's track script. Those
+runs are the reviewer's and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Routing the two rails of a pair on neighbouring tracks, as the pin
+       rule intends, couples them by 0.16 to 0.22 fF per um. In the
+       reviewer's chain 0.5 fF between the rails left 0.335 V at typ and
+       1 fF gave wrong bits, and the shortest route between the pins of two
+       abutted 27-site cells is about 13 um.
+     - high
+     - Open. Equal length and equal neighbours for both rails stay
+       necessary (the routed probe of the plan), but a pair must not run on
+       adjacent tracks for more than a few um: a quiet track between them,
+       or the two rails on tracks one apart. The block's routing rules carry
+       this, and the pin rule will be revised with the first routed block.
+     - The deck x_long1_pair_typ_200, a ladder of capacitance between the
+       rails of every output (the circuit note, Load window). Later the
+       routed block.
+   * - G2
+     - The built-in load uses most of the load window at typ_1p20V_25C.
+       With it, a fan-out of two and 2.3 fF of route left 0.377 V in the
+       reviewer's chain, and a fan-out of four with 30 um of route gives
+       wrong bits.
+     - high
+     - Open. The window is stated in the circuit note (up to 4 fF of route
+       a rail at a fan-out of one), and it becomes max_capacitance. Drives
+       with a smaller load for routed nets, chosen by the block generator
+       from the route, are new cells for a later issue.
+     - Decks x_long1_ladder and x_long4_route at both corners, and
+       x_long4_typ_200 (the circuit note, Load window).
+   * - G3
+     - The symmetry check can pass a harmful asymmetry and fail a harmless
+       one. A same-phase coupling between the rails of two different pairs
+       (1.66 fF from A_F to B_T a stage) took the reviewer's chain to
+       0.184 V, and no per-cell check sees it. 0.3 fF from ncast to VPC
+       costs nothing, because the source halves feed nsrc in parallel, yet
+       it fails the 0.05 fF rule.
+     - medium
+     - The cell check stays strict on ncast and ncasf, which costs at most
+       a false alarm. Open: the check on the extracted block must compare
+       each pair's coupling to every moving neighbour, same phase included.
+     - ``tests/test_symmetry.tcl``. Later the symmetry check on the
+       extracted block.
+   * - G4
+     - zu_nxor2 cannot keep the buffers' pin rule and stay invariant under
+       any T/F permutation. XOR is negated by negating one input, so one
+       input pair maps onto itself, and bars on opposite sides of the axis
+       break C(A_T,nf) against its image C(A_T,nt).
+     - medium
+     - Open. The pin rule needs a form for a pair that maps onto itself
+       (both rails straddling the axis, its devices common-centroid). It is
+       made with zu_nxor2.
+     - Not built yet. The symmetry check on zu_nxor2, with a planted
+       one-sided input bar that must fail.
+   * - G5
+     - The platform's track script puts Metal2 at a 0.42 um pitch, so the
+       cell's axis is midway between two Metal2 tracks in no placement. In
+       the reviewer's run the pins at axis +- 0.24 were off the tracks by
+       0.06 to 0.18 um. The reviewer also found each output rail reachable
+       on one inner track only, because the crossing's Metal2 blocks the
+       outer one.
+     - medium
+     - The block's track script must use the kit's 0.48 um Metal2 pitch
+       (as row R5 already requires). Open: a second track for each output
+       rail. The LEF test counts Metal1 cover only and does not see Metal2
+       of the cell that blocks a track, so it passes this case.
+     - The LEF case "pins: CELL has each pair of rails on neighbouring Metal2
+       tracks". Later a pin-access report of the routed block.
+
+The reviewer also checked these and found them sound: the load type (the
+chosen types gave 0.494 V and 0.460 V against 0.432 V and 0.424 V for the
+planned types at the same size), the headroom of the split source (the P
+cascode node at 0.95 V, injection ending before the sense pair turns on),
+operation at 20 to 100 MHz, start-up with ramped supplies, the pair offset
+of five sigma of the kit's mismatch, the device check on shared diffusion,
+and that zu_pmaj3 and the sum cells have a mirror permutation. Its width
+figure: zu_pbuf and zu_nbuf together are 25.92 um against 13.92 um of
+sg13g2_dfrbp_1.
