@@ -46,11 +46,9 @@ $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG) | kit
 	signoff extract $(CONFIG) $(CELLS)
 
 # SYMMETRY
-# A working value in fF until the long-chain run with a planted asymmetry sets it.
+# Tolerances in fF, from the long chain with the asymmetry planted (x_long1_skew_typ_200,
+# the circuit note): a capacitance to a moving net, and one to a quiet net (supply or bias).
 SYMMETRY_TOLERANCE := 0.05
-
-# A capacitor between a T or F net and a quiet net (supply or bias) is held to its own tolerance
-# in fF, a working value until the bench runs with a planted asymmetry set it.
 QUIET_NETS := VDD VSS VBP VBN
 SYMMETRY_QUIET_TOLERANCE := 0.20
 comma := ,
