@@ -95,6 +95,12 @@ hand calculation from the kit's oxide thickness (toxo of 2.2404 nm gives
 1.9704 nm, 4.21 fF). A run at L 2.48 um, which was not kept, gave the same
 shortfall per area, so it lies in the pMOS model and not in the bench.
 
+The extracted buffers hold their rails higher (``recovery_p_low`` 0.462 V and
+``recovery_n_high`` 0.695 V in x_long1_typ_200, Results). There the table of
+``cv_w100_typ`` (W 1.00 um, L 0.50 um, at typ) gives 97.9% for the pMOS on
+VDD against 84.2% for the nMOS on VSS at the P level, and 94.1% for the nMOS
+against 88.4% for the pMOS at the N level, so the order is the same.
+
 We therefore use the C-V-correct types: a pMOS on VDD in zu_pbuf and an nMOS
 on VSS in zu_nbuf, W 0.80 um and L 0.50 um. Both lie in the cell's main row,
 where each needs room (Layout). The planned types would have fitted in the
@@ -152,14 +158,29 @@ On the cells of commit ed461d0 (extracted on ed4535a) every pair lies inside
 both tolerances. The worst differences, as ``make symmetry`` prints them,
 are:
 
-=========  =========  ===================================  ===================================
-Cell       Pair       Worst to moving nets                 Worst to quiet nets
-=========  =========  ===================================  ===================================
-zu_pbuf    Y_T:Y_F    0.029 fF, C(Y_T,A_F) against C(Y_F,A_T)   0.031 fF, C(Y_T,VSS) against C(Y_F,VSS)
-zu_pbuf    A_T:A_F    0.029 fF, C(A_T,Y_F) against C(A_F,Y_T)   0.001 fF
-zu_nbuf    Y_T:Y_F    0.029 fF, C(Y_T,A_F) against C(Y_F,A_T)   0.035 fF, C(Y_T,VSS) against C(Y_F,VSS)
-zu_nbuf    A_T:A_F    0.029 fF, C(A_T,Y_F) against C(A_F,Y_T)   0.001 fF
-=========  =========  ===================================  ===================================
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pair
+     - Worst to moving nets
+     - Worst to quiet nets
+   * - zu_pbuf
+     - Y_T:Y_F
+     - 0.029 fF, C(Y_T,A_F) against C(Y_F,A_T)
+     - 0.031 fF, C(Y_T,VSS) against C(Y_F,VSS)
+   * - zu_pbuf
+     - A_T:A_F
+     - 0.029 fF, C(A_T,Y_F) against C(A_F,Y_T)
+     - 0.001 fF
+   * - zu_nbuf
+     - Y_T:Y_F
+     - 0.029 fF, C(Y_T,A_F) against C(Y_F,A_T)
+     - 0.035 fF, C(Y_T,VSS) against C(Y_F,VSS)
+   * - zu_nbuf
+     - A_T:A_F
+     - 0.029 fF, C(A_T,Y_F) against C(A_F,Y_T)
+     - 0.001 fF
 
 The rest of the differences (nt:nf and ncast:ncasf) are 0.002 fF or less.
 Both remaining differences come from the one place where the layout cannot
@@ -532,20 +553,20 @@ length of every device with agauss, and runs the fan-out-one chain once for
 each seed from 1 to 10 (``setseed N``, then ``reset``, which draws every
 device again).
 
-=====  =========  ===============  ==========
-Seed   Least (V)  Where (least)    Steady (V)
-=====  =========  ===============  ==========
-1      0.414      stage 5, bit 13  0.462
-2      0.436      stage 13, bit 13 0.436
-3      0.432      stage 3, bit 13  0.450
-4      0.392      stage 1, bit 13  0.439
-5      0.473      stage 13, bit 10 0.473
-6      0.368      stage 7, bit 13  0.447
-7      0.456      stage 14, bit 10 0.456
-8      0.246      stage 11, bit 10 0.439
-9      0.346      stage 5, bit 13  0.414
-10     0.433      stage 7, bit 10  0.473
-=====  =========  ===============  ==========
+=====  =========  ================  ==========
+Seed   Least (V)  Where (least)     Steady (V)
+=====  =========  ================  ==========
+1      0.414      stage 5, bit 13   0.462
+2      0.436      stage 13, bit 13  0.436
+3      0.432      stage 3, bit 13   0.450
+4      0.392      stage 1, bit 13   0.439
+5      0.473      stage 13, bit 10  0.473
+6      0.368      stage 7, bit 13   0.447
+7      0.456      stage 14, bit 10  0.456
+8      0.246      stage 11, bit 10  0.439
+9      0.346      stage 5, bit 13   0.414
+10     0.433      stage 7, bit 10   0.473
+=====  =========  ================  ==========
 
 Every bit of every sample is right, and every steady margin is above
 0.40 V. Because each stage draws its own offsets, the least over all 16
