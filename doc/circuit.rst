@@ -263,13 +263,13 @@ generators' width checks.
 
 The sizes were chosen on the extracted long chains (x_long1 and x_long2 at
 both rated corners) in scratch runs on variants of the CDL, which were not
-kept. The pair keeps its small size of the schematic study, because its
-gate capacitance couples the losing rail to VPC through the winner's
-channel: a pair of W 0.60 um and L 0.26 um gave wrong bits. The P diodes
-are longer than in the schematic study (L 0.30 um against 0.20 um), which
-raised the steady margin with a fan-out of two at typ_1p20V_25C from about
-0.38 V to 0.46 V, while L 0.13 um gave wrong bits. Halving the loads gave
-wrong bits too, and doubling them cost margin.
+kept, so this paragraph gives their direction and no figures. The pair keeps
+its small size of the schematic study, because its gate capacitance couples
+the losing rail to VPC through the winner's channel, and a pair of W 0.60 um
+and L 0.26 um gave wrong bits. The P diodes are longer than in the schematic
+study (L 0.30 um against 0.20 um), which raised the margin with a fan-out of
+two at typ_1p20V_25C above the threshold, while L 0.13 um gave wrong bits.
+Halving the loads gave wrong bits too, and doubling them cost margin.
 
 Bias
 ----

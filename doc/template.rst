@@ -79,11 +79,15 @@ Pins
 ----
 
 Signal pins are Metal1. The two rails of each input, and of the output, lie
-on neighbouring Metal2 tracks, so that a router can run each pair side by side
-with equal length and equal neighbours. A routed chain with the rails of a
-pair at opposite ends of the cell gave T and F routes 3:1 in length and 2:1 in
+on neighbouring Metal2 tracks, so that a router can give both rails of a pair
+equal length and equal neighbours. A routed chain with the rails of a pair at
+opposite ends of the cell gave T and F routes 3:1 in length and 2:1 in
 coupling to VPC, and any such difference is an offset that a chain of gates
-accumulates.
+accumulates. The two rails must not run on adjacent tracks beyond the pins,
+though: capacitance between them pulls the losing rail after the winner, and
+0.5 fF between the rails of every output already costs 157 mV of margin
+(the circuit note, Load window). The routing rule of a pair is set with the
+first routed block (the design review, row G1).
 
 A logic cell is an odd number of sites wide, so its axis lies midway between
 two Metal2 tracks, and both pairs use those two tracks:
