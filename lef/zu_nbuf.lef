@@ -37,7 +37,7 @@ MACRO zu_nbuf
         RECT 3.160 2.625 3.420 3.145 ;
         RECT 4.180 2.625 4.440 3.145 ;
         RECT 6.095 2.625 6.385 2.650 ;
-        RECT 3.160 2.465 6.460 2.625 ;
+        RECT 3.160 2.465 6.435 2.625 ;
         RECT 3.270 1.440 3.530 2.465 ;
         RECT 6.095 2.440 6.385 2.465 ;
         RECT 7.055 2.235 7.345 2.260 ;
@@ -61,7 +61,7 @@ MACRO zu_nbuf
       LAYER Metal1 ;
         RECT 8.520 2.625 8.780 3.145 ;
         RECT 9.540 2.625 9.800 3.145 ;
-        RECT 6.640 2.465 9.800 2.625 ;
+        RECT 6.625 2.465 9.800 2.625 ;
         RECT 5.615 2.235 5.905 2.260 ;
         RECT 6.640 2.235 6.800 2.465 ;
         RECT 4.770 2.075 6.800 2.235 ;

@@ -42,7 +42,7 @@ MACRO zu_pbuf
         RECT 7.055 1.325 8.140 1.485 ;
         RECT 7.055 1.300 7.345 1.325 ;
         RECT 6.095 1.095 6.385 1.120 ;
-        RECT 3.400 0.935 6.460 1.095 ;
+        RECT 3.400 0.935 6.435 1.095 ;
         RECT 4.480 0.565 4.740 0.935 ;
         RECT 6.095 0.910 6.385 0.935 ;
       LAYER Metal2 ;
@@ -66,7 +66,7 @@ MACRO zu_pbuf
         RECT 5.615 1.300 5.905 1.325 ;
         RECT 6.640 1.095 6.800 1.325 ;
         RECT 9.300 1.095 9.560 2.120 ;
-        RECT 6.640 0.935 9.560 1.095 ;
+        RECT 6.625 0.935 9.560 1.095 ;
         RECT 8.220 0.565 8.480 0.935 ;
       LAYER Metal2 ;
         RECT 5.360 1.260 5.860 1.550 ;

@@ -93,8 +93,9 @@ case "lef reader: a LEF with no pin fails" {
     expect_error "no PIN in the LEF" { lef_pins "MACRO zu_x\nEND zu_x\n" }
 }
 
-# Returns a dict pin -> list of Metal1 rectangles {x0 y0 x1 y1} of its ports.
-proc lef_metal1 {text} {
+# Returns a dict pin -> list of rectangles {x0 y0 x1 y1} of its ports on one
+# layer. The rectangles of the OBS section come under the name OBS.
+proc lef_shapes {text layer_name} {
     set shapes [dict create]
     set pin ""
     set layer ""
@@ -104,9 +105,10 @@ proc lef_metal1 {text} {
         set words [regexp -all -inline {[^\s;]+} $line]
         switch -- [lindex $words 0] {
             PIN { set pin [lindex $words 1]; dict set shapes $pin {} }
+            OBS { set pin OBS; dict set shapes OBS {} }
             LAYER { set layer [lindex $words 1] }
             RECT {
-                if {$pin eq "" || $layer ne "Metal1"} continue
+                if {$pin eq "" || $layer ne $layer_name} continue
                 set box [lrange $words 1 end]
                 if {[llength $box] != 4 || [lsearch -not -regexp $box {^-?[0-9.]+$}] >= 0} {
                     error "line $lineno: cannot read '[string trim $line]'"
@@ -114,7 +116,7 @@ proc lef_metal1 {text} {
                 dict lappend shapes $pin $box
             }
             END {
-                if {$pin ne "" && [lindex $words 1] eq $pin} {
+                if {$pin ne "" && ([lindex $words 1] eq $pin || ($pin eq "OBS" && [llength $words] == 1))} {
                     set pin ""
                     set layer ""
                 }
@@ -124,21 +126,103 @@ proc lef_metal1 {text} {
     return $shapes
 }
 
-# The Metal2 tracks (k * pitch) on which a via cut fits inside one of the rectangles
-proc pin_tracks {boxes} {
+proc lef_metal1 {text} {
+    return [lef_shapes $text Metal1]
+}
+
+# Euclidean distance between two rectangles, zero where they touch or overlap
+proc box_distance {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0.0, max($bx0 - $ax1, $ax0 - $bx1))}]
+    set dy [expr {max(0.0, max($by0 - $ay1, $ay0 - $by1))}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# Whether a box (or a line) lies inside the union of the rectangles, tested on the 5 nm grid
+proc covered {box boxes} {
+    lassign $box x0 y0 x1 y1
+    set step 0.005
+    for {set x $x0} {$x <= $x1 + 1e-9} {set x [expr {$x + $step}]} {
+        for {set y $y0} {$y <= $y1 + 1e-9} {set y [expr {$y + $step}]} {
+            set inside 0
+            foreach other $boxes {
+                lassign $other a0 b0 a1 b1
+                if {$x >= $a0 - 1e-9 && $x <= $a1 + 1e-9 && $y >= $b0 - 1e-9 && $y <= $b1 + 1e-9} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# The Metal2 tracks (k * pitch) where the width of a via cut lies on the
+# pin's Metal1, along the middle of one of its rectangles of at least the
+# Metal1 width, and where the via's Metal2 (0.20 by 0.29 um) keeps M2.b
+# (0.21 um) from every Metal2 of other nets, and its Metal1 keeps M1.b from
+# every Metal1 of other nets.
+proc pin_tracks {boxes {blocking {}} {metal1 {}}} {
     set pitch 0.48
     set half [expr {0.19 / 2.0}]
     set tracks {}
     foreach box $boxes {
         lassign $box x0 y0 x1 y1
         if {$y1 - $y0 < 0.16 - 1e-6} continue
-        for {set k [expr {int(ceil(($x0 + $half) / $pitch - 1e-6))}]} {$k * $pitch + $half <= $x1 + 1e-6} {incr k} {
-            if {[lsearch -integer $tracks $k] < 0} {
+        set y [expr {($y0 + $y1) / 2.0}]
+        set left [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
+        set right [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
+        for {set k [expr {int(ceil(($left + $half) / $pitch - 1e-6))}]} {$k * $pitch + $half <= $right + 1e-6} {incr k} {
+            set x [expr {$k * $pitch}]
+            if {[lsearch -integer $tracks $k] >= 0} continue
+            if {$x + $half < $x0 - 1e-6 || $x - $half > $x1 + 1e-6} continue
+            set cut [list [expr {$x - $half}] $y [expr {$x + $half}] $y]
+            if {![covered $cut $boxes]} continue
+            set pad [list [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]]
+            set free 1
+            foreach other $blocking {
+                if {[box_distance $pad $other] < 0.21 - 1e-6} {
+                    set free 0
+                    break
+                }
+            }
+            # The via's Metal1, with its endcaps along or across the track, keeps M1.b (0.18 um) from other nets.
+            set clear 0
+            foreach {dx dy} {0.105 0.145 0.145 0.105} {
+                set enclosure [list [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]]
+                set ok 1
+                foreach other $metal1 {
+                    if {[box_distance $enclosure $other] < 0.18 - 1e-6} {
+                        set ok 0
+                        break
+                    }
+                }
+                if {$ok} {
+                    set clear 1
+                    break
+                }
+            }
+            if {$free && $clear} {
                 lappend tracks $k
             }
         }
     }
     return [lsort -integer $tracks]
+}
+
+# The shapes of every net but one, and of OBS, on the layer of the dict
+proc metal2_of_others {shapes net} {
+    set boxes {}
+    dict for {name list} $shapes {
+        if {$name ne $net} {
+            lappend boxes {*}$list
+        }
+    }
+    return $boxes
 }
 
 # Whether some track of the first list neighbours some track of the second
@@ -165,6 +249,29 @@ case "pins: a cut that leaves the rectangle by one grid step reaches no track" {
     expect_equal [pin_tracks [dict get [lef_metal1 $text] A]] {}
     set text "PIN A\n PORT\n LAYER Metal1 ;\n RECT 0.385 1.0 0.575 1.16 ;\n END\nEND A"
     expect_equal [pin_tracks [dict get [lef_metal1 $text] A]] {1}
+}
+
+case "pins: a track whose via would come 0.20 um from another net's Metal2 is not reached, 0.21 um is" {
+    set bar {{0.38 1.0 1.06 1.16}}
+    expect_equal [pin_tracks $bar {{1.26 0.9 1.46 1.3}}] {1}
+    expect_equal [pin_tracks $bar {{1.27 0.9 1.47 1.3}}] {1 2}
+    expect_equal [pin_tracks $bar {{0.1 1.425 0.4 1.6}}] {2}
+    expect_equal [pin_tracks $bar {{0.1 1.435 0.4 1.6}}] {1 2}
+}
+
+case "pins: a track whose via Metal1 would come 0.17 um from another net's Metal1 is not reached, 0.18 um is" {
+    set bar {{0.38 1.0 1.06 1.16}}
+    expect_equal [pin_tracks $bar {} {{1.235 0.9 1.5 1.3}}] {1}
+    expect_equal [pin_tracks $bar {} {{1.245 0.9 1.5 1.3}}] {1 2}
+    expect_equal [pin_tracks $bar {} {{0.3 1.355 0.6 1.6}}] {2}
+    expect_equal [pin_tracks $bar {} {{0.3 1.365 0.6 1.6}}] {1 2}
+}
+
+case "pins: the Metal2 of other nets and of OBS blocks, the pin's own does not" {
+    set text "PIN A\n PORT\n LAYER Metal2 ;\n RECT 0.38 0.9 0.58 1.3 ;\n END\nEND A\nPIN B\n PORT\n LAYER Metal2 ;\n RECT 2.0 0.9 2.2 1.3 ;\n END\nEND B\nOBS\n LAYER Metal2 ;\n RECT 3.0 0.9 3.2 1.3 ;\nEND"
+    set shapes [lef_shapes $text Metal2]
+    expect_equal [lsort [metal2_of_others $shapes A]] [lsort {{2.0 0.9 2.2 1.3} {3.0 0.9 3.2 1.3}}]
+    expect_equal [dict get $shapes OBS] {{3.0 0.9 3.2 1.3}}
 }
 
 case "pins: tracks two apart are not neighbours" {
@@ -222,14 +329,16 @@ foreach cell $lef_cells {
     set cdl [read_text [file join $root cells $cell.cdl]]
     if {![regexp -line {^\*\.SYMMETRY\s+(.*)$} $cdl -> permutation]} continue
     case "pins: $cell has each pair of rails on neighbouring Metal2 tracks" {
-        set shapes [lef_metal1 [read_text [file join $root lef $cell.lef]]]
+        set text [read_text [file join $root lef $cell.lef]]
+        set shapes [lef_metal1 $text]
+        set metal2 [lef_shapes $text Metal2]
         set pairs 0
         foreach entry $permutation {
             lassign [split $entry :] true false
             if {![dict exists $shapes $true]} continue
             incr pairs
-            set reach_true [pin_tracks [dict get $shapes $true]]
-            set reach_false [pin_tracks [dict get $shapes $false]]
+            set reach_true [pin_tracks [dict get $shapes $true] [metal2_of_others $metal2 $true] [metal2_of_others $shapes $true]]
+            set reach_false [pin_tracks [dict get $shapes $false] [metal2_of_others $metal2 $false] [metal2_of_others $shapes $false]]
             foreach name [list $true $false] reach [list $reach_true $reach_false] {
                 if {[llength $reach] < 2} {
                     error "$name is reached on tracks {$reach}, fewer than two"

@@ -493,9 +493,11 @@ proc zu::gate::route_outputs {} {
     # Lower level: Y_T from its contact to the crossing's via on the inner
     # track, Y_F from the jog to its contact
     set landing [at -$inner_track]
-    set gap_end [zu::template::snap [expr {$jog - $half - $zu::rule::metal1_space}]]
+    # Y_F's lower piece holds the width of a via cut on the inner track, and a
+    # router's via there keeps M1.b from the end of Y_T's lower piece.
+    set gap_end [zu::template::snap [expr {$jog - $zu::via1_side - $zu::rule::metal1_space}]]
     bar $contact_F $gap_end $lower
-    bar [expr {$jog - $half}] $contact_T $lower
+    bar [expr {$jog - $zu::rule::via_size / 2.0}] $contact_T $lower
     box metal1 [expr {$jog - $half}] $lower [expr {$jog + $half}] $upper
 
     # Crossing: Y_T in Metal2 from the lower level on the inner track, over
@@ -540,7 +542,7 @@ proc zu::gate::route_other_row {lower_ends} {
     set left_end [expr {min($contact_F, [dict get $ends T]) - $zu::strip_half}]
     set right_end [expr {max($contact_T, [dict get $ends F]) + $zu::strip_half}]
     bar $left_end $gap_end $lower
-    bar [expr {[at $zu::gate::inner_track] - $half}] $right_end $lower
+    bar [expr {[at $zu::gate::inner_track] - $zu::rule::via_size / 2.0}] $right_end $lower
     return [list $left_end $right_end]
 }
 
@@ -566,7 +568,7 @@ proc zu::gate::pins {lower_ends} {
     set lower [inward $lower_depth]
     lassign $lower_ends - - gap_end
     zu::pin Y_T [at -$far] [expr {$lower - $half}] $gap_end [expr {$lower + $half}] output
-    zu::pin Y_F [at [expr {$inner_track - $half}]] [expr {$lower - $half}] [at $far] [expr {$lower + $half}] output
+    zu::pin Y_F [at [expr {$inner_track - $zu::rule::via_size / 2.0}]] [expr {$lower - $half}] [at $far] [expr {$lower + $half}] output
 }
 
 # DRAW
