@@ -148,15 +148,14 @@ quiet nets              0.20 fF     SYMMETRY_QUIET_TOLERANCE
 The tolerances come from the long chain with the asymmetry planted
 (x_long1_skew_typ_200, Results, Planted asymmetry). We allow a difference
 to cost about 10 mV of the steady margin, a quarter of the least spare
-margin above the threshold at a rated corner (45 mV in x_long2_slow_100). A
+margin above the threshold at a rated corner (about 45 mV, in x_long2_slow_100). A
 one-sided 0.05 fF to VPC on every stage cost 10.3 mV. To VSS, 10 mV is
 about 0.7 fF, and we hold quiet nets to 0.20 fF (2.2 mV) because the present
 cells meet it with room to spare and a tighter bound catches a layout
 change sooner.
 
-On the cells of commit ed461d0 (extracted on ed4535a) every pair lies inside
-both tolerances. The worst differences, as ``make symmetry`` prints them,
-are:
+On the cells of commit efacb34 every pair lies inside both tolerances. The
+worst differences, as ``make symmetry`` prints them, are:
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +167,7 @@ are:
    * - zu_pbuf
      - Y_T:Y_F
      - 0.029 fF, C(Y_T,A_F) against C(Y_F,A_T)
-     - 0.031 fF, C(Y_T,VSS) against C(Y_F,VSS)
+     - 0.028 fF, C(Y_T,VSS) against C(Y_F,VSS)
    * - zu_pbuf
      - A_T:A_F
      - 0.029 fF, C(A_T,Y_F) against C(A_F,Y_T)
@@ -395,28 +394,27 @@ Results
 Extracted cells
 ~~~~~~~~~~~~~~~
 
-Every figure in this part comes from one run on commit ed4535a (the cells
-of ed461d0)::
+The decks of this part ran on the final cells of commit efacb34::
 
     make cells extract
-    SIZING_JOBS=5 benches/sizing/run.sh x_long1_typ_200.sp x_long1_slow_100.sp \
+    SIZING_JOBS=6 benches/sizing/run.sh x_long1_typ_200.sp x_long1_slow_100.sp \
         x_long2_typ_200.sp x_long2_slow_100.sp x_chain_typ_200.sp \
         x_chain_slow_100.sp x_chain_slow_200.sp x_long1_slow_200.sp
 
-The eight decks took 9 min 45 s of wall time at five runs at a time, on a
+The eight decks took 7 min 56 s of wall time at six runs at a time, on a
 machine that other runs shared.
 
 ================  ===============  =========  =======  =========  ==========  ================
 Deck              Corner           Frequency  Fan-out  Least (V)  Steady (V)  First wrong bit
 ================  ===============  =========  =======  =========  ==========  ================
-x_long1_typ_200   typ_1p20V_25C    200 MHz    1        0.497      0.497       none
-x_long1_slow_100  slow_1p08V_125C  100 MHz    1        0.455      0.455       none
-x_long2_typ_200   typ_1p20V_25C    200 MHz    2        0.450      0.450       none
-x_long2_slow_100  slow_1p08V_125C  100 MHz    2        0.445      0.445       none
-x_chain_typ_200   typ_1p20V_25C    200 MHz    2        0.454                  none
-x_chain_slow_100  slow_1p08V_125C  100 MHz    2        0.448                  none
-x_chain_slow_200  slow_1p08V_125C  200 MHz    2        -0.349                 stage 3, bit 10
-x_long1_slow_200  slow_1p08V_125C  200 MHz    1        -0.592     -0.592      stage 3, bit 10
+x_long1_typ_200   typ_1p20V_25C    200 MHz    1        0.498      0.498       none
+x_long1_slow_100  slow_1p08V_125C  100 MHz    1        0.456      0.456       none
+x_long2_typ_200   typ_1p20V_25C    200 MHz    2        0.451      0.451       none
+x_long2_slow_100  slow_1p08V_125C  100 MHz    2        0.446      0.446       none
+x_chain_typ_200   typ_1p20V_25C    200 MHz    2        0.455                  none
+x_chain_slow_100  slow_1p08V_125C  100 MHz    2        0.449                  none
+x_chain_slow_200  slow_1p08V_125C  200 MHz    2        -0.345                 stage 3, bit 10
+x_long1_slow_200  slow_1p08V_125C  200 MHz    1        -0.593     -0.593      stage 3, bit 10
 ================  ===============  =========  =======  =========  ==========  ================
 
 Both long chains and the four-stage chain meet the 0.40 V threshold with
@@ -430,26 +428,26 @@ driver and is not judged.
 =====  ====  ===============  ================  ===============  ================  ================
 Stage  Type  x_long1_typ_200  x_long1_slow_100  x_long2_typ_200  x_long2_slow_100  x_long1_slow_200
 =====  ====  ===============  ================  ===============  ================  ================
-0      N     0.516            0.471             0.519            0.473             0.397
-1      P     0.515            0.485             0.469            0.462             0.150
-2      N     0.507            0.460             0.513            0.464             0.209
-3      P     0.500            0.471             0.452            0.448             -0.032
-4      N     0.505            0.456             0.511            0.462             -0.242
-5      P     0.497            0.469             0.450            0.445             -0.462
-6      N     0.504            0.456             0.511            0.462             -0.484
-7      P     0.497            0.468             0.450            0.445             -0.490
-8      N     0.504            0.455             0.511            0.462             -0.477
-9      P     0.497            0.468             0.450            0.445             -0.500
-10     N     0.504            0.455             0.511            0.462             -0.486
-11     P     0.497            0.468             0.450            0.445             -0.513
-12     N     0.504            0.455             0.511            0.462             -0.495
-13     P     0.497            0.468             0.450            0.445             -0.570
-14     N     0.504            0.455             0.511            0.462             -0.542
-15     P     0.497            0.468             0.450            0.445             -0.592
-16     N     0.504            0.455             0.511            0.462             -0.549
+0      N     0.517            0.472             0.519            0.473             0.397
+1      P     0.516            0.485             0.470            0.462             0.151
+2      N     0.508            0.460             0.513            0.465             0.211
+3      P     0.501            0.472             0.453            0.448             -0.029
+4      N     0.505            0.457             0.511            0.463             -0.234
+5      P     0.499            0.469             0.451            0.446             -0.461
+6      N     0.505            0.456             0.511            0.462             -0.485
+7      P     0.498            0.469             0.451            0.446             -0.491
+8      N     0.505            0.456             0.511            0.462             -0.478
+9      P     0.498            0.469             0.451            0.446             -0.501
+10     N     0.505            0.456             0.511            0.462             -0.486
+11     P     0.498            0.469             0.451            0.446             -0.514
+12     N     0.505            0.456             0.511            0.462             -0.495
+13     P     0.498            0.469             0.451            0.446             -0.570
+14     N     0.505            0.456             0.511            0.462             -0.543
+15     P     0.498            0.469             0.451            0.446             -0.592
+16     N     0.504            0.456             0.510            0.462             -0.551
 =====  ====  ===============  ================  ===============  ================  ================
 
-Every long chain at a rated corner settles within 1 mV by stage 8 and holds
+Every long chain at a rated corner settles within 1 mV by stage 7 and holds
 its margin to stage 16.
 
 Least margin of each stage of the four-stage chain (``least0`` to
@@ -458,9 +456,9 @@ Least margin of each stage of the four-stage chain (``least0`` to
 ================  =======  =======  =======  =======  ==================
 Deck              1 (P)    2 (N)    3 (P)    4 (N)    0 (driver, N)
 ================  =======  =======  =======  =======  ==================
-x_chain_typ_200   0.470    0.514    0.454    0.512    0.519
-x_chain_slow_100  0.462    0.465    0.448    0.463    0.473
-x_chain_slow_200  0.104    0.125    -0.088   -0.349   0.368
+x_chain_typ_200   0.471    0.514    0.455    0.512    0.520
+x_chain_slow_100  0.463    0.465    0.449    0.463    0.474
+x_chain_slow_200  0.104    0.127    -0.086   -0.345   0.368
 ================  =======  =======  =======  =======  ==================
 
 Sampled levels of stages 13 to 16 of the fan-out-one chain (``level_*``, V):
@@ -468,9 +466,16 @@ Sampled levels of stages 13 to 16 of the fan-out-one chain (``level_*``, V):
 ================  ===============  ===============  ===============  ===============
 Deck              P low            P high           N low            N high
 ================  ===============  ===============  ===============  ===============
-x_long1_typ_200   0.538 to 0.622   1.118 to 1.166   0.014 to 0.020   0.523 to 0.588
-x_long1_slow_100  0.476 to 0.564   1.031 to 1.055   0.012 to 0.019   0.474 to 0.541
+x_long1_typ_200   0.538 to 0.622   1.119 to 1.166   0.014 to 0.020   0.524 to 0.589
+x_long1_slow_100  0.476 to 0.564   1.031 to 1.055   0.011 to 0.019   0.474 to 0.541
 ================  ===============  ===============  ===============  ===============
+
+The studies below (load window, planted asymmetry, mismatch, energy and load
+type) ran on the cells of commit ed461d0. They differ from the final cells
+only at the ends of the two lower crossing pieces, which moved by 25 nm on
+Metal1 next to the axis so that a router's via fits on the inner track. On
+ed461d0, x_long1_typ_200 gave 0.497 V and x_long2_slow_100 0.445 V, and the
+symmetry figures of the two differ by at most 0.003 fF.
 
 Load window
 ~~~~~~~~~~~
@@ -514,7 +519,36 @@ capacitance to quiet nets at a fan-out of one. At typ_1p20V_25C the limit
 lies near 5.8 fF (between the steps of 4 and 6 fF), and at
 slow_1p08V_125C above 6 fF. This is the figure that max_capacitance will
 carry. 4 fF is about 9 um of Metal2 between quiet neighbours at minimum
-pitch, or 55 um of lone Metal2. PAIR_TEXT
+pitch, or 55 um of lone Metal2.
+
+The fan-out is limited too. x_long4_typ_200 (commit 373c53b), the
+fan-out-four chain with no route, gives a steady margin of 0.323 V with
+every bit right, so a fan-out of four misses the threshold at
+typ_1p20V_25C even without route, while a fan-out of two with 1.5 fF passes
+(x_long2_typ_200, 0.450 V).
+
+Capacitance between the two rails of a pair is worse than capacitance to
+ground. x_long1_pair_typ_200 (commit 373c53b) adds ``c_pair`` between the
+rails of every output of the fan-out-one chain, as a route on adjacent
+tracks would:
+
+==========  ==============================================
+c_pair      Result at typ_1p20V_25C, 200 MHz
+==========  ==============================================
+0 fF        0.497 V steady (x_long1_typ_200)
+0.5 fF      0.340 V steady, every bit right
+1 fF        wrong bits from stage 7
+2 fF        wrong bits from stage 3
+3 fF        wrong bits from stage 2
+==========  ==============================================
+
+Both decks were run as::
+
+    SIZING_JOBS=2 benches/sizing/run.sh x_long1_pair_typ_200.sp x_long4_typ_200.sp
+
+0.5 fF is about 2 um of two Metal2 rails on adjacent tracks at minimum
+pitch, so the two rails of a pair must not be routed side by side (the
+design review, row G1).
 
 Planted asymmetry
 ~~~~~~~~~~~~~~~~~
