@@ -56,15 +56,16 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 
 ## CI stage times
 
-Measured one stage after another on a clean clone of commit c94ad79, on the 8-core CI machine with an empty HOME. The whole `.ci/run` took 53 s of wall time and 104 s of CPU time there.
+Measured one stage after another on a clean clone of commit a44ff0e, on the 8-core CI machine with an empty HOME. The whole `.ci/run` took 63 s of wall time and 119 s of CPU time there.
 
 | Stage | Command | Wall time | CPU time |
 |---|---|---|---|
-| unit tests | `tclsh tests/all.tcl` | 42.6 s | 42.6 s |
-| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 2.1 s | 3.9 s |
-| extract | `make extract` | 1.8 s | 3.7 s |
-| signoff run, faults included | `signoff run signoff/zuphase.toml` | 15.5 s | 55.9 s |
+| unit tests | `tclsh tests/all.tcl` | 44.2 s | 44.0 s |
+| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 1.1 s | 2.6 s |
+| extract | `make extract` | 1.6 s | 3.2 s |
+| symmetry | `make symmetry` | 0.2 s | 0.2 s |
+| signoff run, faults included | `signoff run signoff/zuphase.toml` | 19.5 s | 70.0 s |
 
-Most of the unit-test time is spent in three places. The swing cross-check runs ngspice once, the implant tests start KLayout's python for each case, and the generator tests start Magic for each case.
+Most of the unit-test time is spent in four places. The swing cross-check and the energy check each run ngspice once, the implant tests start KLayout's python for each case, and the generator tests start Magic for each case.
 
-The sizing study is not part of CI. On commit 52d8f12, with four runs at a time on the same machine while other work shared it, `benches/sizing/run.sh` took 5 min 41 s of wall time for the nine schematic decks (named on its command line) and 5 min 37 s for the four `x_long*` decks on the extracted cells.
+The sizing study is not part of CI. On commit efacb34, with six runs at a time on the same machine while other work shared it, `benches/sizing/run.sh` took 7 min 56 s of wall time for the eight `x_*` decks of the extracted cells that the circuit note names under Extracted cells. The ladder, mismatch and planted-asymmetry decks run one deck several times, and each of them took 25 to 31 minutes on the same machine while other runs shared it (commits 2a3484b to b956d2e).
