@@ -1,19 +1,3 @@
-# The SCAL-D gate, drawn mirror-symmetric about the cell's vertical axis so
-# that its extracted netlist maps onto itself when T and F are exchanged. The
-# F side (Y_F, nf, ncasf and their devices) is on the left.
-#
-# The main row holds the devices of the gate's own type, the other row the
-# diodes and the load capacitors. Y_T and Y_F exchange sides once, at the
-# axis, between the gate contacts and the other row:
-#
-#   pad    gate contacts and the input pins A_T | A_F
-#   upper  Y_F on the left, Y_T on the right
-#   lower  Y_T on the left, Y_F on the right, and the output pins
-#
-# Metal2 tracks x = axis +- 0.24 hold the pins of both pairs. They carry no
-# Metal2 of the cell outside the crossing, so a router reaches the inputs from
-# the main row's side and the outputs from the other row's side.
-
 namespace eval zu::gate {
     variable axis 0.0
     variable sign 1
@@ -58,20 +42,8 @@ proc zu::gate::inward {depth} {
     return [zu::template::snap [expr {$edge - $sign * $depth}]]
 }
 
-proc zu::gate::outward {height} {
-    variable edge
-    variable sign
-    return [zu::template::snap [expr {$edge + $sign * $height}]]
-}
-
 proc zu::gate::box {layer x0 y0 x1 y1} {
     zu::rect $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-}
-
-# A rectangle and its image
-proc zu::gate::pair {layer x0 y0 x1 y1} {
-    box $layer $x0 $y0 $x1 $y1
-    box $layer [image $x0] $y0 [image $x1] $y1
 }
 
 proc zu::gate::bar {x0 x1 y} {
@@ -454,6 +426,10 @@ proc zu::gate::strap {side} {
     return $contact
 }
 
+# Y_T and Y_F exchange sides once, at the axis, on two Metal1 levels below
+# the gate contacts: the upper one holds Y_F on the left and Y_T on the
+# right, the lower one Y_T on the left and Y_F on the right, with the output
+# pins on the tracks beside the axis.
 proc zu::gate::route_outputs {} {
     variable pad_depth
     variable upper_depth
