@@ -1,8 +1,8 @@
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
-CELLS := zu_pbuf zu_nbuf zu_tap
-LOGIC_CELLS := zu_pbuf zu_nbuf
+CELLS := zu_pbuf zu_nbuf zu_nxor2 zu_pmaj3 zu_tap
+LOGIC_CELLS := zu_pbuf zu_nbuf zu_nxor2 zu_pmaj3
 CONFIG := signoff/zuphase.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATOR := cells/lib/make_cell.tcl

@@ -19,8 +19,8 @@ MPBT1 yf B_T nsrc VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1
 MPCT1 nf C_T yf VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1
 MPCT2 nf C_T xf VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1
 MPBT2 nf B_T xf VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1
-MP3 Y_T Y_F nt VDD sg13_lv_pmos m=1 w=760.00n l=130.00n ng=1
-MP4 Y_F Y_T nf VDD sg13_lv_pmos m=1 w=760.00n l=130.00n ng=1
+MP3 Y_T Y_F nt VDD sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
+MP4 Y_F Y_T nf VDD sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
 MC1 VDD Y_F VDD VDD sg13_lv_pmos m=1 w=800.00n l=500.00n ng=1
 MC2 VDD Y_T VDD VDD sg13_lv_pmos m=1 w=800.00n l=500.00n ng=1
 .ENDS

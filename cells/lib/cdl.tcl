@@ -118,6 +118,17 @@ proc zu::cdl::read_sizes {path cell} {
     return [sizes [load $path] $cell]
 }
 
+# Returns a dict device -> {drain gate source} for the transistors of one subcircuit.
+proc zu::cdl::nets {text cell} {
+    lassign [subckt $text $cell] - devices
+    set nets [dict create]
+    foreach device $devices {
+        lassign $device name drain gate source
+        dict set nets $name [list $drain $gate $source]
+    }
+    return $nets
+}
+
 # Replaces one device by parts of equal width, named A, B and so on, which LVS merges again.
 proc zu::cdl::fingers {sizes name parts} {
     lassign [dict get $sizes $name] type w l

@@ -15,12 +15,22 @@ namespace eval zu::gate {
         $upper_depth + 2 * $zu::via1_side + $zu::rule::metal1_space)}]
     # The crossing's Metal2 keeps M2.b from a router's via on the output pins,
     # and lies as deep as that allows, away from the input pins and VPC.
-    variable hop_depth [expr {$lower_depth - $zu::via_end - $zu::rule::metal2_space - $zu::rule::metal2_width / 2.0}]
+    variable hop_rise [expr {$zu::via_end + $zu::rule::metal2_space + $zu::rule::metal2_width / 2.0}]
+    variable hop_depth [expr {$lower_depth - $hop_rise}]
     variable other_depth [expr {$lower_depth + $pad_depth}]
 
     # Pin tracks beside the axis
     variable inner_track [expr {$zu::template::m2_pitch / 2.0}]
     variable outer_track [expr {$zu::template::m2_pitch * 1.5}]
+
+    # Levels of a branched tree's gate, from the main row inward. The first
+    # keeps M1.b from the contact strips, and input levels keep a router's via
+    # clear of their neighbours.
+    variable first_level [expr {$zu::rule::metal1_space + $zu::rule::metal1_width / 2.0 \
+        - ($zu::diff_beyond_contact - $zu::rule::metal1_contact_endcap)}]
+    variable level_pitch [expr {$zu::via1_side + $zu::rule::metal1_space + $zu::rule::metal1_width / 2.0}]
+    variable crossing_pitch [expr {2 * $zu::via1_side + $zu::rule::metal1_space}]
+    variable levels {}
 }
 
 # MIRROR
@@ -97,7 +107,7 @@ proc zu::gate::joined {items} {
     set out {}
     set last ""
     foreach item $items {
-        if {$item eq "|"} {
+        if {[string index $item 0] eq "|"} {
             lappend out $item
             set last ""
             continue
@@ -124,15 +134,43 @@ proc zu::gate::span {items} {
 proc zu::gate::plan {} {
     variable main
     set rows {}
+    set head [expr {[branched] ? "bare" : "near"}]
     foreach side {F T} load {T F} {
-        set items [list [zu::item [role tree $side] near] [zu::item [role switch $side] bare] [zu::item [role pair $side] bare] |]
+        set items {}
+        foreach device [role tree $side] {
+            lappend items [zu::item $device $head]
+        }
+        lappend items [zu::item [role switch $side] bare] [zu::item [role pair $side] bare] |
         foreach part [parts load $load] {
             lappend items [zu::item $part bare]
         }
         lappend items | [zu::item [role cascode $side] near] [zu::item [role source $side] near]
         lappend rows $items
     }
+    # The innermost columns of a branched tree carry different nets, and the
+    # break between them is widened until every via on a tree strip keeps
+    # M2.b from the crossing's vias on the outer tracks.
+    if {[branched]} {
+        lset rows 1 [linsert [lindex $rows 1] 0 [axis_break [lindex $rows 1]]]
+    }
     set main [joined [row {*}$rows]]
+}
+
+proc zu::gate::axis_break {items} {
+    variable links
+    variable outer_track
+    set clear [expr {$outer_track + 2 * $zu::via_half + $zu::rule::metal2_space}]
+    lassign [zu::chain_plan 0 [joined $items]] - columns
+    set half_gap [expr {$zu::rule::activ_space / 2.0}]
+    set need $half_gap
+    foreach kind {strip source} {
+        if {![dict exists $links $kind]} continue
+        foreach i [dict get $links $kind] {
+            set need [expr {max($need, $clear - [lindex $columns $i])}]
+        }
+    }
+    set extra [expr {ceil((2 * ($need - $half_gap)) / (2 * $zu::template::grid) - 1e-6) * 2 * $zu::template::grid}]
+    return [format "|%.3f" $extra]
 }
 
 # Sets the cell width to the fewest odd number of sites that holds the main
@@ -245,16 +283,32 @@ proc zu::gate::route_source {bias} {
         net_label [expr {$side eq "F" ? "ncasf" : "ncast"}] $x [expr {($s0 + $s1) / 2.0}]
     }
 
-    # The strap clears the switch columns beside the outer tracks.
-    set tree [role tree F]
-    set axis_x [zu::device $tree right]
-    lassign [zu::device $tree strip] s0 s1
+    # The strap clears the switch columns beside the outer tracks, and a tree's
+    # outer link.
     lassign [zu::device [role switch F] strip] w0 w1
     set top [expr {$zu::gate::sign > 0 ? $w1 : $w0}]
     set strap [zu::template::snap [expr {$top + $zu::gate::sign * ($zu::rule::metal1_space + $zu::via1_side)}]]
-    column $axis_x [expr {min($s0, $strap)}] [expr {max($s1, $strap)}]
-    set left [at -$outer_track]
-    set right [at $outer_track]
+    if {[branched] && [dict exists $zu::gate::links outer]} {
+        set beyond [zu::template::snap [expr {[outer_level] + $zu::gate::sign * ($zu::rule::metal1_width / 2.0 \
+            + $zu::rule::metal1_space + $zu::via1_side)}]]
+        if {($beyond - $strap) * $zu::gate::sign > 0} {
+            set strap $beyond
+        }
+    }
+    if {[branched] && [dict exists $zu::gate::links under]} {
+        route_source_under
+        return
+    }
+    if {[branched]} {
+        set reach [drop_source $strap]
+    } else {
+        set tree [role tree F]
+        lassign [zu::device $tree strip] s0 s1
+        column [zu::device $tree right] [expr {min($s0, $strap)}] [expr {max($s1, $strap)}]
+        set reach $outer_track
+    }
+    set left [at -$reach]
+    set right [at $reach]
     bar [expr {$left - $zu::via_end}] [expr {$right + $zu::via_end}] $strap
     foreach side {F T} x [list $left $right] {
         set cascode [role cascode $side]
@@ -381,6 +435,19 @@ proc zu::gate::route_breaks {} {
 
     # The tree's nets are named in the layout too, so that an extraction
     # without LVS (as of a faulty copy) still has the nets of the permutation.
+    if {[branched]} {
+        set named {}
+        foreach side {F T} {
+            lassign [zu::device [lindex [role tree $side] 0] strip] s0 s1
+            foreach x [tree_columns $side] net [column_nets $side] {
+                if {$net ni $named} {
+                    net_label $net $x [expr {($s0 + $s1) / 2.0}]
+                    lappend named $net
+                }
+            }
+        }
+        return
+    }
     foreach side {F T} net {nf nt} {
         set tree [role tree $side]
         set x [expr {$side eq "F" ? [zu::device $tree left] : [zu::device $tree right]}]
@@ -534,6 +601,7 @@ proc zu::gate::pins {lower_ends} {
     set far [expr {$outer_track + $zu::via_end}]
 
     foreach side {F T} net {A_T A_F} sign {-1 1} {
+        if {[branched]} break
         lassign [zu::device [role tree $side] pad] x0 y0 x1 y1
         set inner [at [expr {$sign * $reach}]]
         set outer [at [expr {$sign * $far}]]
@@ -547,16 +615,385 @@ proc zu::gate::pins {lower_ends} {
     zu::pin Y_F [at [expr {$inner_track - $zu::rule::via_size / 2.0}]] [expr {$lower - $half}] [at $far] [expr {$lower + $half}] output
 }
 
+# BRANCHED TREES
+
+proc zu::gate::branched {} {
+    return [expr {[llength [role tree F]] > 1}]
+}
+
+# Contact columns of one side's tree from the axis outward, the last one
+# shared with the switch
+proc zu::gate::tree_columns {side} {
+    set devices [role tree $side]
+    set inner [expr {$side eq "F" ? "right" : "left"}]
+    set outer [expr {$side eq "F" ? "left" : "right"}]
+    set columns [list [zu::device [lindex $devices 0] $inner]]
+    foreach device $devices {
+        lappend columns [zu::device $device $outer]
+    }
+    return $columns
+}
+
+proc zu::gate::other_end {device net} {
+    set drain [zu::net $device drain]
+    set source [zu::net $device source]
+    if {$net eq $drain} {
+        return $source
+    }
+    if {$net eq $source} {
+        return $drain
+    }
+    error "device $device of the tree does not reach $net"
+}
+
+# The schematic net of each tree column, in the order of tree_columns
+proc zu::gate::column_nets {side} {
+    set devices [role tree $side]
+    lassign $devices first second
+    set shared {}
+    foreach net [list [zu::net $first drain] [zu::net $first source]] {
+        if {$net in [list [zu::net $second drain] [zu::net $second source]]} {
+            set shared $net
+        }
+    }
+    if {$shared eq ""} {
+        error "tree devices $first and $second share no net"
+    }
+    set net [other_end $first $shared]
+    set nets [list $net]
+    foreach device $devices {
+        set net [other_end $device $net]
+        lappend nets $net
+    }
+    set switch [role switch $side]
+    if {$net ni [list [zu::net $switch drain] [zu::net $switch source]]} {
+        error "the $side tree ends on $net, which the switch $switch does not reach"
+    }
+    return $nets
+}
+
+# The x of some tree columns of one side, which must carry one net
+proc zu::gate::linked {side indices} {
+    set columns [tree_columns $side]
+    set nets [column_nets $side]
+    set xs {}
+    set net ""
+    foreach i $indices {
+        if {$i < 0 || $i >= [llength $columns]} {
+            error "the $side tree has no column $i"
+        }
+        if {$net ne "" && [lindex $nets $i] ne $net} {
+            error "tree columns {$indices} of side $side carry [lindex $nets $i] and $net"
+        }
+        set net [lindex $nets $i]
+        lappend xs [lindex $columns $i]
+    }
+    return $xs
+}
+
+# levels: from the main row inward, "upper" and "lower" for the crossing of
+# the outputs, then the input levels, each a list of input nets whose bars
+# lie there.
+proc zu::gate::set_levels {list} {
+    variable levels $list
+    variable first_level
+    variable level_pitch
+    variable crossing_pitch
+    variable hop_rise
+    variable pad_depth
+    variable level_depth [dict create]
+    if {[lrange $list 0 1] ne {upper lower}} {
+        error "the levels of a branched tree begin with upper and lower, got '$list'"
+    }
+    # The diodes' gate heads lie at the lower level, a poly space beyond the
+    # heads of the gate straps. Vias on the tree's strips keep M2.b from the
+    # Metal2 of the upper level's vias.
+    set depth [expr {max($first_level + $crossing_pitch, $pad_depth + 2 * $zu::head_half + $zu::rule::poly_space)}]
+    variable links
+    if {[dict exists $links strip] || [dict exists $links source]} {
+        set w [zu::size [lindex [role tree F] 0] w]
+        set depth [expr {max($depth, 2 * $zu::via_end + $zu::rule::metal2_space - $w / 2.0 + $crossing_pitch)}]
+    }
+    dict set level_depth upper [zu::template::snap [expr {$depth - $crossing_pitch}]]
+    dict set level_depth lower [zu::template::snap $depth]
+    foreach level [lrange $list 2 end] {
+        set depth [expr {$depth + $level_pitch}]
+        dict set level_depth $level [zu::template::snap $depth]
+    }
+    variable upper_depth [dict get $level_depth upper]
+    variable lower_depth [dict get $level_depth lower]
+    variable hop_depth [zu::template::snap [expr {$lower_depth - $hop_rise}]]
+    variable other_depth [expr {$lower_depth + $pad_depth}]
+}
+
+# Poly from a bare tree gate inward to y, with a contact there
+proc zu::gate::gate_contact {device y} {
+    set x [zu::device $device x]
+    set l [zu::device $device l]
+    lassign [zu::device $device diff] - d0 - d1
+    set inner [expr {$zu::gate::sign > 0 ? $d0 : $d1}]
+    set head $zu::head_half
+    box poly [expr {$x - $l / 2.0}] $inner [expr {$x + $l / 2.0}] $y
+    box poly [expr {$x - $head}] [expr {$y - $head}] [expr {$x + $head}] [expr {$y + $head}]
+    box polycont [expr {$x - $zu::half_contact}] [expr {$y - $zu::half_contact}] \
+        [expr {$x + $zu::half_contact}] [expr {$y + $zu::half_contact}]
+}
+
+# Each input is a bar on its level over its gates' contacts. A net whose gates
+# lie on one side reaches the inner track there, and one with gates on both
+# sides crosses the axis, and every bar covers the outer tracks.
+proc zu::gate::tree_inputs {} {
+    variable levels
+    variable level_depth
+    variable inner_track
+    variable outer_track
+    set half [expr {$zu::rule::metal1_width / 2.0}]
+    set reach [expr {$inner_track - $zu::via_end}]
+    set far [expr {$outer_track + $zu::via_end}]
+    foreach level [lrange $levels 2 end] {
+        set y [inward [dict get $level_depth $level]]
+        foreach net $level {
+            set xs {}
+            foreach side {F T} {
+                foreach device [role tree $side] {
+                    if {[zu::net $device gate] eq $net} {
+                        gate_contact $device $y
+                        lappend xs [zu::device $device x]
+                    }
+                }
+            }
+            if {![llength $xs]} {
+                error "no tree gate takes the input $net"
+            }
+            set low [expr {[tcl::mathfunc::min {*}$xs] - $zu::strip_half}]
+            set high [expr {[tcl::mathfunc::max {*}$xs] + $zu::strip_half}]
+            if {$high < $zu::gate::axis} {
+                set x0 [expr {min($low, [at -$far])}]
+                set x1 [at -$reach]
+            } elseif {$low > $zu::gate::axis} {
+                set x0 [at $reach]
+                set x1 [expr {max($high, [at $far])}]
+            } else {
+                set x0 [expr {min($low, [at -$far])}]
+                set x1 [expr {max($high, [at $far])}]
+            }
+            set x0 [zu::template::snap $x0]
+            set x1 [zu::template::snap $x1]
+            box metal1 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+            zu::pin $net $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+        }
+    }
+}
+
+# The end of a tree strip away from the other row, and the end toward it
+proc zu::gate::strip_ends {device} {
+    lassign [zu::device $device strip] s0 s1
+    if {$zu::gate::sign > 0} {
+        return [list $s1 $s0]
+    }
+    return [list $s0 $s1]
+}
+
+# The y of a via in the middle of a tree strip
+proc zu::gate::strip_via_level {} {
+    lassign [zu::device [lindex [role tree F] 0] strip] s0 s1
+    return [zu::template::snap [expr {($s0 + $s1) / 2.0}]]
+}
+
+# The y of the tree's outer link, M1.b beyond the strips and their vias
+proc zu::gate::outer_level {} {
+    lassign [strip_ends [lindex [role tree F] 0]] out
+    set via [expr {[strip_via_level] + $zu::gate::sign * $zu::via1_side}]
+    if {($via - $out) * $zu::gate::sign > 0} {
+        set out $via
+    }
+    return [zu::template::snap [expr {$out + $zu::gate::sign * ($zu::rule::metal1_space + $zu::rule::metal1_width / 2.0)}]]
+}
+
+# Metal1 over every tree column that no link lengthens, widened and stretched
+# to the inward limit of the strips so that it meets M1.d
+proc zu::gate::pad_columns {} {
+    variable links
+    set long {}
+    foreach kind {outer cross under} {
+        if {[dict exists $links $kind]} {
+            lappend long {*}[dict get $links $kind]
+        }
+    }
+    variable upper_depth
+    set inner [inward [expr {$upper_depth - $zu::via1_side - $zu::rule::metal1_space}]]
+    foreach side {F T} {
+        set device [lindex [role tree $side] 0]
+        lassign [strip_ends $device] out
+        set height [expr {abs($out - $inner)}]
+        set half [expr {ceil($zu::rule::metal1_area / $height / 2.0 / $zu::template::grid) * $zu::template::grid}]
+        set i 0
+        foreach x [tree_columns $side] {
+            if {$i ni $long} {
+                box metal1 [expr {$x - $half}] $inner [expr {$x + $half}] $out
+            }
+            incr i
+        }
+    }
+}
+
+# The source columns (links "source") join the strap by Metal2 from a via on
+# their strips. Returns the distance from the axis of the strap's vias.
+proc zu::gate::drop_source {strap} {
+    variable links
+    variable outer_track
+    set reach $outer_track
+    set y [strip_via_level]
+    foreach side {F T} {
+        foreach x [linked $side [dict get $links source]] {
+            zu::via1 $x $y h
+            zu::wire metal2 [list $x $y $x $strap]
+            set reach [expr {max($reach, abs($x - $zu::gate::axis))}]
+        }
+    }
+    return $reach
+}
+
+# Outer links: Metal1 beyond the strips. Strip links: Metal2 over the strips.
+proc zu::gate::route_tree {links} {
+    dict for {kind indices} $links {
+        switch -- $kind {
+            source - under {}
+            outer {
+                foreach side {F T} {
+                    set device [lindex [role tree $side] 0]
+                    lassign [strip_ends $device] out
+                    set y [outer_level]
+                    set xs [linked $side $indices]
+                    foreach x $xs {
+                        column $x $out $y
+                    }
+                    bar [expr {[tcl::mathfunc::min {*}$xs] - $zu::strip_half}] [expr {[tcl::mathfunc::max {*}$xs] + $zu::strip_half}] $y
+                }
+            }
+            strip {
+                foreach side {F T} {
+                    set y [strip_via_level]
+                    set xs [linked $side $indices]
+                    foreach x $xs {
+                        zu::via1 $x $y h
+                    }
+                    zu::wire metal2 [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+                }
+            }
+            cross {
+                cross_tree {*}$indices
+            }
+            default {
+                error "unknown tree link '$kind'"
+            }
+        }
+    }
+}
+
+# Metal2 levels beyond the inward edge: the crossing tree net over the strips,
+# kept a via's M2.b from the output crossing's hop, its image's dip, and the
+# source strap, each M2.b and a via's Metal2 beyond the last
+proc zu::gate::cross_levels {} {
+    variable hop_depth
+    variable hop_rise
+    lassign [strip_ends [lindex [role tree F] 0]] out in
+    set depth [expr {-($in - $zu::gate::sign * ($zu::rule::metal1_contact_endcap - $zu::via1_side) - $zu::gate::edge) * $zu::gate::sign}]
+    set depth [expr {min($depth, $hop_depth - $zu::rule::metal2_width / 2.0 - $zu::rule::metal2_space - $zu::via_end)}]
+    set level [inward $depth]
+    set dip [zu::template::snap [expr {$level + $zu::gate::sign * $hop_rise}]]
+    set strap [zu::template::snap [expr {$dip + $zu::gate::sign * ($zu::via_end + $zu::rule::metal2_space + $zu::rule::metal2_width / 2.0)}]]
+    return [list $level $dip $strap]
+}
+
+# Two tree nets that change sides: the one at column inner of side F runs to
+# column outer of side T in Metal2 over the strips, and its image from T to F
+# dips to a second Metal2 level at the axis. A Metal1 stub on F's column
+# mirrors the dip's column on T.
+proc zu::gate::cross_tree {inner outer} {
+    lassign [strip_ends [lindex [role tree F] 0]] out
+    lassign [cross_levels] level dip
+
+    set start_F [lindex [tree_columns F] $inner]
+    set end_T [lindex [tree_columns T] $outer]
+    set start_T [lindex [tree_columns T] $inner]
+    set end_F [lindex [tree_columns F] $outer]
+    if {[lindex [column_nets F] $inner] ne [lindex [column_nets T] $outer]} {
+        error "tree columns F $inner and T $outer carry different nets"
+    }
+    zu::via1 $start_F $level h
+    zu::via1 $end_T $level h
+    zu::wire metal2 [list $start_F $level $end_T $level]
+
+    set turn [zu::template::snap [expr {$start_F - ($zu::via_half + $zu::rule::metal2_space + $zu::rule::metal2_width / 2.0)}]]
+    foreach x [list $start_T $start_F] {
+        column $x $out $dip
+        box metal1 [expr {$x - $zu::via_end}] [expr {$dip - $zu::via1_side}] [expr {$x + $zu::via_end}] [expr {$dip + $zu::via1_side}]
+    }
+    zu::via1 $start_T $dip h
+    zu::via1 $end_F $level h
+    zu::wire metal2 [list $start_T $dip $turn $dip $turn $level $end_F $level]
+    variable cross_dip $dip
+}
+
+# The source strap in Metal2 on the rail's side of the crossing, with vias on
+# Metal1 columns from the source columns and the cascodes
+proc zu::gate::route_source_under {} {
+    variable links
+    set rail [expr {$zu::gate::sign > 0 ? [lindex [dict get $zu::template::rails VDD] 0] : [lindex [dict get $zu::template::rails VSS] 1]}]
+    set via_y [zu::template::snap [expr {$rail - $zu::gate::sign * ($zu::rule::metal1_wide_space + $zu::via1_side)}]]
+    lassign [cross_levels] - - strap
+    if {($via_y - $strap) * $zu::gate::sign > 0} {
+        set strap $via_y
+    }
+
+    set xs {}
+    foreach side {F T} {
+        set device [lindex [role tree $side] 0]
+        lassign [strip_ends $device] out
+        foreach x [linked $side [dict get $links under]] {
+            column $x $out $via_y
+            zu::via1 $x $via_y h
+            lappend xs $x
+        }
+        set cascode [role cascode $side]
+        set x [expr {$side eq "F" ? [zu::device $cascode right] : [zu::device $cascode left]}]
+        lassign [strip_ends $cascode] out
+        column $x $out $via_y
+        zu::via1 $x $via_y h
+        lappend xs $x
+    }
+    foreach x $xs {
+        zu::wire metal2 [list $x $via_y $x $strap]
+    }
+    zu::wire metal2 [list [tcl::mathfunc::min {*}$xs] $strap [tcl::mathfunc::max {*}$xs] $strap]
+}
+
 # DRAW
 
 # roles: dict of role -> {F device T device} for pair, switch, tree, cascode,
 # source, diode and load. The main row's inward edge is the begin option of
 # its type, and the other row's is set here from it.
-proc zu::gate::draw {main_type roles_in bias rail} {
+proc zu::gate::draw {main_type roles_in bias rail args} {
     variable roles $roles_in
+    variable links {}
     variable sign
     variable edge
     variable other_depth
+    set levels {}
+    foreach {key value} $args {
+        switch -- $key {
+            -levels { set levels $value }
+            -links { set links $value }
+            default { error "zu::gate::draw: unknown option '$key'" }
+        }
+    }
+    if {[branched]} {
+        if {![llength $levels]} {
+            error "a tree of more than one device a side needs -levels"
+        }
+        set_levels $levels
+    }
     if {$main_type eq "pmos"} {
         set sign 1
         set edge [dict get $zu::rows p_bottom]
@@ -579,4 +1016,9 @@ proc zu::gate::draw {main_type roles_in bias rail} {
     set ends [route_outputs]
     route_other_row $ends
     pins $ends
+    if {[branched]} {
+        route_tree $links
+        pad_columns
+        tree_inputs
+    }
 }

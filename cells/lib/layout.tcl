@@ -10,6 +10,7 @@ namespace eval zu {
     variable devices {}
     variable pins {}
     variable sizes {}
+    variable nets {}
     variable lef_class CORE
     variable counter 0
 
@@ -173,6 +174,7 @@ proc zu::begin {name args} {
     variable devices [dict create]
     variable pins [dict create]
     variable sizes [dict create]
+    variable nets [dict create]
     variable counter 0
     foreach {key value} $args {
         switch -- $key {
@@ -466,8 +468,21 @@ proc zu::pin {name x0 y0 x1 y1 {class input}} {
 # Reads the device sizes of a cell from its CDL, so a size is changed there alone.
 proc zu::read_sizes {path cell} {
     variable sizes
-    set sizes [zu::cdl::read_sizes $path $cell]
+    variable nets
+    set text [zu::cdl::load $path]
+    set sizes [zu::cdl::sizes $text $cell]
+    set nets [zu::cdl::nets $text $cell]
     return $sizes
+}
+
+# The drain, gate or source net of a schematic device
+proc zu::net {name terminal} {
+    variable nets
+    if {![dict exists $nets $name]} {
+        error "device $name is not in the schematic of $zu::cell"
+    }
+    lassign [dict get $nets $name] drain gate source
+    return [set $terminal]
 }
 
 proc zu::size {name key} {
