@@ -51,11 +51,15 @@ $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG) | kit
 SYMMETRY_TOLERANCE := 0.05
 QUIET_NETS := VDD VSS VBP VBN
 SYMMETRY_QUIET_TOLERANCE := 0.20
+# The balance of a self-mapped input pair (the *.BALANCE lines of a CDL), in fF. The 0.05 is a
+# placeholder that stands until the chain run with the asymmetry planted on zu_nxor2's A input sets it.
+BALANCE_TOLERANCE := 0.05
 comma := ,
 space := $(subst x, ,x)
 
 CHECK_SYMMETRY = tclsh cells/lib/symmetry.tcl -tolerance $(SYMMETRY_TOLERANCE) \
-	-quiet $(subst $(space),$(comma),$(strip $(QUIET_NETS))) -quiet-tolerance $(SYMMETRY_QUIET_TOLERANCE) $(LOGIC_CELLS)
+	-quiet $(subst $(space),$(comma),$(strip $(QUIET_NETS))) -quiet-tolerance $(SYMMETRY_QUIET_TOLERANCE) \
+	-balance-tolerance $(BALANCE_TOLERANCE) $(LOGIC_CELLS)
 
 symmetry: extract
 	$(CHECK_SYMMETRY)

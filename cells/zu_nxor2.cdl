@@ -1,6 +1,7 @@
 .SUBCKT zu_nxor2 A_T A_F B_T B_F Y_T Y_F VDD VSS VPC VBP VBN
 *.PININFO A_T:I A_F:I B_T:I B_F:I Y_T:O Y_F:O VDD:B VSS:B VPC:B VBP:I VBN:I
 *.SYMMETRY Y_T:Y_F B_T:B_F nt:nf nbt1:nbf1 nbt2:nbf2 ncast:ncasf
+*.BALANCE A_T:A_F Y_T Y_F VPC
 MN1 Y_F Y_T VPC VSS sg13_lv_nmos m=1 w=300.00n l=210.00n ng=1
 MN2 Y_T Y_F VPC VSS sg13_lv_nmos m=1 w=300.00n l=210.00n ng=1
 MDP1 Y_F Y_F VPC VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1

@@ -6,16 +6,20 @@ set symmetry_cdl [file join $here cases symmetry_cell.cdl]
 set symmetry_base [zu::symmetry::slurp $symmetry_spice]
 set symmetry_permutation [zu::symmetry::slurp $symmetry_cdl]
 
-# The test cell zu_x with lines added before its .ends (line 20) and text replaced.
-proc symmetry_netlist {{extra ""} {changes {}}} {
-    global symmetry_base
-    set text $symmetry_base
+proc symmetry_edit {text changes} {
     foreach {old new} $changes {
         if {[string first $old $text] < 0} {
             error "the test cell has no '$old'"
         }
         set text [string map [list $old $new] $text]
     }
+    return $text
+}
+
+# The test cell zu_x with lines added before its .ends (line 20) and text replaced.
+proc symmetry_netlist {{extra ""} {changes {}}} {
+    global symmetry_base
+    set text [symmetry_edit $symmetry_base $changes]
     if {$extra ne ""} {
         set text [string map [list ".ends zu_x" "$extra\n.ends zu_x"] $text]
     }
@@ -51,7 +55,7 @@ proc symmetry_run {args} {
     return [list $status $output]
 }
 
-set symmetry_usage "usage: tclsh cells/lib/symmetry.tcl -tolerance FF ?-quiet NET,NET,... -quiet-tolerance FF? CELL ..."
+set symmetry_usage "usage: tclsh cells/lib/symmetry.tcl -tolerance FF ?-quiet NET,NET,... -quiet-tolerance FF? ?-balance-tolerance FF? CELL ..."
 set symmetry_quiet {VDD VSS VBP VBN}
 
 proc symmetry_cdl {line} {
@@ -79,6 +83,38 @@ case "symmetry: the permutation of the committed buffers is read" {
         set text [zu::symmetry::slurp [file join $root cells $cell.cdl]]
         expect_equal [zu::symmetry::read_permutation $text $cell] {{Y_T Y_F} {A_T A_F} {nt nf} {ncast ncasf}}
     }
+}
+
+case "symmetry: the permutation and the balanced pair of zu_nxor2 are read" {
+    set text [zu::symmetry::slurp [file join $root cells zu_nxor2.cdl]]
+    expect_equal [zu::symmetry::read_permutation $text zu_nxor2] {{Y_T Y_F} {B_T B_F} {nt nf} {nbt1 nbf1} {nbt2 nbf2} {ncast ncasf}}
+    expect_equal [zu::symmetry::read_balance $text zu_nxor2] {{line 4 pair {A_T A_F} nets {Y_T Y_F VPC}}}
+}
+
+# The transistors of a CDL written as an extracted netlist with no junction areas
+proc symmetry_schematic {text cell} {
+    set netlist ".subckt $cell\n"
+    foreach line [split $text \n] {
+        if {![string match -nocase M* $line]} continue
+        if {![regexp {^M(\S+)((?:\s+\S+){5})\s.*\s(w=\S+)\s+(l=\S+)} $line -> name terminals width length]} {
+            error "$cell: cannot read '$line'"
+        }
+        append netlist "X$name$terminals ad=0 pd=0 as=0 ps=0 $width $length\n"
+    }
+    return "$netlist.ends $cell\n"
+}
+
+case "symmetry: the transistors of every CDL with a *.SYMMETRY line map onto their images" {
+    set checked {}
+    foreach path [lsort [glob [file join $root cells *.cdl]]] {
+        set cell [file rootname [file tail $path]]
+        set text [zu::symmetry::slurp $path]
+        if {![regexp -line -nocase {^\*\.SYMMETRY\s} $text]} continue
+        set data [zu::symmetry::read [symmetry_schematic $text $cell] $text $cell]
+        expect_equal [zu::symmetry::device_failures $data] {}
+        lappend checked $cell
+    }
+    expect_equal $checked {zu_nbuf zu_nxor2 zu_pbuf zu_pmaj3}
 }
 
 # TOLERANCE
@@ -341,9 +377,9 @@ foreach {label text message} {
 
 case "symmetry: the command line is read with and without quiet nets" {
     expect_equal [zu::symmetry::options {-tolerance 0.05 zu_pbuf zu_nbuf}] \
-        {tolerance 0.05 quiet {} quiet_tolerance {} cells {zu_pbuf zu_nbuf}}
+        {tolerance 0.05 quiet {} quiet_tolerance {} balance_tolerance {} cells {zu_pbuf zu_nbuf}}
     expect_equal [zu::symmetry::options {-quiet-tolerance 0.20 -quiet VDD,VSS -tolerance 0.05 zu_pbuf}] \
-        {tolerance 0.05 quiet {VDD VSS} quiet_tolerance 0.2 cells zu_pbuf}
+        {tolerance 0.05 quiet {VDD VSS} quiet_tolerance 0.2 balance_tolerance {} cells zu_pbuf}
 }
 
 foreach {label words message} {
@@ -365,24 +401,29 @@ foreach {label words message} {
 }
 
 # The script finds its cells from its own place, so a copy of it is run from a scratch root that
-# holds the test cell as build/extracted/zu_x.spice and cells/zu_x.cdl.
-proc symmetry_run_cell {netlist args} {
-    global root symmetry_script symmetry_permutation
+# holds the test cell as build/extracted/CELL.spice and cells/CELL.cdl.
+proc symmetry_run_files {cell netlist cdl args} {
+    global root symmetry_script
     set scratch [file join $root build test_symmetry]
     file delete -force $scratch
     file mkdir [file join $scratch cells lib] [file join $scratch build extracted]
     file copy $symmetry_script [file join $scratch cells lib symmetry.tcl]
-    foreach {path text} [list build/extracted/zu_x.spice $netlist cells/zu_x.cdl $symmetry_permutation] {
+    foreach {path text} [list build/extracted/$cell.spice $netlist cells/$cell.cdl $cdl] {
         set handle [open [file join $scratch $path] w]
         puts -nonewline $handle $text
         close $handle
     }
     set symmetry_script [file join $scratch cells lib symmetry.tcl]
     try {
-        return [symmetry_run {*}$args zu_x]
+        return [symmetry_run {*}$args $cell]
     } finally {
         set symmetry_script [file join $root cells lib symmetry.tcl]
     }
+}
+
+proc symmetry_run_cell {netlist args} {
+    global symmetry_permutation
+    return [symmetry_run_files zu_x $netlist $symmetry_permutation {*}$args]
 }
 
 case "symmetry: the script prints both classes of each pair and both tolerances" {
@@ -556,6 +597,218 @@ foreach {label line message} {
     }
 }
 
+# SELF-MAPPED PAIRS
+# The test cell zu_xor is an N-type XOR tree whose input pair A_T:A_F maps onto itself, with a
+# *.BALANCE line (CDL line 4) that holds A_T and A_F against Y_T, Y_F and VPC.
+
+set balance_spice [file join $here cases balance_cell.spice]
+set balance_cdl [file join $here cases balance_cell.cdl]
+set balance_base [zu::symmetry::slurp $balance_spice]
+set balance_lines [zu::symmetry::slurp $balance_cdl]
+
+# Lines are added before its .ends (line 30), and netlist and CDL text is replaced.
+proc balance_cell {{extra ""} {changes {}} {cdl_changes {}}} {
+    global balance_base balance_lines
+    set netlist [symmetry_edit $balance_base $changes]
+    if {$extra ne ""} {
+        set netlist [string map [list ".ends zu_xor" "$extra\n.ends zu_xor"] $netlist]
+    }
+    return [zu::symmetry::read $netlist [symmetry_edit $balance_lines $cdl_changes] zu_xor]
+}
+
+proc balance_line {line} {
+    return [list "*.BALANCE A_T:A_F Y_T Y_F VPC" $line]
+}
+
+case "symmetry: the test cell with a self-mapped pair passes both checks" {
+    set data [zu::symmetry::load zu_xor $balance_spice $balance_cdl]
+    expect_equal [dict get $data pairs] {{Y_T Y_F} {B_T B_F} {nt nf} {nbt nbf}}
+    expect_equal [dict get $data balance] {{line 4 pair {A_T A_F} nets {Y_T Y_F VPC}}}
+    expect_equal [zu::symmetry::check $data 0.05 {} "" 0.05] "zu_xor symmetric within 0.050 fF, balanced within 0.050 fF (A_T:A_F)"
+    expect_equal [zu::symmetry::check $data 0.05 $symmetry_quiet 0.20 0.05] \
+        "zu_xor symmetric within 0.050 fF (moving) and 0.200 fF (quiet), balanced within 0.050 fF (A_T:A_F)"
+}
+
+case "symmetry: a device gated by A_T on the F side has its image gated by A_T on the T side" {
+    set data [balance_cell]
+    expect_equal [zu::symmetry::image $data A_T] A_T
+    expect_equal [zu::symmetry::device_failures $data] {}
+    symmetry_refusal "zu_xor nt:nf nbt:nbf: line 6: X3 (nf A_T nbf VSS sg13_lv_nmos w=0.3u l=0.13u) has no image\nzu_xor nt:nf nbt:nbf: line 8: X5 (nt A_F nbt VSS sg13_lv_nmos w=0.3u l=0.13u) has no image" {
+        zu::symmetry::check [balance_cell "" {"X5 nt A_T nbt" "X5 nt A_F nbt"}] 0.05 {} "" 0.05
+    }
+}
+
+case "symmetry: a device gated by A_F on the T side whose image is gated by A_T fails" {
+    symmetry_refusal "zu_xor nt:nf nbt:nbf: line 5: X2 (nt A_F nbf VSS sg13_lv_nmos w=0.3u l=0.13u) has no image\nzu_xor nt:nf nbt:nbf: line 7: X4 (nf A_T nbt VSS sg13_lv_nmos w=0.3u l=0.13u) has no image" {
+        zu::symmetry::check [balance_cell "" {"X4 nf A_F nbt" "X4 nf A_T nbt"}] 0.05 {} "" 0.05
+    }
+}
+
+foreach {side change first second} {
+    T {"Cw6 A_T nt 0.09f" "Cw6 A_T nt 0.15f"} 0.150 0.090
+    F {"Cw7 A_T nf 0.09f" "Cw7 A_T nf 0.15f"} 0.090 0.150
+} {
+    case "symmetry: C(A_T,nt) against its image C(A_T,nf), larger on the $side side, fails the pair nt:nf" {
+        symmetry_refusal "zu_xor nt:nf outside 0.050 fF: C(nt,A_T) $first fF, image C(nf,A_T) $second fF" {
+            zu::symmetry::check [balance_cell "" $change] 0.05 {} "" 0.05
+        }
+    }
+}
+
+case "symmetry: a capacitance of A_T to VPC above A_F's passes the permutation and fails the balance" {
+    set text [symmetry_edit $balance_base {"Cw0 A_T VPC 0.2f" "Cw0 A_T VPC 0.3f"}]
+    set unbalanced [zu::symmetry::read $text [symmetry_edit $balance_lines [balance_line *]] zu_xor]
+    expect_equal [zu::symmetry::check $unbalanced 0.05] "zu_xor symmetric within 0.050 fF"
+    symmetry_refusal "zu_xor A_T:A_F balance outside 0.050 fF to VPC: C(A_T,VPC) 0.300 fF, C(A_F,VPC) 0.200 fF" {
+        zu::symmetry::check [zu::symmetry::read $text $balance_lines zu_xor] 0.05 {} "" 0.05
+    }
+}
+
+# BALANCED PAIRS
+
+foreach {side change first second} {
+    A_T {"Cw0 A_T VPC 0.2f" "Cw0 A_T VPC 0.249f"} 0.249 0.200
+    A_F {"Cw1 A_F VPC 0.2f" "Cw1 A_F VPC 0.249f"} 0.200 0.249
+} {
+    case "symmetry: a balance difference of 0.049 fF, $side larger, passes a balance tolerance of 0.05 fF" {
+        set data [balance_cell "" $change]
+        expect_equal [zu::symmetry::balance_summary $data [lindex [dict get $data balance] 0]] \
+            "zu_xor A_T:A_F balance worst 0.049 fF: C(A_T,VPC) $first fF, C(A_F,VPC) $second fF"
+        expect_equal [zu::symmetry::check $data 0.05 {} "" 0.05] "zu_xor symmetric within 0.050 fF, balanced within 0.050 fF (A_T:A_F)"
+    }
+}
+
+foreach {side change first second} {
+    A_T {"Cw0 A_T VPC 0.2f" "Cw0 A_T VPC 0.251f"} 0.251 0.200
+    A_F {"Cw1 A_F VPC 0.2f" "Cw1 A_F VPC 0.251f"} 0.200 0.251
+} {
+    case "symmetry: a balance difference of 0.051 fF, $side larger, fails a balance tolerance of 0.05 fF" {
+        symmetry_refusal "zu_xor A_T:A_F balance outside 0.050 fF to VPC: C(A_T,VPC) $first fF, C(A_F,VPC) $second fF" {
+            zu::symmetry::check [balance_cell "" $change] 0.05 {} "" 0.05
+        }
+    }
+}
+
+case "symmetry: the balance tolerance is its own, apart from the moving tolerance" {
+    set data [balance_cell "" {"Cw1 A_F VPC 0.2f" "Cw1 A_F VPC 0.28f"}]
+    expect_equal [zu::symmetry::check $data 0.05 {} "" 0.10] "zu_xor symmetric within 0.050 fF, balanced within 0.100 fF (A_T:A_F)"
+    symmetry_refusal "zu_xor A_T:A_F balance outside 0.070 fF to VPC: C(A_T,VPC) 0.200 fF, C(A_F,VPC) 0.280 fF" {
+        zu::symmetry::check $data 0.10 {} "" 0.07
+    }
+}
+
+case "symmetry: a capacitance to a balanced net on one rail only is compared with zero" {
+    symmetry_refusal "zu_xor A_T:A_F balance outside 0.050 fF to VPC: C(A_T,VPC) 0.200 fF, C(A_F,VPC) 0.000 fF" {
+        zu::symmetry::check [balance_cell "" {"Cw1 A_F VPC 0.2f\n" ""}] 0.05 {} "" 0.05
+    }
+}
+
+# Y_T is listed first on the *.BALANCE line and VPC last. A_F is raised to Y_T and Y_F alike, which
+# keeps the pair Y_T:Y_F invariant.
+foreach {order changes first last} {
+    "larger first" {"Cw3 A_F Y_T 0.04f" "Cw3 A_F Y_T 0.08f" "Cw5 A_F Y_F 0.04f" "Cw5 A_F Y_F 0.08f" "Cw1 A_F VPC 0.2f" "Cw1 A_F VPC 0.22f"}
+                   "C(A_T,Y_T) 0.040 fF, C(A_F,Y_T) 0.080 fF" "C(A_T,VPC) 0.200 fF, C(A_F,VPC) 0.220 fF"
+    "larger last"  {"Cw3 A_F Y_T 0.04f" "Cw3 A_F Y_T 0.06f" "Cw5 A_F Y_F 0.04f" "Cw5 A_F Y_F 0.06f" "Cw1 A_F VPC 0.2f" "Cw1 A_F VPC 0.24f"}
+                   "C(A_T,Y_T) 0.040 fF, C(A_F,Y_T) 0.060 fF" "C(A_T,VPC) 0.200 fF, C(A_F,VPC) 0.240 fF"
+} {
+    case "symmetry: the worst of several balanced nets is the larger difference, $order" {
+        set data [balance_cell "" $changes [balance_line "*.BALANCE A_T:A_F Y_T VPC"]]
+        lassign [expr {$order eq "larger first" ? [list Y_T $first] : [list VPC $last]}] net worst
+        expect_equal [zu::symmetry::balance_summary $data [lindex [dict get $data balance] 0]] \
+            "zu_xor A_T:A_F balance worst 0.040 fF: $worst"
+        symmetry_refusal "zu_xor A_T:A_F balance outside 0.030 fF to $net: $worst" {
+            zu::symmetry::check $data 0.05 {} "" 0.03
+        }
+        symmetry_refusal "zu_xor A_T:A_F balance outside 0.010 fF to Y_T: $first\nzu_xor A_T:A_F balance outside 0.010 fF to VPC: $last" {
+            zu::symmetry::check $data 0.05 {} "" 0.01
+        }
+    }
+}
+
+# C_T:C_F stands for a second self-mapped pair, as a sum cell has, and is joined to VPC only.
+foreach {order extra worst value message} {
+    "C larger" "Cx0 C_T VPC 0.20f\nCx1 C_F VPC 0.29f" 0.090 0.290
+        "zu_xor A_T:A_F balance outside 0.050 fF to VPC: C(A_T,VPC) 0.200 fF, C(A_F,VPC) 0.260 fF\nzu_xor C_T:C_F balance outside 0.050 fF to VPC: C(C_T,VPC) 0.200 fF, C(C_F,VPC) 0.290 fF"
+    "A larger" "Cx0 C_T VPC 0.20f\nCx1 C_F VPC 0.23f" 0.030 0.230
+        "zu_xor A_T:A_F balance outside 0.050 fF to VPC: C(A_T,VPC) 0.200 fF, C(A_F,VPC) 0.260 fF"
+} {
+    case "symmetry: two *.BALANCE lines keep their own differences, $order" {
+        set cdl [balance_line "*.BALANCE A_T:A_F Y_T Y_F VPC\n*.BALANCE C_T:C_F VPC"]
+        set data [balance_cell $extra {"Cw1 A_F VPC 0.2f" "Cw1 A_F VPC 0.26f"} $cdl]
+        expect_equal [lmap entry [dict get $data balance] {zu::symmetry::balance_summary $data $entry}] [list \
+            "zu_xor A_T:A_F balance worst 0.060 fF: C(A_T,VPC) 0.200 fF, C(A_F,VPC) 0.260 fF" \
+            "zu_xor C_T:C_F balance worst $worst fF: C(C_T,VPC) 0.200 fF, C(C_F,VPC) $value fF"]
+        symmetry_refusal $message { zu::symmetry::check $data 0.05 {} "" 0.05 }
+        expect_equal [zu::symmetry::check $data 0.05 {} "" 0.10] \
+            "zu_xor symmetric within 0.050 fF, balanced within 0.100 fF (A_T:A_F C_T:C_F)"
+    }
+}
+
+case "symmetry: a balanced pair that no capacitor joins to its nets has a worst difference of zero" {
+    set data [balance_cell "" {} [balance_line "*.BALANCE A_T:A_F VSS B_T B_F"]]
+    expect_equal [zu::symmetry::balance_summary $data [lindex [dict get $data balance] 0]] \
+        "zu_xor A_T:A_F balance worst 0.000 fF: no capacitor joins A_T or A_F to VSS, B_T or B_F"
+    expect_equal [zu::symmetry::check $data 0.05 {} "" 0] "zu_xor symmetric within 0.050 fF, balanced within 0.000 fF (A_T:A_F)"
+    set data [balance_cell "" {} [balance_line "*.BALANCE A_T:A_F VSS"]]
+    expect_equal [zu::symmetry::balance_summary $data [lindex [dict get $data balance] 0]] \
+        "zu_xor A_T:A_F balance worst 0.000 fF: no capacitor joins A_T or A_F to VSS"
+}
+
+case "symmetry: a *.BALANCE line without a balance tolerance fails" {
+    symmetry_refusal "zu_xor: CDL line 4 balances A_T:A_F, but no balance tolerance is given (-balance-tolerance FF)" {
+        zu::symmetry::check [balance_cell] 0.05
+    }
+    symmetry_refusal "zu_xor: CDL line 4 balances A_T:A_F, but no balance tolerance is given (-balance-tolerance FF)" {
+        zu::symmetry::check [balance_cell] 0.05 $symmetry_quiet 0.20
+    }
+}
+
+case "symmetry: a balance tolerance on a cell without a *.BALANCE line changes nothing" {
+    expect_equal [zu::symmetry::check [symmetry_cell] 0.05 {} "" 0.05] "zu_x symmetric within 0.050 fF"
+    expect_equal [zu::symmetry::check [symmetry_cell] 0.05 $symmetry_quiet 0.20 0.05] \
+        "zu_x symmetric within 0.050 fF (moving) and 0.200 fF (quiet)"
+}
+
+foreach {label tolerance message} {
+    "a balance tolerance with a unit"  0.05fF "zu_xor: balance tolerance '0.05fF' is not a capacitance in fF"
+    "a negative balance tolerance"     -0.05  "zu_xor: balance tolerance '-0.05' is negative"
+    "a balance tolerance that is NaN"  NaN    "zu_xor: balance tolerance 'NaN' is not a capacitance in fF"
+} {
+    case "symmetry: $label fails" {
+        symmetry_refusal $message { zu::symmetry::check [balance_cell] 0.05 {} "" $tolerance }
+    }
+}
+
+# The form of the line is given in the refusals of a line that cannot be read.
+set balance_form "(the line reads *.BALANCE T:F NET ...)"
+foreach {label line message} {
+    "a *.BALANCE line that names no pair"     "*.BALANCE"                 "zu_xor: CDL line 4: the *.BALANCE line names no pair $balance_form"
+    "a *.BALANCE pair without a colon"        "*.BALANCE A_T Y_T"         "zu_xor: CDL line 4: cannot read the *.BALANCE pair 'A_T' $balance_form"
+    "a *.BALANCE pair with two colons"        "*.BALANCE A_T:A_F:Y_T VPC" "zu_xor: CDL line 4: cannot read the *.BALANCE pair 'A_T:A_F:Y_T' $balance_form"
+    "a *.BALANCE pair with an empty net"      "*.BALANCE A_T: Y_T"        "zu_xor: CDL line 4: cannot read the *.BALANCE pair 'A_T:' $balance_form"
+    "a *.BALANCE pair with no net list"       "*.BALANCE A_T:A_F"         "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_F is held against no net $balance_form"
+    "a *.balance line in lower case"          "*.balance A_T:A_F"         "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_F is held against no net $balance_form"
+    "a second pair on a *.BALANCE line"       "*.BALANCE A_T:A_F Y_T:Y_F" "zu_xor: CDL line 4: cannot read the net 'Y_T:Y_F' of the *.BALANCE pair A_T:A_F $balance_form"
+    "a *.BALANCE pair of one net"             "*.BALANCE A_T:A_T Y_T"     "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_T names net A_T twice"
+    "a *.BALANCE pair held against its own net" "*.BALANCE A_T:A_F Y_T A_F" "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_F is held against its own net A_F"
+    "a *.BALANCE net named twice"             "*.BALANCE A_T:A_F Y_T VPC Y_T" "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_F is held against Y_T twice"
+    "a net in two *.BALANCE pairs"            "*.BALANCE A_T:A_F Y_T\n*.BALANCE A_F:A_T VPC" "zu_xor: CDL line 5: net A_F is also in the *.BALANCE pair of line 4"
+    "a *.BALANCE pair net not in the netlist" "*.BALANCE A_T:A_X Y_T"     "zu_xor: CDL line 4: net A_X of the *.BALANCE pair A_T:A_X is not in the netlist"
+    "a *.BALANCE pair moved by the permutation" "*.BALANCE B_T:B_F Y_T"   "zu_xor: CDL line 4: net B_T of the *.BALANCE pair B_T:B_F is moved by the *.SYMMETRY permutation, in the pair B_T:B_F"
+    "a *.BALANCE pair half moved by the permutation" "*.BALANCE A_T:nf Y_T" "zu_xor: CDL line 4: net nf of the *.BALANCE pair A_T:nf is moved by the *.SYMMETRY permutation, in the pair nt:nf"
+    "a *.BALANCE net not in the netlist"      "*.BALANCE A_T:A_F Y_T Y_X" "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_F is held against net Y_X, which is not in the netlist"
+} {
+    case "symmetry: $label fails" {
+        symmetry_refusal [subst -nocommands -nobackslashes $message] { balance_cell "" {} [balance_line $line] }
+    }
+}
+
+case "symmetry: the *.BALANCE lines of a CDL are read in order" {
+    expect_equal [zu::symmetry::read_balance "*.SYMMETRY Y_T:Y_F\n*.BALANCE A_T:A_F Y_T VPC\n*\n*.BALANCE C_T:C_F VPC" zu_x] \
+        {{line 2 pair {A_T A_F} nets {Y_T VPC}} {line 4 pair {C_T C_F} nets VPC}}
+    expect_equal [zu::symmetry::read_balance "*.SYMMETRY Y_T:Y_F\n* .BALANCE A_T:A_F\n*.BALANCED A_T:A_F" zu_x] {}
+}
+
 # FILES AND COMMAND LINE
 
 case "symmetry: a missing netlist fails" {
@@ -575,4 +828,60 @@ case "symmetry: the script without a tolerance fails" {
 case "symmetry: the script fails on a cell that has no netlist" {
     expect_equal [symmetry_run -tolerance 0.05 zu_missing] \
         [list 1 "zu_missing: no extracted netlist [file join $root build extracted zu_missing.spice]"]
+}
+
+# BALANCE ON THE COMMAND LINE
+
+case "symmetry: the command line is read with a balance tolerance" {
+    expect_equal [zu::symmetry::options {-tolerance 0.05 -balance-tolerance 0.07 zu_nxor2}] \
+        {tolerance 0.05 quiet {} quiet_tolerance {} balance_tolerance 0.07 cells zu_nxor2}
+}
+
+foreach {label words message} {
+    "a -balance-tolerance in fF"      {-tolerance 0.05 -balance-tolerance 0.05fF zu_pbuf} "balance tolerance '0.05fF' is not a capacitance in fF"
+    "a negative -balance-tolerance"   {-tolerance 0.05 -balance-tolerance -0.05 zu_pbuf}  "balance tolerance '-0.05' is negative"
+    "-balance-tolerance given twice"  {-tolerance 0.05 -balance-tolerance 0.05 -balance-tolerance 0.1 zu_pbuf} "option -balance-tolerance is given twice"
+    "-balance-tolerance without a value" {-tolerance 0.05 -balance-tolerance} "option -balance-tolerance has no value"
+} {
+    case "symmetry: the script with $label fails" {
+        expect_equal [symmetry_run {*}$words] [list 1 $message]
+    }
+}
+
+case "symmetry: the script prints the balance of a self-mapped pair after the pairs of the permutation" {
+    set netlist [symmetry_edit $balance_base {"Cw1 A_F VPC 0.2f" "Cw1 A_F VPC 0.23f"}]
+    expect_equal [symmetry_run_files zu_xor $netlist $balance_lines -tolerance 0.05 -balance-tolerance 0.05] [list 0 [join {
+        "zu_xor Y_T:Y_F worst 0.000 fF: C(Y_T,A_T) 0.040 fF, image C(Y_F,A_T) 0.040 fF"
+        "zu_xor B_T:B_F worst 0.000 fF: C(B_T,nsrc) 0.110 fF, image C(B_F,nsrc) 0.110 fF"
+        "zu_xor nt:nf worst 0.000 fF: C(nt,A_T) 0.090 fF, image C(nf,A_T) 0.090 fF"
+        "zu_xor nbt:nbf worst 0.000 fF: C(nbt,nsrc) 0.050 fF, image C(nbf,nsrc) 0.050 fF"
+        "zu_xor A_T:A_F balance worst 0.030 fF: C(A_T,VPC) 0.200 fF, C(A_F,VPC) 0.230 fF"
+        "zu_xor symmetric within 0.050 fF, balanced within 0.050 fF (A_T:A_F)"
+    } \n]]
+}
+
+case "symmetry: the script fails an unbalanced pair" {
+    set netlist [symmetry_edit $balance_base {"Cw1 A_F VPC 0.2f" "Cw1 A_F VPC 0.23f"}]
+    expect_equal [symmetry_run_files zu_xor $netlist $balance_lines -tolerance 0.05 -balance-tolerance 0.02] [list 1 [join {
+        "zu_xor Y_T:Y_F worst 0.000 fF: C(Y_T,A_T) 0.040 fF, image C(Y_F,A_T) 0.040 fF"
+        "zu_xor B_T:B_F worst 0.000 fF: C(B_T,nsrc) 0.110 fF, image C(B_F,nsrc) 0.110 fF"
+        "zu_xor nt:nf worst 0.000 fF: C(nt,A_T) 0.090 fF, image C(nf,A_T) 0.090 fF"
+        "zu_xor nbt:nbf worst 0.000 fF: C(nbt,nsrc) 0.050 fF, image C(nbf,nsrc) 0.050 fF"
+        "zu_xor A_T:A_F balance worst 0.030 fF: C(A_T,VPC) 0.200 fF, C(A_F,VPC) 0.230 fF"
+        "zu_xor A_T:A_F balance outside 0.020 fF to VPC: C(A_T,VPC) 0.200 fF, C(A_F,VPC) 0.230 fF"
+    } \n]]
+}
+
+case "symmetry: the script without a balance tolerance fails a *.BALANCE line before it prints a pair" {
+    expect_equal [symmetry_run_files zu_xor $balance_base $balance_lines -tolerance 0.05] \
+        [list 1 "zu_xor: CDL line 4 balances A_T:A_F, but no balance tolerance is given (-balance-tolerance FF)"]
+}
+
+case "symmetry: the script with a balance tolerance checks a cell without a *.BALANCE line as before" {
+    expect_equal [symmetry_run_cell $symmetry_base -tolerance 0.05 -balance-tolerance 0.05] [list 0 [join {
+        "zu_x Y_T:Y_F worst 0.000 fF: C(Y_T,VPC) 0.300 fF, image C(Y_F,VPC) 0.300 fF"
+        "zu_x A_T:A_F worst 0.000 fF: C(A_T,VPC) 0.094 fF, image C(A_F,VPC) 0.094 fF"
+        "zu_x nt:nf worst 0.000 fF: C(nt,A_F) 0.094 fF, image C(nf,A_T) 0.094 fF"
+        "zu_x symmetric within 0.050 fF"
+    } \n]]
 }

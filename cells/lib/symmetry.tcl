@@ -174,6 +174,56 @@ proc zu::symmetry::read_permutation {text cell} {
     return $pairs
 }
 
+# BALANCE
+# A pair that the permutation maps onto itself is drawn common-centroid, and each *.BALANCE line
+# names one such pair and the nets that its two rails must see alike. Returns the lines, each as
+# a dict of line, pair {T F} and nets.
+proc zu::symmetry::read_balance {text cell} {
+    set form "the line reads *.BALANCE T:F NET ..."
+    set lines {}
+    set owner [dict create]
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set words [regexp -all -inline {\S+} $line]
+        if {[string toupper [lindex $words 0]] ne "*.BALANCE"} continue
+        set where "$cell: CDL line $lineno"
+        if {[llength $words] < 2} {
+            error "$where: the *.BALANCE line names no pair ($form)"
+        }
+        set token [lindex $words 1]
+        if {![regexp {^([^:]+):([^:]+)$} $token -> true false]} {
+            error "$where: cannot read the *.BALANCE pair '$token' ($form)"
+        }
+        if {$true eq $false} {
+            error "$where: the *.BALANCE pair $token names net $true twice"
+        }
+        set nets [lrange $words 2 end]
+        if {![llength $nets]} {
+            error "$where: the *.BALANCE pair $token is held against no net ($form)"
+        }
+        foreach net $nets {
+            if {[string first : $net] >= 0} {
+                error "$where: cannot read the net '$net' of the *.BALANCE pair $token ($form)"
+            }
+            if {$net in [list $true $false]} {
+                error "$where: the *.BALANCE pair $token is held against its own net $net"
+            }
+            if {[llength [lsearch -all -exact $nets $net]] > 1} {
+                error "$where: the *.BALANCE pair $token is held against $net twice"
+            }
+        }
+        foreach net [list $true $false] {
+            if {[dict exists $owner $net]} {
+                error "$where: net $net is also in the *.BALANCE pair of line [dict get $owner $net]"
+            }
+            dict set owner $net $lineno
+        }
+        lappend lines [dict create line $lineno pair [list $true $false] nets $nets]
+    }
+    return $lines
+}
+
 # CELL
 proc zu::symmetry::read {netlist cdl cell} {
     set data [read_netlist $netlist $cell]
@@ -191,6 +241,29 @@ proc zu::symmetry::read {netlist cdl cell} {
     }
     dict set data pairs $pairs
     dict set data image $image
+
+    # balanced pairs
+    set balance [read_balance $cdl $cell]
+    foreach entry $balance {
+        set where "$cell: CDL line [dict get $entry line]"
+        set pair [dict get $entry pair]
+        foreach net $pair {
+            if {![dict exists $data nets $net]} {
+                error "$where: net $net of the *.BALANCE pair [join $pair :] is not in the netlist"
+            }
+            foreach moved $pairs {
+                if {$net in $moved} {
+                    error "$where: net $net of the *.BALANCE pair [join $pair :] is moved by the *.SYMMETRY permutation, in the pair [join $moved :]"
+                }
+            }
+        }
+        foreach net [dict get $entry nets] {
+            if {![dict exists $data nets $net]} {
+                error "$where: the *.BALANCE pair [join $pair :] is held against net $net, which is not in the netlist"
+            }
+        }
+    }
+    dict set data balance $balance
     return $data
 }
 
@@ -308,6 +381,79 @@ proc zu::symmetry::summary {data pair {quiet {}}} {
             [lindex [dict get $worst $class] 0] $class {*}[lrange [dict get $worst $class] 1 end]]
     }
     return "$cell [join $pair :] [join $parts {; }]"
+}
+
+# BALANCED PAIRS
+
+# Returns {net value other_value difference} in fF for each net of a *.BALANCE line that a
+# capacitor joins to either rail of its pair, in the order of the line.
+proc zu::symmetry::balance_differences {data entry} {
+    lassign [dict get $entry pair] true false
+    set result {}
+    foreach net [dict get $entry nets] {
+        set key [lsort [list $true $net]]
+        set other_key [lsort [list $false $net]]
+        if {![dict exists $data capacitors $key] && ![dict exists $data capacitors $other_key]} continue
+        set value [expr {[farads $data $key] * 1e15}]
+        set other_value [expr {[farads $data $other_key] * 1e15}]
+        lappend result [list $net $value $other_value [expr {abs($value - $other_value)}]]
+    }
+    return $result
+}
+
+# The first of equal differences is kept.
+proc zu::symmetry::balance_summary {data entry} {
+    set cell [dict get $data cell]
+    lassign [dict get $entry pair] true false
+    set worst {}
+    foreach difference [balance_differences $data $entry] {
+        if {![llength $worst] || [lindex $difference 3] > [lindex $worst 3]} {
+            set worst $difference
+        }
+    }
+    if {![llength $worst]} {
+        set nets [dict get $entry nets]
+        set listed [lindex $nets end]
+        if {[llength $nets] > 1} {
+            set listed "[join [lrange $nets 0 end-1] {, }] or $listed"
+        }
+        return "$cell $true:$false balance worst 0.000 fF: no capacitor joins $true or $false to $listed"
+    }
+    lassign $worst net value other_value difference
+    return [format "%s %s:%s balance worst %.3f fF: C(%s,%s) %.3f fF, C(%s,%s) %.3f fF" \
+        $cell $true $false $difference $true $net $value $false $net $other_value]
+}
+
+# A cell with a *.BALANCE line cannot be checked without the balance tolerance.
+proc zu::symmetry::balance_limit {data text} {
+    set cell [dict get $data cell]
+    set balance [dict get $data balance]
+    if {$text eq ""} {
+        if {[llength $balance]} {
+            set first [lindex $balance 0]
+            error "$cell: CDL line [dict get $first line] balances [join [dict get $first pair] :], but no balance tolerance is given (-balance-tolerance FF)"
+        }
+        return ""
+    }
+    if {[catch {capacitance "balance tolerance" $text} value]} {
+        error "$cell: $value"
+    }
+    return $value
+}
+
+proc zu::symmetry::balance_failures {data limit} {
+    set cell [dict get $data cell]
+    set failures {}
+    foreach entry [dict get $data balance] {
+        lassign [dict get $entry pair] true false
+        foreach difference [balance_differences $data $entry] {
+            lassign $difference net value other_value difference
+            if {$difference <= $limit} continue
+            lappend failures [format "%s %s:%s balance outside %.3f fF to %s: C(%s,%s) %.3f fF, C(%s,%s) %.3f fF" \
+                $cell $true $false $limit $net $true $net $value $false $net $other_value]
+        }
+    }
+    return $failures
 }
 
 # TRANSISTORS
@@ -495,9 +641,10 @@ proc zu::symmetry::capacitance {name text} {
     return $value
 }
 
-# Returns the verdict, or fails with one line for each pair and class outside its tolerance and
-# each device without an image. Without quiet nets there is one class, and the lines do not name it.
-proc zu::symmetry::check {data tolerance {quiet {}} {quiet_tolerance ""}} {
+# Returns the verdict, or fails with one line for each pair and class outside its tolerance, each
+# net that a balanced pair sees unequally and each device without an image. Without quiet nets there
+# is one class, and the lines do not name it.
+proc zu::symmetry::check {data tolerance {quiet {}} {quiet_tolerance ""} {balance_tolerance ""}} {
     set cell [dict get $data cell]
 
     # tolerances
@@ -516,6 +663,7 @@ proc zu::symmetry::check {data tolerance {quiet {}} {quiet_tolerance ""}} {
         error "$cell: the quiet tolerance $quiet_tolerance fF has no quiet nets"
     }
     quiet_clash $data $quiet
+    set balance_limit [balance_limit $data $balance_tolerance]
 
     # capacitors
     set failures {}
@@ -528,15 +676,24 @@ proc zu::symmetry::check {data tolerance {quiet {}} {quiet_tolerance ""}} {
                 $cell [join $pair :] $limit $named {*}[lrange [dict get $worst $class] 1 end]]
         }
     }
+    lappend failures {*}[balance_failures $data $balance_limit]
     lappend failures {*}[device_failures $data]
     if {[llength $failures]} {
         error [join $failures \n]
     }
+
+    # verdict
     if {![llength $quiet]} {
-        return [format "%s symmetric within %.3f fF" $cell [dict get $limits moving]]
+        set verdict [format "%s symmetric within %.3f fF" $cell [dict get $limits moving]]
+    } else {
+        set verdict [format "%s symmetric within %.3f fF (moving) and %.3f fF (quiet)" $cell \
+            [dict get $limits moving] [dict get $limits quiet]]
     }
-    return [format "%s symmetric within %.3f fF (moving) and %.3f fF (quiet)" $cell \
-        [dict get $limits moving] [dict get $limits quiet]]
+    if {[llength [dict get $data balance]]} {
+        set balanced [lmap entry [dict get $data balance] {join [dict get $entry pair] :}]
+        append verdict [format ", balanced within %.3f fF (%s)" $balance_limit [join $balanced { }]]
+    }
+    return $verdict
 }
 
 # COMMAND LINE
@@ -560,13 +717,13 @@ proc zu::symmetry::quiet_nets {text} {
     return $nets
 }
 
-# Returns a dict of tolerance, quiet (a list of nets), quiet_tolerance and cells.
+# Returns a dict of tolerance, quiet (a list of nets), quiet_tolerance, balance_tolerance and cells.
 proc zu::symmetry::options {words} {
-    set usage "usage: tclsh cells/lib/symmetry.tcl -tolerance FF ?-quiet NET,NET,... -quiet-tolerance FF? CELL ..."
+    set usage "usage: tclsh cells/lib/symmetry.tcl -tolerance FF ?-quiet NET,NET,... -quiet-tolerance FF? ?-balance-tolerance FF? CELL ..."
     set given [dict create]
     while {[string match -* [lindex $words 0]]} {
         set option [lindex $words 0]
-        if {$option ni {-tolerance -quiet -quiet-tolerance}} {
+        if {$option ni {-tolerance -quiet -quiet-tolerance -balance-tolerance}} {
             error "unknown option $option\n$usage"
         }
         if {[llength $words] < 2} {
@@ -589,10 +746,13 @@ proc zu::symmetry::options {words} {
     }
 
     set options [dict create tolerance [capacitance tolerance [dict get $given -tolerance]] \
-        quiet {} quiet_tolerance "" cells $words]
+        quiet {} quiet_tolerance "" balance_tolerance "" cells $words]
     if {[dict exists $given -quiet]} {
         dict set options quiet [quiet_nets [dict get $given -quiet]]
         dict set options quiet_tolerance [capacitance "quiet tolerance" [dict get $given -quiet-tolerance]]
+    }
+    if {[dict exists $given -balance-tolerance]} {
+        dict set options balance_tolerance [capacitance "balance tolerance" [dict get $given -balance-tolerance]]
     }
     return $options
 }
@@ -609,11 +769,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set failed [catch {
             set data [zu::symmetry::load $cell \
                 [file join $root build extracted $cell.spice] [file join $root cells $cell.cdl]]
+            zu::symmetry::balance_limit $data [dict get $options balance_tolerance]
             foreach pair [dict get $data pairs] {
                 puts [zu::symmetry::summary $data $pair [dict get $options quiet]]
             }
+            foreach entry [dict get $data balance] {
+                puts [zu::symmetry::balance_summary $data $entry]
+            }
             puts [zu::symmetry::check $data [dict get $options tolerance] \
-                [dict get $options quiet] [dict get $options quiet_tolerance]]
+                [dict get $options quiet] [dict get $options quiet_tolerance] [dict get $options balance_tolerance]]
         } message]
         if {$failed} {
             puts stderr $message
