@@ -323,32 +323,150 @@ foreach cell $lef_cells {
     }
 }
 
-# The two rails of each input and of the output lie on neighbouring Metal2
-# tracks, each reachable from at least two, as the template note states.
-foreach cell $lef_cells {
-    set cdl [read_text [file join $root cells $cell.cdl]]
-    if {![regexp -line {^\*\.SYMMETRY\s+(.*)$} $cdl -> permutation]} continue
-    case "pins: $cell has each pair of rails on neighbouring Metal2 tracks" {
-        set text [read_text [file join $root lef $cell.lef]]
-        set shapes [lef_metal1 $text]
-        set metal2 [lef_shapes $text Metal2]
-        set pairs 0
-        foreach entry $permutation {
-            lassign [split $entry :] true false
-            if {![dict exists $shapes $true]} continue
-            incr pairs
-            set reach_true [pin_tracks [dict get $shapes $true] [metal2_of_others $metal2 $true] [metal2_of_others $shapes $true]]
-            set reach_false [pin_tracks [dict get $shapes $false] [metal2_of_others $metal2 $false] [metal2_of_others $shapes $false]]
-            foreach name [list $true $false] reach [list $reach_true $reach_false] {
-                if {[llength $reach] < 2} {
-                    error "$name is reached on tracks {$reach}, fewer than two"
-                }
-            }
-            if {![neighbouring $reach_true $reach_false]} {
-                error "$true on tracks {$reach_true} and $false on tracks {$reach_false} have no neighbouring pair"
+# The two rails of each signal pair lie on neighbouring Metal2 tracks, each
+# reachable from at least two, as the template note states. The pairs are
+# those of the *.SYMMETRY and *.BALANCE lines of the CDL whose nets are both
+# ports, and they must cover every signal pair of the port list.
+
+source [file join $root cells lib symmetry.tcl]
+
+proc cdl_ports {cdl cell} {
+    if {![regexp -line -nocase "^\\.SUBCKT\\s+$cell\\s+(.*)\$" $cdl -> ports]} {
+        error "the CDL of $cell has no .SUBCKT line"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# The ports ending in _T with a matching _F, each as {T F}
+proc signal_pairs {cdl cell} {
+    set ports [cdl_ports $cdl $cell]
+    set pairs {}
+    foreach port $ports {
+        if {[regexp {^(.+)_T$} $port -> stem] && "${stem}_F" in $ports} {
+            lappend pairs [list $port ${stem}_F]
+        }
+    }
+    return $pairs
+}
+
+# The pairs of the *.SYMMETRY and *.BALANCE lines whose two nets are ports
+proc named_pin_pairs {cdl cell} {
+    set ports [cdl_ports $cdl $cell]
+    set pairs {}
+    if {[regexp -line -nocase {^\*\.SYMMETRY\s} $cdl]} {
+        lappend pairs {*}[zu::symmetry::read_permutation $cdl $cell]
+    }
+    foreach entry [zu::symmetry::read_balance $cdl $cell] {
+        lappend pairs [dict get $entry pair]
+    }
+    set result {}
+    foreach pair $pairs {
+        lassign $pair true false
+        if {$true in $ports && $false in $ports} {
+            lappend result $pair
+        }
+    }
+    return $result
+}
+
+# Fails unless every signal pair of the CDL is named and its rails lie on
+# neighbouring tracks of the LEF. Returns the number of pairs checked.
+proc check_pin_pairs {cdl lef cell} {
+    set shapes [lef_metal1 $lef]
+    set metal2 [lef_shapes $lef Metal2]
+    set want [signal_pairs $cdl $cell]
+    set named [named_pin_pairs $cdl $cell]
+    set left_out {}
+    foreach pair $want {
+        if {$pair ni $named} {
+            lappend left_out [join $pair :]
+        }
+    }
+    if {[llength $left_out]} {
+        error "the signal pairs [join $left_out {, }] of $cell are on no *.SYMMETRY or *.BALANCE line"
+    }
+    set pairs 0
+    foreach pair $named {
+        lassign $pair true false
+        foreach name $pair {
+            if {![dict exists $shapes $name]} {
+                error "pin $name of $cell has no Metal1 in the LEF"
             }
         }
-        expect_equal $pairs 2
+        incr pairs
+        set reach_true [pin_tracks [dict get $shapes $true] [metal2_of_others $metal2 $true] [metal2_of_others $shapes $true]]
+        set reach_false [pin_tracks [dict get $shapes $false] [metal2_of_others $metal2 $false] [metal2_of_others $shapes $false]]
+        foreach name [list $true $false] reach [list $reach_true $reach_false] {
+            if {[llength $reach] < 2} {
+                error "$name is reached on tracks {$reach}, fewer than two"
+            }
+        }
+        if {![neighbouring $reach_true $reach_false]} {
+            error "$true on tracks {$reach_true} and $false on tracks {$reach_false} have no neighbouring pair"
+        }
+    }
+    expect_equal $pairs [llength $want]
+    return $pairs
+}
+
+foreach cell $lef_cells {
+    set cdl [read_text [file join $root cells $cell.cdl]]
+    if {![llength [signal_pairs $cdl $cell]]} continue
+    case "pins: $cell has each pair of rails on neighbouring Metal2 tracks" {
+        check_pin_pairs $cdl [read_text [file join $root lef $cell.lef]] $cell
+    }
+}
+
+case "pins: the signal pairs of every CDL are named on its *.SYMMETRY and *.BALANCE lines" {
+    foreach path [lsort [glob [file join $root cells *.cdl]]] {
+        set cell [file rootname [file tail $path]]
+        set cdl [read_text $path]
+        expect_equal [lsort [named_pin_pairs $cdl $cell]] [lsort [signal_pairs $cdl $cell]]
+    }
+}
+
+case "pins: zu_nxor2 takes its A pair from the *.BALANCE line and zu_pmaj3 all four from the *.SYMMETRY line" {
+    set cdl [read_text [file join $root cells zu_nxor2.cdl]]
+    expect_equal [signal_pairs $cdl zu_nxor2] {{A_T A_F} {B_T B_F} {Y_T Y_F}}
+    expect_equal [named_pin_pairs $cdl zu_nxor2] {{Y_T Y_F} {B_T B_F} {A_T A_F}}
+    set cdl [read_text [file join $root cells zu_pmaj3.cdl]]
+    expect_equal [signal_pairs $cdl zu_pmaj3] {{A_T A_F} {B_T B_F} {C_T C_F} {Y_T Y_F}}
+    expect_equal [named_pin_pairs $cdl zu_pmaj3] {{Y_T Y_F} {A_T A_F} {B_T B_F} {C_T C_F}}
+}
+
+case "pins: the buffers' ports give one input and one output pair, and zu_tap none" {
+    expect_equal [signal_pairs [read_text [file join $root cells zu_pbuf.cdl]] zu_pbuf] {{A_T A_F} {Y_T Y_F}}
+    expect_equal [signal_pairs [read_text [file join $root cells zu_tap.cdl]] zu_tap] {}
+    expect_equal [signal_pairs ".SUBCKT zu_x A_T B_F Y_T Y_F Z_F VDD\n" zu_x] {{Y_T Y_F}}
+}
+
+# zu_pbuf's LEF stands for a cell whose CDL leaves a pair out or names it on a *.BALANCE line.
+set pbuf_symmetry "*.SYMMETRY Y_T:Y_F A_T:A_F nt:nf ncast:ncasf"
+foreach {label changes message} [list \
+    "a pair left off the *.SYMMETRY line fails" \
+        [list $pbuf_symmetry "*.SYMMETRY Y_T:Y_F nt:nf ncast:ncasf"] \
+        "the signal pairs A_T:A_F of zu_pbuf are on no *.SYMMETRY or *.BALANCE line" \
+    "a CDL without a *.SYMMETRY line fails with every pair left out" \
+        [list "$pbuf_symmetry\n" ""] \
+        "the signal pairs A_T:A_F, Y_T:Y_F of zu_pbuf are on no *.SYMMETRY or *.BALANCE line" \
+    "a pair named on a *.BALANCE line is checked" \
+        [list $pbuf_symmetry "*.SYMMETRY Y_T:Y_F nt:nf ncast:ncasf\n*.BALANCE A_T:A_F Y_T Y_F VPC"] \
+        "" \
+    "a pin of a *.BALANCE pair that the LEF lacks fails" \
+        [list "zu_pbuf A_T A_F" "zu_pbuf A_T A_F B_T B_F" $pbuf_symmetry "$pbuf_symmetry\n*.BALANCE B_T:B_F VPC"] \
+        "pin B_T of zu_pbuf has no Metal1 in the LEF" \
+] {
+    case "pins: $label" {
+        set cdl [read_text [file join $root cells zu_pbuf.cdl]]
+        foreach {old new} $changes {
+            if {[string first $old $cdl] < 0} {
+                error "cells/zu_pbuf.cdl has no '$old'"
+            }
+            set cdl [string map [list $old $new] $cdl]
+        }
+        set lef [read_text [file join $root lef zu_pbuf.lef]]
+        set status [catch {check_pin_pairs $cdl $lef zu_pbuf} got]
+        expect_equal [list $status $got] [expr {$message eq "" ? {0 2} : [list 1 $message]}]
     }
 }
 
