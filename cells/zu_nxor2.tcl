@@ -1,8 +1,8 @@
-zu::begin zu_nxor2 -n_top 1.44
+zu::begin zu_nxor2 -n_top 1.30
 zu::read_sizes [file join $root cells zu_nxor2.cdl] zu_nxor2
 
 # WIDTHS THE LAYOUT HOLDS
-zu::width_range {MN1 MN2 MN3 MN4} 0.30 0.54
+zu::width_range {MN1 MN2 MN3A MN3B MN4A MN4B} 0.30 0.54
 zu::width_range {MNAF1 MNBF1 MNBF2 MNAT1 MNAF2 MNBT1 MNBT2 MNAT2} 0.30 0.54
 zu::width_range {MN8A MN8B MN7A MN7B} 0.30 0.60
 zu::fingers MDP1 2
@@ -11,17 +11,18 @@ zu::width_range {MDP1A MDP1B MDP2A MDP2B} 0.30 0.45
 zu::width_range {MC1 MC2} 0.30 0.80
 
 # GATE
-# Each side holds two stacks from the source, so A's gates lie on both sides
-# at mirrored places: nt |A_F| nbf1 |B_F| nsrc |B_F| nbf2 |A_T| nf on F. The
-# innermost column of each side belongs to the other side's switch.
+# Each side holds two stacks from the source, with A's gates at mirrored
+# places on both sides. The inner stack of each side feeds the other rail
+# through its own switch at the axis:
+# Y_T |MN4A| nti |A_F| nbf1 |B_F| nsrc |B_F| nbf2 |A_T| nfo |MN3A| Y_F on F.
 zu::gate::draw nmos {
     pair {F MN1 T MN2}
-    switch {F MN3 T MN4}
-    tree {F {MNAF1 MNBF1 MNBF2 MNAT1} T {MNAF2 MNBT1 MNBT2 MNAT2}}
+    switch {F MN3A T MN4B}
+    tree {F {MN4A MNAF1 MNBF1 MNBF2 MNAT1} T {MN3B MNAF2 MNBT1 MNBT2 MNAT2}}
     cascode {F MN7A T MN7B}
     source {F MN8A T MN8B}
     diode {F MDP1 T MDP2}
     load {F MC1 T MC2}
-} VBN VSS -levels {upper lower {B_T B_F} A_F A_T} -links {cross {0 4} under {2}}
+} VBN VSS -levels {upper lower {B_T B_F} A_F A_T} -links {outputs {0} column {3}}
 
 zu::finish $outdir {A_T A_F B_T B_F Y_T Y_F}

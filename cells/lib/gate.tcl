@@ -160,9 +160,14 @@ proc zu::gate::axis_break {items} {
     variable links
     variable outer_track
     set clear [expr {$outer_track + 2 * $zu::via_half + $zu::rule::metal2_space}]
-    lassign [zu::chain_plan 0 [joined $items]] - columns
+    lassign [zu::chain_plan 0 [joined $items]] gates columns
     set half_gap [expr {$zu::rule::activ_space / 2.0}]
     set need $half_gap
+    if {[dict exists $links outputs]} {
+        variable inner_track
+        set gate [dict get $gates [lindex [lindex $items 0] 0]]
+        set need [expr {max($need, $inner_track + $zu::rule::metal1_width / 2.0 + $zu::rule::metal1_space + $zu::strip_half - $gate)}]
+    }
     foreach kind {strip source} {
         if {![dict exists $links $kind]} continue
         foreach i [dict get $links $kind] {
@@ -440,7 +445,7 @@ proc zu::gate::route_breaks {} {
         foreach side {F T} {
             lassign [zu::device [lindex [role tree $side] 0] strip] s0 s1
             foreach x [tree_columns $side] net [column_nets $side] {
-                if {$net ni $named} {
+                if {$net ni $named && $net ni {Y_T Y_F}} {
                     net_label $net $x [expr {($s0 + $s1) / 2.0}]
                     lappend named $net
                 }
@@ -534,8 +539,13 @@ proc zu::gate::route_outputs {} {
     bar [expr {$via_x - $zu::via_end}] [expr {[dict get $columns T] + $zu::strip_half}] $upper
 
     # Lower level: Y_T from its contact to the crossing's via on the inner
-    # track, Y_F from the jog to its contact
+    # track, Y_F from the jog to its contact. In a branched tree the via lies
+    # on the outer track, which leaves both inner tracks to the input bars
+    # beyond the lower level.
     set landing [at -$inner_track]
+    if {[branched]} {
+        set landing [at -$outer_track]
+    }
     # Y_F's lower piece holds the width of a via cut on the inner track, and a
     # router's via there keeps M1.b from the end of Y_T's lower piece.
     set gap_end [zu::template::snap [expr {$jog - $zu::via1_side - $zu::rule::metal1_space}]]
@@ -550,7 +560,12 @@ proc zu::gate::route_outputs {} {
     zu::wire metal2 [list $landing $lower $landing $hop $via_x $hop $via_x $upper]
 
     # The crossing's upper via lies next to the VPC stripe. A Metal2 stub on
-    # Y_F at its image keeps the coupling of both rails to VPC alike.
+    # Y_F at its image keeps the coupling of both rails to VPC alike. In a
+    # branched tree Y_T's own Metal2 lies there.
+    if {[branched]} {
+        dummy_hop $landing $via_x $upper $hop $lower
+        return [list $contact_F $contact_T $gap_end]
+    }
     set mirror [image $via_x]
     set length [expr {ceil($zu::rule::metal2_area / (2 * $zu::via_end) / $zu::template::grid) * $zu::template::grid}]
     zu::via1 $mirror $upper h
@@ -558,6 +573,26 @@ proc zu::gate::route_outputs {} {
         [expr {$mirror + $zu::via_half - $length}] [expr {$upper + $zu::via_end}]
 
     return [list $contact_F $contact_T $gap_end]
+}
+
+# Y_F gets Metal2 like the crossing's, so that both rails couple alike to the
+# VPC stripe. In an N cell the stripe runs over the hop, and the stub lies on
+# the hop's level beyond the crossing's via on the left. In a P cell it runs
+# over the lower level, and the stub hangs from Y_F's lower piece one track
+# beyond the crossing, away from the tree's vias.
+proc zu::gate::dummy_hop {landing via_x upper hop lower} {
+    if {$zu::gate::sign < 0} {
+        set start [zu::template::snap [expr {$landing - 2 * $zu::via_half - $zu::rule::metal2_space}]]
+        set end [zu::template::snap [expr {$start - ($via_x - $landing)}]]
+        zu::via1 $start $upper h
+        zu::wire metal2 [list $start $upper $start $hop $end $hop]
+        return
+    }
+    set x [zu::template::snap [expr {$via_x + $zu::template::m2_pitch}]]
+    set length [expr {ceil($zu::rule::metal2_area / $zu::rule::metal2_width / $zu::template::grid) * $zu::template::grid}]
+    zu::via1 $x $lower h
+    box metal2 [expr {$x - $zu::via_half}] [expr {$lower + $zu::via_end}] \
+        [expr {$x + $zu::via_half}] [expr {$lower + $zu::via_end - $length}]
 }
 
 # Diodes and loads join the lower level with their gates, and a diode's
@@ -632,6 +667,12 @@ proc zu::gate::tree_columns {side} {
         lappend columns [zu::device $device $outer]
     }
     return $columns
+}
+
+# The device whose strip holds tree column index of one side
+proc zu::gate::column_device {side index} {
+    set devices [role tree $side]
+    return [lindex $devices [expr {max(0, $index - 1)}]]
 }
 
 proc zu::gate::other_end {device net} {
@@ -749,7 +790,22 @@ proc zu::gate::tree_inputs {} {
     variable outer_track
     set half [expr {$zu::rule::metal1_width / 2.0}]
     set reach [expr {$inner_track - $zu::via_end}]
-    set far [expr {$outer_track + $zu::via_end}]
+    # The crossing's via blocks the outer track beside the lower level, so
+    # every bar also covers the next track out.
+    set far [expr {$outer_track + $zu::template::m2_pitch + $zu::via_end}]
+    # A switch in the tree takes its gate from the upper level, where the
+    # other side's rail runs.
+    set y [inward [dict get $level_depth upper]]
+    foreach side {F T} {
+        foreach device [role tree $side] {
+            if {[zu::net $device gate] in {Y_T Y_F}} {
+                gate_contact $device $y
+                set x [zu::device $device x]
+                box metal1 [expr {$x - $zu::strip_half}] [expr {$y - $half}] [expr {$x + $zu::strip_half}] [expr {$y + $half}]
+            }
+        }
+    }
+
     foreach level [lrange $levels 2 end] {
         set y [inward [dict get $level_depth $level]]
         foreach net $level {
@@ -815,20 +871,26 @@ proc zu::gate::outer_level {} {
 proc zu::gate::pad_columns {} {
     variable links
     set long {}
-    foreach kind {outer cross under} {
+    foreach kind {outer cross under column} {
         if {[dict exists $links $kind]} {
             lappend long {*}[dict get $links $kind]
         }
     }
     variable upper_depth
     set inner [inward [expr {$upper_depth - $zu::via1_side - $zu::rule::metal1_space}]]
+    set pitch [expr {[zu::size [lindex [role tree F] 1] l] + 2 * $zu::contact_from_gate}]
+    set widest [expr {floor(($pitch - $zu::rule::metal1_space) / 2.0 / $zu::template::grid) * $zu::template::grid}]
     foreach side {F T} {
-        set device [lindex [role tree $side] 0]
-        lassign [strip_ends $device] out
-        set height [expr {abs($out - $inner)}]
-        set half [expr {ceil($zu::rule::metal1_area / $height / 2.0 / $zu::template::grid) * $zu::template::grid}]
         set i 0
         foreach x [tree_columns $side] {
+            lassign [strip_ends [column_device $side $i]] out
+            set height [expr {abs($out - $inner)}]
+            set half [expr {ceil($zu::rule::metal1_area / $height / 2.0 / $zu::template::grid) * $zu::template::grid}]
+            # Neighbours a gate apart keep M1.b, so a short column is stretched outward instead.
+            if {$half > $widest} {
+                set half $widest
+                set out [expr {$inner + $zu::gate::sign * ceil($zu::rule::metal1_area / (2 * $half) / $zu::template::grid) * $zu::template::grid}]
+            }
             if {$i ni $long} {
                 box metal1 [expr {$x - $half}] $inner [expr {$x + $half}] $out
             }
@@ -845,27 +907,58 @@ proc zu::gate::drop_source {strap} {
     set reach $outer_track
     set y [strip_via_level]
     foreach side {F T} {
-        foreach x [linked $side [dict get $links source]] {
-            zu::via1 $x $y h
-            zu::wire metal2 [list $x $y $x $strap]
-            set reach [expr {max($reach, abs($x - $zu::gate::axis))}]
+        if {[dict exists $links source]} {
+            foreach x [linked $side [dict get $links source]] {
+                zu::via1 $x $y h
+                zu::wire metal2 [list $x $y $x $strap]
+                set reach [expr {max($reach, abs($x - $zu::gate::axis))}]
+            }
+        }
+        if {[dict exists $links column]} {
+            foreach i [dict get $links column] x [linked $side [dict get $links column]] {
+                lassign [strip_ends [column_device $side $i]] out
+                column $x $out $strap
+                set reach [expr {max($reach, abs($x - $zu::gate::axis))}]
+            }
         }
     }
     return $reach
+}
+
+# The innermost tree columns are the outputs of switches: Y_T on the left
+# joins the crossing's Metal2 on the inner track, and Y_F on the right its
+# Metal1 jog.
+proc zu::gate::join_outputs {index} {
+    variable inner_track
+    variable hop_depth
+    variable upper_depth
+    set half [expr {$zu::rule::metal1_width / 2.0}]
+    set x [lindex [linked F $index] 0]
+    set y [strip_via_level]
+    zu::via1 $x $y h
+    zu::wire metal2 [list $x $y $x [inward $hop_depth]]
+
+    set jog [at $inner_track]
+    lassign [strip_ends [lindex [role tree T] 0]] - in
+    box metal1 [expr {$jog - $half}] [inward $upper_depth] [expr {$jog + $half}] $in
+    set x [lindex [linked T $index] 0]
+    box metal1 [expr {$jog - $half}] [expr {$in - $zu::gate::sign * $zu::strip_half}] $x $in
 }
 
 # Outer links: Metal1 beyond the strips. Strip links: Metal2 over the strips.
 proc zu::gate::route_tree {links} {
     dict for {kind indices} $links {
         switch -- $kind {
-            source - under {}
+            source - under - column {}
+            outputs {
+                join_outputs {*}$indices
+            }
             outer {
                 foreach side {F T} {
-                    set device [lindex [role tree $side] 0]
-                    lassign [strip_ends $device] out
                     set y [outer_level]
                     set xs [linked $side $indices]
-                    foreach x $xs {
+                    foreach i $indices x $xs {
+                        lassign [strip_ends [column_device $side $i]] out
                         column $x $out $y
                     }
                     bar [expr {[tcl::mathfunc::min {*}$xs] - $zu::strip_half}] [expr {[tcl::mathfunc::max {*}$xs] + $zu::strip_half}] $y

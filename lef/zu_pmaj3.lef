@@ -1,0 +1,248 @@
+# Written by Magic's lef write from cells/zu_pmaj3.tcl (cells/lib/make_cell.tcl). Do not edit.
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+MACRO zu_pmaj3
+  CLASS CORE ;
+  FOREIGN zu_pmaj3 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 17.760 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.044200 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.535 1.170 8.785 1.330 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.044200 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.975 1.170 10.225 1.330 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.088400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.835 0.805 8.785 0.965 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.088400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.975 0.805 11.925 0.965 ;
+    END
+  END B_F
+  PIN C_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.088400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.345 0.440 8.785 0.600 ;
+    END
+  END C_T
+  PIN C_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.088400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.975 0.440 11.415 0.600 ;
+    END
+  END C_F
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.620000 ;
+    ANTENNADIFFAREA 0.442000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 12.940 2.565 13.200 2.965 ;
+        RECT 12.940 2.405 13.710 2.565 ;
+        RECT 3.140 1.695 3.400 2.195 ;
+        RECT 9.455 2.085 9.745 2.110 ;
+        RECT 12.940 2.085 13.200 2.405 ;
+        RECT 9.455 1.925 13.200 2.085 ;
+        RECT 9.455 1.900 9.745 1.925 ;
+        RECT 8.015 1.695 8.305 1.720 ;
+        RECT 3.140 1.535 8.835 1.695 ;
+        RECT 4.220 1.165 4.480 1.535 ;
+        RECT 8.015 1.510 8.305 1.535 ;
+      LAYER Metal2 ;
+        RECT 8.060 1.970 9.700 2.170 ;
+        RECT 8.060 1.470 8.260 1.970 ;
+        RECT 9.500 1.860 9.700 1.970 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.620000 ;
+    ANTENNADIFFAREA 0.442000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.560 2.565 4.820 2.965 ;
+        RECT 4.050 2.405 4.820 2.565 ;
+        RECT 4.560 2.085 4.820 2.405 ;
+        RECT 4.560 1.925 9.200 2.085 ;
+        RECT 9.040 1.695 9.200 1.925 ;
+        RECT 9.935 1.695 10.225 1.720 ;
+        RECT 14.360 1.695 14.620 2.195 ;
+        RECT 9.025 1.535 14.620 1.695 ;
+        RECT 9.935 1.510 10.225 1.535 ;
+        RECT 13.280 1.165 13.540 1.535 ;
+      LAYER Metal2 ;
+        RECT 9.980 1.040 10.180 1.760 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 17.760 4.000 ;
+        RECT 0.140 2.405 0.400 3.560 ;
+        RECT 2.150 2.405 2.410 3.560 ;
+        RECT 3.030 2.405 3.290 3.560 ;
+        RECT 14.470 2.405 14.730 3.560 ;
+        RECT 15.350 2.405 15.610 3.560 ;
+        RECT 17.360 2.405 17.620 3.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 17.760 0.220 ;
+    END
+  END VSS
+  PIN VPC
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.144000 ;
+    ANTENNADIFFAREA 0.408000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.540 2.405 3.800 2.755 ;
+        RECT 13.960 2.405 14.220 2.755 ;
+        RECT 3.565 2.340 3.775 2.405 ;
+        RECT 13.985 2.340 14.195 2.405 ;
+        RECT 1.315 2.010 1.605 2.220 ;
+        RECT 16.155 2.010 16.445 2.220 ;
+        RECT 1.330 1.845 1.590 2.010 ;
+        RECT 16.170 1.845 16.430 2.010 ;
+        RECT 3.525 1.140 3.815 1.350 ;
+        RECT 13.945 1.140 14.235 1.350 ;
+        RECT 3.540 0.440 3.800 1.140 ;
+        RECT 13.960 0.440 14.220 1.140 ;
+      LAYER Metal2 ;
+        RECT 1.360 1.535 1.560 2.260 ;
+        RECT 3.570 1.100 3.770 2.630 ;
+        RECT 13.990 1.100 14.190 2.630 ;
+        RECT 16.200 1.535 16.400 2.260 ;
+      LAYER Metal3 ;
+        RECT 0.000 1.580 17.760 1.780 ;
+    END
+  END VPC
+  PIN VBP
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    ANTENNAGATEAREA 0.300000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.565 2.195 0.855 2.220 ;
+        RECT 16.905 2.195 17.195 2.220 ;
+        RECT 0.480 1.995 0.940 2.195 ;
+        RECT 16.820 1.995 17.280 2.195 ;
+      LAYER Metal2 ;
+        RECT 0.610 1.970 0.810 3.085 ;
+        RECT 16.950 1.970 17.150 3.085 ;
+      LAYER Metal3 ;
+        RECT 0.000 2.840 17.760 3.040 ;
+    END
+  END VBP
+  PIN VBN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 0.740 17.760 0.940 ;
+    END
+  END VBN
+  OBS
+      LAYER Metal1 ;
+        RECT 1.625 3.145 1.915 3.355 ;
+        RECT 7.605 3.330 7.895 3.355 ;
+        RECT 9.865 3.330 10.155 3.355 ;
+        RECT 7.605 3.170 10.155 3.330 ;
+        RECT 7.605 3.145 7.895 3.170 ;
+        RECT 9.865 3.145 10.155 3.170 ;
+        RECT 15.845 3.145 16.135 3.355 ;
+        RECT 1.020 2.405 1.280 2.755 ;
+        RECT 1.640 2.405 1.900 3.145 ;
+        RECT 5.070 2.605 5.330 2.965 ;
+        RECT 6.090 2.790 8.390 2.950 ;
+        RECT 5.565 2.605 5.855 2.610 ;
+        RECT 5.070 2.405 5.855 2.605 ;
+        RECT 6.090 2.405 6.350 2.790 ;
+        RECT 5.565 2.290 5.855 2.405 ;
+        RECT 6.585 2.290 6.875 2.610 ;
+        RECT 7.095 2.290 7.385 2.605 ;
+        RECT 7.605 2.290 7.895 2.610 ;
+        RECT 8.130 2.405 8.390 2.790 ;
+        RECT 9.370 2.790 11.670 2.950 ;
+        RECT 9.370 2.405 9.630 2.790 ;
+        RECT 9.865 2.290 10.155 2.610 ;
+        RECT 10.375 2.290 10.665 2.605 ;
+        RECT 10.885 2.290 11.175 2.610 ;
+        RECT 11.410 2.405 11.670 2.790 ;
+        RECT 11.905 2.605 12.195 2.610 ;
+        RECT 12.430 2.605 12.690 2.965 ;
+        RECT 11.905 2.405 12.690 2.605 ;
+        RECT 15.860 2.405 16.120 3.145 ;
+        RECT 16.480 2.405 16.740 2.755 ;
+        RECT 11.905 2.290 12.195 2.405 ;
+      LAYER Metal2 ;
+        RECT 1.670 3.350 1.870 3.395 ;
+        RECT 7.650 3.350 7.850 3.395 ;
+        RECT 1.670 3.150 7.850 3.350 ;
+        RECT 1.670 3.105 1.870 3.150 ;
+        RECT 5.610 2.605 5.810 2.650 ;
+        RECT 6.630 2.605 6.830 2.650 ;
+        RECT 5.610 2.405 6.830 2.605 ;
+        RECT 5.610 2.360 5.810 2.405 ;
+        RECT 6.630 2.360 6.830 2.405 ;
+        RECT 7.650 2.360 7.850 3.150 ;
+        RECT 9.910 3.350 10.110 3.395 ;
+        RECT 15.890 3.350 16.090 3.395 ;
+        RECT 9.910 3.150 16.090 3.350 ;
+        RECT 9.910 2.360 10.110 3.150 ;
+        RECT 15.890 3.105 16.090 3.150 ;
+        RECT 10.930 2.605 11.130 2.650 ;
+        RECT 11.950 2.605 12.150 2.650 ;
+        RECT 10.930 2.405 12.150 2.605 ;
+        RECT 10.930 2.360 11.130 2.405 ;
+        RECT 11.950 2.360 12.150 2.405 ;
+      LAYER Metal3 ;
+        RECT 0.000 2.000 17.760 2.200 ;
+        RECT 0.000 1.160 17.760 1.360 ;
+  END
+END zu_pmaj3
+END LIBRARY
+
