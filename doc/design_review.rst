@@ -36,8 +36,14 @@ runs of that review, which the project does not keep.
        and holds them in the other phase. Its outputs follow a phase register
        updated by a non-blocking assignment. No model relies on a specify
        delay.
-     - Not built yet. The model tests of the Verilog part: a P-N-P-N chain and
-       its dual with specify off, and P-P and N-N pairs, which must give x.
+     - ``tests/test_models.tcl`` in Icarus with specify off: a P-N-P-N chain
+       of buffers and its dual, P-P and N-N pairs, which must give x, and
+       the truth table and x rule of each central cell. Both chains fail
+       with the fault patch ``models_outputs_follow_inputs.patch``, whose
+       buffer outputs follow their input rails. The form that the finding
+       describes (inputs sampled on the VPC edge, outputs returned to
+       precharge by a continuous assignment of VPC) gave the right values
+       in Icarus 13 on this bench, so that form is not caught there.
    * - P2
      - An XOR of SEED into the first LFSR stage never sets the state, because
        the update is linear and invertible, so the sequence depends on the

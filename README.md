@@ -24,7 +24,7 @@ After extraction, `make symmetry` checks every logic cell (LOGIC_CELLS in the Ma
 
 Cells are generated in parallel, one Magic process per cell. `make lef-update` copies the abstracts just built into lef/, where they are committed. Each committed LEF says in its first line that Magic wrote it.
 
-`.ci/run` is what CI runs on a new machine. It checks that the tools and the PDK are present, installs Tcl, make and patch from Debian where they are missing (that step needs root), runs `make -j$(nproc) test` and prints signoff/pending and the unit-test count.
+`.ci/run` is what CI runs on a new machine. It checks that the tools and the PDK are present, installs Tcl, make, patch and Icarus Verilog from Debian where they are missing (that step needs root), runs `make -j$(nproc) test` and prints signoff/pending and the unit-test count. The model tests were run with Icarus 13.0 and with Debian's iverilog 12.0, and Debian's package may be older than 13.0 on the machine that installs it.
 
 ## Sign-off
 
@@ -47,6 +47,7 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 | cells/lib/ | generator library: the kit's rules by name, the row template and its check, device placement, wiring, labels, the shared cell steps, the SCAL-D gate step (gate.tcl), the pSD band step and the symmetry check |
 | cells/CELL.tcl | generator of one cell |
 | cells/CELL.cdl | schematic of one cell, written apart from the layout |
+| verilog/ | behavioural model of each logic cell, tested in Icarus by `tclsh tests/all.tcl test_models.tcl` |
 | lef/ | committed abstracts, written by Magic from the built layout (`make lef-update`) |
 | benches/sizing/ | sizing study of the buffers on their CDL and on their extracted netlists (`benches/sizing/run.sh`), and the C-V bench of the load devices (`benches/sizing/cv.sh`) |
 | doc/ | circuit, row template, characterisation and design review notes |
