@@ -9,7 +9,6 @@ set missed {}
 # Known misses run and are reported, but do not fail the run.
 # The axis break formats ceil(-1e-6) as "|-0.000" when no link widens it.
 set known_misses {
-    "gate: with no strip, source or outputs link the axis break adds nothing"
 }
 
 proc case {name body} {

@@ -87,7 +87,7 @@ case "symmetry: the permutation of the committed buffers is read" {
 
 case "symmetry: the permutation and the balanced pair of zu_nxor2 are read" {
     set text [zu::symmetry::slurp [file join $root cells zu_nxor2.cdl]]
-    expect_equal [zu::symmetry::read_permutation $text zu_nxor2] {{Y_T Y_F} {B_T B_F} {nt nf} {nbt1 nbf1} {nbt2 nbf2} {ncast ncasf}}
+    expect_equal [zu::symmetry::read_permutation $text zu_nxor2] {{Y_T Y_F} {B_T B_F} {nto nfo} {nti nfi} {nbt1 nbf1} {nbt2 nbf2} {ncast ncasf}}
     expect_equal [zu::symmetry::read_balance $text zu_nxor2] {{line 4 pair {A_T A_F} nets {Y_T Y_F VPC}}}
 }
 

@@ -174,7 +174,7 @@ proc zu::gate::axis_break {items} {
             set need [expr {max($need, $clear - [lindex $columns $i])}]
         }
     }
-    set extra [expr {ceil((2 * ($need - $half_gap)) / (2 * $zu::template::grid) - 1e-6) * 2 * $zu::template::grid}]
+    set extra [expr {max(0.0, ceil((2 * ($need - $half_gap)) / (2 * $zu::template::grid) - 1e-6) * 2 * $zu::template::grid)}]
     return [format "|%.3f" $extra]
 }
 
