@@ -90,7 +90,7 @@ though: capacitance between them pulls the losing rail after the winner, and
 first routed block (the design review, row G1).
 
 A logic cell is an odd number of sites wide, so its axis lies midway between
-two Metal2 tracks, and both pairs use those two tracks:
+two Metal2 tracks, and every pair uses those two tracks. In the buffers:
 
 - A_T is a Metal1 bar over the tracks at axis - 0.24 and axis - 0.72, and
   A_F its mirror image. The input bars lie at the depth of the gate
@@ -100,6 +100,24 @@ two Metal2 tracks, and both pairs use those two tracks:
   right. A router reaches them there from the other row's side.
 - No Metal2 of the cell lies on the two tracks beside the axis, except the
   crossing of Y_T, which lies between the input bars and the output level.
+
+A cell with a two-level tree (zu_nxor2, zu_pmaj3) has more input pairs than
+the tracks beside the axis have depths between the main row and the
+crossing, so its inputs lie beyond the crossing instead:
+
+- From the main row inward come the upper and the lower crossing level, then
+  one level for each input pair, 0.365 um apart. A router reaches every pin
+  from the other row's side.
+- A mirrored pair (B_T and B_F) is a bar on each side of the axis, as in the
+  buffers, over the inner track and the two next ones.
+- A pair that the cell's permutation maps onto itself (A_T and A_F of
+  zu_nxor2) has two bars that each cross the axis, one level apart. Each
+  reaches both inner tracks, so the two rails again lie on neighbouring
+  tracks.
+- The crossing's Metal2 lands on the outer track at axis - 0.72, which leaves
+  both inner tracks free beside the input levels. Y_T is reached on the
+  tracks at axis - 0.24 and - 0.72, and Y_F on those at axis + 0.24 and
+  + 1.20.
 
 The unit tests in ``tests/test_lef.tcl`` check every logic cell's LEF for
 this rule, with each rail of a pair reachable on at least two tracks.
