@@ -6,7 +6,7 @@ The zuphase buffers zu_pbuf and zu_nbuf are SCAL-D gates as described in
 SG13G2 thin-oxide devices at 1.2 V and sized on their extracted layouts.
 Every other logic cell of the library keeps the sense amplifier, diodes,
 current source, switches and load devices of these two cells and replaces
-only the evaluation tree.
+only the evaluation tree (zu_nxor2 and zu_pmaj3, Two-level trees).
 
 Gate netlists
 -------------
@@ -118,12 +118,14 @@ invariant under a permutation of its nets that maps the T side onto the F
 side. The permutation is the ``*.SYMMETRY`` line of the cell's CDL, and every
 net that it does not name maps onto itself.
 
-========  ======================================
+========  =========================================================================
 Cell      Permutation
-========  ======================================
+========  =========================================================================
 zu_pbuf   Y_T:Y_F A_T:A_F nt:nf ncast:ncasf
 zu_nbuf   Y_T:Y_F A_T:A_F nt:nf ncast:ncasf
-========  ======================================
+zu_nxor2  Y_T:Y_F B_T:B_F nto:nfo nti:nfi nbt1:nbf1 nbt2:nbf2 ncast:ncasf
+zu_pmaj3  Y_T:Y_F A_T:A_F B_T:B_F C_T:C_F nt:nf xt:xf yt:yf ncast:ncasf
+========  =========================================================================
 
 ``make symmetry`` runs ``cells/lib/symmetry.tcl`` on build/extracted/CELL.spice
 of every logic cell after extraction, and a cell outside the tolerance stops
@@ -136,13 +138,17 @@ of every logic cell after extraction, and a cell outside the tolerance stops
 - each transistor with an image of the same model, width and length, its
   terminals permuted (drain and source may be exchanged), matched one to one,
   whose junction areas and perimeters agree within 1%. A junction on the
-  device's own bulk net is shorted and is not compared.
+  device's own bulk net is shorted and is not compared;
+- for a pair that the permutation maps onto itself (a ``*.BALANCE`` line,
+  A_T:A_F of zu_nxor2), the capacitance of its two rails to each net that
+  the line names (Y_T, Y_F and VPC) against each other.
 
 ======================  ==========  ==============================================
 Tolerance               Value       Makefile variable
 ======================  ==========  ==============================================
 moving nets             0.05 fF     SYMMETRY_TOLERANCE
 quiet nets              0.20 fF     SYMMETRY_QUIET_TOLERANCE
+balanced pair           0.05 fF     BALANCE_TOLERANCE
 ======================  ==========  ==============================================
 
 The tolerances come from the long chain with the asymmetry planted
@@ -304,6 +310,65 @@ the rails are clamped one diode drop from VPC while the source injects, and
 the evaluation leaves only a small difference. The loads slow the recovery
 too, so the margins of the transition bits (bits 10 and 13 of the pattern)
 are the least ones in every extracted run.
+
+Two-level trees
+---------------
+
+zu_nxor2 and zu_pmaj3 keep every device of the buffer of their type and
+replace only the tree. Both trees are dual-rail and complete: for every
+input vector exactly one branch conducts, so the source current always has
+one path. The tree devices of each cell share one size, because each side's
+tree is one diffusion.
+
+zu_pmaj3 (P) has two networks from nsrc that share no node. The branch of
+Y_T (node nt) conducts when AB + AC + BC is 1, as A in series with B or C,
+in parallel with B in series with C. The branch of Y_F (node nf) is the same
+network gated by the true rails. A literal of a P tree is a pMOS gated by the
+false rail.
+
+=========  ==================  ==========  =========  ==================
+Device     d g s               Branch      Device     d g s
+=========  ==================  ==========  =========  ==================
+MPAF       xt A_F nsrc         Y_T (nt)    MPAT       xf A_T nsrc
+MPBF2      nt B_F xt           Y_T         MPBT2      nf B_T xf
+MPCF2      nt C_F xt           Y_T         MPCT2      nf C_T xf
+MPBF1      yt B_F nsrc         Y_T         MPBT1      yf B_T nsrc
+MPCF1      nt C_F yt           Y_T         MPCT1      nf C_T yf
+=========  ==================  ==========  =========  ==================
+
+zu_nxor2 (N) has four stacks of two devices, B nearest the source, and each
+stack feeds its rail through its own switch. XOR is negated by negating one
+input, so any permutation that exchanges Y_T and Y_F maps one input pair (A)
+onto itself. With one switch on each rail, the tree's output nodes (or the B
+rails) then have to cross the axis, and a crossing of nt and nf measured
+0.20 fF between C(nf,nsrc) and C(nt,nsrc) in a scratch layout that was not
+kept. With a switch for each stack, the inner stack of each side feeds the
+other side's rail through a switch at the axis, whose drain and gate land on
+the crossing of the outputs that the buffers already have.
+
+=========  ===================  =================  =========  ===================
+Device     d g s                Conducts for       Device     d g s
+=========  ===================  =================  =========  ===================
+MNBF2      nbf2 B_F nsrc        A = 1, B = 0       MNBT2      nbt2 B_T nsrc
+MNAT1      nfo A_T nbf2         (Y_F, Y = 1)       MNAT2      nto A_T nbt2
+MN3A       Y_F Y_T nfo                             MN4B       Y_T Y_F nto
+MNBF1      nbf1 B_F nsrc        A = 0, B = 0       MNBT1      nbt1 B_T nsrc
+MNAF1      nti A_F nbf1         (Y_T, Y = 0)       MNAF2      nfi A_F nbt1
+MN4A       Y_T Y_F nti                             MN3B       Y_F Y_T nfi
+=========  ===================  =================  =========  ===================
+
+The right-hand devices are the images of the left-hand ones, and they
+conduct for the vectors with B exchanged (A = 1, B = 1 to Y_T through MN4B,
+and A = 0, B = 1 to Y_F through MN3B).
+
+The deepest series stack of both cells is five devices from the supply to
+the output rail (source, cascode, two tree devices, switch), one more than
+in the buffers.
+
+Each cell's permutation and, for zu_nxor2, its self-mapped pair are in its
+CDL and in the table under T/F symmetry. A's devices lie at mirrored places
+on both sides of zu_nxor2 (common centroid), and a ``*.BALANCE`` line holds
+the two rails of A to equal capacitance to Y_T, Y_F and VPC.
 
 Testbenches
 -----------

@@ -59,10 +59,13 @@ MACRO zu_nxor2
         RECT 3.200 1.440 3.460 1.920 ;
         RECT 8.495 1.895 8.785 1.920 ;
         RECT 9.935 1.690 10.225 1.715 ;
-        RECT 9.860 1.530 14.020 1.690 ;
+        RECT 10.415 1.690 10.705 1.715 ;
+        RECT 9.860 1.530 10.705 1.690 ;
         RECT 9.935 1.505 10.225 1.530 ;
+        RECT 10.415 1.505 10.705 1.530 ;
+        RECT 13.745 1.505 14.035 1.715 ;
         RECT 8.915 1.230 9.105 1.325 ;
-        RECT 13.760 1.230 14.020 1.530 ;
+        RECT 13.760 1.230 14.020 1.505 ;
         RECT 8.880 1.135 9.140 1.230 ;
         RECT 8.865 0.925 9.155 1.135 ;
         RECT 13.760 1.070 14.530 1.230 ;
@@ -72,6 +75,11 @@ MACRO zu_nxor2
         RECT 8.540 1.645 8.740 2.145 ;
         RECT 9.980 1.645 10.180 1.755 ;
         RECT 8.540 1.445 10.180 1.645 ;
+        RECT 10.460 1.710 10.660 1.755 ;
+        RECT 13.790 1.710 13.990 1.755 ;
+        RECT 10.460 1.510 13.990 1.710 ;
+        RECT 10.460 1.465 10.660 1.510 ;
+        RECT 13.790 1.465 13.990 1.510 ;
         RECT 8.910 0.885 9.110 1.445 ;
     END
   END Y_T
@@ -85,11 +93,12 @@ MACRO zu_nxor2
         RECT 14.350 2.080 14.610 2.600 ;
         RECT 15.370 2.080 15.630 2.600 ;
         RECT 9.505 1.920 15.630 2.080 ;
-        RECT 8.085 1.690 8.375 1.715 ;
+        RECT 4.685 1.505 4.975 1.715 ;
+        RECT 8.015 1.690 8.305 1.715 ;
         RECT 9.520 1.690 9.680 1.920 ;
-        RECT 4.700 1.530 9.680 1.690 ;
-        RECT 4.700 1.230 4.960 1.530 ;
-        RECT 8.085 1.505 8.375 1.530 ;
+        RECT 8.015 1.530 9.680 1.690 ;
+        RECT 8.015 1.505 8.305 1.530 ;
+        RECT 4.700 1.230 4.960 1.505 ;
         RECT 9.520 1.360 9.680 1.530 ;
         RECT 15.260 1.440 15.520 1.920 ;
         RECT 9.520 1.325 9.710 1.360 ;
@@ -98,8 +107,11 @@ MACRO zu_nxor2
         RECT 4.700 0.830 4.960 1.070 ;
         RECT 9.580 0.830 9.840 1.230 ;
       LAYER Metal2 ;
-        RECT 8.130 1.645 8.330 1.755 ;
-        RECT 6.690 1.445 8.330 1.645 ;
+        RECT 4.730 1.710 4.930 1.755 ;
+        RECT 8.060 1.710 8.260 1.755 ;
+        RECT 4.730 1.510 8.260 1.710 ;
+        RECT 4.730 1.465 4.930 1.510 ;
+        RECT 8.060 1.465 8.260 1.510 ;
     END
   END Y_F
   PIN VDD

@@ -73,10 +73,13 @@ MACRO zu_pmaj3
         RECT 12.940 2.565 13.200 2.965 ;
         RECT 12.940 2.405 13.710 2.565 ;
         RECT 3.140 1.695 3.400 2.195 ;
+        RECT 12.940 2.110 13.200 2.405 ;
         RECT 9.455 2.085 9.745 2.110 ;
-        RECT 12.940 2.085 13.200 2.405 ;
-        RECT 9.455 1.925 13.200 2.085 ;
+        RECT 9.935 2.085 10.225 2.110 ;
+        RECT 9.455 1.925 10.225 2.085 ;
         RECT 9.455 1.900 9.745 1.925 ;
+        RECT 9.935 1.900 10.225 1.925 ;
+        RECT 12.925 1.900 13.215 2.110 ;
         RECT 8.015 1.695 8.305 1.720 ;
         RECT 3.140 1.535 8.835 1.695 ;
         RECT 4.220 1.165 4.480 1.535 ;
@@ -85,6 +88,11 @@ MACRO zu_pmaj3
         RECT 8.060 1.970 9.700 2.170 ;
         RECT 8.060 1.470 8.260 1.970 ;
         RECT 9.500 1.860 9.700 1.970 ;
+        RECT 9.980 2.105 10.180 2.150 ;
+        RECT 12.970 2.105 13.170 2.150 ;
+        RECT 9.980 1.905 13.170 2.105 ;
+        RECT 9.980 1.860 10.180 1.905 ;
+        RECT 12.970 1.860 13.170 1.905 ;
     END
   END Y_T
   PIN Y_F
@@ -96,16 +104,21 @@ MACRO zu_pmaj3
       LAYER Metal1 ;
         RECT 4.560 2.565 4.820 2.965 ;
         RECT 4.050 2.405 4.820 2.565 ;
-        RECT 4.560 2.085 4.820 2.405 ;
-        RECT 4.560 1.925 9.200 2.085 ;
+        RECT 4.560 2.110 4.820 2.405 ;
+        RECT 4.545 1.900 4.835 2.110 ;
+        RECT 7.535 2.085 7.825 2.110 ;
+        RECT 7.535 1.925 9.200 2.085 ;
+        RECT 7.535 1.900 7.825 1.925 ;
         RECT 9.040 1.695 9.200 1.925 ;
-        RECT 9.935 1.695 10.225 1.720 ;
         RECT 14.360 1.695 14.620 2.195 ;
         RECT 9.025 1.535 14.620 1.695 ;
-        RECT 9.935 1.510 10.225 1.535 ;
         RECT 13.280 1.165 13.540 1.535 ;
       LAYER Metal2 ;
-        RECT 9.980 1.040 10.180 1.760 ;
+        RECT 4.590 2.105 4.790 2.150 ;
+        RECT 7.580 2.105 7.780 2.150 ;
+        RECT 4.590 1.905 7.780 2.105 ;
+        RECT 4.590 1.860 4.790 1.905 ;
+        RECT 7.580 1.860 7.780 1.905 ;
     END
   END Y_F
   PIN VDD

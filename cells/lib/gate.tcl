@@ -535,8 +535,12 @@ proc zu::gate::route_outputs {} {
     # the crossing's via to its column
     set jog [at $inner_track]
     set via_x [at $outer_track]
-    bar [expr {[dict get $columns F] - $zu::strip_half}] [expr {$jog + $half}] $upper
-    bar [expr {$via_x - $zu::via_end}] [expr {[dict get $columns T] + $zu::strip_half}] $upper
+    if {[branched]} {
+        upper_runs $columns $jog $via_x $upper
+    } else {
+        bar [expr {[dict get $columns F] - $zu::strip_half}] [expr {$jog + $half}] $upper
+        bar [expr {$via_x - $zu::via_end}] [expr {[dict get $columns T] + $zu::strip_half}] $upper
+    }
 
     # Lower level: Y_T from its contact to the crossing's via on the inner
     # track, Y_F from the jog to its contact. In a branched tree the via lies
@@ -563,7 +567,6 @@ proc zu::gate::route_outputs {} {
     # Y_F at its image keeps the coupling of both rails to VPC alike. In a
     # branched tree Y_T's own Metal2 lies there.
     if {[branched]} {
-        dummy_hop $landing $via_x $upper $hop $lower
         return [list $contact_F $contact_T $gap_end]
     }
     set mirror [image $via_x]
@@ -593,6 +596,24 @@ proc zu::gate::dummy_hop {landing via_x upper hop lower} {
     zu::via1 $x $lower h
     box metal2 [expr {$x - $zu::via_half}] [expr {$lower + $zu::via_end}] \
         [expr {$x + $zu::via_half}] [expr {$lower + $zu::via_end - $length}]
+}
+
+# In a branched tree the switches lie far from the axis, and Metal1 runs of
+# Y_F and Y_T on the two crossing levels would couple the rails along the
+# whole tree. The upper level is therefore Metal1 only within a track of the
+# crossing's vias and Metal2 from there out to the switch columns.
+proc zu::gate::upper_runs {columns jog via_x upper} {
+    set half [expr {$zu::rule::metal1_width / 2.0}]
+    set reach [zu::template::snap [expr {$via_x - $zu::gate::axis + $zu::template::m2_pitch}]]
+    set left [at -$reach]
+    set right [at $reach]
+    bar [expr {$left - $zu::via_end}] [expr {$jog + $half}] $upper
+    bar [expr {$via_x - $zu::via_end}] [expr {$right + $zu::via_end}] $upper
+    foreach x [list $left $right [dict get $columns F] [dict get $columns T]] {
+        zu::via1 $x $upper h
+    }
+    zu::wire metal2 [list [dict get $columns F] $upper $left $upper]
+    zu::wire metal2 [list $right $upper [dict get $columns T] $upper]
 }
 
 # Diodes and loads join the lower level with their gates, and a diode's
