@@ -26,14 +26,14 @@ proc expect_relative {name got want tolerance} {
 
 case "energy: the default cell netlist holds MC1 and MC2 exactly as the CDL" {
     set want {}
-    foreach cell {zu_pbuf zu_nbuf} {
+    foreach cell $zu::sizing::logic_cells {
         foreach line [split [committed_text [file join $root cells $cell.cdl]] \n] {
             if {[string match "MC*" $line]} {
                 lappend want X$line
             }
         }
     }
-    expect_equal [llength $want] 4
+    expect_equal [llength $want] 8
     set lines [device_lines [zu::sizing::cell_netlist]]
     expect_equal [lsearch -all -inline -regexp $lines {^XMC}] $want
 }
@@ -47,8 +47,9 @@ case "energy: the swapped variant puts a pMOS on VDD in zu_pbuf and an nMOS on V
         "XMC2 VSS Y_T VSS VSS sg13_lv_nmos m=1 w=500.00n l=480.00n ng=1"]
 }
 
-case "energy: the variant without load devices keeps every other device" {
-    set default [device_lines [zu::sizing::cell_netlist]]
+case "energy: the variant without load devices keeps every other device of the two buffers" {
+    set text [zu::sizing::cell_netlist]
+    set default [device_lines [string range $text 0 [string first ".SUBCKT zu_nxor2" $text]-1]]
     expect_equal [device_lines [zu::sizing::cell_netlist none]] [lsearch -all -inline -not -regexp $default {^XMC}]
 }
 

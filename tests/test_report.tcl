@@ -393,3 +393,164 @@ case "report: the command line reports a missing log and exits with 1" {
     set missing "absent_typ_200: no ngspice log [file join $report_logs absent_typ_200 ngspice.log]"
     expect_equal [report_command chain_typ_200.sp absent_typ_200.sp] [list 1 "$chain\n$missing"]
 }
+
+# GATE CHAINS
+
+# Margins of a gate chain: two bits on every stage, and one bit for each vector on the cell's stage, all different.
+# The measures leastN and least follow from the margins unless they are given among the overrides.
+proc gate_measures {cell {changes {}} {overrides {}}} {
+    set gate [zu::sizing::gate $cell]
+    set stage [dict get $gate stage]
+    set measures [dict create]
+    for {set s 0} {$s <= $zu::sizing::gate_stages} {incr s} {
+        if {$s == $stage} {
+            set bit 2
+            foreach vector [zu::sizing::every_vector [llength [dict get $gate inputs]]] {
+                dict set measures [format margin%d_%02d_%s $s $bit $vector] [format %.4f [expr {0.46 + 0.001 * $bit}]]
+                incr bit
+            }
+        } else {
+            foreach bit {2 3} {
+                dict set measures [format margin%d_%02d $s $bit] [format %.4f [expr {0.45 + 0.002 * $s + 0.0001 * $bit}]]
+            }
+        }
+    }
+    set measures [dict merge $measures $changes]
+    set all {}
+    for {set s 0} {$s <= $zu::sizing::gate_stages} {incr s} {
+        set values {}
+        dict for {name value} $measures {
+            if {[string match margin${s}_* $name] && [string is double -strict $value]} {
+                lappend values $value
+            }
+        }
+        dict set measures least$s [tcl::mathfunc::min {*}$values]
+        if {$s} {
+            lappend all {*}$values
+        }
+    }
+    dict set measures least [tcl::mathfunc::min {*}$all]
+    return [dict merge $measures $overrides]
+}
+
+set gate_pmaj3 [join {
+    "least 0.4522 V (stage 1, bit 02)"
+    "    stage 1 zu_pbuf   0.4522 V (bit 02)"
+    "    stage 2 zu_nbuf   0.4542 V (bit 02)"
+    "    stage 3 zu_pmaj3  0.4620 V (bit 02)"
+    "    stage 4 zu_nbuf   0.4582 V (bit 02)"
+    "    vector ABC=000 0.4620 V (bit 02)"
+    "    vector ABC=001 0.4630 V (bit 03)"
+    "    vector ABC=010 0.4640 V (bit 04)"
+    "    vector ABC=011 0.4650 V (bit 05)"
+    "    vector ABC=100 0.4660 V (bit 06)"
+    "    vector ABC=101 0.4670 V (bit 07)"
+    "    vector ABC=110 0.4680 V (bit 08)"
+    "    vector ABC=111 0.4690 V (bit 09)"
+} \n]
+
+case "report: a gate chain gives the least of every judged stage and of every vector of its cell" {
+    expect_equal [report_deck x_pmaj3_fo2_slow_100 [gate_measures zu_pmaj3]] $gate_pmaj3
+}
+
+case "report: the decks of the new cells name their cell, and no other deck does" {
+    expect_equal [zu::sizing::gate_deck x_nxor2_skew_vpc_typ_200] zu_nxor2
+    expect_equal [zu::sizing::gate_deck pmaj3_fo1_typ_200] zu_pmaj3
+    expect_equal [zu::sizing::gate_deck x_long1_skew_typ_200] ""
+    expect_equal [zu::sizing::gate_deck x_nand2_fo1_typ_200] ""
+}
+
+case "report: the least margin of the cell's stage names its vector" {
+    expect_equal [lindex [split [report_deck nxor2_fo1_typ_200 [gate_measures zu_nxor2 {margin2_04_10 0.4010}]] \n] 0] \
+        "least 0.4010 V (stage 2, bit 04, vector AB=10)"
+}
+
+case "report: the least of a vector is found when it comes first and when it comes last" {
+    foreach {first last} {0.4410 0.4490 0.4490 0.4410} {
+        set measures [gate_measures zu_pmaj3 [list margin3_02_101 $first margin3_11_101 0.4700 margin3_15_101 $last]]
+        set lines [split [report_deck pmaj3_fo1_typ_200 $measures] \n]
+        expect_equal [lindex $lines 10] [expr {$first < $last ? "    vector ABC=101 0.4410 V (bit 02)" : "    vector ABC=101 0.4410 V (bit 15)"}]
+    }
+}
+
+case "report: the least of a stage is found when it comes first and when it comes last" {
+    foreach {first last} {0.4310 0.4390 0.4390 0.4310} {
+        set lines [split [report_deck pmaj3_fo1_typ_200 [gate_measures zu_pmaj3 [list margin4_02 $first margin4_03 $last]]] \n]
+        expect_equal [lindex $lines 4] [expr {$first < $last ? "    stage 4 zu_nbuf   0.4310 V (bit 02)" : "    stage 4 zu_nbuf   0.4310 V (bit 03)"}]
+    }
+}
+
+case "report: a vector at the threshold is not marked and one 10 uV below it is" {
+    set lines [split [report_deck nxor2_fo2_slow_100 [gate_measures zu_nxor2 {margin2_03_01 0.4000 margin2_05_11 0.39999}]] \n]
+    expect_equal [lrange $lines 6 8] [list "    vector AB=01 0.4000 V (bit 03)" "    vector AB=10 0.4640 V (bit 04)" "    vector AB=11 0.4000 V (bit 05) below 0.40 V"]
+}
+
+case "report: a wrong bit of the cell is its vector's least and is marked" {
+    set lines [split [report_deck nxor2_fo1_typ_200 [gate_measures zu_nxor2 {margin2_02_00 -0.1200}]] \n]
+    expect_equal [lindex $lines 0] "least -0.1200 V (stage 2, bit 02, vector AB=00)"
+    expect_equal [lindex $lines 5] "    vector AB=00 -0.1200 V (bit 02) below 0.40 V"
+}
+
+case "report: a gate chain without the margin of one vector fails" {
+    expect_error "the log has no margin of zu_pmaj3 for the vector ABC=101" {
+        report_deck pmaj3_fo1_typ_200 [dict remove [gate_measures zu_pmaj3] margin3_07_101]
+    }
+}
+
+case "report: a margin of the cell's stage without a vector fails" {
+    expect_error "margin margin3_12 of zu_pmaj3 does not end in a vector of its inputs ABC" {
+        report_deck pmaj3_fo1_typ_200 [gate_measures zu_pmaj3 {margin3_12 0.47}]
+    }
+}
+
+case "report: a margin whose vector is one input short fails" {
+    expect_error "margin margin3_12_10 of zu_pmaj3 does not end in a vector of its inputs ABC" {
+        report_deck pmaj3_fo1_typ_200 [gate_measures zu_pmaj3 {margin3_12_10 0.47}]
+    }
+}
+
+case "report: a vector on a stage other than the cell's fails" {
+    expect_error "margin margin4_12_101 carries a vector, but zu_pmaj3 sits at stage 3" {
+        report_deck pmaj3_fo1_typ_200 [gate_measures zu_pmaj3 {margin4_12_101 0.47}]
+    }
+}
+
+case "report: a garbled vector margin fails" {
+    expect_error "measure margin2_03_01 has the value '0.4x', which is not a number" {
+        report_deck nxor2_fo1_typ_200 [gate_measures zu_nxor2 {margin2_03_01 0.4x}]
+    }
+}
+
+case "report: a stage whose least lies 11 uV from its measure fails, and 9 uV passes" {
+    expect_error "the least margin of stage 2 is margin2_02 = 0.4542, not the measure least2 = 0.454189" {
+        report_deck pmaj3_fo1_typ_200 [gate_measures zu_pmaj3 {} {least2 0.454189}]
+    }
+    expect_error "the least margin of stage 2 is margin2_02 = 0.4542, not the measure least2 = 0.454211" {
+        report_deck pmaj3_fo1_typ_200 [gate_measures zu_pmaj3 {} {least2 0.454211}]
+    }
+    expect_equal [report_deck pmaj3_fo1_typ_200 [gate_measures zu_pmaj3 {} {least2 0.454191}]] $gate_pmaj3
+}
+
+case "report: a gate chain without the measure of one stage fails" {
+    expect_error "the log has no measure least4" {
+        report_deck pmaj3_fo1_typ_200 [dict remove [gate_measures zu_pmaj3] least4]
+    }
+}
+
+case "report: a gate chain without the margins of one stage fails" {
+    set measures [gate_measures zu_nxor2]
+    expect_error "the log has no margin of stage 4" {
+        report_deck nxor2_fo1_typ_200 [dict remove $measures margin4_02 margin4_03]
+    }
+}
+
+case "report: a sweep of a gate chain gives every step's stages and vectors" {
+    set deck "zuphase sizing sweep stand-in\n.control\nforeach skew 0 0.1f\n  alterparam c_skew_vpc = \$skew\n  reset\n  echo \"step c_skew_vpc=\$skew\"\n  run\nend\n.endc\n.end\n"
+    set log [sweep_log x_nxor2_skew_vpc_typ_200 [list c_skew_vpc=0 [gate_measures zu_nxor2] \
+        c_skew_vpc=0.1f [gate_measures zu_nxor2 {margin2_04_10 0.3990}]] $deck]
+    set lines [split [zu::sizing::report x_nxor2_skew_vpc_typ_200 $log] \n]
+    expect_equal [llength $lines] 18
+    expect_equal [lindex $lines 0] "c_skew_vpc=0 least 0.4522 V (stage 1, bit 02)"
+    expect_equal [lrange $lines 9 9] [list "c_skew_vpc=0.1f least 0.3990 V (stage 2, bit 04, vector AB=10)"]
+    expect_equal [lindex $lines 16] "    vector AB=10 0.3990 V (bit 04) below 0.40 V"
+}

@@ -103,6 +103,266 @@ case "sizing: a long chain with a garbled fan-out fails" {
     expect_error "the long chain has a fan-out of 1 to 4, not 4x" { zu::sizing::long_inc 4x }
 }
 
+# GATE CHAINS
+
+foreach cell [dict keys $zu::sizing::gates] {
+    foreach fanout {1 2} {
+        case "sizing: the committed chain of $cell with a fan-out of $fanout is what the generator writes" {
+            expect_equal [committed [zu::sizing::gate_name $cell $fanout].inc] [zu::sizing::gate_inc $cell $fanout]
+        }
+    }
+}
+
+case "sizing: the committed planted asymmetry of zu_nxor2 is what the generator writes" {
+    expect_equal [committed nxor2_skew.inc] [zu::sizing::gate_skew_inc zu_nxor2]
+}
+
+# The truth tables are written out here instead of taken from the generator.
+set truth {
+    zu_nxor2 {00 0 01 1 10 1 11 0}
+    zu_pmaj3 {000 0 001 0 010 0 011 1 100 0 101 1 110 1 111 1}
+}
+
+case "sizing: the new cells give the values of their truth tables" {
+    dict for {cell table} $truth {
+        dict for {vector value} $table {
+            expect_equal "$cell $vector [zu::sizing::gate_value $cell $vector]" "$cell $vector $value"
+        }
+    }
+}
+
+case "sizing: a vector one input too long fails" {
+    expect_error "'101' is not a vector of the inputs AB of zu_nxor2" { zu::sizing::gate_value zu_nxor2 101 }
+}
+
+case "sizing: a garbled vector fails" {
+    expect_error "'1x1' is not a vector of the inputs ABC of zu_pmaj3" { zu::sizing::gate_value zu_pmaj3 1x1 }
+}
+
+case "sizing: a cell without a gate chain fails" {
+    expect_error "no gate chain for zu_pbuf, expected one of zu_nxor2, zu_pmaj3" { zu::sizing::gate_inc zu_pbuf 1 }
+}
+
+# Each margin of the new cell's stage is read back with its vector and checked against the truth table.
+case "sizing: every vector of each new cell is judged after both output values, with the sign of its truth table" {
+    dict for {cell table} $truth {
+        set stage [dict get [zu::sizing::gate $cell] stage]
+        set text [zu::sizing::gate_inc $cell 1]
+        set seen [dict create]
+        set previous ""
+        foreach {- bit vector sign} [regexp -all -inline -line "^\\.meas tran margin${stage}_(\\d\\d)_(\[01\]+) param='(-?)swing${stage}_\\1'\$" $text] {
+            expect_equal "$cell $vector [expr {$sign eq "" ? 1 : 0}]" "$cell $vector [dict get $table $vector]"
+            if {$previous ne ""} {
+                dict incr seen "$previous $vector"
+            }
+            set previous [dict get $table $vector]
+        }
+        expect_equal [dict size $seen] [expr {2 * [dict size $table]}]
+    }
+}
+
+case "sizing: the stages before a new cell follow input A and the stages after it the cell's output" {
+    set text [zu::sizing::gate_inc zu_pmaj3 2]
+    # bit 06 is ABC=011, so A is 0 and the output is 1
+    expect_equal [regexp -line {^\.meas tran margin2_06 param='-swing2_06'$} $text] 1
+    expect_equal [regexp -line {^\.meas tran margin3_06_011 param='swing3_06'$} $text] 1
+    expect_equal [regexp -line {^\.meas tran margin4_06 param='swing4_06'$} $text] 1
+}
+
+# The judged vectors of zu_pmaj3 hold each pair once, and its flush ends in 110 before the first judged 000.
+case "sizing: a pattern one pair short of full cover fails, although the flush holds that pair" {
+    set vectors [dict get [zu::sizing::gate zu_pmaj3] vectors]
+    expect_equal [lrange $vectors 1 2] {110 000}
+    expect_error "the pattern of zu_pmaj3 never judges the vector ABC=000 after an output of 1" {
+        zu::sizing::check_pattern zu_pmaj3 [lrange $vectors 0 end-1]
+    }
+    zu::sizing::check_pattern zu_pmaj3 $vectors
+}
+
+case "sizing: a pattern of flush vectors alone fails" {
+    expect_error "the pattern of zu_nxor2 has no judged vector" { zu::sizing::check_pattern zu_nxor2 {00 11} }
+}
+
+case "sizing: every input of a new cell comes from a cell of the other type, down chains of one depth" {
+    foreach cell [dict keys $zu::sizing::gates] {
+        set gate [zu::sizing::gate $cell]
+        set stage [dict get $gate stage]
+        set text [zu::sizing::gate_inc $cell 1]
+        regexp -line "^X$stage (.*) s${stage}_t s${stage}_f vdd vss vpc vbp vbn $cell\$" $text -> pins
+        expect_equal [llength $pins] [expr {2 * [llength [dict get $gate inputs]]}]
+        set kind [string index $cell 3]
+        foreach {true false} $pins {
+            set net [string range $true 0 end-2]
+            expect_equal [regexp -all -line "^X\\S+ \\S+ \\S+ ${net}_t ${net}_f vdd vss vpc vbp vbn zu_\[pn\]buf\$" $text] 1
+            regexp -line "^X\\S+ \\S+ \\S+ ${net}_t ${net}_f vdd vss vpc vbp vbn zu_(\[pn\])buf\$" $text -> driver
+            expect_equal "$net $driver" "$net [expr {$kind eq "p" ? "n" : "p"}]"
+            expect_equal [string index $net end] [expr {$stage - 1}]
+        }
+        foreach input [dict get $gate inputs] {
+            set node in_[string tolower $input]
+            expect_equal [regexp -line "^X\\S*0 ${node}_t ${node}_f \\S+ \\S+ vdd vss vpc vbp vbn zu_nbuf\$" $text] 1
+        }
+    }
+}
+
+case "sizing: a fan-out of two adds one reader of the next stage's type, and c_out sits only on the cell's output" {
+    foreach cell [dict keys $zu::sizing::gates] {
+        set stage [dict get [zu::sizing::gate $cell] stage]
+        set next [expr {$stage % 2 ? "zu_nbuf" : "zu_pbuf"}]
+        foreach fanout {1 2} {
+            set text [zu::sizing::gate_inc $cell $fanout]
+            expect_equal [regexp -all -line "^X\\S+ s${stage}_t s${stage}_f \\S+ \\S+ vdd vss vpc vbp vbn $next\$" $text] $fanout
+            expect_equal [regexp -all -inline -line {^\S+ \S+ \S+ \{c_out\}$} $text] \
+                [list "CGS${stage}T s${stage}_t vss {c_out}" "CGS${stage}F s${stage}_f vss {c_out}"]
+        }
+    }
+}
+
+case "sizing: a gate chain with a fan-out of three fails" {
+    expect_error "the gate chain has a fan-out of 1 or 2, not 3" { zu::sizing::gate_inc zu_nxor2 3 }
+}
+
+case "sizing: a gate chain with a fan-out of zero fails" {
+    expect_error "the gate chain has a fan-out of 1 or 2, not 0" { zu::sizing::gate_inc zu_pmaj3 0 }
+}
+
+case "sizing: a gate chain with a garbled fan-out fails" {
+    expect_error "the gate chain has a fan-out of 1 or 2, not 2x" { zu::sizing::gate_inc zu_pmaj3 2x }
+}
+
+# The stage of a cell is changed for one case and put back.
+proc with_stage {cell stage body} {
+    set kept $zu::sizing::gates
+    dict set zu::sizing::gates $cell stage $stage
+    set failed [catch {uplevel 1 $body} message]
+    set zu::sizing::gates $kept
+    if {$failed} {
+        error $message
+    }
+}
+
+case "sizing: a P cell at the N stage 2 fails" {
+    expect_error "zu_pmaj3 cannot sit at stage 2, because stages 2 and 3 hold an N and a P cell" {
+        with_stage zu_pmaj3 2 { zu::sizing::gate_inc zu_pmaj3 1 }
+    }
+}
+
+case "sizing: a P cell at stage 1, before the limit, and an N cell at stage 4, past it, fail" {
+    expect_error "zu_pmaj3 cannot sit at stage 1, because stages 2 and 3 hold an N and a P cell" {
+        with_stage zu_pmaj3 1 { zu::sizing::gate_inc zu_pmaj3 1 }
+    }
+    expect_error "zu_nxor2 cannot sit at stage 4, because stages 2 and 3 hold an N and a P cell" {
+        with_stage zu_nxor2 4 { zu::sizing::gate_inc zu_nxor2 1 }
+    }
+}
+
+case "sizing: the planted capacitance of zu_nxor2 runs from A_T alone to each net of its balance line" {
+    expect_equal [regexp -line {^\*\.BALANCE A_T:A_F Y_T Y_F VPC$} [committed zu_nxor2.cdl [file join $root cells]]] 1
+    set text [zu::sizing::gate_skew_inc zu_nxor2]
+    expect_equal [regexp -all -inline -line {^C.*$} $text] [list \
+        "CKAYT s1_t s2_t {c_skew_y_t}" "CKAYF s1_t s2_f {c_skew_y_f}" "CKAVPC s1_t vpc {c_skew_vpc}"]
+    expect_equal [regexp -line {^X2 s1_t s1_f b1_t b1_f s2_t s2_f vdd vss vpc vbp vbn zu_nxor2$} [zu::sizing::gate_inc zu_nxor2 1]] 1
+}
+
+# A copy of the CDL of zu_nxor2 with its balance line replaced.
+proc balance_cdl {line} {
+    global root
+    set text [committed zu_nxor2.cdl [file join $root cells]]
+    if {![regsub -line {^\*\.BALANCE .*$} $text $line text]} {
+        error "zu_nxor2.cdl has no *.BALANCE line"
+    }
+    return [sizing_file zu_nxor2.cdl $text]
+}
+
+case "sizing: a balance line on B plants on the rail of B's own chain" {
+    expect_equal [regexp -all -inline -line {^C.*$} [zu::sizing::gate_skew_inc zu_nxor2 [balance_cdl "*.BALANCE B_T:B_F VPC"]]] \
+        [list "CKBVPC b1_t vpc {c_skew_vpc}"]
+}
+
+case "sizing: a cell without a balance line has no planted asymmetry" {
+    expect_error "zu_pmaj3 has 0 *.BALANCE lines in its CDL, expected one" { zu::sizing::gate_skew_inc zu_pmaj3 }
+}
+
+case "sizing: a balance line without nets fails" {
+    expect_error "the *.BALANCE line of zu_nxor2, 'A_T:A_F', does not name a pair X_T:X_F and its nets" {
+        zu::sizing::gate_skew_inc zu_nxor2 [balance_cdl "*.BALANCE A_T:A_F"]
+    }
+}
+
+case "sizing: a balance line whose rails belong to two inputs fails" {
+    expect_error "the *.BALANCE line of zu_nxor2, 'A_T:B_F Y_T', does not name a pair X_T:X_F and its nets" {
+        zu::sizing::gate_skew_inc zu_nxor2 [balance_cdl "*.BALANCE A_T:B_F Y_T"]
+    }
+}
+
+case "sizing: a balance line on an input that the cell lacks fails" {
+    expect_error "zu_nxor2 has no input C" { zu::sizing::gate_skew_inc zu_nxor2 [balance_cdl "*.BALANCE C_T:C_F Y_T"] }
+}
+
+case "sizing: a balance net inside the cell or on the pair itself fails" {
+    expect_error "the *.BALANCE net nsrc of zu_nxor2 is not another port of the cell, so the chain cannot reach it" {
+        zu::sizing::gate_skew_inc zu_nxor2 [balance_cdl "*.BALANCE A_T:A_F Y_T nsrc"]
+    }
+    expect_error "the *.BALANCE net A_F of zu_nxor2 is not another port of the cell, so the chain cannot reach it" {
+        zu::sizing::gate_skew_inc zu_nxor2 [balance_cdl "*.BALANCE A_T:A_F A_F"]
+    }
+}
+
+case "sizing: two balance lines fail" {
+    expect_error "zu_nxor2 has 2 *.BALANCE lines in its CDL, expected one" {
+        zu::sizing::gate_skew_inc zu_nxor2 [balance_cdl "*.BALANCE A_T:A_F Y_T\n*.BALANCE A_T:A_F VPC"]
+    }
+}
+
+case "sizing: the cell under test is wired by the port order of its CDL" {
+    set text [committed zu_nxor2.cdl [file join $root cells]]
+    set text [string map {".SUBCKT zu_nxor2 A_T A_F B_T B_F Y_T" ".SUBCKT zu_nxor2 B_T B_F A_T A_F Y_T"} $text]
+    expect_equal [lindex [zu::sizing::gate_pins zu_nxor2 [sizing_file zu_nxor2.cdl $text]] 1] \
+        {b1_t b1_f s1_t s1_f s2_t s2_f vdd vss vpc vbp vbn}
+}
+
+case "sizing: a port that the gate chain cannot connect fails" {
+    set text [string map {" VBP VBN\n" " VBP VBN VSW\n"} [committed zu_nxor2.cdl [file join $root cells]]]
+    expect_error "zu_nxor2 has the port VSW, which the gate chain cannot connect" {
+        zu::sizing::gate_pins zu_nxor2 [sizing_file zu_nxor2.cdl $text]
+    }
+}
+
+case "sizing: the default cell netlist holds every logic cell, and a load variant the two buffers" {
+    expect_equal [regexp -all -inline -line {^\.SUBCKT \S+} [zu::sizing::cell_netlist]] \
+        {{.SUBCKT zu_pbuf} {.SUBCKT zu_nbuf} {.SUBCKT zu_nxor2} {.SUBCKT zu_pmaj3}}
+    expect_equal [regexp -all -inline -line {^\.SUBCKT \S+} [zu::sizing::cell_netlist swapped]] {{.SUBCKT zu_pbuf} {.SUBCKT zu_nbuf}}
+}
+
+# RUN SCRIPT
+
+# A copy of the generator and run script beside a build folder that lacks one extracted netlist.
+case "sizing: an x_ deck without the extracted netlist of a new cell stops run.sh with its name" {
+    set tree [file join $sizing_files tree]
+    file delete -force $tree
+    file mkdir [file join $tree benches sizing] [file join $tree cells lib] [file join $tree build extracted]
+    foreach name {run.sh decks.tcl sizing.tcl x_nxor2_fo1_typ_200.sp} {
+        file copy [file join $root benches sizing $name] [file join $tree benches sizing]
+    }
+    foreach name {template.tcl cdl.tcl} {
+        file copy [file join $root cells lib $name] [file join $tree cells lib]
+    }
+    foreach cell $zu::sizing::logic_cells {
+        file copy [file join $root cells $cell.cdl] [file join $tree cells]
+    }
+    foreach cell {zu_pbuf zu_nbuf zu_nxor2} {
+        zu::sizing::write_file [file join $tree build extracted $cell.spice] ".subckt $cell\n.ends\n"
+    }
+    zu::sizing::write_file [file join $tree build extracted zu_pmaj3.spice] ""
+    set status [catch {exec sh [file join $tree benches sizing run.sh] x_nxor2_fo1_typ_200.sp 2>@1} output]
+    expect_equal $status 1
+    expect_equal [lindex [split $output \n] 0] "x_nxor2_fo1_typ_200: no build/extracted/zu_pmaj3.spice, run make cells extract first"
+    file delete [file join $tree build extracted zu_pmaj3.spice]
+    set status [catch {exec sh [file join $tree benches sizing run.sh] x_nxor2_fo1_typ_200.sp 2>@1} output]
+    expect_equal [list $status [lindex [split $output \n] 0]] \
+        [list 1 "x_nxor2_fo1_typ_200: no build/extracted/zu_pmaj3.spice, run make cells extract first"]
+}
+
 # LOAD DEVICES AND PLANTED ASYMMETRY
 
 case "sizing: the planted capacitance sits on every true rail of the chain and on no false rail" {

@@ -8,6 +8,12 @@ foreach fanout {1 2 4} {
 }
 zu::sizing::write_file [file join $here long1_skew.inc] [zu::sizing::long_skew_inc 1]
 zu::sizing::write_file [file join $here long1_pair.inc] [zu::sizing::long_pair_inc 1]
+foreach cell [dict keys $zu::sizing::gates] {
+    foreach fanout {1 2} {
+        zu::sizing::write_file [file join $here [zu::sizing::gate_name $cell $fanout].inc] [zu::sizing::gate_inc $cell $fanout]
+    }
+}
+zu::sizing::write_file [file join $here nxor2_skew.inc] [zu::sizing::gate_skew_inc zu_nxor2]
 foreach kind {p n} {
     zu::sizing::write_file [file join $here stack_$kind.inc] [zu::sizing::stack_inc $kind]
 }

@@ -6,16 +6,28 @@ proc zu::sizing::long_chain {deck} {
     return [regexp {^(x_)?long} $deck]
 }
 
-# Decks named x_longN_ladder, _skew, _mismatch or _pair run once for each step of a loop in their control block.
+# Decks named after a new cell (nxor2_fo1_typ_200, x_nxor2_skew_typ_200) run its gate chain, and give the cell or nothing.
+proc zu::sizing::gate_deck {deck} {
+    variable gates
+    foreach cell [dict keys $gates] {
+        if {[regexp "^(x_)?[string range $cell 3 end]_(fo\\d|skew)_" $deck]} {
+            return $cell
+        }
+    }
+    return ""
+}
+
+# Decks named x_longN_ladder, _skew, _mismatch or _pair, and the skew decks of a gate chain, run once for each
+# step of a loop in their control block.
 proc zu::sizing::sweep {deck} {
-    return [regexp {^x_long\d_(ladder|skew|mismatch|pair)_} $deck]
+    return [expr {[regexp {^x_long\d_(ladder|skew|mismatch|pair)_} $deck] || ([gate_deck $deck] ne "" && [regexp {_skew_} $deck])}]
 }
 
 # The first stage with a wrong bit and its earliest wrong bit, or nothing.
 proc zu::sizing::first_wrong {margins} {
     set first {}
     dict for {name value} $margins {
-        if {![regexp {^margin(\d+)_(\d\d)$} $name -> stage bit] || $value >= 0} {
+        if {![regexp {^margin(\d+)_(\d\d)(?:_[01]+)?$} $name -> stage bit] || $value >= 0} {
             continue
         }
         set here [list $stage [scan $bit %d]]
@@ -38,13 +50,14 @@ proc zu::sizing::report {deck log} {
 proc zu::sizing::report_measures {deck measures {detail 1}} {
     variable steady
     set least [measure $measures least]
+    set cell [gate_deck $deck]
 
     # Stage 0 of a chain is the driver, so its margins are left out.
     # The margins of a stack deck carry no stage number and are all judged.
     set margins [dict create]
     set stages [dict create]
     dict for {name value} $measures {
-        if {[regexp {^margin((?:[1-9]\d*)?)_(\d\d)$} $name -> stage]} {
+        if {[regexp {^margin((?:[1-9]\d*)?)_(\d\d)(?:_[01]+)?$} $name -> stage]} {
             dict set margins $name [measure $measures $name]
             dict set stages $stage 1
         }
@@ -53,8 +66,11 @@ proc zu::sizing::report_measures {deck measures {detail 1}} {
     if {abs($value - $least) > 1e-5} {
         error "the least margin $name = $value differs from the measure least = $least"
     }
-    regexp {^margin(\d*)_(\d\d)$} $name -> stage bit
+    regexp {^margin(\d*)_(\d\d)(?:_([01]+))?$} $name -> stage bit vector
     set where [expr {$stage eq "" ? "bit $bit" : "stage $stage, bit $bit"}]
+    if {$vector ne ""} {
+        append where ", vector [join [dict get [gate $cell] inputs] {}]=$vector"
+    }
     set lines [list [format "least %.4f V (%s)" $least $where]]
 
     # The steady-state margin is checked against the margins of the last stages.
@@ -79,16 +95,75 @@ proc zu::sizing::report_measures {deck measures {detail 1}} {
         set first [first_wrong $margins]
         lappend lines [expr {[llength $first] ? [format "    first wrong bit stage %d, bit %02d" {*}$first] : "    first wrong bit none"}]
     }
+    if {$cell ne ""} {
+        lappend lines {*}[gate_lines $cell $measures $margins]
+    }
     if {!$detail} {
         return [join $lines \n]
     }
 
     foreach name [lsort -dictionary [dict keys $measures]] {
+        if {$cell ne "" && [regexp {^least\d+$} $name]} {
+            continue
+        }
         if {[regexp {^(least\d+|precharge_[pn]|level_[pn]_\w+|recovery_[pn]_\w+)$} $name]} {
             lappend lines [format "    %-18s %.4f" $name [measure $measures $name]]
         }
     }
     return [join $lines \n]
+}
+
+# GATE CHAINS
+
+# The least margin of every judged stage of a gate chain, which must agree with the deck's own leastN,
+# and of every input vector of its cell, marked when it lies below the threshold.
+proc zu::sizing::gate_lines {cell measures margins} {
+    variable gate_stages
+    variable threshold
+    set gate [gate $cell]
+    set stage [dict get $gate stage]
+    set inputs [join [dict get $gate inputs] ""]
+    set cells [gate_cells $cell]
+
+    set lines {}
+    set vectors [dict create]
+    dict for {name value} $margins {
+        regexp {^margin(\d+)_(\d\d)(?:_([01]+))?$} $name -> s bit vector
+        if {$s != $stage && $vector ne ""} {
+            error "margin $name carries a vector, but $cell sits at stage $stage"
+        }
+        if {$s == $stage && [string length $vector] != [string length $inputs]} {
+            error "margin $name of $cell does not end in a vector of its inputs $inputs"
+        }
+        if {$vector ne ""} {
+            dict set vectors $vector $name $value
+        }
+    }
+
+    for {set s 1} {$s <= $gate_stages} {incr s} {
+        set own [dict filter $margins script {name value} {regexp "^margin${s}_" $name}]
+        if {![dict size $own]} {
+            error "the log has no margin of stage $s"
+        }
+        lassign [least_margin $own] name value
+        set measured [measure $measures least$s]
+        if {abs($value - $measured) > 1e-5} {
+            error "the least margin of stage $s is $name = $value, not the measure least$s = $measured"
+        }
+        regexp {^margin\d+_(\d\d)} $name -> bit
+        lappend lines [format "    stage %d %-9s %.4f V (bit %s)" $s [lindex $cells $s] $value $bit]
+    }
+
+    foreach vector [every_vector [string length $inputs]] {
+        if {![dict exists $vectors $vector]} {
+            error "the log has no margin of $cell for the vector $inputs=$vector"
+        }
+        lassign [least_margin [dict get $vectors $vector]] name value
+        regexp {^margin\d+_(\d\d)} $name -> bit
+        set mark [expr {$value < $threshold ? [format " below %.2f V" $threshold] : ""}]
+        lappend lines [format "    vector %s=%s %.4f V (bit %s)%s" $inputs $vector $value $bit $mark]
+    }
+    return $lines
 }
 
 # Energy per gate and cycle in fJ, which every long chain measures over its steady-state stages.

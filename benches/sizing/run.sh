@@ -6,6 +6,7 @@ root=$(cd "$here/../.." && pwd)
 out=$root/build/sizing
 spiceinit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 jobs=${SIZING_JOBS:-4}             # parallel ngspice runs
+cells="zu_pbuf zu_nbuf zu_nxor2 zu_pmaj3"
 
 if [ $# -eq 0 ]; then
     set -- $(cd "$here" && ls *.sp)
@@ -25,10 +26,12 @@ for deck in "$@"; do
     cp "$here/$name.sp" "$here"/*.inc "$dir/"
     case $name in
         x_*)
-            for cell in zu_pbuf zu_nbuf; do
-                test -s "$root/build/extracted/$cell.spice" || { echo "$name: no build/extracted/$cell.spice, run make extract first"; exit 1; }
+            for cell in $cells; do
+                test -s "$root/build/extracted/$cell.spice" || { echo "$name: no build/extracted/$cell.spice, run make cells extract first"; exit 1; }
             done
-            cat "$root/build/extracted/zu_pbuf.spice" "$root/build/extracted/zu_nbuf.spice" > "$dir/zuphase_cells.spice"
+            for cell in $cells; do
+                cat "$root/build/extracted/$cell.spice"
+            done > "$dir/zuphase_cells.spice"
             case $name in
                 x_*_noload_*)
                     mv "$dir/zuphase_cells.spice" "$dir/loaded.spice"

@@ -19,6 +19,23 @@ namespace eval zu::sizing {
         planned     {zu_pbuf {nmos 0.50 0.48} zu_nbuf {pmos 0.50 0.48}}
         swapped     {zu_pbuf {pmos 0.50 0.48} zu_nbuf {nmos 0.50 0.48}}
     }
+    variable logic_cells {zu_pbuf zu_nbuf zu_nxor2 zu_pmaj3}
+    variable threshold 0.40             ;# least swing of a right bit, V
+    variable gate_stages 4              ;# judged stages of the gate chain
+
+    # Each vector gives the inputs in port order, and the first $flush of them are not judged.
+    # The judged vectors of zu_nxor2 follow every vector with every vector, and those of
+    # zu_pmaj3 follow every output value with every vector.
+    variable gates {
+        zu_nxor2 {
+            stage 2 inputs {A B} function parity
+            vectors {11 10 00 01 00 10 00 00 11 01 11 10 10 01 01 10 11 11 00}
+        }
+        zu_pmaj3 {
+            stage 3 inputs {A B C} function majority
+            vectors {011 110 000 001 000 010 011 001 101 100 110 010 100 111 011 111 101 110 000}
+        }
+    }
 }
 
 # CELL NETLIST
@@ -71,20 +88,29 @@ proc zu::sizing::replace_loads {cell devices load} {
     return $kept
 }
 
-# The two buffers as in the CDL, or with the load devices of a study variant (see load_variants).
+# Every logic cell as in the CDL, or the two buffers with the load devices of a study variant (see load_variants).
 proc zu::sizing::cell_netlist {{variant ""}} {
     variable root
     variable generator
     variable load_variants
-    set source "from cells/zu_pbuf.cdl and cells/zu_nbuf.cdl"
+    variable logic_cells
+    set cells $logic_cells
     if {$variant ne ""} {
         if {![dict exists $load_variants $variant]} {
             error "no load variant '$variant', expected one of [join [dict keys $load_variants] {, }]"
         }
+        set cells {zu_pbuf zu_nbuf}
+    }
+    set files {}
+    foreach cell $cells {
+        lappend files cells/$cell.cdl
+    }
+    set source "from [join [lrange $files 0 end-1] {, }] and [lindex $files end]"
+    if {$variant ne ""} {
         append source " with the load devices MC1 and MC2 of the variant $variant"
     }
     set lines [list "* Written by $generator $source. Do not edit."]
-    foreach cell {zu_pbuf zu_nbuf} {
+    foreach cell $cells {
         lassign [zu::cdl::read [file join $root cells $cell.cdl] $cell] ports devices
         if {$variant ne ""} {
             set devices [replace_loads $cell $devices [dict get $load_variants $variant $cell]]
@@ -148,7 +174,8 @@ proc zu::sizing::sample_time {stage k} {
 }
 
 # Swing and margin measures of one output, named with the given suffix.
-proc zu::sizing::margins {bits flush node stage suffix} {
+# A margin name ends in the input vector of bit k when vectors are given (margin3_05_101).
+proc zu::sizing::margins {bits flush node stage suffix {vectors {}}} {
     set lines {}
     set names {}
     for {set k $flush} {$k < [llength $bits]} {incr k} {
@@ -157,9 +184,10 @@ proc zu::sizing::margins {bits flush node stage suffix} {
     }
     for {set k $flush} {$k < [llength $bits]} {incr k} {
         set tag [format %s_%02d $suffix $k]
+        set name margin$tag[expr {[llength $vectors] ? "_[lindex $vectors $k]" : ""}]
         set sign [expr {[lindex $bits $k] ? "" : "-"}]
-        lappend lines ".meas tran margin$tag param='${sign}swing$tag'"
-        lappend names margin$tag
+        lappend lines ".meas tran $name param='${sign}swing$tag'"
+        lappend names $name
     }
     return [list $lines $names]
 }
@@ -488,6 +516,285 @@ proc zu::sizing::long_pair_inc {fanout} {
     set lines [list "* Written by $generator. Do not edit." "* CAPACITANCE BETWEEN THE RAILS OF EVERY OUTPUT"]
     foreach output [dict keys [long_outputs $fanout]] {
         lappend lines "CP[string toupper $output] ${output}_t ${output}_f {c_pair}"
+    }
+    return [join $lines \n]\n
+}
+
+# GATE CHAIN DECK
+
+proc zu::sizing::gate {cell} {
+    variable gates
+    if {![dict exists $gates $cell]} {
+        error "no gate chain for $cell, expected one of [join [dict keys $gates] {, }]"
+    }
+    return [dict get $gates $cell]
+}
+
+# The output of a cell for one input vector, written in port order (101).
+proc zu::sizing::gate_value {cell vector} {
+    set gate [gate $cell]
+    set inputs [dict get $gate inputs]
+    if {![regexp {^[01]+$} $vector] || [string length $vector] != [llength $inputs]} {
+        error "'$vector' is not a vector of the inputs [join $inputs {}] of $cell"
+    }
+    set ones [regexp -all 1 $vector]
+    switch -- [dict get $gate function] {
+        parity { return [expr {$ones % 2}] }
+        majority { return [expr {2 * $ones > [llength $inputs]}] }
+    }
+    error "$cell has the function '[dict get $gate function]', expected parity or majority"
+}
+
+# The bits of one input of a cell over its whole pattern.
+proc zu::sizing::input_bits {cell input} {
+    set gate [gate $cell]
+    set index [lsearch -exact [dict get $gate inputs] $input]
+    if {$index < 0} {
+        error "$cell has no input $input"
+    }
+    set bits {}
+    foreach vector [dict get $gate vectors] {
+        lappend bits [string index $vector $index]
+    }
+    return $bits
+}
+
+# Every vector of that many inputs in counting order (00 01 10 11).
+proc zu::sizing::every_vector {count} {
+    set vectors {}
+    for {set index 0} {$index < (1 << $count)} {incr index} {
+        set vector ""
+        for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+            append vector [expr {($index >> $k) & 1}]
+        }
+        lappend vectors $vector
+    }
+    return $vectors
+}
+
+# Every vector of a cell must be judged at least once after each output value of the bit before, which is judged too.
+proc zu::sizing::check_pattern {cell vectors} {
+    variable flush
+    set inputs [dict get [gate $cell] inputs]
+    if {[llength $vectors] <= $flush} {
+        error "the pattern of $cell has no judged vector"
+    }
+    set covered [dict create]
+    set previous ""
+    foreach vector [lrange $vectors $flush end] {
+        set value [gate_value $cell $vector]
+        if {$previous ne ""} {
+            dict set covered "$previous $vector" 1
+        }
+        set previous $value
+    }
+    foreach vector [every_vector [llength $inputs]] {
+        foreach value {0 1} {
+            if {![dict exists $covered "$value $vector"]} {
+                error "the pattern of $cell never judges the vector [join $inputs {}]=$vector after an output of $value"
+            }
+        }
+    }
+}
+
+# The first input comes down the main chain, every other one down its own chain of the same depth.
+proc zu::sizing::input_net {cell input stage} {
+    set index [lsearch -exact [dict get [gate $cell] inputs] $input]
+    if {$index < 0} {
+        error "$cell has no input $input"
+    }
+    return [expr {$index == 0 ? "s$stage" : "[string tolower $input]$stage"}]
+}
+
+# The nets of the cell under test in the port order of its CDL.
+proc zu::sizing::gate_pins {cell {cdl ""}} {
+    variable root
+    if {$cdl eq ""} {
+        set cdl [file join $root cells $cell.cdl]
+    }
+    set stage [dict get [gate $cell] stage]
+    lassign [zu::cdl::read $cdl $cell] ports
+    set nets {}
+    foreach port $ports {
+        if {[regexp {^([A-Z])_([TF])$} $port -> input rail]} {
+            if {$input eq "Y"} {
+                lappend nets s${stage}_[string tolower $rail]
+            } else {
+                lappend nets [input_net $cell $input [expr {$stage - 1}]]_[string tolower $rail]
+            }
+        } elseif {$port in {VDD VSS VPC VBP VBN}} {
+            lappend nets [string tolower $port]
+        } else {
+            error "$cell has the port $port, which the gate chain cannot connect"
+        }
+    }
+    return [list $ports $nets]
+}
+
+# The cell of every stage of a gate chain, from the driver at stage 0.
+proc zu::sizing::gate_cells {cell} {
+    variable gate_stages
+    set stage [dict get [gate $cell] stage]
+    set kind [expr {$stage % 2 ? "p" : "n"}]
+    if {$stage < 2 || $stage > $gate_stages - 1 || ![string match zu_$kind* $cell]} {
+        error "$cell cannot sit at stage $stage, because stages 2 and 3 hold an N and a P cell"
+    }
+    set cells {}
+    for {set s 0} {$s <= $gate_stages} {incr s} {
+        lappend cells [expr {$s == $stage ? $cell : [long_cell $s]}]
+    }
+    return $cells
+}
+
+# Include name of a gate chain (nxor2_fo1).
+proc zu::sizing::gate_name {cell fanout} {
+    return [string range $cell 3 end]_fo$fanout
+}
+
+proc zu::sizing::gate_inc {cell fanout} {
+    variable generator
+    variable flush
+    variable gate_stages
+    if {![string is integer -strict $fanout] || $fanout < 1 || $fanout > 2} {
+        error "the gate chain has a fan-out of 1 or 2, not $fanout"
+    }
+    set gate [gate $cell]
+    set stage [dict get $gate stage]
+    set inputs [dict get $gate inputs]
+    set vectors [dict get $gate vectors]
+    set cells [gate_cells $cell]
+    check_pattern $cell $vectors
+    set outputs {}
+    foreach vector $vectors {
+        lappend outputs [gate_value $cell $vector]
+    }
+    set lines [list "* Written by $generator. Do not edit." [supplies] ""]
+
+    lappend lines "* INPUT PATTERN OF $cell, VECTORS [join $inputs {}]"
+    lappend lines "* [join [lrange $vectors 0 $flush-1]] flush the chain, [join [lrange $vectors $flush end]] are judged."
+    lappend lines "* The pattern changes at the VPC troughs, where the N drivers are not evaluating."
+    foreach input $inputs {
+        set node in_[string tolower $input]
+        set bits [input_bits $cell $input]
+        lappend lines [pwl V${input}T ${node}_t $bits 1] [pwl V${input}F ${node}_f $bits 0]
+    }
+    lappend lines ""
+
+    set loaded {}
+    foreach input $inputs {
+        set name [string tolower $input]
+        set prefix [expr {$input eq [lindex $inputs 0] ? "" : $input}]
+        lappend lines "* DRIVER AND CHAIN OF INPUT $input"
+        set previous in_$name
+        for {set s 0} {$s < $stage} {incr s} {
+            set output [input_net $cell $input $s]
+            lappend lines "X$prefix$s ${previous}_t ${previous}_f ${output}_t ${output}_f vdd vss vpc vbp vbn [lindex $cells $s]"
+            lappend loaded $output
+            set previous $output
+        }
+        lappend lines ""
+    }
+
+    lappend lines "* CELL UNDER TEST WITH A FAN-OUT OF $fanout"
+    lappend lines "X$stage [join [lindex [gate_pins $cell] 1]] $cell"
+    lappend loaded s$stage
+    for {set s [expr {$stage + 1}]} {$s <= $gate_stages + 1} {incr s} {
+        set cell_s [expr {$s <= $gate_stages ? [lindex $cells $s] : [long_cell $s]}]
+        set previous s[expr {$s - 1}]
+        set output [expr {$s <= $gate_stages ? "s$s" : "end"}]
+        lappend lines "X$s ${previous}_t ${previous}_f ${output}_t ${output}_f vdd vss vpc vbp vbn $cell_s"
+        lappend loaded $output
+        if {$s == $stage + 1} {
+            for {set extra 1} {$extra < $fanout} {incr extra} {
+                set side [side_name $s $extra]
+                lappend lines "XL$s ${previous}_t ${previous}_f ${side}_t ${side}_f vdd vss vpc vbp vbn $cell_s"
+                lappend loaded $side
+            }
+        }
+    }
+    lappend lines ""
+
+    lappend lines "* ROUTE LOAD ON EVERY OUTPUT RAIL" "* The output of the cell under test carries c_out, every other output c_ground."
+    foreach output $loaded {
+        set load [expr {$output eq "s$stage" ? "c_out" : "c_ground"}]
+        foreach rail {t f} {
+            set name [string toupper $output$rail]
+            lappend lines "CG$name ${output}_$rail vss {$load}" "CV$name ${output}_$rail vpc {c_vpc}"
+        }
+    }
+    lappend lines ""
+
+    lappend lines "* DIFFERENTIAL OUTPUTS"
+    for {set s 0} {$s <= $gate_stages} {incr s} {
+        lappend lines "ED$s d$s vss s${s}_t s${s}_f 1"
+    }
+    lappend lines ""
+
+    lappend lines "* SWING AT EACH SAMPLING POINT"
+    lappend lines "* Stage s holds bit k at t = (k + 1 + s/2) T. A margin is the swing signed by the expected bit."
+    lappend lines "* The margins of stage $stage end in the input vector of their bit."
+    set first [input_bits $cell [lindex $inputs 0]]
+    for {set s 0} {$s <= $gate_stages} {incr s} {
+        set bits [expr {$s < $stage ? $first : $outputs}]
+        set tails [expr {$s == $stage ? $vectors : {}}]
+        lassign [margins $bits $flush d$s $s $s $tails] measures names
+        lappend lines {*}$measures ".meas tran least$s param='[nest min $names]'"
+    }
+    lappend lines ""
+
+    set judged {}
+    for {set s 1} {$s <= $gate_stages} {incr s} {
+        lappend judged least$s
+    }
+    lappend lines "* LEAST MARGIN" "* Stage 0 is the driver and is not judged."
+    lappend lines ".meas tran least param='[nest min $judged]'"
+    return [join $lines \n]\n
+}
+
+# The pair of a *.BALANCE line of a CDL (A_T:A_F Y_T Y_F VPC), as its input and the nets it must see alike.
+proc zu::sizing::balance_line {text cell} {
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string toupper [lindex $words 0]] eq "*.BALANCE"} {
+            lappend found [lrange $words 1 end]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$cell has [llength $found] *.BALANCE lines in its CDL, expected one"
+    }
+    set words [lindex $found 0]
+    if {[llength $words] < 2 || ![regexp {^([A-Z])_T:\1_F$} [lindex $words 0] -> input]} {
+        error "the *.BALANCE line of $cell, '[join $words]', does not name a pair X_T:X_F and its nets"
+    }
+    return [list $input [lrange $words 1 end]]
+}
+
+# One-sided capacitance from the true rail of the cell's balanced input to each net that its CDL's
+# *.BALANCE line names, for the balance tolerance of that pair.
+proc zu::sizing::gate_skew_inc {cell {cdl ""}} {
+    variable root
+    variable generator
+    if {$cdl eq ""} {
+        set cdl [file join $root cells $cell.cdl]
+    }
+    lassign [balance_line [zu::cdl::load $cdl] $cell] input names
+    if {$input ni [dict get [gate $cell] inputs]} {
+        error "$cell has no input $input"
+    }
+    lassign [gate_pins $cell $cdl] ports nets
+    set pins [dict create]
+    foreach port $ports net $nets {
+        dict set pins $port $net
+    }
+    set source [dict get $pins ${input}_T]
+    set lines [list "* Written by $generator from cells/$cell.cdl. Do not edit." \
+        "* ONE-SIDED CAPACITANCE FROM ${input}_T OF $cell (X[dict get [gate $cell] stage]) TO THE NETS OF ITS BALANCE"]
+    foreach name $names {
+        if {![dict exists $pins $name] || $name in [list ${input}_T ${input}_F]} {
+            error "the *.BALANCE net $name of $cell is not another port of the cell, so the chain cannot reach it"
+        }
+        lappend lines "CK$input[string map {_ {}} $name] $source [dict get $pins $name] {c_skew_[string tolower $name]}"
     }
     return [join $lines \n]\n
 }

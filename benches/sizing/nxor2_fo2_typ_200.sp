@@ -1,0 +1,10 @@
+zuphase sizing chain of zu_nxor2, fan-out two on its output, typ_1p20V_25C at 200 MHz
+.param vdd=1.2 per=5n edge=50p c_ground=1.5f c_vpc=0.4f c_out=2.5f
+.include bias.inc
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include zuphase_cells.spice
+.include nxor2_fo2.inc
+.option num_threads=1
+.temp 25
+.tran 5p {21.25*per}
+.end
