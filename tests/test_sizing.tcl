@@ -618,3 +618,35 @@ case "sizing: the measured swing of stage 3 at bit 5 matches the waveform within
         error "swing $waveform V at bit $k has the wrong sign for the expected bit [lindex $bits $k]"
     }
 }
+
+# The times and values are written out here instead of taken from the generator. zu_nxor2 sits at stage 2, an
+# N stage, which holds bit k at the VPC trough of (k + 2) T. Bit 5 is AB=10 (a 1) and bit 8 is AB=11 (a 0).
+case "sizing: the swings of zu_nxor2 at bits 5 and 8 match the waveform within 5 mV, with the signs of A ^ B" {
+    if {![string match "*per=5n *" [committed nxor2_fo1_typ_200.sp]] || ![string match "*vdd=1.2 *" [committed nxor2_fo1_typ_200.sp]]} {
+        error "nxor2_fo1_typ_200.sp no longer runs at 1.2 V with a period of 5 ns"
+    }
+    set vectors [dict get [zu::sizing::gate zu_nxor2] vectors]
+    if {[lindex $vectors 5] ne "10" || [lindex $vectors 8] ne "11"} {
+        error "bits 5 and 8 of the pattern of zu_nxor2 are no longer AB=10 and AB=11"
+    }
+    set dir [file join $root build tests sizing gate]
+    zu::sizing::prepare_gate_check $dir zu_nxor2 9
+    set measures [zu::sizing::read_log [zu::sizing::run_ngspice $dir gate_check.sp]]
+    set columns [zu::sizing::read_wrdata [file join $dir waves.txt]]
+    set times [dict get $columns time]
+    foreach {bit time value} {5 35e-9 1 8 50e-9 0} {
+        set measured [zu::sizing::measure $measures [format swing2_%02d $bit]]
+        set clock [zu::sizing::interpolate $times [dict get $columns v(vpc)] $time]
+        set waveform [expr {[zu::sizing::interpolate $times [dict get $columns v(s2_t)] $time]
+            - [zu::sizing::interpolate $times [dict get $columns v(s2_f)] $time]}]
+        if {$clock > 0.01} {
+            error "VPC is $clock V at $time s, which is not its trough"
+        }
+        if {abs($measured - $waveform) > 0.005} {
+            error "swing2_0$bit is $measured V but the waveform gives $waveform V"
+        }
+        if {($waveform > 0) != $value} {
+            error "swing $waveform V at bit $bit has the wrong sign for the expected $value"
+        }
+    }
+}

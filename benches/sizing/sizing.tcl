@@ -906,26 +906,38 @@ proc zu::sizing::write_file {path text} {
 # SHORT CHECK RUN
 
 # A copy of the typ chain deck on the first bits of the pattern, which also writes VPC and the outputs of one stage.
-proc zu::sizing::short_deck {bits stage} {
+proc zu::sizing::read_deck {name} {
     variable here
-    set file [open [file join $here chain_typ_200.sp]]
+    set path [file join $here $name]
+    if {![file readable $path]} {
+        error "no deck $path"
+    }
+    set file [open $path]
     set text [read $file]
     close $file
+    return $text
+}
 
-    if {![regsub {\n\.include chain\.inc\n} $text "\n.include chain_short.inc\n" text]} {
-        error "chain_typ_200.sp does not include chain.inc"
-    }
-    set stop [expr {[llength $bits] + 2.25}]
+# A deck that stops at the given time in periods and writes the given vectors to waves.txt.
+proc zu::sizing::waveform_control {name text stop vectors} {
     if {![regsub {\n\.tran (\S+) \S+\n} $text "\n.tran \\1 {$stop*per}\n" text]} {
-        error "chain_typ_200.sp has no .tran line"
+        error "$name has no .tran line"
     }
     # Batch mode runs the analysis again after the control block unless the block ends with quit.
     set control [join [list .control "set wr_singlescale" "set wr_vecnames" run \
-        "wrdata waves.txt v(vpc) v(s${stage}_t) v(s${stage}_f)" quit .endc .end] \n]
+        "wrdata waves.txt [join $vectors]" quit .endc .end] \n]
     if {![regsub {\n\.end\s*$} $text "\n$control\n" text]} {
-        error "chain_typ_200.sp has no .end line"
+        error "$name has no .end line"
     }
     return $text
+}
+
+proc zu::sizing::short_deck {bits stage} {
+    set text [read_deck chain_typ_200.sp]
+    if {![regsub {\n\.include chain\.inc\n} $text "\n.include chain_short.inc\n" text]} {
+        error "chain_typ_200.sp does not include chain.inc"
+    }
+    return [waveform_control chain_typ_200.sp $text [expr {[llength $bits] + 2.25}] [list v(vpc) v(s${stage}_t) v(s${stage}_f)]]
 }
 
 proc zu::sizing::prepare_short {dir bits stage} {
@@ -941,6 +953,27 @@ proc zu::sizing::prepare_short {dir bits stage} {
     write_file [file join $dir zuphase_cells.spice] [cell_netlist]
     write_file [file join $dir chain_short.inc] [chain_inc $bits]
     write_file [file join $dir chain_short.sp] [short_deck $bits $stage]
+}
+
+# The typ deck of a gate chain with a fan-out of one, stopped after the first bits of its pattern,
+# which also writes VPC and the outputs of the cell under test.
+proc zu::sizing::prepare_gate_check {dir cell bits} {
+    variable here
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the kit's .spiceinit cannot be found"
+    }
+    set name [gate_name $cell 1]
+    set stage [dict get [gate $cell] stage]
+    set text [waveform_control ${name}_typ_200.sp [read_deck ${name}_typ_200.sp] [expr {$bits + 2.25}] \
+        [list v(vpc) v(s${stage}_t) v(s${stage}_f)]]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    file copy [file join $here bias.inc] $dir
+    write_file [file join $dir zuphase_cells.spice] [cell_netlist]
+    write_file [file join $dir $name.inc] [gate_inc $cell 1]
+    write_file [file join $dir gate_check.sp] $text
 }
 
 proc zu::sizing::run_ngspice {dir deck} {
