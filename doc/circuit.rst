@@ -319,9 +319,10 @@ prints them with ``benches/sizing/report.tcl``.
 The top decks (``DECK.sp``), ``bias.inc``, ``cv.inc`` and ``recovery.inc``
 are written by hand. The generator ``benches/sizing/decks.tcl`` writes the
 other include files, which are committed and say so in their first line,
-and build/sizing/zuphase_cells.spice, the two buffers for ngspice taken from
-their CDL with an X prefix on every device. The decks named ``x_*`` run on
-the netlists that ``signoff extract`` writes from the layouts instead, and
+and build/sizing/zuphase_cells.spice, the four logic cells for ngspice taken
+from their CDL with an X prefix on every device. The decks named ``x_*`` run
+on the netlists that ``signoff extract`` writes from the layouts of all four
+instead (``run.sh`` stops and names a netlist that is missing), and
 the decks named ``x_*_noload_*`` on those netlists without their load devices
 (every transistor with its gate on an output rail and its other terminals on
 one supply), which ``run.sh`` removes with ``sizing.tcl unloaded``.
@@ -350,6 +351,13 @@ long1_skew.inc      long1 with ``c_skew_vpc`` from every Y_T to VPC and
                     ``c_skew_ground`` from every Y_T to VSS
 stack_p.inc,        a gate whose tree is three devices deep, as in a 3-input
 stack_n.inc         sum cell (the study of the first cells)
+nxor2_fo1.inc,      four judged stages with zu_nxor2 at stage 2 or zu_pmaj3
+nxor2_fo2.inc,      at stage 3 (Gate chains); its output drives one or two
+pmaj3_fo1.inc,      cells of the next stage and carries ``c_out``, every
+pmaj3_fo2.inc       other output ``c_ground`` and ``c_vpc``
+nxor2_skew.inc      nxor2_fo1 with ``c_skew_y_t``, ``c_skew_y_f`` and
+                    ``c_skew_vpc`` from A_T of zu_nxor2 to each net of its
+                    ``*.BALANCE`` line
 ==================  ==========================================================
 
 On the extracted cells, each output rail carries the cell's own wiring, so
@@ -383,10 +391,50 @@ Figures of a long chain:
 
 The decks named ``*_ladder_*``, ``*_skew_*`` and ``*_mismatch_*`` run one
 deck several times from a loop in their control block, and the report gives
-each step's least, steady and first wrong bit. The unit tests of
+each step's least, steady and first wrong bit (for a gate chain, its stage
+and vector lines). The unit tests of
 ``tests/test_energy.tcl`` check the energy integration against the analytic
 energy of an RC, of a capacitor on VPC that must net to zero, and of
 resistors on the other supplies, within 1%.
+
+Gate chains
+~~~~~~~~~~~
+
+A gate chain is numbered as chain.inc, with stage 0 an N driver that is not
+judged, P at odd and N at even stages, and a last zu_pbuf after stage 4
+that is not judged. The cell under test sits at the stage of its type
+(zu_nxor2 at 2, zu_pmaj3 at 3). Input A comes down the chain of stages 0 to
+one before the cell, and every other input down a chain of its own of the
+same depth and cell types, from its own driver. Each input therefore comes
+from a cell of the other type, and every input bit k reaches the cell at the
+same period. The inputs are written as vectors in port order:
+
+========  =====================  ===============================================================
+Cell      Flush                  Judged vectors
+========  =====================  ===============================================================
+zu_nxor2  11 10                  00 01 00 10 00 00 11 01 11 10 10 01 01 10 11 11 00
+zu_pmaj3  011 110                000 001 000 010 011 001 101 100 110 010 100 111 011 111 101
+                                 110 000
+========  =====================  ===============================================================
+
+The judged vectors of zu_nxor2 follow every vector with every vector, and
+those of zu_pmaj3 follow every output value with every vector, so each
+vector is judged at least twice, once after each output value. The
+generator refuses a pattern that misses a pair, and a pair counts only when
+both of its bits are judged. The margins of the cell's stage carry the
+vector of their bit (``margin3_06_011``), and the report gives the least
+margin of every judged stage (checked against ``leastN``) and of every
+vector, marked when it lies below 0.40 V.
+
+The schematic decks put ``c_ground`` 1.5 fF and ``c_vpc`` 0.4 fF on every
+output rail, as long1 does, and ``c_out`` 1.5 fF (fan-out one) or 2.5 fF
+(fan-out two) on the cell's output. The ``x_*`` decks put 0.5 fF on every
+output and 0.5 fF or 1.5 fF on the cell's output, with no ``c_vpc``.
+
+The skew decks (``nxor2_skew_NET_typ_200`` and ``x_nxor2_skew_NET_typ_200``,
+NET one of vpc, yt and yf) step one of the three capacitances through 0,
+0.1, 0.2, 0.5 and 1 fF. A_T of zu_nxor2 is the output of stage 1, so the
+planted capacitance also loads that zu_pbuf.
 
 Results
 -------
@@ -670,6 +718,124 @@ The margins are the steady ones and equal the least. At equal area the
 chosen types give 8 mV more margin at typ_1p20V_25C and 10 mV at
 slow_1p08V_125C, for less energy.
 
+New cells
+~~~~~~~~~
+
+The gate chains ran on the decks of commit ee09b09 (9404e97 changes no
+deck), the schematic ones on its CDL and the ``x_*`` ones on the cells that
+it holds from commit 2ffd670::
+
+    SIZING_JOBS=3 benches/sizing/run.sh nxor2_fo1_typ_200.sp nxor2_fo1_slow_100.sp \
+        nxor2_fo2_typ_200.sp nxor2_fo2_slow_100.sp pmaj3_fo1_typ_200.sp \
+        pmaj3_fo1_slow_100.sp pmaj3_fo2_typ_200.sp pmaj3_fo2_slow_100.sp
+    make cells extract
+    SIZING_JOBS=3 benches/sizing/run.sh x_nxor2_fo1_typ_200.sp x_nxor2_fo1_slow_100.sp \
+        x_nxor2_fo2_typ_200.sp x_nxor2_fo2_slow_100.sp x_pmaj3_fo1_typ_200.sp \
+        x_pmaj3_fo1_slow_100.sp x_pmaj3_fo2_typ_200.sp x_pmaj3_fo2_slow_100.sp \
+        x_nxor2_skew_vpc_typ_200.sp x_nxor2_skew_yt_typ_200.sp x_nxor2_skew_yf_typ_200.sp
+
+The eight schematic decks took 6 min 20 s of wall time and the eleven
+``x_*`` decks 12 min 42 s, three runs at a time on a shared machine. Every
+bit of every deck is right.
+
+Least margin of each vector of the cell under test on the extracted cells,
+in V, with the bit where it lies:
+
+========  =======  ============  ============  ============  ============
+Cell      Vector   typ, FO 1     typ, FO 2     slow, FO 1    slow, FO 2
+========  =======  ============  ============  ============  ============
+zu_nxor2  AB=00    0.415 (04)    0.406 (04)    0.380 (04)    0.376 (04)
+zu_nxor2  AB=01    0.408 (09)    0.390 (09)    0.373 (09)    0.365 (09)
+zu_nxor2  AB=10    0.373 (05)    0.357 (05)    0.343 (05)    0.335 (05)
+zu_nxor2  AB=11    0.378 (10)    0.367 (10)    0.346 (10)    0.342 (10)
+zu_pmaj3  ABC=000  0.437 (18)    0.381 (18)    0.427 (18)    0.392 (18)
+zu_pmaj3  ABC=001  0.335 (07)    0.284 (07)    0.347 (07)    0.302 (07)
+zu_pmaj3  ABC=010  0.346 (11)    0.290 (11)    0.353 (11)    0.306 (11)
+zu_pmaj3  ABC=011  0.298 (06)    0.230 (06)    0.309 (06)    0.248 (06)
+zu_pmaj3  ABC=100  0.364 (09)    0.307 (09)    0.363 (09)    0.317 (09)
+zu_pmaj3  ABC=101  0.347 (08)    0.291 (08)    0.354 (08)    0.307 (08)
+zu_pmaj3  ABC=110  0.317 (10)    0.263 (10)    0.331 (10)    0.284 (10)
+zu_pmaj3  ABC=111  0.440 (13)    0.393 (13)    0.427 (13)    0.398 (13)
+========  =======  ============  ============  ============  ============
+
+Least margin of each stage on the extracted cells (V):
+
+========  =====  ========  =========  =========  ==========  ==========
+Chain     Stage  Cell      typ, FO 1  typ, FO 2  slow, FO 1  slow, FO 2
+========  =====  ========  =========  =========  ==========  ==========
+zu_nxor2  1      zu_pbuf   0.377      0.378      0.389       0.389
+zu_nxor2  2      zu_nxor2  0.373      0.357      0.343       0.335
+zu_nxor2  3      zu_pbuf   0.320      0.370      0.344       0.380
+zu_nxor2  4      zu_nbuf   0.468      0.480      0.418       0.428
+zu_pmaj3  1      zu_pbuf   0.510      0.510      0.481       0.481
+zu_pmaj3  2      zu_nbuf   0.499      0.500      0.452       0.453
+zu_pmaj3  3      zu_pmaj3  0.298      0.230      0.309       0.248
+zu_pmaj3  4      zu_nbuf   0.457      0.457      0.407       0.411
+========  =====  ========  =========  =========  ==========  ==========
+
+Neither cell meets the 0.40 V threshold on its extracted layout, at either
+rated corner or fan-out, so both stay on the pending list with these
+figures. The zu_pbuf of stage 1 that drives A of zu_nxor2 misses it too,
+while the same buffer gives 0.510 V in the chain of zu_pmaj3. The
+extracted rail pairs are the likely cause. C(Y_T,Y_F) is 1.57 fF in
+zu_pmaj3 and 1.91 fF in zu_nxor2 against 0.77 fF and 0.79 fF in the
+buffers, and C(A_T,A_F) of zu_nxor2 is 0.68 fF, which the zu_pbuf of
+stage 1 sees on its own output pair. Capacitance between the two rails of
+a pair is the costliest load of the gate (Load window). The least vectors
+of zu_pmaj3 are those with two inputs alike, after a change of output
+(ABC=011 at bit 6 follows 010), and 000 and 111, where both branches of
+the tree conduct, have the most margin.
+
+On the schematic netlists every margin is at least 0.452 V. The least of
+the cell's stage is 0.495 V, 0.501 V, 0.452 V and 0.459 V for zu_nxor2 (typ
+fan-out one and two, slow fan-out one and two), and 0.535 V, 0.488 V,
+0.494 V and 0.474 V for zu_pmaj3, in both cells at the vectors that are
+least on the extracted cells (AB=10 or 01, ABC=011).
+
+The tree and switch sizes of both CDLs were kept. Scratch runs on variants
+of the CDL, which were not kept, gave this direction. On the schematic
+netlists a narrower switch of zu_nxor2 gave more margin and a wider tree of
+zu_pmaj3 made little difference, while a narrower switch of zu_pmaj3 cost
+margin. On the extracted cells a wider tree and a narrower switch of
+zu_pmaj3 both cost margin, and neither a narrower switch nor a wider tree
+of zu_nxor2 raised the least margin of its chain.
+
+Balance of A in zu_nxor2
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The skew decks plant one-sided capacitance from A_T of zu_nxor2 to one net
+of its balance line at a time. The cost of a step is the largest drop, from
+the step without planted capacitance, of the least margin of any judged
+stage or any vector of the cell (mV, typ_1p20V_25C at 200 MHz, fan-out
+one), with where it lies:
+
+==========  ============  =================  ==================  =================
+Planted     Netlist       To VPC             To Y_T              To Y_F
+==========  ============  =================  ==================  =================
+0.1 fF      schematic     13.4 (stage 1)     6.1 (stage 1)       6.1 (stage 1)
+0.2 fF      schematic     26.7 (stage 1)     12.2 (stage 1)      12.2 (stage 1)
+0.5 fF      schematic     66.7 (stage 1)     30.2 (stage 1)      30.2 (stage 1)
+1 fF        schematic     135.2 (stage 1)    59.2 (stage 1)      62.2 (stage 1)
+0.1 fF      extracted     5.3 (AB=01)        2.5 (AB=10)         7.4 (stage 3)
+0.2 fF      extracted     11.2 (AB=01)       5.0 (AB=01)         14.8 (stage 3)
+0.5 fF      extracted     33.1 (AB=01)       13.7 (AB=01)        37.4 (stage 3)
+1 fF        extracted     93.1 (stage 1)     31.5 (AB=01)        75.9 (stage 3)
+==========  ============  =================  ==================  =================
+
+The reference steps give 0.495 V (schematic, stage 2) and 0.320 V
+(extracted, stage 3). Every step kept every bit right. On the schematic
+netlists the planted capacitance costs most in the zu_pbuf of stage 1,
+whose output rail A_T it loads, at 134 mV per fF to VPC and 61 mV per fF to
+either output. On the extracted cells the cost to VPC lies in the vectors
+of the cell (53 to 56 mV per fF up to 0.2 fF), and the cost to Y_F in the
+zu_pbuf of stage 3 (74 mV per fF), because a capacitance on Y_F alone also
+makes the output pair unequal. About 10 mV of margin, as for the buffers,
+is therefore 0.07 fF on the schematic and 0.13 fF on the extracted cells. A
+balance tolerance of 0.05 fF, the moving-net tolerance of the symmetry
+check, costs at most 6.7 mV on either. The extracted figures come from
+cells that miss the threshold, so the sweep should run again on the cells
+that meet it.
+
 Cross-check of the swing
 ------------------------
 
@@ -697,3 +863,6 @@ Misses and caveats
   run again on these sizes.
 - The sizes were chosen in scratch runs that were not kept; only the runs
   named in Results were kept.
+- zu_nxor2 and zu_pmaj3 miss the 0.40 V threshold on their extracted layouts
+  at both rated corners, with every bit right (New cells). The balance of A
+  in zu_nxor2 was run at typ_1p20V_25C only.

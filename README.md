@@ -49,7 +49,7 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 | cells/CELL.cdl | schematic of one cell, written apart from the layout |
 | verilog/ | behavioural model of each logic cell, tested in Icarus by `tclsh tests/all.tcl test_models.tcl` |
 | lef/ | committed abstracts, written by Magic from the built layout (`make lef-update`) |
-| benches/sizing/ | sizing study of the buffers on their CDL and on their extracted netlists (`benches/sizing/run.sh`), and the C-V bench of the load devices (`benches/sizing/cv.sh`) |
+| benches/sizing/ | sizing study of the buffers, and the four-stage chains of zu_nxor2 and zu_pmaj3, on their CDL and on their extracted netlists (`benches/sizing/run.sh`), and the C-V bench of the load devices (`benches/sizing/cv.sh`) |
 | doc/ | circuit, row template, characterisation and design review notes |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests (`tclsh tests/all.tcl`, or `tclsh tests/all.tcl test_lef.tcl` for one file), their cases and fault patches |
