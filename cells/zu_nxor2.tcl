@@ -23,6 +23,6 @@ zu::gate::draw nmos {
     source {F MN8A T MN8B}
     diode {F MDP1 T MDP2}
     load {F MC1 T MC2}
-} VBN VSS -levels {upper lower {B_T B_F} A_F A_T} -links {outputs {0} column {3}}
+} VBN VSS -levels {upper lower {B_T B_F} A_F 0.16 A_T} -links {outputs {0} column {3}}
 
 zu::finish $outdir {A_T A_F B_T B_F Y_T Y_F}

@@ -15,7 +15,7 @@ MACRO zu_nxor2
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.025 3.015 12.695 3.175 ;
+        RECT 6.025 3.175 12.695 3.335 ;
     END
   END A_T
   PIN A_F

@@ -755,7 +755,7 @@ proc zu::gate::linked {side indices} {
 
 # levels: from the main row inward, "upper" and "lower" for the crossing of
 # the outputs, then the input levels, each a list of input nets whose bars
-# lie there.
+# lie there. A number among them adds that many um before the next level.
 proc zu::gate::set_levels {list} {
     variable levels $list
     variable first_level
@@ -779,6 +779,10 @@ proc zu::gate::set_levels {list} {
     dict set level_depth upper [zu::template::snap [expr {$depth - $crossing_pitch}]]
     dict set level_depth lower [zu::template::snap $depth]
     foreach level [lrange $list 2 end] {
+        if {[string is double -strict $level]} {
+            set depth [expr {$depth + $level}]
+            continue
+        }
         set depth [expr {$depth + $level_pitch}]
         dict set level_depth $level [zu::template::snap $depth]
     }
@@ -828,6 +832,7 @@ proc zu::gate::tree_inputs {} {
     }
 
     foreach level [lrange $levels 2 end] {
+        if {[string is double -strict $level]} continue
         set y [inward [dict get $level_depth $level]]
         foreach net $level {
             set xs {}
