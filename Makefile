@@ -51,8 +51,8 @@ $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG) | kit
 SYMMETRY_TOLERANCE := 0.05
 QUIET_NETS := VDD VSS VBP VBN
 SYMMETRY_QUIET_TOLERANCE := 0.20
-# The balance of a self-mapped input pair (the *.BALANCE lines of a CDL), in fF. The 0.05 is a
-# placeholder that stands until the chain run with the asymmetry planted on zu_nxor2's A input sets it.
+# The balance of a self-mapped input pair (the *.BALANCE lines of a CDL), in fF, from the chain of
+# zu_nxor2 with the asymmetry planted on A_T (x_nxor2_skew_*_typ_200, the circuit note).
 BALANCE_TOLERANCE := 0.05
 comma := ,
 space := $(subst x, ,x)

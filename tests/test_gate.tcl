@@ -232,6 +232,18 @@ case "gate: the levels lie from the deeper of the two depth terms, inputs a leve
     }
 }
 
+case "gate: a number among the levels adds that depth before the next level only" {
+    with_levels 0.34 {} {
+        zu::gate::set_levels {upper lower A_F 0.16 A_T B_T}
+        set lower [expr {max([crossing_term], [head_term])}]
+        set pitch $zu::gate::level_pitch
+        expect_near [dict get $zu::gate::level_depth A_F] [expr {$lower + $pitch}]
+        expect_near [dict get $zu::gate::level_depth A_T] [expr {$lower + 2 * $pitch + 0.16}]
+        expect_near [dict get $zu::gate::level_depth B_T] [expr {$lower + 3 * $pitch + 0.16}]
+        expect_equal [dict exists $zu::gate::level_depth 0.16] 0
+    }
+}
+
 case "gate: a first level deeper than the gate heads sets the lower level" {
     with_levels 0.34 {} {
         # Ten grid steps past the heads' term, so the crossing term is the larger
