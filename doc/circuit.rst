@@ -188,6 +188,15 @@ worst differences, as ``make symmetry`` prints them, are:
      - 0.001 fF
 
 The rest of the differences (nt:nf and ncast:ncasf) are 0.002 fF or less.
+
+On the cells of commit 8779dd2 the two-level cells lie inside all three
+tolerances. zu_nxor2 lies at the moving tolerance itself (``make symmetry``
+prints 0.050 fF, C(Y_T,VPC) 0.453 fF against C(Y_F,VPC) 0.404 fF), because
+the crossing's Metal2 of Y_T lies under the VPC stripe and its branched
+layout leaves no room for Y_F's stub. Its worst quiet difference is 0.071 fF
+(C(Y_T,VSS)), and the balance of A is 0.015 fF (C(A_T,Y_F) against
+C(A_F,Y_F)). zu_pmaj3 gives 0.043 fF (C(Y_T,VPC) against C(Y_F,VPC)) and
+0.084 fF (C(Y_T,VSS)), and every input pair lies within 0.021 fF.
 Both remaining differences come from the one place where the layout cannot
 be a mirror image, the crossing of the two output rails (Layout).
 
@@ -221,6 +230,36 @@ so only the nets of the permutation change under the mirror.
 - The cell is an odd number of sites wide, so the axis lies midway between
   two Metal2 tracks, and both pairs of pins lie on those two tracks (the
   template note, Pins).
+
+The two-level cells use the same step with these differences:
+
+- Each side's tree is one diffusion from a break at the axis out to its
+  switch, in the order of the Euler path of its network, and its gates have
+  no contact in the main row. Each gate's poly runs inward, across both
+  crossing levels, to a Metal1 input bar on its pair's level beyond the
+  lower crossing level (the template note, Pins).
+- Tree nets that appear on more than one column are joined by Metal1 beyond
+  the strips (xt and xf of zu_pmaj3) or by Metal2 over them (nt and nf of
+  zu_pmaj3). nsrc joins the strap by Metal2 from a via on its strip in
+  zu_pmaj3 and by a Metal1 column in zu_nxor2. The axis break of zu_pmaj3
+  is widened until every via on a strip keeps M2.b from the crossing's
+  Metal2, which adds 0.73 um.
+- In zu_nxor2 the innermost device of each side is the switch of that
+  side's inner stack. Its drain is the other side's rail, so Y_T on the left
+  joins the crossing's Metal2 and Y_F on the right the Metal1 jog, and its
+  gate contact lies on the upper level, which carries the other rail.
+- The crossing's Metal2 lands on the outer track at axis - 0.72, so both
+  inner tracks stay free beside the input levels, and there is no stub on
+  Y_F. The upper level is Metal1 within one track of the crossing's vias and
+  Metal2 from there out to the switch columns, because the two crossing
+  levels would otherwise run side by side in Metal1 across the tree (New
+  cells).
+- The lower level lies 0.70 um from the main row, where the diodes' gate
+  heads keep a poly space from the gate straps, and each input level follows
+  0.365 um further in. A_T's level of zu_nxor2 lies another 0.16 um in,
+  which halves the capacitance between the rails of A.
+
+zu_nxor2 is 39 sites (18.72 um) and zu_pmaj3 37 sites (17.76 um) wide.
 
 Every net of the permutation and the source's middle nets carry a label in
 the layout, so that an extraction without LVS (as in the fault
@@ -261,6 +300,22 @@ MN5, MN6                   tree        nMOS   0.30    0.13    0.30 to 0.80
 MN3, MN4                   switch      nMOS   0.54    0.18    0.30 to 0.54
 MC1, MC2                   load        nMOS   0.80    0.50    0.30 to 0.80
 =========================  ==========  =====  ======  ======  =================
+
+zu_nxor2 and zu_pmaj3 take every other device from the buffer of their type
+and differ in these:
+
+=========================  ==========  =====  ======  ======  =================
+Devices                    Part        Type   W (um)  L (um)  Allowed W (um)
+=========================  ==========  =====  ======  ======  =================
+MPAT ... MPCF2 (ten)       tree        pMOS   0.34    0.13    0.34 to 0.37
+MP3, MP4                   switch      pMOS   0.70    0.13    0.30 to 0.70
+MNAF1 ... MNAT2 (eight)    tree        nMOS   0.30    0.13    0.30 to 0.54
+MN3A, MN3B, MN4A, MN4B     switch      nMOS   0.54    0.18    0.30 to 0.54
+=========================  ==========  =====  ======  ======  =================
+
+The tree of zu_pmaj3 must be at least 0.34 um wide so that the vias on its
+strips keep M2.b from the upper crossing level, and at most 0.37 um so that
+its outer link clears the source strap below the VDD rail.
 
 The N diodes are drawn as two fingers each. Only the committed sizes have
 been drawn and checked in DRC and LVS; the ranges are those of the
@@ -786,70 +841,80 @@ slow_1p08V_125C, for less energy.
 New cells
 ~~~~~~~~~
 
-The gate chains ran on the decks of commit ee09b09 (9404e97 changes no
-deck), the schematic ones on its CDL and the ``x_*`` ones on the cells that
-it holds from commit 2ffd670::
+The gate chains are the decks of commit ee09b09 (9404e97 changes no deck).
+The schematic ones ran on its CDL. The ``x_*`` ones ran twice, first on the
+cells that it holds from commit 2ffd670 and then on the cells of commit
+8779dd2, whose layouts were changed after the first run::
 
     SIZING_JOBS=3 benches/sizing/run.sh nxor2_fo1_typ_200.sp nxor2_fo1_slow_100.sp \
         nxor2_fo2_typ_200.sp nxor2_fo2_slow_100.sp pmaj3_fo1_typ_200.sp \
         pmaj3_fo1_slow_100.sp pmaj3_fo2_typ_200.sp pmaj3_fo2_slow_100.sp
     make cells extract
-    SIZING_JOBS=3 benches/sizing/run.sh x_nxor2_fo1_typ_200.sp x_nxor2_fo1_slow_100.sp \
+    SIZING_JOBS=6 benches/sizing/run.sh x_nxor2_fo1_typ_200.sp x_nxor2_fo1_slow_100.sp \
         x_nxor2_fo2_typ_200.sp x_nxor2_fo2_slow_100.sp x_pmaj3_fo1_typ_200.sp \
-        x_pmaj3_fo1_slow_100.sp x_pmaj3_fo2_typ_200.sp x_pmaj3_fo2_slow_100.sp \
-        x_nxor2_skew_vpc_typ_200.sp x_nxor2_skew_yt_typ_200.sp x_nxor2_skew_yf_typ_200.sp
+        x_pmaj3_fo1_slow_100.sp x_pmaj3_fo2_typ_200.sp x_pmaj3_fo2_slow_100.sp
 
-The eight schematic decks took 6 min 20 s of wall time and the eleven
-``x_*`` decks 12 min 42 s, three runs at a time on a shared machine. Every
-bit of every deck is right.
+The eight schematic decks took 6 min 20 s of wall time, three runs at a
+time, and the eight ``x_*`` decks 4 min 32 s with six. The four zu_nxor2
+decks ran once more, four at a time, on the cells of 8779dd2, because that
+commit changed zu_nxor2 alone. Every bit of every deck is right.
 
-Least margin of each vector of the cell under test on the extracted cells,
-in V, with the bit where it lies:
+On the first layouts both cells missed the threshold everywhere, the
+cell's stage giving 0.230 V to 0.373 V. C(Y_T,Y_F) was 1.57 fF in zu_pmaj3
+and 1.91 fF in zu_nxor2 against 0.77 fF and 0.79 fF in the buffers, and
+C(A_T,A_F) of zu_nxor2 was 0.68 fF. Scratch netlists with these two
+capacitances set back to the buffers' values reached the threshold at
+fan-out one. The crossing levels of Y_T and Y_F had run side by side in
+Metal1 across the whole tree, so the upper level now runs in Metal2 beyond
+one track of the crossing (Layout), and A_T's bar of zu_nxor2 lies 0.16 um
+further from A_F's. On the cells of 8779dd2 C(Y_T,Y_F) is 0.82 fF (zu_pmaj3)
+and 1.00 fF (zu_nxor2), and C(A_T,A_F) is 0.34 fF.
+
+Least margin of each vector of the cell under test on the extracted cells
+of 8779dd2, in V, with the bit where it lies:
 
 ========  =======  ============  ============  ============  ============
 Cell      Vector   typ, FO 1     typ, FO 2     slow, FO 1    slow, FO 2
 ========  =======  ============  ============  ============  ============
-zu_nxor2  AB=00    0.415 (04)    0.406 (04)    0.380 (04)    0.376 (04)
-zu_nxor2  AB=01    0.408 (09)    0.390 (09)    0.373 (09)    0.365 (09)
-zu_nxor2  AB=10    0.373 (05)    0.357 (05)    0.343 (05)    0.335 (05)
-zu_nxor2  AB=11    0.378 (10)    0.367 (10)    0.346 (10)    0.342 (10)
-zu_pmaj3  ABC=000  0.437 (18)    0.381 (18)    0.427 (18)    0.392 (18)
-zu_pmaj3  ABC=001  0.335 (07)    0.284 (07)    0.347 (07)    0.302 (07)
-zu_pmaj3  ABC=010  0.346 (11)    0.290 (11)    0.353 (11)    0.306 (11)
-zu_pmaj3  ABC=011  0.298 (06)    0.230 (06)    0.309 (06)    0.248 (06)
-zu_pmaj3  ABC=100  0.364 (09)    0.307 (09)    0.363 (09)    0.317 (09)
-zu_pmaj3  ABC=101  0.347 (08)    0.291 (08)    0.354 (08)    0.307 (08)
-zu_pmaj3  ABC=110  0.317 (10)    0.263 (10)    0.331 (10)    0.284 (10)
-zu_pmaj3  ABC=111  0.440 (13)    0.393 (13)    0.427 (13)    0.398 (13)
+zu_nxor2  AB=00    0.453 (04)    0.448 (04)    0.411 (04)    0.410 (04)
+zu_nxor2  AB=01    0.451 (03)    0.443 (03)    0.410 (03)    0.407 (03)
+zu_nxor2  AB=10    0.430 (05)    0.421 (05)    0.389 (05)    0.386 (05)
+zu_nxor2  AB=11    0.431 (10)    0.425 (10)    0.389 (10)    0.388 (10)
+zu_pmaj3  ABC=000  0.500 (18)    0.446 (18)    0.470 (18)    0.444 (18)
+zu_pmaj3  ABC=001  0.403 (07)    0.334 (07)    0.406 (07)    0.354 (07)
+zu_pmaj3  ABC=010  0.416 (11)    0.343 (11)    0.413 (11)    0.359 (11)
+zu_pmaj3  ABC=011  0.383 (06)    0.296 (06)    0.386 (06)    0.314 (06)
+zu_pmaj3  ABC=100  0.434 (09)    0.362 (09)    0.421 (09)    0.370 (09)
+zu_pmaj3  ABC=101  0.422 (08)    0.350 (08)    0.417 (08)    0.364 (08)
+zu_pmaj3  ABC=110  0.392 (10)    0.321 (10)    0.397 (10)    0.342 (10)
+zu_pmaj3  ABC=111  0.503 (13)    0.458 (13)    0.473 (13)    0.450 (13)
 ========  =======  ============  ============  ============  ============
 
-Least margin of each stage on the extracted cells (V):
+Least margin of each stage on the extracted cells of 8779dd2 (V):
 
 ========  =====  ========  =========  =========  ==========  ==========
 Chain     Stage  Cell      typ, FO 1  typ, FO 2  slow, FO 1  slow, FO 2
 ========  =====  ========  =========  =========  ==========  ==========
-zu_nxor2  1      zu_pbuf   0.377      0.378      0.389       0.389
-zu_nxor2  2      zu_nxor2  0.373      0.357      0.343       0.335
-zu_nxor2  3      zu_pbuf   0.320      0.370      0.344       0.380
-zu_nxor2  4      zu_nbuf   0.468      0.480      0.418       0.428
+zu_nxor2  1      zu_pbuf   0.393      0.394      0.403       0.404
+zu_nxor2  2      zu_nxor2  0.430      0.421      0.389       0.386
+zu_nxor2  3      zu_pbuf   0.407      0.434      0.408       0.425
+zu_nxor2  4      zu_nbuf   0.487      0.492      0.436       0.442
 zu_pmaj3  1      zu_pbuf   0.510      0.510      0.481       0.481
-zu_pmaj3  2      zu_nbuf   0.499      0.500      0.452       0.453
-zu_pmaj3  3      zu_pmaj3  0.298      0.230      0.309       0.248
-zu_pmaj3  4      zu_nbuf   0.457      0.457      0.407       0.411
+zu_pmaj3  2      zu_nbuf   0.499      0.500      0.453       0.453
+zu_pmaj3  3      zu_pmaj3  0.383      0.296      0.386       0.314
+zu_pmaj3  4      zu_nbuf   0.480      0.480      0.430       0.433
 ========  =====  ========  =========  =========  ==========  ==========
 
-Neither cell meets the 0.40 V threshold on its extracted layout, at either
-rated corner or fan-out, so both stay on the pending list with these
-figures. The zu_pbuf of stage 1 that drives A of zu_nxor2 misses it too,
-while the same buffer gives 0.510 V in the chain of zu_pmaj3. The
-extracted rail pairs are the likely cause. C(Y_T,Y_F) is 1.57 fF in
-zu_pmaj3 and 1.91 fF in zu_nxor2 against 0.77 fF and 0.79 fF in the
-buffers, and C(A_T,A_F) of zu_nxor2 is 0.68 fF, which the zu_pbuf of
-stage 1 sees on its own output pair. Capacitance between the two rails of
-a pair is the costliest load of the gate (Load window). The least vectors
-of zu_pmaj3 are those with two inputs alike, after a change of output
-(ABC=011 at bit 6 follows 010), and 000 and 111, where both branches of
-the tree conduct, have the most margin.
+zu_nxor2 meets the threshold at typ_1p20V_25C with both fan-outs and misses
+it at slow_1p08V_125C by 14 mV at worst. zu_pmaj3 misses it at both corners,
+by up to 104 mV with a fan-out of two, so both stay on the pending list with
+these figures. The zu_pbuf that drives A of zu_nxor2 misses it by 7 mV at
+typ, while the same buffer gives 0.510 V in the chain of zu_pmaj3. It sees
+C(A_T,A_F) and the coupling of A_F to B (Misses and caveats). The least
+vectors of zu_pmaj3 are those in which one series path of the tree conducts
+and the other network's A device charges its internal node (ABC=011 at bit
+6, after 010), and 000 and 111, where both paths conduct, have the most
+margin.
 
 On the schematic netlists every margin is at least 0.452 V. The least of
 the cell's stage is 0.495 V, 0.501 V, 0.452 V and 0.459 V for zu_nxor2 (typ
@@ -858,12 +923,13 @@ fan-out one and two, slow fan-out one and two), and 0.535 V, 0.488 V,
 least on the extracted cells (AB=10 or 01, ABC=011).
 
 The tree and switch sizes of both CDLs were kept. Scratch runs on variants
-of the CDL, which were not kept, gave this direction. On the schematic
-netlists a narrower switch of zu_nxor2 gave more margin and a wider tree of
-zu_pmaj3 made little difference, while a narrower switch of zu_pmaj3 cost
-margin. On the extracted cells a wider tree and a narrower switch of
-zu_pmaj3 both cost margin, and neither a narrower switch nor a wider tree
-of zu_nxor2 raised the least margin of its chain.
+of the CDL, on the first layouts, which were not kept, gave this direction.
+On the schematic netlists a narrower switch of zu_nxor2 gave more margin
+and a wider tree of zu_pmaj3 made little difference, while a narrower
+switch of zu_pmaj3 cost margin. On the extracted cells a wider tree and a
+narrower switch of zu_pmaj3 both cost margin, and neither a narrower switch
+nor a wider tree of zu_nxor2 raised the least margin of its chain. The
+variants were not run again on the cells of 8779dd2.
 
 Balance of A in zu_nxor2
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -898,8 +964,8 @@ makes the output pair unequal. About 10 mV of margin, as for the buffers,
 is therefore 0.07 fF on the schematic and 0.13 fF on the extracted cells. A
 balance tolerance of 0.05 fF, the moving-net tolerance of the symmetry
 check, costs at most 6.7 mV on either. The extracted figures come from
-cells that miss the threshold, so the sweep should run again on the cells
-that meet it.
+the first layouts of 2ffd670 and were not run again on the cells of
+8779dd2.
 
 Cross-check of the swing
 ------------------------
@@ -928,6 +994,12 @@ Misses and caveats
   run again on these sizes.
 - The sizes were chosen in scratch runs that were not kept; only the runs
   named in Results were kept.
-- zu_nxor2 and zu_pmaj3 miss the 0.40 V threshold on their extracted layouts
-  at both rated corners, with every bit right (New cells). The balance of A
-  in zu_nxor2 was run at typ_1p20V_25C only.
+- zu_nxor2 misses the 0.40 V threshold at slow_1p08V_125C and zu_pmaj3 at
+  both rated corners on their extracted layouts, with every bit right (New
+  cells). The balance of A in zu_nxor2 was run at typ_1p20V_25C only.
+- A_F of zu_nxor2 couples 0.375 fF to each rail of B and A_T 0.094 fF,
+  because A_F's bar lies next to B's. The permutation maps C(A_F,B_T) onto
+  C(A_F,B_F), so the symmetry check passes it, and the balance line holds A
+  against Y_T, Y_F and VPC only. Input pairs of zu_pmaj3 couple on one side
+  to the neighbouring pair (C(B_F,C_F) 0.60 fF against C(B_F,C_T) near 0).
+  No check of ours bounds coupling between input pairs of one phase yet.

@@ -374,3 +374,10 @@ case "models: a chain with a missing sample fails" {
         models_check_chain [dict remove $samples "pnpn3 50"] pnpn 10 $models_pnpn
     }
 }
+
+# HALF-X PAIRS
+# A pair with one rail at x or z is no legal pair, whatever the other rail says.
+case "models: a buffer reading one rail at x or z gives x, and a legal pair after it" {
+    set lines [split [string trim [models_run models_half_x]] \n]
+    expect_equal $lines {{0x pbuf xx} {0x nbuf xx} {1z pbuf xx} {1z nbuf xx} {x1 pbuf xx} {x1 nbuf xx} {zz pbuf xx} {zz nbuf xx} {10 pbuf 10} {10 nbuf 10} done}
+}
