@@ -6,7 +6,8 @@ review of the architecture" (P11 to P15 from its second part, on the built-in
 load and symmetry). Rows C1, T1, T2 and R1 to R5 come from the later reviews
 of the characterisation plan and of the template and the first cells, and
 rows G1 onward from the review of the gate as it was re-drawn with its load
-and symmetry. Each row is a fault that a review showed with a failing case, what we
+and symmetry, and rows H1 onward from the review of zu_nxor2 and zu_pmaj3.
+Each row is a fault that a review showed with a failing case, what we
 changed, and the test or run that covers it. A row whose part is not built
 yet names the part that will cover it, and its checks stand in
 signoff/pending until then.
@@ -369,11 +370,16 @@ runs are the reviewer's and are not kept.
        input pair maps onto itself, and bars on opposite sides of the axis
        break C(A_T,nf) against its image C(A_T,nt).
      - medium
-     - Open. The pin rule needs a form for a pair that maps onto itself
-       (both rails straddling the axis, its devices common-centroid). It is
-       made with zu_nxor2.
-     - Not built yet. The symmetry check on zu_nxor2, with a planted
-       one-sided input bar that must fail.
+     - A's devices of zu_nxor2 lie at mirrored places on both sides, and
+       each rail of A is a bar that crosses the axis, the two one level
+       apart, so both reach the two inner tracks. A ``*.BALANCE`` line holds
+       the two rails to equal capacitance to Y_T, Y_F and VPC (the template
+       note, Pins; the circuit note, T/F symmetry).
+     - The symmetry check on zu_nxor2 (``make symmetry``) and its unit cases
+       in ``tests/test_symmetry.tcl``; the LEF case "pins: zu_nxor2 has each
+       pair of rails on neighbouring Metal2 tracks". A planted one-sided bar
+       on the real cell was not run; the balance cases plant it on a small
+       netlist of tests/cases.
    * - G5
      - The platform's track script puts Metal2 at a 0.42 um pitch, so the
        cell's axis is midway between two Metal2 tracks in no placement. In
@@ -398,3 +404,96 @@ of five sigma of the kit's mismatch, the device check on shared diffusion,
 and that zu_pmaj3 and the sum cells have a mirror permutation. Its width
 figure: zu_pbuf and zu_nbuf together are 25.92 um against 13.92 um of
 sg13g2_dfrbp_1.
+
+Review of zu_nxor2 and zu_pmaj3
+-------------------------------
+
+The two-level trees, their layout, the Verilog models and the settings of
+signoff's logic check were given, as changes to the plan, with the
+requirements and the plan to one reviewer who had no part in them. The
+reviewer worked by hand and with small ngspice runs of the gates at guessed
+sizes of the devices that the summary did not give, and with Icarus, so its
+swing figures compare variants within one deck and are not the cells'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The switches of zu_nxor2, one for each stack, double the switch gate
+       area on each rail (two of W 0.54 um). Their gates lie on the winning
+       rail while the losing branch falls, about 1.3 fF each at
+       slow_1p08V_125C. The reviewer's gate gave 0.358 V with the split
+       switches against 0.431 V with one switch a rail (slow, 100 MHz).
+     - high
+     - Kept for now. On the first layouts, switches of W 0.30 um raised the
+       cell's stage at typ (0.387 V against 0.373 V) but not the least of
+       its chain (0.315 V and 0.335 V against 0.320 V and 0.343 V, scratch
+       runs that were not kept). On the cells of 8779dd2 the cell gives
+       0.421 V at typ and 0.386 V at slow. Open: the switch width again on
+       those cells, and the gate area a rail stated in the circuit note.
+     - The x_nxor2_fo* decks (the circuit note, New cells); the pending
+       row of fmax_nxor2_slow.
+   * - H2
+     - Coupling between input pairs of one phase is checked nowhere. The
+       permutation maps C(A_F,B_T) onto C(A_F,B_F), so the symmetry check
+       passes any coupling of A_F to B, and the balance line names only
+       Y_T, Y_F and VPC. A one-sided 0.15 fF costs about 20 mV on A's driver.
+     - medium
+     - A already has two levels. On the cells of 8779dd2 A_F couples
+       0.375 fF to each rail of B against 0.094 fF for A_T, and in zu_pmaj3
+       C(B_F,C_F) is 0.60 fF against near zero for C(B_F,C_T). The chain
+       holds these, and the zu_pbuf that drives A of zu_nxor2 gives 0.393 V
+       at typ. Open: a check of coupling between pairs of one phase in the
+       cell and in the block, and a layout that balances it.
+     - The x_nxor2_fo* decks, stage 1. Not built yet: the check itself.
+   * - H3
+     - The logic check's VPC edge of 2.5 ns is a 200 MHz edge at the slow
+       corner too, where the rating is 100 MHz, its step of 205.6 ns is no
+       whole number of periods, and the key precharge reads as the phase of
+       the outputs' precharge rather than the phase in which inputs move.
+     - medium
+     - No change. The check holds VPC flat for about 200 ns after each edge
+       and judges settled levels, so its edge rates no frequency, and the
+       swing at each rated frequency is judged by the chain decks and later
+       by the cascade and fmax benches. precharge keeps signoff's meaning
+       (inputs are monotonic while it is false), and the configuration's
+       comment states the phase. A run with the phase inverted was not made.
+     - signoff's logic items of the four cells at both corners; the fault
+       nxor2_rails_exchanged_both, which logic catches.
+   * - H4
+     - With three input pairs and mirrored bars, every pair of zu_pmaj3
+       uses the two tracks beside the axis. A router can run at most one or
+       two pairs side by side from each edge, so the others end 0.96 to
+       1.44 um apart, the case of the plan's routed probe.
+     - medium
+     - Open, with rows G1 and G5: the pairs' access is set with the first
+       routed block.
+     - The LEF case "pins: CELL has each pair of rails on neighbouring
+       Metal2 tracks", which counts landing only. Later a routed probe of
+       zu_pmaj3 and zu_nxor2 with the length and VPC coupling of each pair.
+   * - H5
+     - Read literally, "equal rails are x" hides x: a pair (0,x) latched as
+       0 and (1,z) as 1 in the reviewer's model, and a model whose f is a
+       wire outside the latch's event list latched stale values.
+     - low
+     - No change to the models: they read a pair as valid only when its
+       rails differ as 0 and 1, and compute f inside the latch. The case
+       below gives x for (0,x), (1,z), (x,1) and (z,z) on both buffers, and
+       a copy of zu_pbuf reading a pair as valid whenever the rails are not
+       identical (!==) fails it.
+     - ``tests/test_models.tcl``, "models: a buffer reading one rail at x or
+       z gives x, and a legal pair after it".
+
+The reviewer also checked these and found them sound: the completeness of
+both trees over every vector, that the listed permutations map each netlist
+onto itself, the DC headroom of the five-device stacks at slow (88% to 99%
+of the four-device current), the leakage of the devices that are off, the
+charge that the internal nodes share at the trough (within about 10 mV of
+zu_pbuf in its runs), and the phase scheme of the models.
+
