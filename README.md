@@ -18,7 +18,7 @@ and run the unit tests, then the whole flow and sign-off, with
 make -j$(nproc) test
 ```
 
-After extraction, `make symmetry` checks every logic cell (LOGIC_CELLS in the Makefile) against the T/F permutation on the `*.SYMMETRY` line of its CDL. Every capacitance in build/extracted/CELL.spice that touches a net of the permutation must equal that of its image within SYMMETRY_TOLERANCE (in fF). A capacitance to a quiet net (QUIET_NETS, the supplies and biases) is held to SYMMETRY_QUIET_TOLERANCE instead, because a quiet net does not push a floating rail. Every transistor must have its own image of the same model, width and length whose ad, as, pd and ps agree within 1%, drain and source exchanged where the terminals are. The check prints the worst difference of each pair to moving and to quiet nets, and a cell that fails it stops the build.
+After extraction, `make symmetry` checks every logic cell (LOGIC_CELLS in the Makefile) against the T/F permutation on the `*.SYMMETRY` line of its CDL. Every capacitance in build/extracted/CELL.spice that touches a net of the permutation must equal that of its image within SYMMETRY_TOLERANCE (in fF). A capacitance to a quiet net (QUIET_NETS, the supplies and biases) is held to SYMMETRY_QUIET_TOLERANCE instead, because a quiet net does not push a floating rail. Every transistor must have its own image of the same model, width and length whose ad, as, pd and ps agree within 1%, drain and source exchanged where the terminals are. A pair that the permutation maps onto itself (A of zu_nxor2) is named on a `*.BALANCE` line with the nets it is held against, and its two rails must see the same capacitance to each of them within BALANCE_TOLERANCE. The check prints the worst difference of each pair to moving and to quiet nets, and a cell that fails it stops the build.
 
 `make symmetry-check` runs the same check on the netlists already in build/extracted, without extracting first. The fault nbuf_load_removed uses it. Its layout fails LVS, which signoff extract refuses, so its build extracts with Magic alone (tests/faults/extract_with_magic.tcl).
 
