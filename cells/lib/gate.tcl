@@ -407,16 +407,20 @@ proc zu::gate::route_vpc {} {
     }
 }
 
+# The contact columns of devices that share their diffusion, the first
+# device's inner column and then each device's outer one
+proc zu::gate::chain_columns {devices inner outer} {
+    set columns [list [zu::device [lindex $devices 0] $inner]]
+    foreach device $devices {
+        lappend columns [zu::device $device $outer]
+    }
+    return $columns
+}
+
 # The columns of one side's diode from the axis outward. Its fingers
 # alternate drain and source, the innermost column being a drain (Y).
 proc zu::gate::diode_columns {side} {
-    set parts [parts diode $side]
-    set inner [expr {$side eq "F" ? "left" : "right"}]
-    set outer [expr {$side eq "F" ? "right" : "left"}]
-    set columns [list [zu::device [lindex $parts 0] $inner]]
-    foreach part $parts {
-        lappend columns [zu::device $part $outer]
-    }
+    set columns [chain_columns [parts diode $side] [expr {$side eq "F" ? "left" : "right"}] [expr {$side eq "F" ? "right" : "left"}]]
     set sources {}
     set drains {}
     set i 0
@@ -680,14 +684,7 @@ proc zu::gate::branched {} {
 # Contact columns of one side's tree from the axis outward, the last one
 # shared with the switch
 proc zu::gate::tree_columns {side} {
-    set devices [role tree $side]
-    set inner [expr {$side eq "F" ? "right" : "left"}]
-    set outer [expr {$side eq "F" ? "left" : "right"}]
-    set columns [list [zu::device [lindex $devices 0] $inner]]
-    foreach device $devices {
-        lappend columns [zu::device $device $outer]
-    }
-    return $columns
+    return [chain_columns [role tree $side] [expr {$side eq "F" ? "right" : "left"}] [expr {$side eq "F" ? "left" : "right"}]]
 }
 
 # The device whose strip holds tree column index of one side
