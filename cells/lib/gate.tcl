@@ -300,10 +300,6 @@ proc zu::gate::route_source {bias} {
             set strap $beyond
         }
     }
-    if {[branched] && [dict exists $zu::gate::links under]} {
-        route_source_under
-        return
-    }
     if {[branched]} {
         set reach [drop_source $strap]
     } else {
@@ -580,26 +576,6 @@ proc zu::gate::route_outputs {} {
         [expr {$mirror + $zu::via_half - $length}] [expr {$upper + $zu::via_end}]
 
     return [list $contact_F $contact_T $gap_end]
-}
-
-# Y_F gets Metal2 like the crossing's, so that both rails couple alike to the
-# VPC stripe. In an N cell the stripe runs over the hop, and the stub lies on
-# the hop's level beyond the crossing's via on the left. In a P cell it runs
-# over the lower level, and the stub hangs from Y_F's lower piece one track
-# beyond the crossing, away from the tree's vias.
-proc zu::gate::dummy_hop {landing via_x upper hop lower} {
-    if {$zu::gate::sign < 0} {
-        set start [zu::template::snap [expr {$landing - 2 * $zu::via_half - $zu::rule::metal2_space}]]
-        set end [zu::template::snap [expr {$start - ($via_x - $landing)}]]
-        zu::via1 $start $upper h
-        zu::wire metal2 [list $start $upper $start $hop $end $hop]
-        return
-    }
-    set x [zu::template::snap [expr {$via_x + $zu::template::m2_pitch}]]
-    set length [expr {ceil($zu::rule::metal2_area / $zu::rule::metal2_width / $zu::template::grid) * $zu::template::grid}]
-    zu::via1 $x $lower h
-    box metal2 [expr {$x - $zu::via_half}] [expr {$lower + $zu::via_end}] \
-        [expr {$x + $zu::via_half}] [expr {$lower + $zu::via_end - $length}]
 }
 
 # In a branched tree the switches lie far from the axis, and Metal1 runs of
@@ -894,7 +870,7 @@ proc zu::gate::outer_level {} {
 proc zu::gate::pad_columns {} {
     variable links
     set long {}
-    foreach kind {outer cross under column} {
+    foreach kind {outer column} {
         if {[dict exists $links $kind]} {
             lappend long {*}[dict get $links $kind]
         }
@@ -972,7 +948,7 @@ proc zu::gate::join_outputs {index} {
 proc zu::gate::route_tree {links} {
     dict for {kind indices} $links {
         switch -- $kind {
-            source - under - column {}
+            source - column {}
             outputs {
                 join_outputs {*}$indices
             }
@@ -997,9 +973,6 @@ proc zu::gate::route_tree {links} {
                     zu::wire metal2 [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
                 }
             }
-            cross {
-                cross_tree {*}$indices
-            }
             default {
                 error "unknown tree link '$kind'"
             }
@@ -1007,89 +980,15 @@ proc zu::gate::route_tree {links} {
     }
 }
 
-# Metal2 levels beyond the inward edge: the crossing tree net over the strips,
-# kept a via's M2.b from the output crossing's hop, its image's dip, and the
-# source strap, each M2.b and a via's Metal2 beyond the last
-proc zu::gate::cross_levels {} {
-    variable hop_depth
-    variable hop_rise
-    lassign [strip_ends [lindex [role tree F] 0]] out in
-    set depth [expr {-($in - $zu::gate::sign * ($zu::rule::metal1_contact_endcap - $zu::via1_side) - $zu::gate::edge) * $zu::gate::sign}]
-    set depth [expr {min($depth, $hop_depth - $zu::rule::metal2_width / 2.0 - $zu::rule::metal2_space - $zu::via_end)}]
-    set level [inward $depth]
-    set dip [zu::template::snap [expr {$level + $zu::gate::sign * $hop_rise}]]
-    set strap [zu::template::snap [expr {$dip + $zu::gate::sign * ($zu::via_end + $zu::rule::metal2_space + $zu::rule::metal2_width / 2.0)}]]
-    return [list $level $dip $strap]
-}
-
-# Two tree nets that change sides: the one at column inner of side F runs to
-# column outer of side T in Metal2 over the strips, and its image from T to F
-# dips to a second Metal2 level at the axis. A Metal1 stub on F's column
-# mirrors the dip's column on T.
-proc zu::gate::cross_tree {inner outer} {
-    lassign [strip_ends [lindex [role tree F] 0]] out
-    lassign [cross_levels] level dip
-
-    set start_F [lindex [tree_columns F] $inner]
-    set end_T [lindex [tree_columns T] $outer]
-    set start_T [lindex [tree_columns T] $inner]
-    set end_F [lindex [tree_columns F] $outer]
-    if {[lindex [column_nets F] $inner] ne [lindex [column_nets T] $outer]} {
-        error "tree columns F $inner and T $outer carry different nets"
-    }
-    zu::via1 $start_F $level h
-    zu::via1 $end_T $level h
-    zu::wire metal2 [list $start_F $level $end_T $level]
-
-    set turn [zu::template::snap [expr {$start_F - ($zu::via_half + $zu::rule::metal2_space + $zu::rule::metal2_width / 2.0)}]]
-    foreach x [list $start_T $start_F] {
-        column $x $out $dip
-        box metal1 [expr {$x - $zu::via_end}] [expr {$dip - $zu::via1_side}] [expr {$x + $zu::via_end}] [expr {$dip + $zu::via1_side}]
-    }
-    zu::via1 $start_T $dip h
-    zu::via1 $end_F $level h
-    zu::wire metal2 [list $start_T $dip $turn $dip $turn $level $end_F $level]
-    variable cross_dip $dip
-}
-
-# The source strap in Metal2 on the rail's side of the crossing, with vias on
-# Metal1 columns from the source columns and the cascodes
-proc zu::gate::route_source_under {} {
-    variable links
-    set rail [expr {$zu::gate::sign > 0 ? [lindex [dict get $zu::template::rails VDD] 0] : [lindex [dict get $zu::template::rails VSS] 1]}]
-    set via_y [zu::template::snap [expr {$rail - $zu::gate::sign * ($zu::rule::metal1_wide_space + $zu::via1_side)}]]
-    lassign [cross_levels] - - strap
-    if {($via_y - $strap) * $zu::gate::sign > 0} {
-        set strap $via_y
-    }
-
-    set xs {}
-    foreach side {F T} {
-        set device [lindex [role tree $side] 0]
-        lassign [strip_ends $device] out
-        foreach x [linked $side [dict get $links under]] {
-            column $x $out $via_y
-            zu::via1 $x $via_y h
-            lappend xs $x
-        }
-        set cascode [role cascode $side]
-        set x [expr {$side eq "F" ? [zu::device $cascode right] : [zu::device $cascode left]}]
-        lassign [strip_ends $cascode] out
-        column $x $out $via_y
-        zu::via1 $x $via_y h
-        lappend xs $x
-    }
-    foreach x $xs {
-        zu::wire metal2 [list $x $via_y $x $strap]
-    }
-    zu::wire metal2 [list [tcl::mathfunc::min {*}$xs] $strap [tcl::mathfunc::max {*}$xs] $strap]
-}
-
 # DRAW
 
 # roles: dict of role -> {F device T device} for pair, switch, tree, cascode,
 # source, diode and load. The main row's inward edge is the begin option of
-# its type, and the other row's is set here from it.
+# its type, and the other row's is set here from it. A tree of several
+# devices a side lists them from the axis outward and needs -levels, and
+# -links joins its columns by index: outer (Metal1 beyond the strips), strip
+# (Metal2 over them), source and column (to the source strap by a Metal2
+# drop or a Metal1 column) and outputs (the switches at the axis).
 proc zu::gate::draw {main_type roles_in bias rail args} {
     variable roles $roles_in
     variable links {}
