@@ -57,16 +57,16 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 
 ## CI stage times
 
-Measured one stage after another on a clean clone of commit a44ff0e, on the 8-core CI machine with an empty HOME. The whole `.ci/run` took 63 s of wall time and 119 s of CPU time there.
+Measured one stage after another on a clean clone of commit f8fb551, on the 8-core CI machine with an empty HOME. The whole `.ci/run` took 3 min 47 s of wall time and 6 min 57 s of CPU time there.
 
 | Stage | Command | Wall time | CPU time |
 |---|---|---|---|
-| unit tests | `tclsh tests/all.tcl` | 44.2 s | 44.0 s |
-| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 1.1 s | 2.6 s |
-| extract | `make extract` | 1.6 s | 3.2 s |
-| symmetry | `make symmetry` | 0.2 s | 0.2 s |
-| signoff run, faults included | `signoff run signoff/zuphase.toml` | 19.5 s | 70.0 s |
+| unit tests | `tclsh tests/all.tcl` | 113.2 s | 113.1 s |
+| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 2.1 s | 7.4 s |
+| extract | `make extract` | 1.8 s | 4.8 s |
+| symmetry | `make symmetry` | 0.3 s | 0.2 s |
+| signoff run, faults included | `signoff run signoff/zuphase.toml` | 95.9 s | 263.4 s |
 
-Most of the unit-test time is spent in four places. The swing cross-check and the energy check each run ngspice once, the implant tests start KLayout's python for each case, and the generator tests start Magic for each case.
+Most of the unit-test time is spent in tests/test_sizing.tcl (76 s on its own), whose swing cross-checks run ngspice on short chains, and in tests/test_implant.tcl (24 s), which starts KLayout's python for each case. The generator tests start Magic for each case (5 s). The signoff run is longer than before because its logic check now simulates the four central cells at both corners and its six faults each rebuild the cells.
 
-The sizing study is not part of CI. On commit efacb34, with six runs at a time on the same machine while other work shared it, `benches/sizing/run.sh` took 7 min 56 s of wall time for the eight `x_*` decks of the extracted cells that the circuit note names under Extracted cells. The ladder, mismatch and planted-asymmetry decks run one deck several times, and each of them took 25 to 31 minutes on the same machine while other runs shared it (commits 2a3484b to b956d2e).
+The sizing study is not part of CI. On commit efacb34, with six runs at a time on the same machine while other work shared it, `benches/sizing/run.sh` took 7 min 56 s of wall time for the eight `x_*` decks of the extracted cells that the circuit note names under Extracted cells. The ladder, mismatch and planted-asymmetry decks run one deck several times, and each of them took 25 to 31 minutes on the same machine while other runs shared it (commits 2a3484b to b956d2e). The eight `x_nxor2_fo*` and `x_pmaj3_fo*` decks of the two-level cells took 4 min 32 s with six runs at a time on the cells of 4dd9205, the same layouts for zu_pmaj3 as 8779dd2 (the circuit note, New cells).
