@@ -28,7 +28,7 @@ proc models_compile {bench verilog build} {
     }
     set program [file join $build $bench.vvp]
     file delete $program
-    set output [models_exec iverilog -g2012 -gno-specify -Wall -s $bench -o $program {*}$sources]
+    set output [models_exec iverilog -g2012 -gno-specify -Wall -I [file join $root tests cases] -s $bench -o $program {*}$sources]
     if {$output ne ""} {
         error "iverilog warned: $output"
     }
