@@ -139,9 +139,10 @@ case "energy: a maximum is read from its log line with its time" {
     expect_near [zu::sizing::measure $measures recovery_p_high] 1.123459
 }
 
-case "energy: an integral line cut after its start fails as a missing measure" {
-    set measures [zu::sizing::read_measures "energy_vpc          =   3.41027e-15 from=  5.00000e-08\n"]
-    expect_error "the log has no measure energy_vpc" { zu::sizing::measure $measures energy_vpc }
+case "energy: an integral line cut after its start fails" {
+    expect_error "line 1 of the log starts as a measure but cannot be read: *" {
+        zu::sizing::read_measures "energy_vpc          =   3.41027e-15 from=  5.00000e-08\n"
+    }
 }
 
 set energy_measures {energy_vdd 4.9513e-15 energy_vpc -3.4103e-15 energy_vbp 2.0e-18 energy_vbn -1.0e-18}

@@ -316,7 +316,7 @@ case "report: the decks that include a long chain are exactly those named as lon
         set text [read $file]
         close $file
         set deck [file rootname [file tail $path]]
-        expect_equal "$deck [zu::sizing::long_chain $deck]" "$deck [regexp -line {^\.include long\d\.inc$} $text]"
+        expect_equal "$deck [zu::sizing::long_chain $deck]" "$deck [regexp -line {^\.include (long\d|class1_buf)\.inc$} $text]"
     }
 }
 

@@ -219,15 +219,15 @@ case "sizing: a fan-out of two adds one reader of the next stage's type, and c_o
 }
 
 case "sizing: a gate chain with a fan-out of three fails" {
-    expect_error "the gate chain has a fan-out of 1 or 2, not 3" { zu::sizing::gate_inc zu_nxor2 3 }
+    expect_error "the gate chain has a fan-out of 1 or 2 or the load class1, not 3" { zu::sizing::gate_inc zu_nxor2 3 }
 }
 
 case "sizing: a gate chain with a fan-out of zero fails" {
-    expect_error "the gate chain has a fan-out of 1 or 2, not 0" { zu::sizing::gate_inc zu_pmaj3 0 }
+    expect_error "the gate chain has a fan-out of 1 or 2 or the load class1, not 0" { zu::sizing::gate_inc zu_pmaj3 0 }
 }
 
 case "sizing: a gate chain with a garbled fan-out fails" {
-    expect_error "the gate chain has a fan-out of 1 or 2, not 2x" { zu::sizing::gate_inc zu_pmaj3 2x }
+    expect_error "the gate chain has a fan-out of 1 or 2 or the load class1, not 2x" { zu::sizing::gate_inc zu_pmaj3 2x }
 }
 
 # The stage of a cell is changed for one case and put back.
@@ -344,7 +344,7 @@ case "sizing: an x_ deck without the extracted netlist of a new cell stops run.s
     foreach name {run.sh decks.tcl sizing.tcl x_nxor2_fo1_typ_200.sp} {
         file copy [file join $root benches sizing $name] [file join $tree benches sizing]
     }
-    foreach name {template.tcl cdl.tcl} {
+    foreach name {template.tcl cdl.tcl symmetry.tcl} {
         file copy [file join $root cells lib $name] [file join $tree cells lib]
     }
     foreach cell $zu::sizing::logic_cells {
@@ -482,8 +482,24 @@ case "sizing: a garbled measure value fails" {
     expect_error "*not a number*" { zu::sizing::measure $measures least }
 }
 
+case "sizing: the resource report's Stack line is not a measure" {
+    expect_equal [zu::sizing::read_measures "least               =  4.11063e-01\nStack = 0 bytes.\n"] {least 4.11063e-01}
+}
+
 case "sizing: a measure printed twice with different values fails" {
     expect_error "*appears twice*" { zu::sizing::read_measures "least = 0.41\nleast = failed\n" }
+}
+
+case "sizing: a line that starts as a measure but is cut short fails with its number" {
+    expect_error "line 3 of the log starts as a measure but cannot be read: 'least =  '" {
+        zu::sizing::read_measures "Measurements\n\nleast =  \n"
+    }
+}
+
+case "sizing: a measure with words after its value fails" {
+    expect_error "line 1 of the log starts as a measure but cannot be read: *" {
+        zu::sizing::read_measures "least               =  4.11063e-01 volts\n"
+    }
 }
 
 case "sizing: a missing log fails" {
@@ -649,4 +665,172 @@ case "sizing: the swings of zu_nxor2 at bits 5 and 8 match the waveform within 5
             error "swing $waveform V at bit $bit has the wrong sign for the expected $value"
         }
     }
+}
+
+# CLASS-1 CHAINS
+
+foreach chain {buf nxor2 pmaj3} {
+    case "sizing: the committed class-1 $chain chain is what the generator writes" {
+        expect_equal [committed class1_$chain.inc] [zu::sizing::class_inc $chain]
+        foreach corner [dict keys $zu::sizing::class_corners] {
+            expect_equal [committed x_class1_${chain}_$corner.sp] [zu::sizing::class_deck $chain $corner]
+        }
+    }
+}
+
+case "sizing: the de Bruijn sequence of order 4 holds every 4-bit word exactly once in 19 bits" {
+    set bits [zu::sizing::debruijn 4]
+    expect_equal [llength $bits] 19
+    set words {}
+    for {set k 3} {$k < 19} {incr k} {
+        lappend words [join [lrange $bits [expr {$k - 3}] $k] ""]
+    }
+    expect_equal [lsort $words] [zu::sizing::every_vector 4]
+}
+
+case "sizing: de Bruijn orders 0, 9 and a garbled order fail" {
+    foreach order {0 9 4x} {
+        expect_error "a de Bruijn sequence of order 1 to 8, not $order" { zu::sizing::debruijn $order }
+    }
+}
+
+case "sizing: a pattern one history short fails, and the flush does not judge a history" {
+    set bits [zu::sizing::debruijn 4]
+    zu::sizing::check_histories $bits 0 4
+    expect_error "the pattern never judges the history 0000" { zu::sizing::check_histories [lrange $bits 1 end] 0 4 }
+    expect_error "the pattern never judges the history 0000" { zu::sizing::check_histories $bits 4 4 }
+    zu::sizing::check_histories [concat 1 $bits] 4 4
+}
+
+case "sizing: the class chain of buffers judges every history and then the pattern of the first failure" {
+    set bits [zu::sizing::class_bits]
+    expect_equal [lrange $bits 0 1] {1 0}
+    expect_equal [lrange $bits end-13 end] $zu::sizing::bits
+    zu::sizing::check_histories $bits 2 4
+}
+
+foreach cell [dict keys $zu::sizing::gates] {
+    case "sizing: the class pattern of $cell judges every history of every input and keeps its rule" {
+        set vectors [zu::sizing::class_vectors $cell]
+        zu::sizing::check_pattern $cell $vectors
+        foreach input [dict get [zu::sizing::gate $cell] inputs] {
+            zu::sizing::check_histories [zu::sizing::input_bits $cell $input $vectors] 2 4
+        }
+        expect_equal [zu::sizing::input_bits $cell A [lrange $vectors end-13 end]] $zu::sizing::bits
+    }
+}
+
+case "sizing: zu_nxor2's pattern that misses one vector after another fails, though it follows each value" {
+    set vectors [dict get [zu::sizing::gate zu_nxor2] vectors]
+    zu::sizing::check_pattern zu_nxor2 $vectors
+    set cut [lrange $vectors 0 end-1]
+    expect_error "the pattern of zu_nxor2 never judges the vector AB=00 after AB=11" { zu::sizing::check_pattern zu_nxor2 $cut }
+}
+
+# Each rail: every capacitor on it, and W L times 13.57 fF/um2 for each gate on it.
+case "sizing: an input's capacitance is its heavier rail, wiring and gate area" {
+    set text [committed inputs_cell.spice [file join $root tests cases]]
+    set inputs [zu::sizing::input_capacitances $text zu_pcase]
+    expect_near [dict get $inputs A] [expr {0.5 + 2.0 + 0.1 * 13.57}] 1e-9
+    expect_near [dict get $inputs B] [expr {0.25 + 0.2 * 13.57}] 1e-9
+    expect_equal [dict keys $inputs] {A B}
+}
+
+case "sizing: an input with a true rail and no false rail fails" {
+    set text [string map {"C4 B_F VDD 0.25f" "" "X2 nt B_F" "X2 nt nsrc"} [committed inputs_cell.spice [file join $root tests cases]]]
+    expect_error "zu_pcase has B_T but no B_F in its extracted netlist" { zu::sizing::input_capacitances $text zu_pcase }
+}
+
+case "sizing: a garbled capacitor line fails the input reader" {
+    set text [string map {"C3 B_T VDD 0.25f" "C3 B_T VDD 0.25x"} [committed inputs_cell.spice [file join $root tests cases]]]
+    expect_error "zu_pcase: line * cannot read 'C3 B_T VDD 0.25x'" { zu::sizing::input_capacitances $text zu_pcase }
+}
+
+case "sizing: the heaviest input of a phase wins in either order, and other phases are left out" {
+    set one {zu_pbuf {A 1.0} zu_pmaj3 {A 1.2 B 2.5} zu_nxor2 {A 9.0}}
+    expect_equal [zu::sizing::heaviest $one p] {zu_pmaj3 B 2.5}
+    set two {zu_pbuf {A 3.0} zu_pmaj3 {A 1.2 B 2.5} zu_nxor2 {A 9.0}}
+    expect_equal [zu::sizing::heaviest $two p] {zu_pbuf A 3.0}
+    expect_equal [zu::sizing::heaviest $two n] {zu_nxor2 A 9.0}
+}
+
+case "sizing: a phase without a cell has no heaviest input" {
+    expect_error "no cell of phase n among zu_pbuf" { zu::sizing::heaviest {zu_pbuf {A 1.0}} n }
+}
+
+case "sizing: class loads that are not the heaviest inputs fail, and those that are pass" {
+    set good {zu_pbuf {A 1.0} zu_pmaj3 {A 1.2 B 2.5 C 2.4} zu_nbuf {A 0.9} zu_nxor2 {A 3.4 B 2.4}}
+    zu::sizing::check_class_loads $good
+    set bad [dict replace $good zu_pmaj3 {A 1.2 B 2.5 C 2.51}]
+    expect_error "the heaviest input of phase p is C of zu_pmaj3 (2.510 fF), but the class decks load a N output with B of zu_pmaj3" {
+        zu::sizing::check_class_loads $bad
+    }
+    set bad [dict replace $good zu_nbuf {A 3.5}]
+    expect_error "the heaviest input of phase n is A of zu_nbuf (3.500 fF), *" { zu::sizing::check_class_loads $bad }
+}
+
+case "sizing: a missing extracted netlist stops the input reader" {
+    expect_error "no extracted netlist *zu_pbuf.spice" { zu::sizing::extracted_inputs [file join $sizing_files absent] }
+}
+
+case "sizing: every output of the class chain carries two load inputs, its route, the pair and VPC" {
+    set text [zu::sizing::class1_long_inc]
+    set outputs [expr {$zu::sizing::long_stages + 2}]
+    expect_equal [regexp -all -line {^XK\S+_[12] } $text] [expr {2 * $outputs}]
+    expect_equal [regexp -all -line {^CR\S+[TF] \S+ vss \{c_class_route\}$} $text] [expr {2 * $outputs}]
+    expect_equal [regexp -all -line {^CP\S+ (\S+)_t \1_f \{c_class_pair\}$} $text] $outputs
+    expect_equal [regexp -all -line {^CV\S+ \S+_t vpc(_e)? \{c_class_vpc\}$} $text] $outputs
+    expect_equal [regexp -line {^\.param c_class_route=4f c_class_pair=0.5f c_class_vpc=0.2f c_class_phase=0.3f$} $text] 1
+}
+
+case "sizing: a P output is loaded by A of zu_nxor2 with B at 0, an N output by B of zu_pmaj3 with A at 1 and C at 0" {
+    set text [zu::sizing::class1_long_inc]
+    expect_equal [regexp -line {^XKS1_1 s1_t s1_f vss vdd k1_s1_t k1_s1_f vdd vss vpc vbp vbn zu_nxor2$} $text] 1
+    expect_equal [regexp -line {^XKS2_2 vdd vss s2_t s2_f vss vdd k2_s2_t k2_s2_f vdd vss vpc vbp vbn zu_pmaj3$} $text] 1
+}
+
+case "sizing: every judged true rail sees exactly one true rail of its own phase" {
+    set text [zu::sizing::class1_long_inc]
+    set seen [dict create]
+    foreach {- a b} [regexp -all -inline -line {^CS\S+ s(\d+)_t s(\d+)_t \{c_class_phase\}$} $text] {
+        expect_equal [expr {($b - $a) % 2}] 0
+        dict incr seen $a
+        dict incr seen $b
+    }
+    for {set s 1} {$s <= $zu::sizing::long_stages} {incr s} {
+        expect_equal [dict get $seen $s] 1
+    }
+    expect_equal [dict size $seen] $zu::sizing::long_stages
+}
+
+case "sizing: a class load with an input that its entry neither loads nor holds fails" {
+    set saved $zu::sizing::class_loads
+    dict set zu::sizing::class_loads n sides {A 1}
+    set status [catch {zu::sizing::class1_long_inc} message]
+    set zu::sizing::class_loads $saved
+    expect_equal [list $status $message] {1 {the class load zu_pmaj3 has the input C, which its entry neither loads nor holds}}
+}
+
+case "sizing: only the cell under test of a class gate chain carries the class load, beside stage 4" {
+    set text [zu::sizing::gate_inc zu_nxor2 class1]
+    expect_equal [regexp -all -line {^XK} $text] 2
+    expect_equal [regexp -all -line {^XKS2_[12] } $text] 2
+    expect_equal [regexp -line {^CSS2 s2_t s4_t \{c_class_phase\}$} $text] 1
+    expect_equal [regexp -line {^CGS2} $text] 0
+    set text [zu::sizing::gate_inc zu_pmaj3 class1]
+    expect_equal [regexp -line {^CSS3 s3_t end_t \{c_class_phase\}$} $text] 1
+    expect_equal [regexp -all -line {^XKS3_[12] s3_t s3_f vss vdd } $text] 2
+}
+
+case "sizing: a class deck at an unknown corner fails" {
+    expect_error "no class corner ff_200, expected one of typ_200, slow_100" { zu::sizing::class_deck buf ff_200 }
+}
+
+case "sizing: the class decks stop a quarter period after the last sampling point" {
+    set bits [llength [zu::sizing::class_bits]]
+    expect_equal [regexp -inline {\.tran 5p \{[0-9.]+\*per\}} [zu::sizing::class_deck buf typ_200]] \
+        [list ".tran 5p {[expr {$bits + 8.25}]*per}"]
+    set vectors [llength [zu::sizing::class_vectors zu_pmaj3]]
+    expect_equal [regexp -inline {\.tran 5p \{[0-9.]+\*per\}} [zu::sizing::class_deck pmaj3 slow_100]] \
+        [list ".tran 5p {[expr {$vectors + 2.25}]*per}"]
 }

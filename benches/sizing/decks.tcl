@@ -17,6 +17,12 @@ zu::sizing::write_file [file join $here nxor2_skew.inc] [zu::sizing::gate_skew_i
 foreach kind {p n} {
     zu::sizing::write_file [file join $here stack_$kind.inc] [zu::sizing::stack_inc $kind]
 }
+foreach chain {buf nxor2 pmaj3} {
+    zu::sizing::write_file [file join $here class1_$chain.inc] [zu::sizing::class_inc $chain]
+    foreach corner [dict keys $zu::sizing::class_corners] {
+        zu::sizing::write_file [file join $here x_class1_${chain}_$corner.sp] [zu::sizing::class_deck $chain $corner]
+    }
+}
 foreach variant [dict keys $zu::sizing::load_variants] {
     zu::sizing::write_file [file join $here cells_mc_$variant.inc] [zu::sizing::cell_netlist $variant]
 }

@@ -1,16 +1,18 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 
-# Decks named long* or x_long* are the long chains, which must measure steady.
+# Decks named long*, x_long* or x_class1_buf_* are the long chains, which must measure steady.
 proc zu::sizing::long_chain {deck} {
-    return [regexp {^(x_)?long} $deck]
+    return [regexp {^(x_)?(long|class1_buf_)} $deck]
 }
 
-# Decks named after a new cell (nxor2_fo1_typ_200, x_nxor2_skew_typ_200) run its gate chain, and give the cell or nothing.
+# Decks named after a new cell (nxor2_fo1_typ_200, x_nxor2_skew_typ_200, x_class1_nxor2_typ_200) run its
+# gate chain, and give the cell or nothing.
 proc zu::sizing::gate_deck {deck} {
     variable gates
     foreach cell [dict keys $gates] {
-        if {[regexp "^(x_)?[string range $cell 3 end]_(fo\\d|skew)_" $deck]} {
+        set name [string range $cell 3 end]
+        if {[regexp "^(x_)?(${name}_(fo\\d|skew)|class1_$name)_" $deck]} {
             return $cell
         }
     }

@@ -15,6 +15,17 @@ fi
 # DECKS AND CELL NETLIST
 tclsh "$here/decks.tcl" "$out"
 
+# CLASS LOADS
+# A class deck loads with the heaviest input of each phase, so the extracted cells must still agree.
+for deck in "$@"; do
+    case $(basename "$deck") in
+        x_class1_*)
+            tclsh "$here/sizing.tcl" inputs "$root/build/extracted" > "$out/inputs.txt" || { echo "$(basename "$deck" .sp): the class loads are not the heaviest inputs"; exit 1; }
+            break
+            ;;
+    esac
+done
+
 # RUN FOLDERS
 # Decks named x_* run on the netlists that signoff extracts from the layouts.
 for deck in "$@"; do
@@ -46,9 +57,10 @@ for deck in "$@"; do
 done
 
 # SIMULATION
+# Errors go to ngspice.err, because ngspice can write them into the middle of a measure line.
 for deck in "$@"; do
     basename "$deck" .sp
-done | xargs -P "$jobs" -I {} sh -c 'cd "$1/$2" && PDK=ihp-sg13g2 ngspice -b "$2.sp" > ngspice.log 2>&1' sh "$out" {}
+done | xargs -P "$jobs" -I {} sh -c 'cd "$1/$2" && PDK=ihp-sg13g2 ngspice -b "$2.sp" > ngspice.log 2> ngspice.err' sh "$out" {}
 
 # RESULTS
 tclsh "$here/report.tcl" "$out" "$@"

@@ -1,6 +1,7 @@
 set library [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] cells lib]
 source [file join $library template.tcl]
 source [file join $library cdl.tcl]
+source [file join $library symmetry.tcl]
 
 namespace eval zu::sizing {
     variable here [file dirname [file normalize [info script]]]
@@ -23,17 +24,38 @@ namespace eval zu::sizing {
     variable threshold 0.40             ;# least swing of a right bit, V
     variable gate_stages 4              ;# judged stages of the gate chain
 
+    # Class 1: route to VSS on each rail, between the rails, from Y_T to VPC and from Y_T
+    # to a rail of another pair of the same phase, in fF, and the number of load inputs.
+    variable class1 {route 4 pair 0.5 vpc 0.2 phase 0.3 loads 2}
+    variable history_order 4            ;# every history of this many bits is judged
+    # The heaviest input of each phase in the extracted cells, which loads an output of the
+    # other phase, with the other inputs held so that the load cell's output follows it.
+    variable class_loads {
+        p {cell zu_nxor2 input A sides {B 0}}
+        n {cell zu_pmaj3 input B sides {A 1 C 0}}
+    }
+    # The corners of the class decks: deck suffix, title, vdd, period, model section and temperature.
+    variable class_corners {
+        typ_200  {"typ_1p20V_25C at 200 MHz" 1.2 5n mos_tt 25}
+        slow_100 {"slow_1p08V_125C at 100 MHz" 1.08 10n mos_ss 125}
+    }
+    # Strong-inversion gate capacitance per um2, from the C-V bench (3.257 fF at W 0.50 um, L 0.48 um).
+    variable gate_capacitance 13.57
+
     # Each vector gives the inputs in port order, and the first $flush of them are not judged.
     # The judged vectors of zu_nxor2 follow every vector with every vector, and those of
-    # zu_pmaj3 follow every output value with every vector.
+    # zu_pmaj3 follow every output value with every vector. The histories of the class
+    # chains keep that rule and also give each input every 4-bit history.
     variable gates {
         zu_nxor2 {
-            stage 2 inputs {A B} function parity
+            stage 2 inputs {A B} function parity follows vector
             vectors {11 10 00 01 00 10 00 00 11 01 11 10 10 01 01 10 11 11 00}
+            histories {11 10 01 01 10 00 11 11 01 11 00 01 00 00 10 10 11 10 01}
         }
         zu_pmaj3 {
-            stage 3 inputs {A B C} function majority
+            stage 3 inputs {A B C} function majority follows value
             vectors {011 110 000 001 000 010 011 001 101 100 110 010 100 111 011 111 101 110 000}
+            histories {011 110 110 100 010 101 000 000 001 011 111 101 010 111 110 011 001 100 010 100 110 110 110}
         }
     }
 }
@@ -546,14 +568,17 @@ proc zu::sizing::gate_value {cell vector} {
 }
 
 # The bits of one input of a cell over its whole pattern.
-proc zu::sizing::input_bits {cell input} {
+proc zu::sizing::input_bits {cell input {vectors ""}} {
     set gate [gate $cell]
     set index [lsearch -exact [dict get $gate inputs] $input]
     if {$index < 0} {
         error "$cell has no input $input"
     }
+    if {$vectors eq ""} {
+        set vectors [dict get $gate vectors]
+    }
     set bits {}
-    foreach vector [dict get $gate vectors] {
+    foreach vector $vectors {
         lappend bits [string index $vector $index]
     }
     return $bits
@@ -572,26 +597,40 @@ proc zu::sizing::every_vector {count} {
     return $vectors
 }
 
-# Every vector of a cell must be judged at least once after each output value of the bit before, which is judged too.
+# Every vector of a cell must be judged at least once after each output value of the bit before,
+# which is judged too, and after every vector where the cell's entry says "follows vector".
 proc zu::sizing::check_pattern {cell vectors} {
     variable flush
-    set inputs [dict get [gate $cell] inputs]
+    set gate [gate $cell]
+    set inputs [dict get $gate inputs]
+    set follows [expr {[dict exists $gate follows] ? [dict get $gate follows] : "value"}]
+    if {$follows ni {value vector}} {
+        error "$cell follows '$follows', expected value or vector"
+    }
     if {[llength $vectors] <= $flush} {
         error "the pattern of $cell has no judged vector"
     }
     set covered [dict create]
     set previous ""
     foreach vector [lrange $vectors $flush end] {
-        set value [gate_value $cell $vector]
         if {$previous ne ""} {
             dict set covered "$previous $vector" 1
         }
-        set previous $value
+        # A vector is kept as a string, because expr would read 01 as a number.
+        set previous $vector
+        if {$follows eq "value"} {
+            set previous [gate_value $cell $vector]
+        }
+    }
+    set before {0 1}
+    if {$follows eq "vector"} {
+        set before [every_vector [llength $inputs]]
     }
     foreach vector [every_vector [llength $inputs]] {
-        foreach value {0 1} {
+        foreach value $before {
             if {![dict exists $covered "$value $vector"]} {
-                error "the pattern of $cell never judges the vector [join $inputs {}]=$vector after an output of $value"
+                set what [expr {$follows eq "value" ? "an output of $value" : "[join $inputs {}]=$value"}]
+                error "the pattern of $cell never judges the vector [join $inputs {}]=$vector after $what"
             }
         }
     }
@@ -651,31 +690,41 @@ proc zu::sizing::gate_name {cell fanout} {
     return [string range $cell 3 end]_fo$fanout
 }
 
+# A fan-out of 1 or 2, or class1: the class-1 load on the output of the cell under test,
+# with the class pattern.
 proc zu::sizing::gate_inc {cell fanout} {
     variable generator
     variable flush
     variable gate_stages
-    if {![string is integer -strict $fanout] || $fanout < 1 || $fanout > 2} {
-        error "the gate chain has a fan-out of 1 or 2, not $fanout"
+    variable history_order
+    set class [expr {$fanout eq "class1"}]
+    if {$class} {
+        set fanout 1
+    } elseif {![string is integer -strict $fanout] || $fanout < 1 || $fanout > 2} {
+        error "the gate chain has a fan-out of 1 or 2 or the load class1, not $fanout"
     }
     set gate [gate $cell]
     set stage [dict get $gate stage]
     set inputs [dict get $gate inputs]
-    set vectors [dict get $gate vectors]
+    set vectors [expr {$class ? [class_vectors $cell] : [dict get $gate vectors]}]
     set cells [gate_cells $cell]
     check_pattern $cell $vectors
     set outputs {}
     foreach vector $vectors {
         lappend outputs [gate_value $cell $vector]
     }
-    set lines [list "* Written by $generator. Do not edit." [supplies] ""]
+    set lines [list "* Written by $generator. Do not edit." [supplies]]
+    if {$class} {
+        lappend lines [class_params]
+    }
+    lappend lines ""
 
     lappend lines "* INPUT PATTERN OF $cell, VECTORS [join $inputs {}]"
     lappend lines "* [join [lrange $vectors 0 $flush-1]] flush the chain, [join [lrange $vectors $flush end]] are judged."
     lappend lines "* The pattern changes at the VPC troughs, where the N drivers are not evaluating."
     foreach input $inputs {
         set node in_[string tolower $input]
-        set bits [input_bits $cell $input]
+        set bits [input_bits $cell $input $vectors]
         lappend lines [pwl V${input}T ${node}_t $bits 1] [pwl V${input}F ${node}_f $bits 0]
     }
     lappend lines ""
@@ -714,8 +763,15 @@ proc zu::sizing::gate_inc {cell fanout} {
     }
     lappend lines ""
 
-    lappend lines "* ROUTE LOAD ON EVERY OUTPUT RAIL" "* The output of the cell under test carries c_out, every other output c_ground."
+    if {$class} {
+        set partner [expr {$stage + 2 <= $gate_stages ? "s[expr {$stage + 2}]" : "end"}]
+        lappend lines "* CLASS LOAD ON THE OUTPUT OF THE CELL UNDER TEST, BESIDE A RAIL OF THE SAME PHASE"
+        lappend lines {*}[class_load s$stage [string index $cell 3] vpc] [phase_coupling s$stage $partner] ""
+    }
+    lappend lines "* ROUTE LOAD ON EVERY OUTPUT RAIL"
+    lappend lines [expr {$class ? "* Every other output carries c_ground." : "* The output of the cell under test carries c_out, every other output c_ground."}]
     foreach output $loaded {
+        if {$class && $output eq "s$stage"} continue
         set load [expr {$output eq "s$stage" ? "c_out" : "c_ground"}]
         foreach rail {t f} {
             set name [string toupper $output$rail]
@@ -733,7 +789,7 @@ proc zu::sizing::gate_inc {cell fanout} {
     lappend lines "* SWING AT EACH SAMPLING POINT"
     lappend lines "* Stage s holds bit k at t = (k + 1 + s/2) T. A margin is the swing signed by the expected bit."
     lappend lines "* The margins of stage $stage end in the input vector of their bit."
-    set first [input_bits $cell [lindex $inputs 0]]
+    set first [input_bits $cell [lindex $inputs 0] $vectors]
     for {set s 0} {$s <= $gate_stages} {incr s} {
         set bits [expr {$s < $stage ? $first : $outputs}]
         set tails [expr {$s == $stage ? $vectors : {}}]
@@ -897,6 +953,349 @@ proc zu::sizing::stack_inc {kind} {
     return [join $lines \n]\n
 }
 
+# CLASS-1 LOAD
+
+# An input's capacitance per rail in fF, read from an extracted netlist: every
+# capacitor that touches the rail, and the gate area of every device that it
+# gates at the strong-inversion capacitance per um2.
+proc zu::sizing::rail_capacitance {data rail} {
+    variable gate_capacitance
+    set total 0.0
+    dict for {key farads} [dict get $data capacitors] {
+        if {$rail in $key} {
+            set total [expr {$total + $farads * 1e15}]
+        }
+    }
+    foreach device [dict get $data devices] {
+        if {[lindex [dict get $device terminals] 1] eq $rail} {
+            set total [expr {$total + [dict get $device w] * [dict get $device l] * 1e12 * $gate_capacitance}]
+        }
+    }
+    return $total
+}
+
+# The capacitance of every input pair of a cell in fF, the heavier of its two rails, by input name.
+proc zu::sizing::input_capacitances {text cell} {
+    set data [zu::symmetry::read_netlist $text $cell]
+    set inputs [dict create]
+    foreach net [lsort [dict keys [dict get $data nets]]] {
+        if {[regexp {^([A-X])_T$} $net -> input]} {
+            if {![dict exists [dict get $data nets] ${input}_F]} {
+                error "$cell has ${input}_T but no ${input}_F in its extracted netlist"
+            }
+            set heavier [expr {max([rail_capacitance $data ${input}_T], [rail_capacitance $data ${input}_F])}]
+            dict set inputs $input $heavier
+        }
+    }
+    if {![dict size $inputs]} {
+        error "$cell has no input pair in its extracted netlist"
+    }
+    return $inputs
+}
+
+# The heaviest input among cells of one phase (p or n), as {cell input fF}, from a dict
+# cell -> input -> fF. The first of equal inputs in cell and input order wins.
+proc zu::sizing::heaviest {capacitances phase} {
+    set best {}
+    foreach cell [lsort [dict keys $capacitances]] {
+        if {![string match zu_$phase* $cell]} continue
+        foreach input [lsort [dict keys [dict get $capacitances $cell]]] {
+            set value [dict get $capacitances $cell $input]
+            if {![llength $best] || $value > [lindex $best 2]} {
+                set best [list $cell $input $value]
+            }
+        }
+    }
+    if {![llength $best]} {
+        error "no cell of phase $phase among [join [lsort [dict keys $capacitances]] {, }]"
+    }
+    return $best
+}
+
+# Input capacitances of the logic cells from the extracted netlists in a folder.
+proc zu::sizing::extracted_inputs {folder} {
+    variable logic_cells
+    set capacitances [dict create]
+    foreach cell $logic_cells {
+        set path [file join $folder $cell.spice]
+        if {![file readable $path]} {
+            error "no extracted netlist $path"
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        dict set capacitances $cell [input_capacitances $text $cell]
+    }
+    return $capacitances
+}
+
+# The load inputs that the class decks connect must be the heaviest of their phase,
+# so a change of the cells that makes another input heavier stops the run.
+proc zu::sizing::check_class_loads {capacitances} {
+    variable class_loads
+    foreach output {p n} reader {n p} {
+        lassign [heaviest $capacitances $reader] cell input value
+        set want [dict get $class_loads $output]
+        if {[dict get $want cell] ne $cell || [dict get $want input] ne $input} {
+            error [format "the heaviest input of phase %s is %s of %s (%.3f fF), but the class decks load a %s output with %s of %s" \
+                $reader $input $cell $value [string toupper $output] [dict get $want input] [dict get $want cell]]
+        }
+    }
+}
+
+# PATTERNS WITH EVERY HISTORY
+
+# A de Bruijn sequence of binary words of the given order, written out with its
+# wrap so that every word appears once in a straight read.
+proc zu::sizing::debruijn {order} {
+    if {![string is integer -strict $order] || $order < 1 || $order > 8} {
+        error "a de Bruijn sequence of order 1 to 8, not $order"
+    }
+    set word [lrepeat [expr {$order + 1}] 0]
+    set sequence {}
+    debruijn_step 1 1 $order word sequence
+    return [concat $sequence [lrange $sequence 0 [expr {$order - 2}]]]
+}
+
+proc zu::sizing::debruijn_step {t p order word_name sequence_name} {
+    upvar 1 $word_name word $sequence_name sequence
+    if {$t > $order} {
+        if {$order % $p == 0} {
+            lappend sequence {*}[lrange $word 1 $p]
+        }
+        return
+    }
+    lset word $t [lindex $word [expr {$t - $p}]]
+    debruijn_step [expr {$t + 1}] $p $order word sequence
+    for {set bit [expr {[lindex $word [expr {$t - $p}]] + 1}]} {$bit < 2} {incr bit} {
+        lset word $t $bit
+        debruijn_step [expr {$t + 1}] $t $order word sequence
+    }
+}
+
+# Fails unless every word of the order ends at some judged bit (index flush or later).
+proc zu::sizing::check_histories {bits flush order {what "the pattern"}} {
+    set seen [dict create]
+    for {set k [expr {max($flush, $order - 1)}]} {$k < [llength $bits]} {incr k} {
+        dict set seen [join [lrange $bits [expr {$k - $order + 1}] $k] ""] 1
+    }
+    foreach word [every_vector $order] {
+        if {![dict exists $seen $word]} {
+            error "$what never judges the history $word"
+        }
+    }
+}
+
+# The class chain's bits: two flush bits, every 4-bit history, then the pattern of the first failure.
+proc zu::sizing::class_bits {} {
+    variable bits
+    variable history_order
+    set pattern [concat {1 0} [debruijn $history_order] $bits]
+    check_histories $pattern 2 $history_order
+    return $pattern
+}
+
+# The class pattern of a gate chain: its histories, then the pattern of the first failure on
+# the first input and the same pattern turned by five bits more on each further one.
+proc zu::sizing::class_vectors {cell} {
+    variable bits
+    variable flush
+    variable history_order
+    set inputs [dict get [gate $cell] inputs]
+    set vectors [dict get [gate $cell] histories]
+    for {set k 0} {$k < [llength $bits]} {incr k} {
+        set vector ""
+        for {set i 0} {$i < [llength $inputs]} {incr i} {
+            append vector [lindex $bits [expr {($k + 5 * $i) % [llength $bits]}]]
+        }
+        lappend vectors $vector
+    }
+    foreach input $inputs {
+        check_histories [input_bits $cell $input $vectors] $flush $history_order "the class pattern of $cell on input $input"
+    }
+    return $vectors
+}
+
+# CLASS-1 CHAIN DECKS
+
+proc zu::sizing::class_params {} {
+    variable class1
+    set values {}
+    foreach key {route pair vpc phase} {
+        lappend values c_class_$key=[dict get $class1 $key]f
+    }
+    return ".param [join $values]"
+}
+
+# The nets of a load cell in its CDL's port order: the loaded input on the output's
+# rails, the other inputs at their static values, its own output on nets of its own.
+proc zu::sizing::load_pins {output phase index supplies} {
+    variable class_loads
+    variable root
+    set load [dict get $class_loads $phase]
+    set cell [dict get $load cell]
+    lassign [zu::cdl::read [file join $root cells $cell.cdl] $cell] ports
+    set nets {}
+    foreach port $ports {
+        if {[regexp {^([A-Z])_([TF])$} $port -> input rail]} {
+            set rail [string tolower $rail]
+            if {$input eq [dict get $load input]} {
+                lappend nets ${output}_$rail
+            } elseif {$input eq "Y"} {
+                lappend nets k${index}_${output}_$rail
+            } elseif {[dict exists $load sides $input]} {
+                set one [expr {[dict get $load sides $input] == ($rail eq "t")}]
+                lappend nets [expr {$one ? "vdd" : "vss"}]
+            } else {
+                error "the class load $cell has the input $input, which its entry neither loads nor holds"
+            }
+        } elseif {$port in {VDD VSS VPC VBP VBN}} {
+            lappend nets [lindex $supplies [lsearch -exact {VDD VSS VPC VBP VBN} $port]]
+        } else {
+            error "the class load $cell has the port $port, which the deck cannot connect"
+        }
+    }
+    return [concat $nets $cell]
+}
+
+# The class load of one output driven by a gate of the given phase: the load inputs, the
+# route of each rail to VSS, the capacitance between the rails and Y_T's to VPC.
+proc zu::sizing::class_load {output phase clock} {
+    variable class1
+    set upper [string toupper $output]
+    set lines {}
+    for {set index 1} {$index <= [dict get $class1 loads]} {incr index} {
+        lappend lines "XK${upper}_$index [load_pins $output $phase $index {vdd vss vpc vbp vbn}]"
+    }
+    lappend lines "CR${upper}T ${output}_t vss {c_class_route}" "CR${upper}F ${output}_f vss {c_class_route}"
+    lappend lines "CP$upper ${output}_t ${output}_f {c_class_pair}" "CV$upper ${output}_t $clock {c_class_vpc}"
+    return $lines
+}
+
+proc zu::sizing::phase_coupling {output other} {
+    return "CS[string toupper $output] ${output}_t ${other}_t {c_class_phase}"
+}
+
+# Judged stages are coupled in disjoint pairs two stages apart (1 with 3, 2 with 4, 5 with 7),
+# so that each true rail sees exactly one rail of the same phase.
+proc zu::sizing::phase_partners {stages} {
+    set pairs {}
+    for {set s 1} {$s + 2 <= $stages} {incr s} {
+        if {($s - 1) % 4 < 2} {
+            lappend pairs $s [expr {$s + 2}]
+        }
+    }
+    return $pairs
+}
+
+proc zu::sizing::class1_long_inc {} {
+    variable generator
+    variable flush
+    variable long_stages
+    variable steady
+    variable energy_window
+    set bits [class_bits]
+    set last $long_stages
+    set lines [list "* Written by $generator. Do not edit." [supplies] [class_params] "" [pattern $bits] ""]
+
+    lappend lines "* DRIVER" "X0 in_t in_f s0_t s0_f vdd vss vpc vbp vbn [long_cell 0]" ""
+    lappend lines "* CHAIN"
+    for {set s 1} {$s <= $last + 1} {incr s} {
+        set previous s[expr {$s - 1}]
+        set output [expr {$s <= $last ? "s$s" : "end"}]
+        lappend lines "X$s ${previous}_t ${previous}_f ${output}_t ${output}_f [long_supplies $s] [long_cell $s]"
+    }
+    lappend lines ""
+
+    lappend lines "* CLASS LOAD ON EVERY OUTPUT"
+    for {set s 0} {$s <= $last + 1} {incr s} {
+        set output [expr {$s <= $last ? "s$s" : "end"}]
+        set phase [string index [long_cell $s] 3]
+        set clock [expr {[measured_stage $s] ? "vpc_e" : "vpc"}]
+        lappend lines {*}[class_load $output $phase $clock]
+    }
+    lappend lines "" "* ONE RAIL OF THE SAME PHASE BESIDE EACH JUDGED TRUE RAIL"
+    foreach {s other} [phase_partners $last] {
+        lappend lines [phase_coupling s$s s$other]
+    }
+    lappend lines ""
+
+    lappend lines "* DIFFERENTIAL OUTPUTS"
+    for {set s 0} {$s <= $last} {incr s} {
+        lappend lines "ED$s d$s vss s${s}_t s${s}_f 1"
+    }
+    lappend lines ""
+
+    lappend lines "* SWING AT EACH SAMPLING POINT"
+    lappend lines "* Stage s holds bit k at t = (k + 1 + s/2) T. A margin is the swing signed by the expected bit."
+    for {set s 0} {$s <= $last} {incr s} {
+        lassign [margins $bits $flush d$s $s $s] measures names
+        lappend lines {*}$measures ".meas tran least$s param='[nest min $names]'"
+    }
+    lappend lines ""
+
+    set cells {}
+    for {set s [expr {$last - $steady + 1}]} {$s <= $last} {incr s} {
+        lappend cells [long_cell $s]
+    }
+    lappend lines {*}[levels $bits $cells [expr {$last - $steady + 1}]] ""
+
+    set judged {}
+    set tail {}
+    for {set s 1} {$s <= $last} {incr s} {
+        lappend judged least$s
+        if {$s > $last - $steady} {
+            lappend tail least$s
+        }
+    }
+    lassign $energy_window first periods
+    lappend lines {*}[energy_measures $steady $first $periods] ""
+
+    lappend lines "* LEAST MARGIN" "* Stage 0 is the driver and is not judged. The steady-state margin is the least of the last stages."
+    lappend lines ".meas tran least param='[nest min $judged]'"
+    lappend lines ".meas tran steady param='[nest min $tail]'"
+    return [join $lines \n]\n
+}
+
+# A class deck (x_class1_buf_typ_200) on the extracted cells, stopped a quarter period after
+# the last sampling point of its last judged stage.
+proc zu::sizing::class_deck {chain corner} {
+    variable generator
+    variable class_corners
+    variable long_stages
+    variable gate_stages
+    if {![dict exists $class_corners $corner]} {
+        error "no class corner $corner, expected one of [join [dict keys $class_corners] {, }]"
+    }
+    lassign [dict get $class_corners $corner] title vdd period section temperature
+    if {$chain eq "buf"} {
+        set what "long chain of extracted zu_pbuf and zu_nbuf"
+        set stop [expr {[llength [class_bits]] + $long_stages / 2 + 0.25}]
+    } else {
+        set what "chain of extracted cells with zu_$chain"
+        set stop [expr {[llength [class_vectors zu_$chain]] + $gate_stages / 2 + 0.25}]
+    }
+    return [join [list \
+        "zuphase sizing $what under the class-1 load, $title" \
+        "* Written by $generator. Do not edit." \
+        ".param vdd=$vdd per=$period edge=50p c_ground=0.5f c_vpc=0" \
+        ".include bias.inc" \
+        ".lib \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib $section" \
+        ".include zuphase_cells.spice" \
+        ".include class1_$chain.inc" \
+        ".option num_threads=1" \
+        ".temp $temperature" \
+        ".tran 5p {$stop*per}" \
+        ".end"] \n]\n
+}
+
+proc zu::sizing::class_inc {chain} {
+    if {$chain eq "buf"} {
+        return [class1_long_inc]
+    }
+    return [gate_inc zu_$chain class1]
+}
+
 proc zu::sizing::write_file {path text} {
     set file [open $path w]
     puts -nonewline $file $text
@@ -985,7 +1384,8 @@ proc zu::sizing::run_ngspice {dir deck} {
     set log [file join $dir ngspice.log]
     set start [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b $deck >& ngspice.log} message]
+    # Errors go to a file of their own, because ngspice can write them into the middle of a measure line.
+    set failed [catch {exec ngspice -b $deck > ngspice.log 2> ngspice.err} message]
     cd $start
     if {$failed} {
         error "ngspice failed on $deck (see $log): $message"
@@ -997,15 +1397,21 @@ proc zu::sizing::run_ngspice {dir deck} {
 
 # Measures of an ngspice log as a dictionary. A failed measure keeps the word "failed".
 # An integral or average is printed with its interval after the value, a maximum or minimum with its time.
+# A line that starts as a measure (a name, then "=") but does not read as one fails. The one
+# such line of ngspice's resource report (Stack = 0 bytes.) is left out by its name.
 proc zu::sizing::read_measures {text} {
     set measures [dict create]
+    set number 0
     foreach line [split $text \n] {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+|\s+at=\s*\S+)?\s*$} $line -> name value]} {
-            if {[dict exists $measures $name] && [dict get $measures $name] ne $value} {
-                error "measure $name appears twice with different values"
-            }
-            dict set measures $name $value
+        incr number
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> name] || $name eq "Stack"} continue
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+|\s+at=\s*\S+)?\s*$} $line -> name value]} {
+            error "line $number of the log starts as a measure but cannot be read: '$line'"
         }
+        if {[dict exists $measures $name] && [dict get $measures $name] ne $value} {
+            error "measure $name appears twice with different values"
+        }
+        dict set measures $name $value
     }
     return $measures
 }
@@ -1116,10 +1522,27 @@ proc zu::sizing::least_margin {margins} {
 }
 
 # COMMAND LINE
-# run.sh writes the cell netlist of a deck named x_*_noload_* without the load devices.
+# run.sh writes the cell netlist of a deck named x_*_noload_* without the load devices, and
+# before a class deck prints the input capacitance of every logic cell and checks that the
+# class loads are still the heaviest inputs.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "inputs"} {
+        if {[catch {
+            set capacitances [zu::sizing::extracted_inputs [lindex $argv 1]]
+            dict for {cell inputs} $capacitances {
+                dict for {input value} $inputs {
+                    puts [format "%-9s %s %.3f fF" $cell $input $value]
+                }
+            }
+            zu::sizing::check_class_loads $capacitances
+        } message]} {
+            puts stderr $message
+            exit 1
+        }
+        exit 0
+    }
     if {[llength $argv] != 3 || [lindex $argv 0] ne "unloaded"} {
-        puts stderr "usage: sizing.tcl unloaded NETLIST OUTPUT"
+        puts stderr "usage: sizing.tcl unloaded NETLIST OUTPUT, or sizing.tcl inputs FOLDER"
         exit 2
     }
     lassign $argv - input output

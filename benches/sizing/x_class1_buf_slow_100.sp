@@ -1,0 +1,11 @@
+zuphase sizing long chain of extracted zu_pbuf and zu_nbuf under the class-1 load, slow_1p08V_125C at 100 MHz
+* Written by benches/sizing/decks.tcl. Do not edit.
+.param vdd=1.08 per=10n edge=50p c_ground=0.5f c_vpc=0
+.include bias.inc
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.include zuphase_cells.spice
+.include class1_buf.inc
+.option num_threads=1
+.temp 125
+.tran 5p {43.25*per}
+.end
