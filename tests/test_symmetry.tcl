@@ -789,6 +789,7 @@ foreach {label line message} {
     "a *.BALANCE pair with no net list"       "*.BALANCE A_T:A_F"         "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_F is held against no net $balance_form"
     "a *.balance line in lower case"          "*.balance A_T:A_F"         "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_F is held against no net $balance_form"
     "a second pair on a *.BALANCE line"       "*.BALANCE A_T:A_F Y_T:Y_F" "zu_xor: CDL line 4: cannot read the net 'Y_T:Y_F' of the *.BALANCE pair A_T:A_F $balance_form"
+    "a *.BALANCE net that begins with a colon" "*.BALANCE A_T:A_F Y_T :VPC" "zu_xor: CDL line 4: cannot read the net ':VPC' of the *.BALANCE pair A_T:A_F $balance_form"
     "a *.BALANCE pair of one net"             "*.BALANCE A_T:A_T Y_T"     "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_T names net A_T twice"
     "a *.BALANCE pair held against its own net" "*.BALANCE A_T:A_F Y_T A_F" "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_F is held against its own net A_F"
     "a *.BALANCE net named twice"             "*.BALANCE A_T:A_F Y_T VPC Y_T" "zu_xor: CDL line 4: the *.BALANCE pair A_T:A_F is held against Y_T twice"
