@@ -554,3 +554,9 @@ case "report: a sweep of a gate chain gives every step's stages and vectors" {
     expect_equal [lrange $lines 9 9] [list "c_skew_vpc=0.1f least 0.3990 V (stage 2, bit 04, vector AB=10)"]
     expect_equal [lindex $lines 16] "    vector AB=10 0.3990 V (bit 04) below 0.40 V"
 }
+
+case "report: an input deck reports both edges, and a failed edge fails" {
+    expect_equal [zu::sizing::input_report {input_rise 2.946e-15 input_fall 2.930e-15}] "input 2.946 fF rising, 2.930 fF falling"
+    expect_error "measure input_fall failed in ngspice" { zu::sizing::input_report {input_rise 2.946e-15 input_fall failed} }
+    expect_error "the log has no measure input_rise" { zu::sizing::input_report {input_fall 2.930e-15} }
+}

@@ -678,6 +678,14 @@ foreach chain {buf nxor2 pmaj3} {
     }
 }
 
+case "sizing: the committed mismatch deck of the class chain is what the generator writes, on the kit's mismatch models" {
+    set text [zu::sizing::class_deck buf typ_200 {1 2 3 4 5 6 7 8 9 10}]
+    expect_equal [committed x_class1_buf_mismatch_typ_200.sp] $text
+    expect_equal [regexp -line {cornerMOSlv.lib mos_tt_mismatch$} $text] 1
+    expect_equal [regexp -line {^foreach seed 1 2 3 4 5 6 7 8 9 10$} $text] 1
+    expect_equal [regexp -line {^\.control$} [zu::sizing::class_deck buf typ_200]] 0
+}
+
 case "sizing: the de Bruijn sequence of order 4 holds every 4-bit word exactly once in 19 bits" {
     set bits [zu::sizing::debruijn 4]
     expect_equal [llength $bits] 19
@@ -833,4 +841,26 @@ case "sizing: the class decks stop a quarter period after the last sampling poin
     set vectors [llength [zu::sizing::class_vectors zu_pmaj3]]
     expect_equal [regexp -inline {\.tran 5p \{[0-9.]+\*per\}} [zu::sizing::class_deck pmaj3 slow_100]] \
         [list ".tran 5p {[expr {$vectors + 2.25}]*per}"]
+}
+
+# The estimate takes every gate at its strong-inversion capacitance, so charge over swing must come out
+# somewhat lower, and a factor of 2 either way or a lost sign fails.
+case "sizing: the input capacitance of the made-up cell lies between 0.6 and 1.05 of its estimate by charge over swing" {
+    global env
+    set dir [file join $sizing_files input]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    file copy [file join $zu::sizing::here bias.inc] $dir
+    set cell [committed inputs_cell.spice [file join $root tests cases]]
+    zu::sizing::write_file [file join $dir zuphase_cells.spice] $cell
+    zu::sizing::write_file [file join $dir input.sp] [string map {zu_nxor2 zu_pcase} [committed x_input_nxor2_typ.sp]]
+    set measures [zu::sizing::read_log [zu::sizing::run_ngspice $dir input.sp]]
+    set estimate [zu::sizing::rail_capacitance [zu::symmetry::read_netlist $cell zu_pcase] A_T]
+    foreach name {input_rise input_fall} {
+        set ratio [expr {[zu::sizing::measure $measures $name] * 1e15 / $estimate}]
+        if {$ratio < 0.6 || $ratio > 1.05} {
+            error "$name is [format %.3f $ratio] of the estimate $estimate fF"
+        }
+    }
 }

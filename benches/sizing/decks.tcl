@@ -23,6 +23,7 @@ foreach chain {buf nxor2 pmaj3} {
         zu::sizing::write_file [file join $here x_class1_${chain}_$corner.sp] [zu::sizing::class_deck $chain $corner]
     }
 }
+zu::sizing::write_file [file join $here x_class1_buf_mismatch_typ_200.sp] [zu::sizing::class_deck buf typ_200 {1 2 3 4 5 6 7 8 9 10}]
 foreach variant [dict keys $zu::sizing::load_variants] {
     zu::sizing::write_file [file join $here cells_mc_$variant.inc] [zu::sizing::cell_netlist $variant]
 }

@@ -19,10 +19,10 @@ proc zu::sizing::gate_deck {deck} {
     return ""
 }
 
-# Decks named x_longN_ladder, _skew, _mismatch or _pair, and the skew decks of a gate chain, run once for each
+# Decks named x_longN_ladder, _skew, _mismatch or _pair, x_class1_buf_mismatch, and the skew decks of a gate chain, run once for each
 # step of a loop in their control block.
 proc zu::sizing::sweep {deck} {
-    return [expr {[regexp {^x_long\d_(ladder|skew|mismatch|pair)_} $deck] || ([gate_deck $deck] ne "" && [regexp {_skew_} $deck])}]
+    return [expr {[regexp {^x_(long\d|class1_buf)_(ladder|skew|mismatch|pair)_} $deck] || ([gate_deck $deck] ne "" && [regexp {_skew_} $deck])}]
 }
 
 # The first stage with a wrong bit and its earliest wrong bit, or nothing.
@@ -178,7 +178,21 @@ proc zu::sizing::energy_line {measures} {
         [expr {$vdd + $vpc + $bias}] $vdd $vpc $bias]
 }
 
+# An input deck (x_input_nxor2_typ) gives the capacitance of one input rail by charge over swing.
+proc zu::sizing::input_deck {deck} {
+    return [regexp {^x_input_} $deck]
+}
+
+proc zu::sizing::input_report {measures} {
+    set rise [expr {[measure $measures input_rise] * 1e15}]
+    set fall [expr {[measure $measures input_fall] * 1e15}]
+    return [format "input %.3f fF rising, %.3f fF falling" $rise $fall]
+}
+
 proc zu::sizing::deck_report {deck log} {
+    if {[input_deck $deck]} {
+        return [input_report [read_log $log]]
+    }
     set text [report $deck $log]
     if {[long_chain $deck] && ![sweep $deck]} {
         append text \n[energy_line [read_log $log]]

@@ -1258,8 +1258,9 @@ proc zu::sizing::class1_long_inc {} {
 }
 
 # A class deck (x_class1_buf_typ_200) on the extracted cells, stopped a quarter period after
-# the last sampling point of its last judged stage.
-proc zu::sizing::class_deck {chain corner} {
+# the last sampling point of its last judged stage. With seeds, the kit's mismatch models are
+# drawn once for each seed.
+proc zu::sizing::class_deck {chain corner {seeds {}}} {
     variable generator
     variable class_corners
     variable long_stages
@@ -1268,6 +1269,10 @@ proc zu::sizing::class_deck {chain corner} {
         error "no class corner $corner, expected one of [join [dict keys $class_corners] {, }]"
     }
     lassign [dict get $class_corners $corner] title vdd period section temperature
+    if {[llength $seeds]} {
+        set section ${section}_mismatch
+        set title "device mismatch, $title"
+    }
     if {$chain eq "buf"} {
         set what "long chain of extracted zu_pbuf and zu_nbuf"
         set stop [expr {[llength [class_bits]] + $long_stages / 2 + 0.25}]
@@ -1275,7 +1280,7 @@ proc zu::sizing::class_deck {chain corner} {
         set what "chain of extracted cells with zu_$chain"
         set stop [expr {[llength [class_vectors zu_$chain]] + $gate_stages / 2 + 0.25}]
     }
-    return [join [list \
+    set lines [list \
         "zuphase sizing $what under the class-1 load, $title" \
         "* Written by $generator. Do not edit." \
         ".param vdd=$vdd per=$period edge=50p c_ground=0.5f c_vpc=0" \
@@ -1285,8 +1290,16 @@ proc zu::sizing::class_deck {chain corner} {
         ".include class1_$chain.inc" \
         ".option num_threads=1" \
         ".temp $temperature" \
-        ".tran 5p {$stop*per}" \
-        ".end"] \n]\n
+        ".tran 5p {$stop*per}"]
+    if {[llength $seeds]} {
+        lappend lines "" "* SAMPLES" \
+            "* The kit's mismatch library draws every device's threshold, mobility, width and length with agauss." \
+            "* Each step sets its seed and reloads the circuit, which draws every device again." \
+            .control "foreach seed $seeds" "  setseed \$seed" "  reset" "  echo \"step seed=\$seed\"" "  run" \
+            "  destroy all" end quit .endc
+    }
+    lappend lines .end
+    return [join $lines \n]\n
 }
 
 proc zu::sizing::class_inc {chain} {
