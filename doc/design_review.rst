@@ -1,9 +1,10 @@
 Design review
 =============
 
-Rows P1 to P15 are the findings of the plan's review, recorded in "Design
+Rows P1 to P20 are the findings of the plan's review, recorded in "Design
 review of the architecture" (P11 to P15 from its second part, on the built-in
-load and symmetry). Rows C1, T1, T2 and R1 to R5 come from the later reviews
+load and symmetry, and P16 to P20 from its third part, on load classes and
+the routed block). Rows C1, T1, T2 and R1 to R5 come from the later reviews
 of the characterisation plan and of the template and the first cells, and
 rows G1 onward from the review of the gate as it was re-drawn with its load
 and symmetry, and rows H1 onward from the review of zu_nxor2 and zu_pmaj3.
@@ -16,7 +17,8 @@ Review of the plan
 ------------------
 
 The figures of the failing cases come from the hand calculations and small
-runs of that review, which the project does not keep.
+runs of that review, and in P16 to P20 from the routed and sized probes that
+its third part cites. The project keeps none of them.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +65,10 @@ runs of that review, which the project does not keep.
      - Each corner has its own rated frequency in the locked limits: 200 MHz
        at typ_1p20V_25C and 100 MHz at slow_1p08V_125C.
      - The sizing study runs both corners at their rated frequency and the
-       slow corner at 200 MHz, where it misses the threshold (chain_slow_200
-       in the circuit note, Results). Later the cascade and fmax benches.
+       slow corner at 200 MHz as a goal (x_chain_slow_200 and
+       x_long1_slow_200, which gave wrong bits on the cells of efacb34, in the
+       circuit note of commit 6a519c3, Results). Later the cascade and fmax
+       benches.
    * - P4
      - Output rails never reach 10% or 90% of the supply, so no slew can be
        measured at the usual thresholds.
@@ -112,7 +116,8 @@ runs of that review, which the project does not keep.
      - VBP is written relative to vdd and VBN relative to ground, in the
        configuration and in the sizing benches (the circuit note, Bias).
      - The stack benches of the sizing study, at the slow corner with the
-       deepest tree (the circuit note, Testbenches and Results).
+       deepest tree (the circuit note, Testbenches). They were not run again
+       on the present sizes.
    * - P10
      - The polynomial 1 + x + x^4 + x^7 + x^10 + x^16 is not primitive. The
        order of x is 32764, and the all-ones state is a fixed point.
@@ -128,26 +133,32 @@ runs of that review, which the project does not keep.
      - high
      - Every cell obstructs both tracks (Metal3 OBS in the LEF, the kit's
        Metal3 no-fill layer in the GDS). The symmetry check holds each
-       pair's coupling to VPC to 0.05 fF on every build. Not built yet: the
-       check on the extracted block.
+       pair's coupling to VPC to 0.05 fF on every build. In the block, each
+       net's one-sided coupling to VPC is held to its load class (row P18).
+       Not built yet: the class check of the extracted block.
      - The LEF case "lef: CELL obstructs the Metal3 tracks beside VPC across
        its width" for every cell. ``make symmetry``. The deck
        x_long1_skew_typ_200, which plants the coupling and sets the
-       tolerance (the circuit note, Planted asymmetry).
+       tolerance (the circuit note, T/F symmetry). The class-1 long-chain
+       decks, which plant class 1's one-sided coupling to VPC.
    * - P12
      - Heavy nets fail. With the load on every rail, 11 fF a rail gave
        0.378 V at typ_1p20V_25C and 18 fF gave 0.229 V in a schematic chain,
        while a fan-out of four with 30 um of route is about 10 fF and the
        LFSR feedback net about 18 fF.
      - high
-     - The long chain runs fan-outs one, two and four, the last with 30 um
-       of Metal2 route, and a ladder of route load at both corners. The
-       heaviest load that keeps the threshold is stated in the circuit note
-       and becomes max_capacitance when Liberty is written. Not built yet:
-       the block generator's split of heavier nets.
-     - Decks x_long4_route and x_long1_ladder at both corners (the circuit
-       note, Load window). Later OpenSTA's max_capacitance report on the
-       block.
+     - Superseded by the load classes (the circuit note, Load classes).
+       Every logic cell is judged on the long chain under the whole load of
+       its class, nets of class 2 get drive-2 cells, and a heavier net is
+       split between duplicate drivers. The route and load of each class
+       become max_capacitance. Open: the cells of 6a519c3 were sized before
+       the classes, and the drive-2 cells and the block generator's split
+       are not built yet.
+     - The class-1 long-chain decks (row P18). The earlier window of the
+       buffers (x_long4_route and x_long1_ladder at both corners) stands in
+       the circuit note of commit 6a519c3, Results, Load window. Not built
+       yet: the drive-2 decks (row P19) and OpenSTA's max_capacitance report
+       on the block.
    * - P13
      - The planned capacitor types put the least capacitance on the holding
        rail. An nMOS on VSS in a P cell keeps only part of its
@@ -158,8 +169,8 @@ runs of that review, which the project does not keep.
      - The types are chosen from their C-V curves: a pMOS on VDD in a P cell
        and an nMOS on VSS in an N cell, in the main row of each cell.
      - ``benches/sizing/cv.sh``, the decks long1_mc_planned and
-       long1_mc_swapped at both corners, and the x_long decks with the chosen
-       types (the circuit note, Load devices and Results).
+       long1_mc_swapped at both corners (the circuit note, Load type), and
+       every extracted deck, which runs the chosen types.
    * - P14
      - "The same capacitance to every other net" fails every mirrored cell
        (Y_T lies beside nt, Y_F beside nf), and in zu_nxor2 and the sum
@@ -167,11 +178,11 @@ runs of that review, which the project does not keep.
      - medium
      - The rule is invariance under each cell's listed T/F permutation (the
        ``*.SYMMETRY`` line of its CDL), checked by ``cells/lib/symmetry.tcl``
-       on every build. Not built yet: common-centroid input pairs, with the
-       first cells that have one.
+       on every build. The A pair of zu_nxor2 is drawn common-centroid
+       (row G4).
      - ``tests/test_symmetry.tcl`` and ``make symmetry``. The fault
-       nbuf_load_removed. Later chain runs of zu_nxor2 with the asymmetry
-       planted on its self-mapped input.
+       nbuf_load_removed. The skew decks of zu_nxor2, which plant the
+       asymmetry on A_T (the circuit note, T/F symmetry).
    * - P15
      - Two-site cells leave one-site gaps that the placer fills with kit
        fillers, which have no Metal3, so VPC, VBP and VBN are cut and a
@@ -180,6 +191,86 @@ runs of that review, which the project does not keep.
      - Not built yet. The block's fill list is zu_fill alone and detailed
        placement disallows one-site gaps.
      - Not built yet. signoff's routed check on the first block.
+   * - P16
+     - The block's pair rule cannot be met at the pins. The two rails of a
+       pair lie on neighbouring Metal2 tracks (0.48 um pitch, 0.20 um wide,
+       0.28 um apart), where a rule of twice the 0.21 um spacing forbids
+       them, so the router must break the rule at every pin or take the
+       rails out on distant tracks. The first routed probe measured such
+       rails at 3:1 in length and 2:1 in coupling to VPC.
+     - high
+     - The two rails of a pair lie on Metal2 tracks two apart, symmetric
+       about the cell axis, with the track between them free, so both leave
+       in parallel under the rule. Open: the cells of 6a519c3 still hold
+       every pair on neighbouring tracks, as the template note (Pins)
+       describes them.
+     - The LEF pin test in ``tests/test_lef.tcl``, changed with the new pins
+       to check every pair's spacing (two tracks apart), its symmetry about
+       the cell axis and the free track between the rails. Not built yet:
+       the routed block's class check (capacitance between the rails and
+       the T/F difference to VPC).
+   * - P17
+     - ORFS repairs nets by itself. Its resize stage runs ``repair_design``
+       after ``estimate_parasitics -placement``, and global route repeats
+       it with the kit's buffers available, so once Liberty states
+       max_capacitance every heavy net gets a static buffer on one rail. The
+       load step of the block ran once, although splitting a net loads the
+       net before it.
+     - high
+     - No resizer or buffering step sees a kit cell or a max_capacitance,
+       and the flow fails if any stage changes the instance count or adds a
+       master that is not ours. The load step repeats until no net changes,
+       within a fixed number of passes, and fails if it does not settle.
+       Not built yet: the block flow.
+     - Not built yet. The block flow's test that a stage adding an instance
+       or a master not ours fails the flow, and the load step's count of
+       passes in the block log.
+   * - P18
+     - Loads were counted, not measured. Two inputs lie inside class 1, but
+       an input that gates devices in both halves of a tree (A of zu_nxor2,
+       the sum cells' inputs) weighs about twice a buffer input. The check
+       also ignored a rail running beside a rail of another pair of the same
+       phase, which moves in the same evaluation (about 0.5 fF for 10 um at
+       the rule's spacing).
+     - high
+     - Each class states its load inputs as the heaviest input of the other
+       phase, read from the extracted netlists, and has a column for
+       one-sided coupling to a same-phase rail (the circuit note, Load
+       classes). The block's class check measures every quantity in fF from
+       extraction.
+     - The class-1 long-chain decks (x_class1_buf_typ_200,
+       x_class1_buf_slow_100, x_class1_nxor2_*, x_class1_pmaj3_*), whose
+       load inputs are the heaviest input of the other phase read from the
+       extracted netlists, with one-sided coupling to a same-phase rail (the
+       circuit note, Class-1 sizing). Not built yet: the class check of the
+       extracted block.
+   * - P19
+     - Class 2 was out of reach as written. The buffers of 6a519c3 with
+       every width doubled give 0.372 V at typ_1p20V_25C with four loads and
+       12 fF before any coupling, and class 1 itself already needs about
+       those widths. The stated ceiling of 0.465 V contradicted the doubled
+       probe's 0.505 V.
+     - high
+     - A drive-2 cell has about twice the widths of its class-1 cell. Class 2
+       is a target until the first drive-2 cells are sized on the long chain
+       at both rated corners, which confirm it or restate it with their run.
+       The ceiling of 0.465 V holds for the widths of a5adde0 only.
+     - Not built yet. The class-2 long-chain decks of the drive-2 cells at
+       both rated corners.
+   * - P20
+     - Drive-2 cells had no place in the cell list, the order of work or the
+       configuration, and drives chosen from one placement run could drop a
+       drawn cell from the block (signoff's routed check needs every row
+       cell) or call for one never drawn.
+     - medium
+     - zu_pbuf_2, zu_nbuf_2, zu_nxor2_2 and zu_pmaj3_2 are cells of the
+       library, sized in their own step before the block. The netlist
+       generator picks drives by rule from the netlist, so every drive-2
+       cell appears in every run, and the load step after placement only
+       splits or upgrades. Not built yet: the drive-2 cells, their entries
+       in the sign-off configuration and the netlist generator.
+     - Not built yet. signoff's routed check (every row cell used), and the
+       netlist generator's test of the drive picked.
 
 Review of the characterisation plan
 -----------------------------------
@@ -258,10 +349,12 @@ run on earlier layouts or sizes that was not kept.
      - A long-chain bench (16 stages, fan-outs one, two and four, both
        corners) was added, and the gate was re-drawn with a load device on
        every output rail and a mirror-symmetric layout, and sized on its
-       extracted netlist. Both fan-outs now meet the threshold at both rated
-       corners with every bit right.
-     - Decks x_long1 and x_long2 at both rated corners (the circuit note,
-       Results). Later the cascade bench and the block bench.
+       extracted netlist. On the cells of efacb34 both fan-outs met the
+       threshold at both rated corners with every bit right. The cells are
+       now judged under the whole load of class 1 (row P18).
+     - Decks x_long1 and x_long2 at both rated corners (figures in the
+       circuit note of commit 6a519c3, Results), and the class-1 long-chain
+       decks. Later the cascade bench and the block bench.
    * - R2
      - A one-site cell alone fails pSD.k, because the pSD of its substrate tie
        is 0.62 x 0.36 um, and Magic grows that pSD by only 0.03 um.
@@ -331,26 +424,34 @@ runs are the reviewer's and are not kept.
        1 fF gave wrong bits, and the shortest route between the pins of two
        abutted 27-site cells is about 13 um.
      - high
-     - Open. Equal length and equal neighbours for both rails stay
-       necessary (the routed probe of the plan), but a pair must not run on
-       adjacent tracks for more than a few um: a quiet track between them,
-       or the two rails on tracks one apart. The block's routing rules carry
-       this, and the pin rule will be revised with the first routed block.
-     - The deck x_long1_pair_typ_200, a ladder of capacitance between the
-       rails of every output (the circuit note, Load window). Later the
-       routed block.
+     - Answered by the load classes and row P16. The two rails of a pair
+       leave their pins two tracks apart, the block's routing rule gives
+       every dual-rail net twice the minimum spacing, and the capacitance
+       between the rails is a quantity of each class (the circuit note,
+       Load classes). Open: the cells of 6a519c3 still hold each pair on
+       neighbouring tracks, and the block's routing rule and class check
+       are not built yet.
+     - The class-1 long-chain decks, which plant class 1's capacitance
+       between the rails, and the LEF pin test of row P16. The ladder
+       x_long1_pair_typ_200 on 373c53b stands in the circuit note of commit
+       6a519c3, Results, Load window. Not built yet: the routed block's
+       class check.
    * - G2
      - The built-in load uses most of the load window at typ_1p20V_25C.
        With it, a fan-out of two and 2.3 fF of route left 0.377 V in the
        reviewer's chain, and a fan-out of four with 30 um of route gives
        wrong bits.
      - high
-     - Open. The window is stated in the circuit note (up to 4 fF of route
-       a rail at a fan-out of one), and it becomes max_capacitance. Drives
-       with a smaller load for routed nets, chosen by the block generator
-       from the route, are new cells for a later issue.
-     - Decks x_long1_ladder and x_long4_route at both corners, and
-       x_long4_typ_200 (the circuit note, Load window).
+     - Superseded by the load classes (the circuit note, Load classes).
+       Every logic cell is sized for class 1 with its whole load present,
+       heavier nets get the drive-2 cells of class 2, and the route and load
+       of each class become max_capacitance. Open: the cells of 6a519c3
+       were sized before the classes and are not yet sized for class 1, and
+       the drive-2 cells are not drawn yet.
+     - The class-1 long-chain decks (row P18). Not built yet: the drive-2
+       decks (row P19). The earlier window (x_long1_ladder and
+       x_long4_route at both corners, and x_long4_typ_200) stands in the
+       circuit note of commit 6a519c3, Results, Load window.
    * - G3
      - The symmetry check can pass a harmful asymmetry and fail a harmless
        one. A same-phase coupling between the rails of two different pairs
@@ -360,10 +461,14 @@ runs are the reviewer's and are not kept.
        it fails the 0.05 fF rule.
      - medium
      - The cell check stays strict on ncast and ncasf, which costs at most
-       a false alarm. Open: the check on the extracted block must compare
-       each pair's coupling to every moving neighbour, same phase included.
-     - ``tests/test_symmetry.tcl``. Later the symmetry check on the
-       extracted block.
+       a false alarm. One-sided coupling to a rail of another pair of the
+       same phase is now a quantity of each load class (row P18). Open: the
+       class check of the extracted block, which measures it on every net,
+       is not built yet, and no check covers such coupling inside a cell
+       (row H2).
+     - ``tests/test_symmetry.tcl``. The class-1 long-chain decks, which
+       plant class 1's same-phase coupling. Not built yet: the class check
+       of the extracted block.
    * - G4
      - zu_nxor2 cannot keep the buffers' pin rule and stay invariant under
        any T/F permutation. XOR is negated by negating one input, so one
@@ -435,10 +540,12 @@ swing figures compare variants within one deck and are not the cells'.
        cell's stage at typ (0.387 V against 0.373 V) but not the least of
        its chain (0.315 V and 0.335 V against 0.320 V and 0.343 V, scratch
        runs that were not kept). On the cells of 8779dd2 the cell gives
-       0.421 V at typ and 0.386 V at slow. Open: the switch width again on
-       those cells, and the gate area a rail stated in the circuit note.
-     - The x_nxor2_fo* decks (the circuit note, New cells); the pending
-       row of fmax_nxor2_slow.
+       0.421 V at typ and 0.386 V at slow. Open: the switch width is chosen
+       again when zu_nxor2 is sized for class 1, and the gate area a rail is
+       not stated yet.
+     - The x_nxor2_fo* decks (figures in the circuit note of commit
+       6a519c3, Results, New cells), the class-1 decks x_class1_nxor2_*,
+       and the pending row of fmax_nxor2_slow.
    * - H2
      - Coupling between input pairs of one phase is checked nowhere. The
        permutation maps C(A_F,B_T) onto C(A_F,B_F), so the symmetry check
@@ -449,8 +556,10 @@ swing figures compare variants within one deck and are not the cells'.
        0.375 fF to each rail of B against 0.094 fF for A_T, and in zu_pmaj3
        C(B_F,C_F) is 0.60 fF against near zero for C(B_F,C_T). The chain
        holds these, and the zu_pbuf that drives A of zu_nxor2 gives 0.393 V
-       at typ. Open: a check of coupling between pairs of one phase in the
-       cell and in the block, and a layout that balances it.
+       at typ. The load classes hold such coupling along a route in the
+       block (row P18), not inside a cell. Open: a check of coupling between
+       pairs of one phase in the cell and in the block, and a layout that
+       balances it.
      - The x_nxor2_fo* decks, stage 1. Not built yet: the check itself.
    * - H3
      - The logic check's VPC edge of 2.5 ns is a 200 MHz edge at the slow
@@ -472,8 +581,8 @@ swing figures compare variants within one deck and are not the cells'.
        two pairs side by side from each edge, so the others end 0.96 to
        1.44 um apart, the case of the plan's routed probe.
      - medium
-     - Open, with rows G1 and G5: the pairs' access is set with the first
-       routed block.
+     - Open, with rows G1, G5 and P16: with the pins of a pair two tracks
+       apart, the pairs' access is set with the first routed block.
      - The LEF case "pins: CELL has each pair of rails on neighbouring
        Metal2 tracks", which counts landing only. Later a routed probe of
        zu_pmaj3 and zu_nxor2 with the length and VPC coupling of each pair.
