@@ -79,31 +79,50 @@ Pins
 ----
 
 Signal pins are Metal1. The two rails of each input, and of the output, lie
-on neighbouring Metal2 tracks, so that a router can give both rails of a pair
-equal length and equal neighbours. A routed chain with the rails of a pair at
+on Metal2 tracks two apart, symmetric about the cell axis, with the track
+between them free, so that a router can give both rails of a pair equal
+length and equal neighbours. A routed chain with the rails of a pair at
 opposite ends of the cell gave T and F routes 3:1 in length and 2:1 in
 coupling to VPC, and any such difference is an offset that a chain of gates
-accumulates. The two rails must not run on adjacent tracks beyond the pins,
-though: capacitance between them pulls the losing rail after the winner, and
-0.5 fF between the rails of every output already costs 157 mV of margin
-(the circuit note, Load window). The routing rule of a pair is set with the
-first routed block (the design review, row G1).
+accumulates. The two rails must not run side by side either, because
+capacitance between them pulls the losing rail after the winner, and 0.5 fF
+between the rails of every output already costs 157 mV of margin (the
+circuit note, Load window). The block therefore gives every pair a routing
+rule of twice the minimum spacing. On Metal2 that is twice 0.21 um, and
+rails on neighbouring tracks are 0.28 um apart, so the rule would forbid
+them at every pin ("Design review of the architecture", third part, row
+16). Rails two tracks apart are 0.76 um apart and can leave the cell in
+parallel.
 
-A logic cell is an odd number of sites wide, so its axis lies midway between
-two Metal2 tracks, and every pair uses those two tracks. In the buffers:
+A logic cell is an even number of sites wide, so its axis lies on a Metal2
+track. Every pair uses the inner tracks at axis - 0.48 and axis + 0.48, one
+rail on each side, and each rail is reached on at least one more track. The
+axis track is free at the pair's level: no via of a net other than the
+pair's own can land on it within the span of the pair's two vias and their
+Metal2 (0.29 um long), and no Metal2 of the cell comes within M2.b of a wire
+on it there. In the buffers:
 
-- A_T is a Metal1 bar over the tracks at axis - 0.24 and axis - 0.72, and
+- A_T is a Metal1 bar over the tracks at axis - 0.48 and axis - 0.96, and
   A_F its mirror image. The input bars lie at the depth of the gate
   contacts, and a router reaches them from the main row's side of the cell.
-- Y_T and Y_F cross at the axis between the gate contacts and the other row,
-  and the lower of their two levels holds Y_T on the left and Y_F on the
-  right. A router reaches them there from the other row's side.
-- No Metal2 of the cell lies on the two tracks beside the axis, except the
-  crossing of Y_T, which lies between the input bars and the output level.
+  The tree's gate pads end 0.125 um from the axis, so neither bar reaches
+  the axis track.
+- Y_T and Y_F cross at the axis between the gate contacts and the other row.
+  The lower of their two levels holds Y_T on the left and Y_F on the right,
+  each ending a via endcap past its inner track, and a router reaches them
+  there from the other row's side.
+- Y_F drops to the lower level on its inner track, and the crossing of Y_T
+  runs in Metal2 from its inner track at the lower level to the upper level
+  at axis + 0.96. Its hop over the axis keeps M2.b from a router's via at
+  the lower level. At the lower level the crossing's upper via covers the
+  outer track of Y_F, and the stub of Y_F at its image, which runs outward,
+  covers the outer track of Y_T and the next one. Y_T is therefore reached
+  on the tracks at axis - 0.48 and - 1.92, and Y_F on those at axis + 0.48,
+  + 1.44 and + 1.92.
 
 A cell with a two-level tree (zu_nxor2, zu_pmaj3) has more input pairs than
-the tracks beside the axis have depths between the main row and the
-crossing, so its inputs lie beyond the crossing instead:
+the inner tracks have depths between the main row and the crossing, so its
+inputs lie beyond the crossing instead:
 
 - From the main row inward come the upper and the lower crossing level, then
   one level for each input pair, 0.365 um apart. A router reaches every pin
@@ -112,12 +131,18 @@ crossing, so its inputs lie beyond the crossing instead:
   buffers, over the inner track and the two next ones.
 - A pair that the cell's permutation maps onto itself (A_T and A_F of
   zu_nxor2) has two bars that each cross the axis, one level apart. Each
-  reaches both inner tracks, so the two rails again lie on neighbouring
-  tracks.
-- The crossing's Metal2 lands on the outer track at axis - 0.72, which leaves
-  both inner tracks free beside the input levels. Y_T is reached on the
-  tracks at axis - 0.24 and - 0.72, and Y_F on those at axis + 0.24 and
-  + 1.20.
+  reaches the axis track and both inner tracks, so a router can take A_T out
+  on one inner track and A_F on the other. The axis track is reached there
+  by A's own bars alone.
+- The crossing's Metal2 lands on the outer track at axis - 0.96, which
+  leaves both inner tracks free beside the input levels. Y_T is reached at
+  the lower level on the tracks at axis - 0.48 and - 0.96. The crossing's
+  upper via and Y_T's Metal2 run out to its column cover the tracks on the
+  right, so near the axis Y_F is reached on the track at axis + 0.48 alone,
+  and further out beyond that run.
+- Y_F's Metal2 run out to its own column is widened toward the lower level,
+  so that it adds the area of the crossing's Metal2. Without it only Y_T
+  would have Metal2 beside VPC at the crossing.
 
 The unit tests in ``tests/test_lef.tcl`` check every logic cell's LEF for
 this rule, with each rail of a pair reachable on at least two tracks.

@@ -6,7 +6,7 @@ MACRO zu_pmaj3
   CLASS CORE ;
   FOREIGN zu_pmaj3 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 17.760 BY 3.780 ;
+  SIZE 18.240 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A_T
@@ -24,7 +24,7 @@ MACRO zu_pmaj3
     ANTENNAGATEAREA 0.044200 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.975 1.170 10.225 1.330 ;
+        RECT 9.455 1.170 10.705 1.330 ;
     END
   END A_F
   PIN B_T
@@ -42,7 +42,7 @@ MACRO zu_pmaj3
     ANTENNAGATEAREA 0.088400 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.975 0.805 11.925 0.965 ;
+        RECT 9.455 0.805 12.405 0.965 ;
     END
   END B_F
   PIN C_T
@@ -60,7 +60,7 @@ MACRO zu_pmaj3
     ANTENNAGATEAREA 0.088400 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.975 0.440 11.415 0.600 ;
+        RECT 9.455 0.440 11.895 0.600 ;
     END
   END C_F
   PIN Y_T
@@ -70,29 +70,29 @@ MACRO zu_pmaj3
     ANTENNADIFFAREA 0.442000 ;
     PORT
       LAYER Metal1 ;
-        RECT 12.940 2.565 13.200 2.965 ;
-        RECT 12.940 2.405 13.710 2.565 ;
+        RECT 13.420 2.565 13.680 2.965 ;
+        RECT 13.420 2.405 14.190 2.565 ;
         RECT 3.140 1.695 3.400 2.195 ;
-        RECT 12.940 2.110 13.200 2.405 ;
-        RECT 9.455 2.085 9.745 2.110 ;
+        RECT 13.420 2.110 13.680 2.405 ;
         RECT 9.935 2.085 10.225 2.110 ;
-        RECT 9.455 1.925 10.225 2.085 ;
-        RECT 9.455 1.900 9.745 1.925 ;
+        RECT 10.415 2.085 10.705 2.110 ;
+        RECT 9.935 1.925 10.705 2.085 ;
         RECT 9.935 1.900 10.225 1.925 ;
-        RECT 12.925 1.900 13.215 2.110 ;
+        RECT 10.415 1.900 10.705 1.925 ;
+        RECT 13.405 1.900 13.695 2.110 ;
         RECT 8.015 1.695 8.305 1.720 ;
-        RECT 3.140 1.535 8.835 1.695 ;
+        RECT 3.140 1.535 8.785 1.695 ;
         RECT 4.220 1.165 4.480 1.535 ;
         RECT 8.015 1.510 8.305 1.535 ;
       LAYER Metal2 ;
-        RECT 8.060 1.970 9.700 2.170 ;
+        RECT 8.060 1.970 10.180 2.170 ;
         RECT 8.060 1.470 8.260 1.970 ;
-        RECT 9.500 1.860 9.700 1.970 ;
-        RECT 9.980 2.105 10.180 2.150 ;
-        RECT 12.970 2.105 13.170 2.150 ;
-        RECT 9.980 1.905 13.170 2.105 ;
-        RECT 9.980 1.860 10.180 1.905 ;
-        RECT 12.970 1.860 13.170 1.905 ;
+        RECT 9.980 1.860 10.180 1.970 ;
+        RECT 10.460 2.105 10.660 2.150 ;
+        RECT 13.450 2.105 13.650 2.150 ;
+        RECT 10.460 1.905 13.650 2.105 ;
+        RECT 10.460 1.860 10.660 1.905 ;
+        RECT 13.450 1.860 13.650 1.905 ;
     END
   END Y_T
   PIN Y_F
@@ -107,18 +107,17 @@ MACRO zu_pmaj3
         RECT 4.560 2.110 4.820 2.405 ;
         RECT 4.545 1.900 4.835 2.110 ;
         RECT 7.535 2.085 7.825 2.110 ;
-        RECT 7.535 1.925 9.200 2.085 ;
+        RECT 7.535 1.925 9.680 2.085 ;
         RECT 7.535 1.900 7.825 1.925 ;
-        RECT 9.040 1.695 9.200 1.925 ;
-        RECT 14.360 1.695 14.620 2.195 ;
-        RECT 9.025 1.535 14.620 1.695 ;
-        RECT 13.280 1.165 13.540 1.535 ;
+        RECT 9.520 1.695 9.680 1.925 ;
+        RECT 14.840 1.695 15.100 2.195 ;
+        RECT 9.455 1.535 15.100 1.695 ;
+        RECT 13.760 1.165 14.020 1.535 ;
       LAYER Metal2 ;
         RECT 4.590 2.105 4.790 2.150 ;
         RECT 7.580 2.105 7.780 2.150 ;
-        RECT 4.590 1.905 7.780 2.105 ;
-        RECT 4.590 1.860 4.790 1.905 ;
-        RECT 7.580 1.860 7.780 1.905 ;
+        RECT 4.590 1.860 7.780 2.105 ;
+        RECT 4.690 1.760 7.680 1.860 ;
     END
   END Y_F
   PIN VDD
@@ -127,13 +126,13 @@ MACRO zu_pmaj3
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 17.760 4.000 ;
+        RECT 0.000 3.560 18.240 4.000 ;
         RECT 0.140 2.405 0.400 3.560 ;
         RECT 2.150 2.405 2.410 3.560 ;
         RECT 3.030 2.405 3.290 3.560 ;
-        RECT 14.470 2.405 14.730 3.560 ;
-        RECT 15.350 2.405 15.610 3.560 ;
-        RECT 17.360 2.405 17.620 3.560 ;
+        RECT 14.950 2.405 15.210 3.560 ;
+        RECT 15.830 2.405 16.090 3.560 ;
+        RECT 17.840 2.405 18.100 3.560 ;
     END
   END VDD
   PIN VSS
@@ -142,7 +141,7 @@ MACRO zu_pmaj3
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 17.760 0.220 ;
+        RECT 0.000 -0.220 18.240 0.220 ;
     END
   END VSS
   PIN VPC
@@ -153,24 +152,24 @@ MACRO zu_pmaj3
     PORT
       LAYER Metal1 ;
         RECT 3.540 2.405 3.800 2.755 ;
-        RECT 13.960 2.405 14.220 2.755 ;
+        RECT 14.440 2.405 14.700 2.755 ;
         RECT 3.565 2.340 3.775 2.405 ;
-        RECT 13.985 2.340 14.195 2.405 ;
+        RECT 14.465 2.340 14.675 2.405 ;
         RECT 1.315 2.010 1.605 2.220 ;
-        RECT 16.155 2.010 16.445 2.220 ;
+        RECT 16.635 2.010 16.925 2.220 ;
         RECT 1.330 1.845 1.590 2.010 ;
-        RECT 16.170 1.845 16.430 2.010 ;
+        RECT 16.650 1.845 16.910 2.010 ;
         RECT 3.525 1.140 3.815 1.350 ;
-        RECT 13.945 1.140 14.235 1.350 ;
+        RECT 14.425 1.140 14.715 1.350 ;
         RECT 3.540 0.440 3.800 1.140 ;
-        RECT 13.960 0.440 14.220 1.140 ;
+        RECT 14.440 0.440 14.700 1.140 ;
       LAYER Metal2 ;
         RECT 1.360 1.535 1.560 2.260 ;
         RECT 3.570 1.100 3.770 2.630 ;
-        RECT 13.990 1.100 14.190 2.630 ;
-        RECT 16.200 1.535 16.400 2.260 ;
+        RECT 14.470 1.100 14.670 2.630 ;
+        RECT 16.680 1.535 16.880 2.260 ;
       LAYER Metal3 ;
-        RECT 0.000 1.580 17.760 1.780 ;
+        RECT 0.000 1.580 18.240 1.780 ;
     END
   END VPC
   PIN VBP
@@ -180,14 +179,14 @@ MACRO zu_pmaj3
     PORT
       LAYER Metal1 ;
         RECT 0.565 2.195 0.855 2.220 ;
-        RECT 16.905 2.195 17.195 2.220 ;
+        RECT 17.385 2.195 17.675 2.220 ;
         RECT 0.480 1.995 0.940 2.195 ;
-        RECT 16.820 1.995 17.280 2.195 ;
+        RECT 17.300 1.995 17.760 2.195 ;
       LAYER Metal2 ;
         RECT 0.610 1.970 0.810 3.085 ;
-        RECT 16.950 1.970 17.150 3.085 ;
+        RECT 17.430 1.970 17.630 3.085 ;
       LAYER Metal3 ;
-        RECT 0.000 2.840 17.760 3.040 ;
+        RECT 0.000 2.840 18.240 3.040 ;
     END
   END VBP
   PIN VBN
@@ -195,18 +194,18 @@ MACRO zu_pmaj3
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 17.760 0.940 ;
+        RECT 0.000 0.740 18.240 0.940 ;
     END
   END VBN
   OBS
       LAYER Metal1 ;
         RECT 1.625 3.145 1.915 3.355 ;
         RECT 7.605 3.330 7.895 3.355 ;
-        RECT 9.865 3.330 10.155 3.355 ;
-        RECT 7.605 3.170 10.155 3.330 ;
+        RECT 10.345 3.330 10.635 3.355 ;
+        RECT 7.605 3.170 10.635 3.330 ;
         RECT 7.605 3.145 7.895 3.170 ;
-        RECT 9.865 3.145 10.155 3.170 ;
-        RECT 15.845 3.145 16.135 3.355 ;
+        RECT 10.345 3.145 10.635 3.170 ;
+        RECT 16.325 3.145 16.615 3.355 ;
         RECT 1.020 2.405 1.280 2.755 ;
         RECT 1.640 2.405 1.900 3.145 ;
         RECT 5.070 2.605 5.330 2.965 ;
@@ -219,18 +218,18 @@ MACRO zu_pmaj3
         RECT 7.095 2.290 7.385 2.605 ;
         RECT 7.605 2.290 7.895 2.610 ;
         RECT 8.130 2.405 8.390 2.790 ;
-        RECT 9.370 2.790 11.670 2.950 ;
-        RECT 9.370 2.405 9.630 2.790 ;
-        RECT 9.865 2.290 10.155 2.610 ;
-        RECT 10.375 2.290 10.665 2.605 ;
-        RECT 10.885 2.290 11.175 2.610 ;
-        RECT 11.410 2.405 11.670 2.790 ;
-        RECT 11.905 2.605 12.195 2.610 ;
-        RECT 12.430 2.605 12.690 2.965 ;
-        RECT 11.905 2.405 12.690 2.605 ;
-        RECT 15.860 2.405 16.120 3.145 ;
-        RECT 16.480 2.405 16.740 2.755 ;
-        RECT 11.905 2.290 12.195 2.405 ;
+        RECT 9.850 2.790 12.150 2.950 ;
+        RECT 9.850 2.405 10.110 2.790 ;
+        RECT 10.345 2.290 10.635 2.610 ;
+        RECT 10.855 2.290 11.145 2.605 ;
+        RECT 11.365 2.290 11.655 2.610 ;
+        RECT 11.890 2.405 12.150 2.790 ;
+        RECT 12.385 2.605 12.675 2.610 ;
+        RECT 12.910 2.605 13.170 2.965 ;
+        RECT 12.385 2.405 13.170 2.605 ;
+        RECT 16.340 2.405 16.600 3.145 ;
+        RECT 16.960 2.405 17.220 2.755 ;
+        RECT 12.385 2.290 12.675 2.405 ;
       LAYER Metal2 ;
         RECT 1.670 3.350 1.870 3.395 ;
         RECT 7.650 3.350 7.850 3.395 ;
@@ -242,19 +241,19 @@ MACRO zu_pmaj3
         RECT 5.610 2.360 5.810 2.405 ;
         RECT 6.630 2.360 6.830 2.405 ;
         RECT 7.650 2.360 7.850 3.150 ;
-        RECT 9.910 3.350 10.110 3.395 ;
-        RECT 15.890 3.350 16.090 3.395 ;
-        RECT 9.910 3.150 16.090 3.350 ;
-        RECT 9.910 2.360 10.110 3.150 ;
-        RECT 15.890 3.105 16.090 3.150 ;
-        RECT 10.930 2.605 11.130 2.650 ;
-        RECT 11.950 2.605 12.150 2.650 ;
-        RECT 10.930 2.405 12.150 2.605 ;
-        RECT 10.930 2.360 11.130 2.405 ;
-        RECT 11.950 2.360 12.150 2.405 ;
+        RECT 10.390 3.350 10.590 3.395 ;
+        RECT 16.370 3.350 16.570 3.395 ;
+        RECT 10.390 3.150 16.570 3.350 ;
+        RECT 10.390 2.360 10.590 3.150 ;
+        RECT 16.370 3.105 16.570 3.150 ;
+        RECT 11.410 2.605 11.610 2.650 ;
+        RECT 12.430 2.605 12.630 2.650 ;
+        RECT 11.410 2.405 12.630 2.605 ;
+        RECT 11.410 2.360 11.610 2.405 ;
+        RECT 12.430 2.360 12.630 2.405 ;
       LAYER Metal3 ;
-        RECT 0.000 2.000 17.760 2.200 ;
-        RECT 0.000 1.160 17.760 1.360 ;
+        RECT 0.000 2.000 18.240 2.200 ;
+        RECT 0.000 1.160 18.240 1.360 ;
   END
 END zu_pmaj3
 END LIBRARY

@@ -33,14 +33,14 @@ foreach {label items} {
     "a row of three devices"    {MA MB MC}
     "a row of four devices"     {MA MB MC MD}
 } {
-    case "gate: $label gives an odd number of sites with the axis midway between two tracks" {
+    case "gate: $label gives an even number of sites with the axis on a track" {
         set zu::gate::main [lmap name $items {gate_item $name 0.34}]
         zu::gate::fit
         set sites [expr {round($zu::width / $zu::template::site)}]
-        expect_equal [expr {$sites % 2}] 1
+        expect_equal [expr {$sites % 2}] 0
         expect_near $zu::gate::axis [expr {$zu::width / 2.0}]
-        set offset [expr {fmod($zu::gate::axis, $zu::template::m2_pitch)}]
-        expect_near $offset [expr {$zu::template::m2_pitch / 2.0}]
+        set tracks [expr {$zu::gate::axis / $zu::template::m2_pitch}]
+        expect_near $tracks [expr {round($tracks)}]
     }
 }
 

@@ -260,3 +260,17 @@ case "magic: a bare cell on the template is written" {
         }
     }
 }
+
+case "magic: a gate cell is written an even number of sites wide" {
+    lassign [run_generator zu_nbuf] status output
+    expect_equal $status 0
+    set handle [open [file join $root build tests generator lef zu_nbuf.lef]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {SIZE\s+(\S+)\s+BY} $text -> width]} {
+        error "the LEF of zu_nbuf has no SIZE"
+    }
+    set sites [expr {$width / $zu::template::site}]
+    expect_near $sites [expr {round($sites)}]
+    expect_equal [expr {round($sites) % 2}] 0
+}

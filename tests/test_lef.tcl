@@ -161,15 +161,15 @@ proc covered {box boxes} {
     return 1
 }
 
-# The Metal2 tracks (k * pitch) where the width of a via cut lies on the
-# pin's Metal1, along the middle of one of its rectangles of at least the
-# Metal1 width, and where the via's Metal2 (0.20 by 0.29 um) keeps M2.b
-# (0.21 um) from every Metal2 of other nets, and its Metal1 keeps M1.b from
-# every Metal1 of other nets.
-proc pin_tracks {boxes {blocking {}} {metal1 {}}} {
+# The places {k y} where a router's via lands on a pin: on a Metal2 track
+# (x = k * pitch), along the middle of one of the pin's rectangles of at least
+# the Metal1 width, where the width of the via cut lies on the pin's Metal1,
+# the via's Metal2 (0.20 by 0.29 um) keeps M2.b (0.21 um) from every Metal2 of
+# other nets, and its Metal1 keeps M1.b from every Metal1 of other nets.
+proc pin_access {boxes {blocking {}} {metal1 {}}} {
     set pitch 0.48
     set half [expr {0.19 / 2.0}]
-    set tracks {}
+    set places {}
     foreach box $boxes {
         lassign $box x0 y0 x1 y1
         if {$y1 - $y0 < 0.16 - 1e-6} continue
@@ -178,7 +178,6 @@ proc pin_tracks {boxes {blocking {}} {metal1 {}}} {
         set right [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
         for {set k [expr {int(ceil(($left + $half) / $pitch - 1e-6))}]} {$k * $pitch + $half <= $right + 1e-6} {incr k} {
             set x [expr {$k * $pitch}]
-            if {[lsearch -integer $tracks $k] >= 0} continue
             if {$x + $half < $x0 - 1e-6 || $x - $half > $x1 + 1e-6} continue
             set cut [list [expr {$x - $half}] $y [expr {$x + $half}] $y]
             if {![covered $cut $boxes]} continue
@@ -207,11 +206,16 @@ proc pin_tracks {boxes {blocking {}} {metal1 {}}} {
                 }
             }
             if {$free && $clear} {
-                lappend tracks $k
+                lappend places [list $k $y]
             }
         }
     }
-    return [lsort -integer $tracks]
+    return $places
+}
+
+# The tracks of pin_access, each once
+proc pin_tracks {boxes {blocking {}} {metal1 {}}} {
+    return [lsort -integer -unique [lmap place [pin_access $boxes $blocking $metal1] {lindex $place 0}]]
 }
 
 # The shapes of every net but one, and of OBS, on the layer of the dict
@@ -225,23 +229,108 @@ proc metal2_of_others {shapes net} {
     return $boxes
 }
 
-# Whether some track of the first list neighbours some track of the second
-proc neighbouring {true false} {
-    foreach k $true {
-        if {[expr {$k - 1}] in $false || [expr {$k + 1}] in $false} {
-            return 1
+# The cell width from the SIZE line of a LEF
+proc lef_width {text} {
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set words [regexp -all -inline {[^\s;]+} $line]
+        if {[lindex $words 0] ne "SIZE"} continue
+        lassign $words - width by height
+        if {[llength $words] != 4 || $by ne "BY" || ![string is double -strict $width] || ![string is double -strict $height]} {
+            error "line $lineno: cannot read '[string trim $line]'"
         }
+        return $width
     }
-    return 0
+    error "no SIZE in the LEF"
 }
 
-case "pins: a rail reached on tracks 1 and 2 neighbours one reached on track 3" {
+# The Metal2 track under the cell axis
+proc axis_track {width} {
+    set k [expr {$width / 2.0 / 0.48}]
+    if {abs($k - round($k)) > 1e-6} {
+        error "the axis at x [format %.3f [expr {$width / 2.0}]] lies on no Metal2 track"
+    }
+    return [expr {round($k)}]
+}
+
+# The reason why the axis track is not free between y0 and y1, or "": a via
+# of a net other than the pair's lands there with its Metal2 in that span,
+# or Metal2 of the cell comes within M2.b of a wire on the track.
+proc axis_blocked {axis y0 y1 pair access metal2} {
+    set x [expr {$axis * 0.48}]
+    dict for {net places} $access {
+        if {$net in $pair} continue
+        foreach place $places {
+            lassign $place k y
+            if {$k == $axis && $y + 0.145 > $y0 + 1e-6 && $y - 0.145 < $y1 - 1e-6} {
+                return "is reached by $net at y [format %.3f $y]"
+            }
+        }
+    }
+    set wire [list [expr {$x - 0.10}] $y0 [expr {$x + 0.10}] $y1]
+    dict for {net boxes} $metal2 {
+        foreach box $boxes {
+            if {[box_distance $wire $box] < 0.21 - 1e-6} {
+                return "is blocked by Metal2 {$box}"
+            }
+        }
+    }
+    return ""
+}
+
+# The pin rule of a pair: T is reached on the track beside the axis track on
+# one side and F on the other, and the axis track between them is free at
+# the pair's level, which spans both vias with their Metal2. Returns the
+# tracks of T and F.
+proc pair_apart {lef true false} {
+    set axis [axis_track [lef_width $lef]]
+    set metal1 [lef_metal1 $lef]
+    set metal2 [lef_shapes $lef Metal2]
+    set access [dict create]
+    dict for {net boxes} $metal1 {
+        if {$net eq "OBS" || ![llength $boxes]} continue
+        dict set access $net [pin_access $boxes [metal2_of_others $metal2 $net] [metal2_of_others $metal1 $net]]
+    }
+    foreach name [list $true $false] {
+        if {![dict exists $access $name]} {
+            error "pin $name has no Metal1 in the LEF"
+        }
+    }
+    set reasons {}
+    foreach {track_true track_false} [list [expr {$axis - 1}] [expr {$axis + 1}] [expr {$axis + 1}] [expr {$axis - 1}]] {
+        foreach place_true [dict get $access $true] {
+            lassign $place_true k y_true
+            if {$k != $track_true} continue
+            foreach place_false [dict get $access $false] {
+                lassign $place_false k y_false
+                if {$k != $track_false} continue
+                set y0 [expr {min($y_true, $y_false) - 0.145}]
+                set y1 [expr {max($y_true, $y_false) + 0.145}]
+                set reason [axis_blocked $axis $y0 $y1 [list $true $false] $access $metal2]
+                if {$reason eq ""} {
+                    return [list $track_true $track_false]
+                }
+                lappend reasons $reason
+            }
+        }
+    }
+    if {[llength $reasons]} {
+        error "the axis track $axis between $true and $false [lindex $reasons 0]"
+    }
+    set tracks {}
+    foreach name [list $true $false] {
+        lappend tracks [lsort -integer -unique [lmap place [dict get $access $name] {lindex $place 0}]]
+    }
+    error "$true on tracks {[lindex $tracks 0]} and $false on tracks {[lindex $tracks 1]} are not two apart about the axis track $axis"
+}
+
+case "pins: a bar over tracks 1 and 2 is reached on both, a short one on track 3 alone" {
     set text "PIN A\n PORT\n LAYER Metal1 ;\n RECT 0.38 1.0 1.06 1.16 ;\n END\nEND A\nPIN B\n PORT\n LAYER Metal1 ;\n RECT 1.34 1.0 1.55 1.16 ;\n END\nEND B"
     set shapes [lef_metal1 $text]
     expect_equal [pin_tracks [dict get $shapes A]] {1 2}
     expect_equal [pin_tracks [dict get $shapes B]] {3}
-    expect_equal [neighbouring {1 2} {3}] 1
-    expect_equal [neighbouring {3} {1 2}] 1
+    expect_equal [pin_access [dict get $shapes B]] {{3 1.08}}
 }
 
 case "pins: a cut that leaves the rectangle by one grid step reaches no track" {
@@ -274,15 +363,111 @@ case "pins: the Metal2 of other nets and of OBS blocks, the pin's own does not" 
     expect_equal [dict get $shapes OBS] {{3.0 0.9 3.2 1.3}}
 }
 
-case "pins: tracks two apart are not neighbours" {
-    expect_equal [neighbouring {1} {3}] 0
-    expect_equal [neighbouring {3} {1}] 0
-}
-
 case "pins: a garbled rectangle fails" {
     expect_error "line 4: cannot read 'RECT 0.38 1.0 x 1.16 ;'" {
         lef_metal1 "PIN A\n PORT\n LAYER Metal1 ;\n RECT 0.38 1.0 x 1.16 ;\n END\nEND A"
     }
+}
+
+# PAIR RULE
+# An eight-site cell (axis on track 4) with one Metal1 rectangle a pin, and
+# Metal2 obstructions. A_T's bar over tracks 2 and 3 and A_F's over 5 and 6
+# keep the pair rule.
+
+proc pair_lef {width pins {obstructions {}}} {
+    set text "MACRO zu_x\n  SIZE $width BY 3.780 ;\n"
+    foreach {name box} $pins {
+        append text "  PIN $name\n    PORT\n      LAYER Metal1 ;\n        RECT $box ;\n    END\n  END $name\n"
+    }
+    if {[llength $obstructions]} {
+        append text "  OBS\n    LAYER Metal2 ;\n"
+        foreach box $obstructions {
+            append text "      RECT $box ;\n"
+        }
+        append text "  END\n"
+    }
+    return "${text}END zu_x\n"
+}
+
+set pair_true {0.815 1.0 1.585 1.16}
+set pair_false {2.255 1.0 3.025 1.16}
+
+case "pairs: rails on the tracks beside the axis track pass" {
+    set lef [pair_lef 3.84 [list A_T $pair_true A_F $pair_false]]
+    expect_equal [pin_tracks [dict get [lef_metal1 $lef] A_T]] {2 3}
+    expect_equal [pin_tracks [dict get [lef_metal1 $lef] A_F]] {5 6}
+    expect_equal [pair_apart $lef A_T A_F] {3 5}
+    expect_equal [pair_apart $lef A_F A_T] {5 3}
+}
+
+case "pairs: rails on neighbouring tracks fail" {
+    set lef [pair_lef 3.84 [list A_T $pair_true A_F {1.775 1.0 2.065 1.16}]]
+    expect_error "A_T on tracks {2 3} and A_F on tracks {4} are not two apart about the axis track 4" {
+        pair_apart $lef A_T A_F
+    }
+}
+
+case "pairs: a rail that also reaches the axis track passes on the tracks beside it" {
+    set lef [pair_lef 3.84 [list A_T {1.295 1.0 2.065 1.16} A_F $pair_false]]
+    expect_equal [pin_tracks [dict get [lef_metal1 $lef] A_T]] {3 4}
+    expect_equal [pair_apart $lef A_T A_F] {3 5}
+}
+
+case "pairs: rails two tracks apart about a track that is not the axis fail" {
+    set lef [pair_lef 4.80 [list A_T $pair_true A_F $pair_false]]
+    expect_error "A_T on tracks {2 3} and A_F on tracks {5 6} are not two apart about the axis track 5" {
+        pair_apart $lef A_T A_F
+    }
+}
+
+case "pairs: rails three tracks apart fail" {
+    set lef [pair_lef 3.84 [list A_T $pair_true A_F {2.735 1.0 3.505 1.16}]]
+    expect_error "A_T on tracks {2 3} and A_F on tracks {6 7} are not two apart about the axis track 4" {
+        pair_apart $lef A_T A_F
+    }
+}
+
+case "pairs: another pin that reaches the axis track at the pair's level fails" {
+    set lef [pair_lef 3.84 [list A_T $pair_true A_F $pair_false B_T {1.775 1.0 2.065 1.16}]]
+    expect_equal [pin_tracks [dict get [lef_metal1 $lef] B_T]] {4}
+    expect_error "the axis track 4 between A_T and A_F is reached by B_T at y 1.080" {
+        pair_apart $lef A_T A_F
+    }
+}
+
+case "pairs: another pin on the axis track one via length past the pair's level passes" {
+    set lef [pair_lef 3.84 [list A_T $pair_true A_F $pair_false B_T {1.775 1.29 2.065 1.45}]]
+    expect_equal [pair_apart $lef A_T A_F] {3 5}
+    set lef [pair_lef 3.84 [list A_T $pair_true A_F $pair_false B_T {1.775 1.285 2.065 1.445}]]
+    expect_error "the axis track 4 between A_T and A_F is reached by B_T at y 1.365" {
+        pair_apart $lef A_T A_F
+    }
+}
+
+case "pairs: Metal2 within M2.b of the axis track at the pair's level fails" {
+    set lef [pair_lef 3.84 [list A_T $pair_true A_F $pair_false] {{1.85 0.5 2.05 0.735}}]
+    expect_error "the axis track 4 between A_T and A_F is blocked by Metal2 {1.85 0.5 2.05 0.735}" {
+        pair_apart $lef A_T A_F
+    }
+    set lef [pair_lef 3.84 [list A_T $pair_true A_F $pair_false] {{1.85 0.5 2.05 0.725}}]
+    expect_equal [pair_apart $lef A_T A_F] {3 5}
+}
+
+case "pairs: a cell an odd number of sites wide has no axis track" {
+    set lef [pair_lef 3.36 [list A_T $pair_true A_F $pair_false]]
+    expect_error "the axis at x 1.680 lies on no Metal2 track" { pair_apart $lef A_T A_F }
+}
+
+case "pairs: a garbled or missing SIZE fails" {
+    set lef [string map {"SIZE 3.84 BY" "SIZE 3.84x BY"} [pair_lef 3.84 [list A_T $pair_true A_F $pair_false]]]
+    expect_error "line 2: cannot read 'SIZE 3.84x BY 3.780 ;'" { pair_apart $lef A_T A_F }
+    set lef [string map {"SIZE 3.84 BY 3.780 ;" ""} [pair_lef 3.84 [list A_T $pair_true A_F $pair_false]]]
+    expect_error "no SIZE in the LEF" { pair_apart $lef A_T A_F }
+}
+
+case "pairs: a garbled rectangle of another pin fails" {
+    set lef [pair_lef 3.84 [list A_T $pair_true A_F $pair_false B_T {1.775 1.0 x 1.16}]]
+    expect_error "line 18: cannot read 'RECT 1.775 1.0 x 1.16 ;'" { pair_apart $lef A_T A_F }
 }
 
 # COMMITTED AND BUILT ABSTRACTS
@@ -323,10 +508,10 @@ foreach cell $lef_cells {
     }
 }
 
-# The two rails of each signal pair lie on neighbouring Metal2 tracks, each
-# reachable from at least two, as the template note states. The pairs are
-# those of the *.SYMMETRY and *.BALANCE lines of the CDL whose nets are both
-# ports, and they must cover every signal pair of the port list.
+# The two rails of each signal pair keep the pair rule, each reachable from
+# at least two tracks, as the template note states. The pairs are those of
+# the *.SYMMETRY and *.BALANCE lines of the CDL whose nets are both ports,
+# and they must cover every signal pair of the port list.
 
 source [file join $root cells lib symmetry.tcl]
 
@@ -369,8 +554,8 @@ proc named_pin_pairs {cdl cell} {
     return $result
 }
 
-# Fails unless every signal pair of the CDL is named and its rails lie on
-# neighbouring tracks of the LEF. Returns the number of pairs checked.
+# Fails unless every signal pair of the CDL is named and its rails keep the
+# pair rule in the LEF. Returns the number of pairs checked.
 proc check_pin_pairs {cdl lef cell} {
     set shapes [lef_metal1 $lef]
     set metal2 [lef_shapes $lef Metal2]
@@ -401,9 +586,7 @@ proc check_pin_pairs {cdl lef cell} {
                 error "$name is reached on tracks {$reach}, fewer than two"
             }
         }
-        if {![neighbouring $reach_true $reach_false]} {
-            error "$true on tracks {$reach_true} and $false on tracks {$reach_false} have no neighbouring pair"
-        }
+        pair_apart $lef $true $false
     }
     expect_equal $pairs [llength $want]
     return $pairs
@@ -412,7 +595,7 @@ proc check_pin_pairs {cdl lef cell} {
 foreach cell $lef_cells {
     set cdl [read_text [file join $root cells $cell.cdl]]
     if {![llength [signal_pairs $cdl $cell]]} continue
-    case "pins: $cell has each pair of rails on neighbouring Metal2 tracks" {
+    case "pins: $cell has each pair of rails two tracks apart about its axis" {
         check_pin_pairs $cdl [read_text [file join $root lef $cell.lef]] $cell
     }
 }

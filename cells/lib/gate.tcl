@@ -19,9 +19,11 @@ namespace eval zu::gate {
     variable hop_depth [expr {$lower_depth - $hop_rise}]
     variable other_depth [expr {$lower_depth + $pad_depth}]
 
-    # Pin tracks beside the axis
-    variable inner_track [expr {$zu::template::m2_pitch / 2.0}]
-    variable outer_track [expr {$zu::template::m2_pitch * 1.5}]
+    # The axis lies on a Metal2 track and is left free at the pins. The rails
+    # of a pair use the inner tracks on either side, so a router can keep
+    # twice M2.b between them.
+    variable inner_track $zu::template::m2_pitch
+    variable outer_track [expr {2 * $zu::template::m2_pitch}]
 
     # Levels of a branched tree's gate, from the main row inward. The first
     # keeps M1.b from the contact strips, and input levels keep a router's via
@@ -178,15 +180,15 @@ proc zu::gate::axis_break {items} {
     return [format "|%.3f" $extra]
 }
 
-# Sets the cell width to the fewest odd number of sites that holds the main
-# row, so that the axis lies midway between two Metal2 tracks.
+# Sets the cell width to the fewest even number of sites that holds the main
+# row, so that the axis lies on a Metal2 track.
 proc zu::gate::fit {} {
     variable main
     variable axis
     lassign [span $main] first last
     set half [expr {($last - $first) / 2.0 + $zu::diff_end - $zu::contact_from_gate + $zu::edge_margin}]
     set sites [expr {int(ceil($half / ($zu::template::site / 2.0) - 1e-9))}]
-    if {$sites % 2 == 0} {
+    if {$sites % 2} {
         incr sites
     }
     set zu::width [zu::template::width_of $sites]
@@ -501,7 +503,7 @@ proc zu::gate::strap {side} {
 # Y_T and Y_F exchange sides once, at the axis, on two Metal1 levels below
 # the gate contacts: the upper one holds Y_F on the left and Y_T on the
 # right, the lower one Y_T on the left and Y_F on the right, with the output
-# pins on the tracks beside the axis.
+# pins on the inner tracks.
 proc zu::gate::route_outputs {} {
     variable pad_depth
     variable upper_depth
@@ -550,11 +552,11 @@ proc zu::gate::route_outputs {} {
     if {[branched]} {
         set landing [at -$outer_track]
     }
-    # Y_F's lower piece holds the width of a via cut on the inner track, and a
-    # router's via there keeps M1.b from the end of Y_T's lower piece.
-    set gap_end [zu::template::snap [expr {$jog - $zu::via1_side - $zu::rule::metal1_space}]]
+    # Each lower piece ends just past a via on its inner track, so neither
+    # rail reaches the axis track.
+    set gap_end [at [expr {$zu::via_end - $inner_track}]]
     bar $contact_F $gap_end $lower
-    bar [expr {$jog - $zu::rule::via_size / 2.0}] $contact_T $lower
+    bar [image $gap_end] $contact_T $lower
     box metal1 [expr {$jog - $half}] $lower [expr {$jog + $half}] $upper
 
     # Crossing: Y_T in Metal2 from the lower level on the inner track, over
@@ -594,6 +596,16 @@ proc zu::gate::upper_runs {columns jog via_x upper} {
     }
     zu::wire metal2 [list [dict get $columns F] $upper $left $upper]
     zu::wire metal2 [list $right $upper [dict get $columns T] $upper]
+
+    # The crossing's Metal2 lies beside VPC on Y_T alone, and the landing
+    # takes the place of a stub on Y_F. Y_F's run is widened toward the lower
+    # level instead, by the crossing's area spread over the run, which keeps
+    # the coupling of both rails to VPC alike.
+    set area [expr {(2 * ($via_x - $zu::gate::axis) + $zu::rule::metal2_width) * $zu::rule::metal2_width}]
+    set length [expr {$left - [dict get $columns F]}]
+    set widening [expr {ceil($area / $length / $zu::template::grid - 1e-6) * $zu::template::grid}]
+    set edge [expr {$upper - $zu::gate::sign * $zu::rule::metal2_width / 2.0}]
+    box metal2 [dict get $columns F] $edge $left [expr {$edge - $zu::gate::sign * $widening}]
 }
 
 # Diodes and loads join the lower level with their gates, and a diode's
@@ -621,7 +633,7 @@ proc zu::gate::route_other_row {lower_ends} {
     set left_end [expr {min($contact_F, [dict get $ends T]) - $zu::strip_half}]
     set right_end [expr {max($contact_T, [dict get $ends F]) + $zu::strip_half}]
     bar $left_end $gap_end $lower
-    bar [expr {[at $zu::gate::inner_track] - $zu::rule::via_size / 2.0}] $right_end $lower
+    bar [image $gap_end] $right_end $lower
     return [list $left_end $right_end]
 }
 
@@ -648,7 +660,7 @@ proc zu::gate::pins {lower_ends} {
     set lower [inward $lower_depth]
     lassign $lower_ends - - gap_end
     zu::pin Y_T [at -$far] [expr {$lower - $half}] $gap_end [expr {$lower + $half}] output
-    zu::pin Y_F [at [expr {$inner_track - $zu::rule::via_size / 2.0}]] [expr {$lower - $half}] [at $far] [expr {$lower + $half}] output
+    zu::pin Y_F [image $gap_end] [expr {$lower - $half}] [at $far] [expr {$lower + $half}] output
 }
 
 # BRANCHED TREES
