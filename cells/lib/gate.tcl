@@ -937,8 +937,8 @@ proc zu::gate::drop_source {strap} {
 }
 
 # The innermost tree columns are the outputs of switches: Y_T on the left
-# joins the crossing's Metal2 on the inner track, and Y_F on the right its
-# Metal1 jog.
+# joins the crossing's Metal2 hop, and Y_F on the right its Metal1 jog on
+# the inner track.
 proc zu::gate::join_outputs {index} {
     variable inner_track
     variable hop_depth
