@@ -864,3 +864,70 @@ case "sizing: the input capacitance of the made-up cell lies between 0.6 and 1.0
         }
     }
 }
+
+# SCALED WIDTHS
+
+case "sizing: each extracted transistor falls in its part by its terminals" {
+    expect_equal [zu::sizing::part VDD Y_F VDD] load
+    expect_equal [zu::sizing::part VSS Y_T VSS] load
+    expect_equal [zu::sizing::part ncasf VBP VDD] source
+    expect_equal [zu::sizing::part nsrc VPC ncast] source
+    expect_equal [zu::sizing::part VPC Y_F Y_F] core
+    expect_equal [zu::sizing::part Y_T Y_F nt] core
+    expect_equal [zu::sizing::part nt A_F nsrc] tree
+    expect_equal [zu::sizing::part VDD Y_F VSS] core
+}
+
+case "sizing: the most specific width factor wins, whichever order it is given in" {
+    set factors [zu::sizing::read_factors {p.all=2 zu_pbuf.tree=1.5 zu_pbuf.all=2.5 n.core=3}]
+    expect_equal [zu::sizing::factor $factors zu_pbuf tree] 1.5
+    expect_equal [zu::sizing::factor $factors zu_pbuf load] 2.5
+    expect_equal [zu::sizing::factor $factors zu_pmaj3 load] 2
+    expect_equal [zu::sizing::factor $factors zu_nbuf core] 3
+    expect_equal [zu::sizing::factor $factors zu_nbuf tree] 1.0
+    set factors [zu::sizing::read_factors {zu_pbuf.all=2.5 zu_pbuf.tree=1.5 p.all=2}]
+    expect_equal [zu::sizing::factor $factors zu_pbuf tree] 1.5
+    expect_equal [zu::sizing::factor $factors zu_pbuf core] 2.5
+}
+
+case "sizing: a garbled, zero or unknown width factor fails" {
+    foreach word {zu_pbuf.all=2x zu_pbuf.all=0 zu_pbuf.gate=2 pbuf.all=2 zu_pbuf.all} {
+        expect_error "cannot read the width factor '$word', *" { zu::sizing::read_factors [list $word] }
+    }
+}
+
+case "sizing: a scaled transistor has its width and junction areas times the factor and its perimeters longer by twice the added width" {
+    set text ".subckt zu_pbuf A_T A_F\nX1 Y_T Y_F nt VDD sg13_lv_pmos ad=0.2584p pd=2.2u as=0 ps=0 w=0.76u l=0.13u\nCw0 A_F A_T 5.956e-17\n.ends"
+    set lines [split [zu::sizing::scaled $text {zu_pbuf.core=2.5}] \n]
+    expect_equal [lindex $lines 1] "X1 Y_T Y_F nt VDD sg13_lv_pmos ad=0.646p pd=4.48u as=0p ps=0u w=1.9u l=0.13u"
+    expect_equal [lindex $lines 2] "Cw0 A_F A_T 5.956e-17"
+    set lines [split [zu::sizing::scaled $text {zu_pbuf.tree=2.5}] \n]
+    expect_equal [lindex $lines 1] "X1 Y_T Y_F nt VDD sg13_lv_pmos ad=0.2584p pd=2.2u as=0p ps=0u w=0.76u l=0.13u"
+}
+
+case "sizing: a transistor without a width or with a garbled parameter fails the scaling" {
+    expect_error "line 2: X1 has no width" { zu::sizing::scaled ".subckt zu_pbuf\nX1 Y_T Y_F nt VDD sg13_lv_pmos ad=0.2p l=0.13u\n.ends" {} }
+    expect_error "line 2: cannot read 'w=' of X1" { zu::sizing::scaled ".subckt zu_pbuf\nX1 Y_T Y_F nt VDD sg13_lv_pmos w=0.3u w=\n.ends" {} }
+}
+
+case "sizing: a garbled width factor stops run.sh with the deck's name" {
+    global env
+    set tree [file join $sizing_files scaled_tree]
+    file delete -force $tree
+    file mkdir [file join $tree benches sizing] [file join $tree cells lib] [file join $tree build extracted]
+    foreach name {run.sh decks.tcl sizing.tcl x_nxor2_fo1_typ_200.sp} {
+        file copy [file join $root benches sizing $name] [file join $tree benches sizing]
+    }
+    foreach name {template.tcl cdl.tcl symmetry.tcl} {
+        file copy [file join $root cells lib $name] [file join $tree cells lib]
+    }
+    foreach cell $zu::sizing::logic_cells {
+        file copy [file join $root cells $cell.cdl] [file join $tree cells]
+        zu::sizing::write_file [file join $tree build extracted $cell.spice] ".subckt $cell\n.ends\n"
+    }
+    set env(SIZING_SCALE) zu_pbuf.all=2x
+    set status [catch {exec sh [file join $tree benches sizing run.sh] x_nxor2_fo1_typ_200.sp 2>@1} output]
+    unset env(SIZING_SCALE)
+    expect_equal $status 1
+    expect_equal [lsearch -exact [split $output \n] "x_nxor2_fo1_typ_200: cannot scale the widths by 'zu_pbuf.all=2x'"] 1
+}

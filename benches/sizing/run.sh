@@ -43,6 +43,11 @@ for deck in "$@"; do
             for cell in $cells; do
                 cat "$root/build/extracted/$cell.spice"
             done > "$dir/zuphase_cells.spice"
+            # A sizing study scales the widths of the extracted cells (SIZING_SCALE="zu_pbuf.all=2.5 n.tree=1").
+            if [ -n "${SIZING_SCALE:-}" ]; then
+                mv "$dir/zuphase_cells.spice" "$dir/drawn.spice"
+                tclsh "$here/sizing.tcl" scaled "$dir/drawn.spice" "$dir/zuphase_cells.spice" $SIZING_SCALE || { echo "$name: cannot scale the widths by '$SIZING_SCALE'"; exit 1; }
+            fi
             case $name in
                 x_*_noload_*)
                     mv "$dir/zuphase_cells.spice" "$dir/loaded.spice"

@@ -518,6 +518,101 @@ proc zu::sizing::unloaded {text} {
     return [join $lines \n]
 }
 
+# SCALED WIDTHS
+# A sizing study scales the widths of an extracted netlist by part and keeps its parasitics,
+# which shows the direction of a re-size before it is drawn.
+
+# The part of an extracted transistor by its terminals: load (gate on a rail, the rest on one
+# supply), source (gate on a bias or VPC, the current source and its cascode), tree (gate on an
+# input), or core (gate on a rail: pair, switch and diode).
+proc zu::sizing::part {drain gate source} {
+    if {$drain in {VDD VSS} && $source eq $drain} {
+        return load
+    }
+    if {$gate in {VBP VBN VPC}} {
+        return source
+    }
+    if {[regexp {^Y_[TF]$} $gate]} {
+        return core
+    }
+    return tree
+}
+
+# factors: a list of CELL.PART=FACTOR or PHASE.PART=FACTOR (p or n), PART one of core, tree,
+# load, source or all. The most specific entry wins, and a device with none keeps its width.
+proc zu::sizing::read_factors {words} {
+    set factors [dict create]
+    foreach word $words {
+        if {![regexp {^(zu_\w+|p|n)\.(core|tree|load|source|all)=([0-9.]+)$} $word -> who what factor]
+                || ![string is double -strict $factor] || $factor <= 0} {
+            error "cannot read the width factor '$word', expected CELL.PART=FACTOR or p.PART=FACTOR with PART core, tree, load, source or all"
+        }
+        dict set factors $who.$what $factor
+    }
+    return $factors
+}
+
+proc zu::sizing::factor {factors cell part} {
+    set phase [string index $cell 3]
+    foreach key [list $cell.$part $cell.all $phase.$part $phase.all] {
+        if {[dict exists $factors $key]} {
+            return [dict get $factors $key]
+        }
+    }
+    return 1.0
+}
+
+# The extracted netlist with every transistor's width, junction areas and perimeters scaled.
+# A junction keeps its length along the channel, so its perimeter grows by twice the added width.
+proc zu::sizing::scaled {text words} {
+    set factors [read_factors $words]
+    set lines {}
+    set cell ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase .subckt [lindex $words 0]]} {
+            set cell [lindex $words 1]
+        }
+        if {![string match -nocase X* [lindex $words 0]] || [llength $words] < 6} {
+            lappend lines $line
+            continue
+        }
+        lassign $words name drain gate source bulk model
+        set k [factor $factors $cell [part $drain $gate $source]]
+        set parameters {}
+        set w ""
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^w=(\S+)$} $word -> value]} {
+                set w [zu::symmetry::number $value]
+            }
+        }
+        if {$w eq ""} {
+            error "line $number: $name has no width"
+        }
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([a-z_]+)=(\S+)$} $word -> key value]} {
+                error "line $number: cannot read '$word' of $name"
+            }
+            switch -- $key {
+                w { set word [format "w=%gu" [expr {$w * $k * 1e6}]] }
+                ad - as { set word [format "%s=%gp" $key [expr {[zu::symmetry::number $value] * $k * 1e12}]] }
+                pd - ps {
+                    set perimeter [zu::symmetry::number $value]
+                    if {$perimeter > 0} {
+                        set perimeter [expr {$perimeter + 2 * ($k - 1) * $w}]
+                    }
+                    set word [format "%s=%gu" $key [expr {$perimeter * 1e6}]]
+                }
+            }
+            lappend parameters $word
+        }
+        lappend lines [join [concat [lrange $words 0 5] $parameters]]
+    }
+    return [join $lines \n]
+}
+
 # PLANTED ASYMMETRY
 
 # One-sided capacitance from every true rail of the chain to VPC and to VSS, for the tolerance of the symmetry check.
@@ -1554,8 +1649,21 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         exit 0
     }
+    if {[llength $argv] >= 3 && [lindex $argv 0] eq "scaled"} {
+        lassign $argv - input output
+        if {[catch {
+            set handle [open $input]
+            set text [read $handle]
+            close $handle
+            zu::sizing::write_file $output [zu::sizing::scaled $text [lrange $argv 3 end]]
+        } message]} {
+            puts stderr $message
+            exit 1
+        }
+        exit 0
+    }
     if {[llength $argv] != 3 || [lindex $argv 0] ne "unloaded"} {
-        puts stderr "usage: sizing.tcl unloaded NETLIST OUTPUT, or sizing.tcl inputs FOLDER"
+        puts stderr "usage: sizing.tcl unloaded NETLIST OUTPUT, sizing.tcl inputs FOLDER, or sizing.tcl scaled NETLIST OUTPUT FACTOR..."
         exit 2
     }
     lassign $argv - input output
