@@ -201,12 +201,12 @@ its third part cites. The project keeps none of them.
      - high
      - The two rails of a pair lie on Metal2 tracks two apart, symmetric
        about the cell axis, with the track between them free, so both leave
-       in parallel under the rule. Open: the cells of 6a519c3 still hold
-       every pair on neighbouring tracks, as the template note (Pins)
-       describes them.
-     - The LEF pin test in ``tests/test_lef.tcl``, changed with the new pins
-       to check every pair's spacing (two tracks apart), its symmetry about
-       the cell axis and the free track between the rails. Not built yet:
+       in parallel under the rule. The logic cells are an even number of
+       sites wide, and every pair lies on the tracks at axis - 0.48 and
+       axis + 0.48 with the axis track free (the template note, Pins).
+     - The LEF pin test in ``tests/test_lef.tcl``, which checks every pair's
+       spacing (two tracks apart), its symmetry about the cell axis and the
+       free track between the rails on every committed LEF. Not built yet:
        the routed block's class check (capacitance between the rails and
        the T/F difference to VPC).
    * - P17
@@ -428,9 +428,8 @@ runs are the reviewer's and are not kept.
        leave their pins two tracks apart, the block's routing rule gives
        every dual-rail net twice the minimum spacing, and the capacitance
        between the rails is a quantity of each class (the circuit note,
-       Load classes). Open: the cells of 6a519c3 still hold each pair on
-       neighbouring tracks, and the block's routing rule and class check
-       are not built yet.
+       Load classes). Open: the block's routing rule and class check are
+       not built yet.
      - The class-1 long-chain decks, which plant class 1's capacitance
        between the rails, and the LEF pin test of row P16. The ladder
        x_long1_pair_typ_200 on 373c53b stands in the circuit note of commit
@@ -583,8 +582,8 @@ swing figures compare variants within one deck and are not the cells'.
      - medium
      - Open, with rows G1, G5 and P16: with the pins of a pair two tracks
        apart, the pairs' access is set with the first routed block.
-     - The LEF case "pins: CELL has each pair of rails on neighbouring
-       Metal2 tracks", which counts landing only. Later a routed probe of
+     - The LEF case "pins: CELL has each pair of rails two tracks apart
+       about its axis", which counts landing only. Later a routed probe of
        zu_pmaj3 and zu_nxor2 with the length and VPC coupling of each pair.
    * - H5
      - Read literally, "equal rails are x" hides x: a pair (0,x) latched as

@@ -86,8 +86,9 @@ opposite ends of the cell gave T and F routes 3:1 in length and 2:1 in
 coupling to VPC, and any such difference is an offset that a chain of gates
 accumulates. The two rails must not run side by side either, because
 capacitance between them pulls the losing rail after the winner, and 0.5 fF
-between the rails of every output already costs 157 mV of margin (the
-circuit note, Load window). The block therefore gives every pair a routing
+between the rails of every output cost 157 mV of margin on the buffers
+before they were sized for class 1 (the circuit note of commit 6a519c3, Load
+window). The block therefore gives every pair a routing
 rule of twice the minimum spacing. On Metal2 that is twice 0.21 um, and
 rails on neighbouring tracks are 0.28 um apart, so the rule would forbid
 them at every pin ("Design review of the architecture", third part, row

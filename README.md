@@ -49,7 +49,7 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 | cells/CELL.cdl | schematic of one cell, written apart from the layout |
 | verilog/ | behavioural model of each logic cell, tested in Icarus by `tclsh tests/all.tcl test_models.tcl` |
 | lef/ | committed abstracts, written by Magic from the built layout (`make lef-update`) |
-| benches/sizing/ | sizing study of the buffers, and the four-stage chains of zu_nxor2 and zu_pmaj3, on their CDL and on their extracted netlists (`benches/sizing/run.sh`), and the C-V bench of the load devices (`benches/sizing/cv.sh`) |
+| benches/sizing/ | sizing benches on the CDL and on the extracted netlists (`benches/sizing/run.sh DECK...`): the class-1 long chains `x_class1_*` that the cells are sized on, the earlier long and four-stage chains, the input capacitance deck, and the C-V bench of the load devices (`benches/sizing/cv.sh`). `SIZING_SCALE="zu_pbuf.all=2.5 n.tree=1"` scales the widths of the extracted cells by part for a sizing study. The decks are written by `benches/sizing/decks.tcl` |
 | doc/ | circuit, row template, characterisation and design review notes |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests (`tclsh tests/all.tcl`, or `tclsh tests/all.tcl test_lef.tcl` for one file), their cases and fault patches |
@@ -69,4 +69,4 @@ Measured one stage after another on a clean clone of commit f8fb551, on the 8-co
 
 Most of the unit-test time is spent in tests/test_sizing.tcl (76 s on its own), whose swing cross-checks run ngspice on short chains, and in tests/test_implant.tcl (24 s), which starts KLayout's python for each case. The generator tests start Magic for each case (5 s). The signoff run is longer than before because its logic check now simulates the four central cells at both corners and its six faults each rebuild the cells.
 
-The sizing study is not part of CI. On commit efacb34, with six runs at a time on the same machine while other work shared it, `benches/sizing/run.sh` took 7 min 56 s of wall time for the eight `x_*` decks of the extracted cells that the circuit note names under Extracted cells. The ladder, mismatch and planted-asymmetry decks run one deck several times, and each of them took 25 to 31 minutes on the same machine while other runs shared it (commits 2a3484b to b956d2e). The eight `x_nxor2_fo*` and `x_pmaj3_fo*` decks of the two-level cells took 4 min 32 s with six runs at a time on the cells of 4dd9205, the same layouts for zu_pmaj3 as 8779dd2 (the circuit note, New cells).
+The sizing benches are not part of CI. The six `x_class1_*` decks took 25 min 30 s of wall time and 45 min 50 s of CPU time with four runs at a time (`SIZING_JOBS=4 benches/sizing/run.sh x_class1_*.sp`, decks of 4cf7cf5 on the cells of 6a519c3, while other work shared the machine). The buffer chain at slow_1p08V_125C is the longest of them. The earlier decks' times stand in this file at commit 6a519c3.
