@@ -572,6 +572,10 @@ pmaj3_fo2.inc       other output carries ``c_ground`` and ``c_vpc``
 nxor2_skew.inc      nxor2_fo1 with ``c_skew_y_t``, ``c_skew_y_f`` and
                     ``c_skew_vpc`` from A_T of zu_nxor2 to each net of its
                     ``*.BALANCE`` line
+class1_buf.inc      16 judged stages as long1, every output carrying the
+                    class-1 load (Class-1 decks)
+class1_nxor2.inc,   the gate chains with the class-1 load on the output of
+class1_pmaj3.inc    the cell under test only (Class-1 decks)
 ==================  ==========================================================
 
 The schematic decks put ``c_ground`` 1.5 fF and ``c_vpc`` 0.4 fF on every
@@ -607,6 +611,53 @@ its stage and vector lines). The mismatch deck uses the kit's
 ``mos_tt_mismatch`` library and runs the fan-out-one chain once for each
 seed from 1 to 10 (``setseed N``, then ``reset``, which draws every device
 again). Its figures are read as a spread and judge nothing.
+
+Class-1 decks
+~~~~~~~~~~~~~
+
+Every output of class1_buf.inc, the driver's and the last one included,
+and the output of the cell under test in the class gate chains carry the
+whole class-1 load at once:
+
+- two load cells whose heaviest input reads the output, with their other
+  inputs held at static dual-rail levels chosen so that the load cell's
+  output follows the loaded input. A P output is read by A of zu_nxor2
+  with B at 0, and an N output by C of zu_pmaj3 with A at 1 and B at 0
+  (B and C of zu_pmaj3 differ by a few aF, and the heavier one is taken);
+- 4 fF from each rail to VSS, 0.5 fF between the two rails and 0.2 fF from
+  Y_T to VPC;
+- 0.3 fF from Y_T to Y_T of a stage two apart. The judged stages are
+  coupled in disjoint pairs (1 with 3, 2 with 4, 5 with 7 and so on), so
+  each true rail sees exactly one rail of its phase.
+
+The next stage of the chain reads the output as well, so a judged output
+carries one buffer input more than the class states. The class numbers
+and the load cells are set once, in ``class1`` and ``class_loads`` of
+``benches/sizing/sizing.tcl``. Before it runs a class deck, ``run.sh``
+reads the input capacitance of every logic cell from build/extracted
+(``sizing.tcl inputs``) and stops if a load cell's input is no longer the
+heaviest of its phase.
+
+The input capacitance of a rail is read from the extracted netlist as
+every capacitor that touches the rail plus the gate area of each device
+that it gates at 13.57 fF per um2, the strong-inversion capacitance of the
+C-V bench. An input's figure is that of the heavier rail. The deck
+x_input_nxor2_typ gives the same quantity for A_T of zu_nxor2 by charge
+over swing, with A_T alone moving, and the unit tests hold the same
+comparison on a made-up cell between 0.6 and 1.05 of the estimate, which
+takes every gate at full inversion.
+
+The buffer chain is driven by 2 flush bits, a de Bruijn sequence of order
+4 written out with its wrap (19 bits, so every 4-bit history is judged),
+and the pattern 1 0 0 1 1 0 1 0 0 0 1 1 1 0, 35 bits in all. The class
+gate chains keep the rules of the gate chains below and give each input
+every 4-bit history as well, then the same 14-bit pattern on input A and
+the pattern turned by five bits more on each further input (33 vectors for
+zu_nxor2 and 37 for zu_pmaj3). The generator refuses a pattern that misses
+a history of any input.
+
+The mismatch deck x_class1_buf_mismatch_typ_200 runs the class buffer
+chain on the kit's ``mos_tt_mismatch`` library for seeds 1 to 10.
 
 Gate chains
 ~~~~~~~~~~~

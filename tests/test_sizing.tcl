@@ -767,10 +767,10 @@ case "sizing: a phase without a cell has no heaviest input" {
 }
 
 case "sizing: class loads that are not the heaviest inputs fail, and those that are pass" {
-    set good {zu_pbuf {A 1.0} zu_pmaj3 {A 1.2 B 2.5 C 2.4} zu_nbuf {A 0.9} zu_nxor2 {A 3.4 B 2.4}}
+    set good {zu_pbuf {A 1.0} zu_pmaj3 {A 1.2 B 2.4 C 2.5} zu_nbuf {A 0.9} zu_nxor2 {A 3.4 B 2.4}}
     zu::sizing::check_class_loads $good
-    set bad [dict replace $good zu_pmaj3 {A 1.2 B 2.5 C 2.51}]
-    expect_error "the heaviest input of phase p is C of zu_pmaj3 (2.510 fF), but the class decks load a N output with B of zu_pmaj3" {
+    set bad [dict replace $good zu_pmaj3 {A 1.2 B 2.51 C 2.5}]
+    expect_error "the heaviest input of phase p is B of zu_pmaj3 (2.510 fF), but the class decks load a N output with C of zu_pmaj3" {
         zu::sizing::check_class_loads $bad
     }
     set bad [dict replace $good zu_nbuf {A 3.5}]
@@ -791,10 +791,10 @@ case "sizing: every output of the class chain carries two load inputs, its route
     expect_equal [regexp -line {^\.param c_class_route=4f c_class_pair=0.5f c_class_vpc=0.2f c_class_phase=0.3f$} $text] 1
 }
 
-case "sizing: a P output is loaded by A of zu_nxor2 with B at 0, an N output by B of zu_pmaj3 with A at 1 and C at 0" {
+case "sizing: a P output is loaded by A of zu_nxor2 with B at 0, an N output by C of zu_pmaj3 with A at 1 and B at 0" {
     set text [zu::sizing::class1_long_inc]
     expect_equal [regexp -line {^XKS1_1 s1_t s1_f vss vdd k1_s1_t k1_s1_f vdd vss vpc vbp vbn zu_nxor2$} $text] 1
-    expect_equal [regexp -line {^XKS2_2 vdd vss s2_t s2_f vss vdd k2_s2_t k2_s2_f vdd vss vpc vbp vbn zu_pmaj3$} $text] 1
+    expect_equal [regexp -line {^XKS2_2 vdd vss vss vdd s2_t s2_f k2_s2_t k2_s2_f vdd vss vpc vbp vbn zu_pmaj3$} $text] 1
 }
 
 case "sizing: every judged true rail sees exactly one true rail of its own phase" {
@@ -816,7 +816,7 @@ case "sizing: a class load with an input that its entry neither loads nor holds 
     dict set zu::sizing::class_loads n sides {A 1}
     set status [catch {zu::sizing::class1_long_inc} message]
     set zu::sizing::class_loads $saved
-    expect_equal [list $status $message] {1 {the class load zu_pmaj3 has the input C, which its entry neither loads nor holds}}
+    expect_equal [list $status $message] {1 {the class load zu_pmaj3 has the input B, which its entry neither loads nor holds}}
 }
 
 case "sizing: only the cell under test of a class gate chain carries the class load, beside stage 4" {
@@ -828,6 +828,8 @@ case "sizing: only the cell under test of a class gate chain carries the class l
     set text [zu::sizing::gate_inc zu_pmaj3 class1]
     expect_equal [regexp -line {^CSS3 s3_t end_t \{c_class_phase\}$} $text] 1
     expect_equal [regexp -all -line {^XKS3_[12] s3_t s3_f vss vdd } $text] 2
+    set text [zu::sizing::gate_inc zu_nxor2 class1]
+    expect_equal [regexp -all -line {^XKS2_[12] vdd vss vss vdd s2_t s2_f } $text] 2
 }
 
 case "sizing: a class deck at an unknown corner fails" {

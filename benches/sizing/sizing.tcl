@@ -32,7 +32,7 @@ namespace eval zu::sizing {
     # other phase, with the other inputs held so that the load cell's output follows it.
     variable class_loads {
         p {cell zu_nxor2 input A sides {B 0}}
-        n {cell zu_pmaj3 input B sides {A 1 C 0}}
+        n {cell zu_pmaj3 input C sides {A 1 B 0}}
     }
     # The corners of the class decks: deck suffix, title, vdd, period, model section and temperature.
     variable class_corners {
