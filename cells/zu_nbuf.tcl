@@ -2,15 +2,18 @@ zu::begin zu_nbuf -n_top 1.30
 zu::read_sizes [file join $root cells zu_nbuf.cdl] zu_nbuf
 
 # WIDTHS THE LAYOUT HOLDS
-# The pair and switch of one side share a diffusion, and so do the source
-# and cascode of one side.
-zu::width_range {MN1 MN2 MN3 MN4} 0.30 0.54
+zu::fingers MN3 2
+zu::fingers MN4 2
+zu::fingers MDP1 3
+zu::fingers MDP2 3
+zu::fingers MC1 2
+zu::fingers MC2 2
+zu::width_range {MN1 MN2} 0.30 0.80
+zu::width_range {MN3A MN3B MN4A MN4B} 0.30 0.80
 zu::width_range {MN5 MN6} 0.30 0.80
-zu::width_range {MN8A MN8B MN7A MN7B} 0.30 0.60
-zu::fingers MDP1 2
-zu::fingers MDP2 2
-zu::width_range {MDP1A MDP1B MDP2A MDP2B} 0.30 0.45
-zu::width_range {MC1 MC2} 0.30 0.80
+zu::width_range {MN8A MN8B MN7A MN7B} 0.30 0.80
+zu::width_range {MDP1A MDP1B MDP1C MDP2A MDP2B MDP2C} 0.30 0.475
+zu::width_range {MC1A MC1B MC2A MC2B} 0.30 0.80
 
 # GATE
 zu::gate::draw nmos {

@@ -1,14 +1,19 @@
-zu::begin zu_pbuf -p_bottom 2.26
+zu::begin zu_pbuf -p_bottom 2.33
 zu::read_sizes [file join $root cells zu_pbuf.cdl] zu_pbuf
 
 # WIDTHS THE LAYOUT HOLDS
-# The pair and switch of one side share a diffusion, and so do the source
-# and cascode of one side.
-zu::width_range {MP1 MP2 MP3 MP4} 0.30 0.76
-zu::width_range {MP5 MP6} 0.30 0.76
-zu::width_range {MP8A MP8B MP7A MP7B} 0.30 0.60
-zu::width_range {MDN1 MDN2} 0.30 0.30
-zu::width_range {MC1 MC2} 0.30 0.80
+zu::fingers MP3 3
+zu::fingers MP4 3
+zu::fingers MDN1 2
+zu::fingers MDN2 2
+zu::fingers MC1 2
+zu::fingers MC2 2
+zu::width_range {MP1 MP2} 0.30 0.92
+zu::width_range {MP3A MP3B MP3C MP4A MP4B MP4C} 0.30 0.92
+zu::width_range {MP5 MP6} 0.30 0.92
+zu::width_range {MP8A MP8B MP7A MP7B} 0.30 0.92
+zu::width_range {MDN1A MDN1B MDN2A MDN2B} 0.30 0.38
+zu::width_range {MC1A MC1B MC2A MC2B} 0.30 0.92
 
 # GATE
 zu::gate::draw pmos {

@@ -6,7 +6,7 @@ MACRO zu_nxor2
   CLASS CORE ;
   FOREIGN zu_nxor2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 19.200 BY 3.780 ;
+  SIZE 25.920 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A_T
@@ -15,7 +15,7 @@ MACRO zu_nxor2
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.025 3.175 13.175 3.335 ;
+        RECT 8.045 3.175 17.875 3.335 ;
     END
   END A_T
   PIN A_F
@@ -24,7 +24,7 @@ MACRO zu_nxor2
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.555 2.650 11.645 2.810 ;
+        RECT 9.575 2.650 16.345 2.810 ;
     END
   END A_F
   PIN B_T
@@ -33,7 +33,7 @@ MACRO zu_nxor2
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.935 2.285 12.665 2.445 ;
+        RECT 13.295 2.285 17.365 2.445 ;
     END
   END B_T
   PIN B_F
@@ -42,75 +42,82 @@ MACRO zu_nxor2
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.535 2.285 9.265 2.445 ;
+        RECT 8.555 2.285 12.625 2.445 ;
     END
   END B_F
   PIN Y_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.774400 ;
-    ANTENNADIFFAREA 0.775200 ;
+    ANTENNAGATEAREA 1.536000 ;
+    ANTENNADIFFAREA 1.443000 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.090 2.080 3.350 2.600 ;
-        RECT 4.110 2.080 4.370 2.600 ;
-        RECT 8.495 2.080 8.785 2.105 ;
-        RECT 3.090 1.920 9.265 2.080 ;
-        RECT 3.200 1.440 3.460 1.920 ;
-        RECT 8.495 1.895 8.785 1.920 ;
-        RECT 10.415 1.690 10.705 1.715 ;
-        RECT 10.895 1.690 11.185 1.715 ;
-        RECT 10.340 1.530 11.185 1.690 ;
-        RECT 10.415 1.505 10.705 1.530 ;
-        RECT 10.895 1.505 11.185 1.530 ;
-        RECT 14.225 1.505 14.515 1.715 ;
-        RECT 8.915 1.230 9.105 1.325 ;
-        RECT 14.240 1.230 14.500 1.505 ;
-        RECT 8.880 1.135 9.140 1.230 ;
-        RECT 8.865 0.925 9.155 1.135 ;
-        RECT 14.240 1.070 15.010 1.230 ;
-        RECT 8.880 0.830 9.140 0.925 ;
-        RECT 14.240 0.830 14.500 1.070 ;
+        RECT 2.970 2.080 3.230 2.900 ;
+        RECT 3.990 2.080 4.250 2.900 ;
+        RECT 11.855 2.080 12.145 2.105 ;
+        RECT 2.970 1.920 12.625 2.080 ;
+        RECT 4.100 1.440 4.360 1.920 ;
+        RECT 10.900 0.920 11.160 1.920 ;
+        RECT 11.855 1.895 12.145 1.920 ;
+        RECT 13.775 1.690 14.065 1.715 ;
+        RECT 14.255 1.690 14.545 1.715 ;
+        RECT 13.775 1.530 14.545 1.690 ;
+        RECT 13.775 1.505 14.065 1.530 ;
+        RECT 14.255 1.505 14.545 1.530 ;
+        RECT 18.925 1.505 19.215 1.715 ;
+        RECT 20.045 1.505 20.335 1.715 ;
+        RECT 12.020 1.180 12.280 1.325 ;
+        RECT 12.005 0.970 12.295 1.180 ;
+        RECT 12.020 0.920 12.280 0.970 ;
+        RECT 18.940 0.920 19.200 1.505 ;
+        RECT 20.060 1.230 20.320 1.505 ;
+        RECT 20.060 0.920 20.830 1.230 ;
+        RECT 20.570 0.620 20.830 0.920 ;
       LAYER Metal2 ;
-        RECT 8.540 1.645 8.740 2.145 ;
-        RECT 10.460 1.645 10.660 1.755 ;
-        RECT 8.540 1.445 10.660 1.645 ;
-        RECT 10.940 1.710 11.140 1.755 ;
-        RECT 14.270 1.710 14.470 1.755 ;
-        RECT 10.940 1.510 14.470 1.710 ;
-        RECT 10.940 1.465 11.140 1.510 ;
-        RECT 14.270 1.465 14.470 1.510 ;
-        RECT 8.910 0.885 9.110 1.445 ;
+        RECT 11.900 1.645 12.100 2.145 ;
+        RECT 13.820 1.645 14.020 1.755 ;
+        RECT 11.900 1.445 14.020 1.645 ;
+        RECT 14.300 1.710 14.500 1.755 ;
+        RECT 18.970 1.710 19.170 1.755 ;
+        RECT 20.090 1.710 20.290 1.755 ;
+        RECT 14.300 1.510 20.290 1.710 ;
+        RECT 14.300 1.465 14.500 1.510 ;
+        RECT 18.970 1.465 19.170 1.510 ;
+        RECT 20.090 1.465 20.290 1.510 ;
+        RECT 12.050 0.930 12.250 1.445 ;
     END
   END Y_T
   PIN Y_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.774400 ;
-    ANTENNADIFFAREA 0.775200 ;
+    ANTENNAGATEAREA 1.536000 ;
+    ANTENNADIFFAREA 1.443000 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.830 2.080 15.090 2.600 ;
-        RECT 15.850 2.080 16.110 2.600 ;
-        RECT 9.935 1.920 16.110 2.080 ;
-        RECT 4.685 1.505 4.975 1.715 ;
-        RECT 8.015 1.690 8.305 1.715 ;
-        RECT 10.000 1.690 10.160 1.920 ;
-        RECT 8.015 1.530 10.160 1.690 ;
-        RECT 8.015 1.505 8.305 1.530 ;
-        RECT 4.700 1.230 4.960 1.505 ;
-        RECT 10.000 1.360 10.160 1.530 ;
-        RECT 15.740 1.440 16.000 1.920 ;
-        RECT 10.000 1.325 10.190 1.360 ;
-        RECT 10.000 1.230 10.285 1.325 ;
-        RECT 4.190 1.070 4.960 1.230 ;
-        RECT 4.700 0.830 4.960 1.070 ;
-        RECT 10.060 0.830 10.320 1.230 ;
+        RECT 21.670 2.080 21.930 2.900 ;
+        RECT 22.690 2.080 22.950 2.900 ;
+        RECT 13.295 1.920 22.950 2.080 ;
+        RECT 5.585 1.505 5.875 1.715 ;
+        RECT 6.705 1.505 6.995 1.715 ;
+        RECT 11.375 1.690 11.665 1.715 ;
+        RECT 13.360 1.690 13.520 1.920 ;
+        RECT 11.375 1.530 13.520 1.690 ;
+        RECT 11.375 1.505 11.665 1.530 ;
+        RECT 5.600 1.230 5.860 1.505 ;
+        RECT 5.090 0.920 5.860 1.230 ;
+        RECT 6.720 0.920 6.980 1.505 ;
+        RECT 13.360 1.325 13.520 1.530 ;
+        RECT 13.360 1.070 13.900 1.325 ;
+        RECT 13.640 0.920 13.900 1.070 ;
+        RECT 14.760 0.920 15.020 1.920 ;
+        RECT 21.560 1.440 21.820 1.920 ;
+        RECT 5.090 0.620 5.350 0.920 ;
       LAYER Metal2 ;
-        RECT 4.830 1.755 8.160 1.840 ;
-        RECT 4.730 1.510 8.260 1.755 ;
-        RECT 4.730 1.465 4.930 1.510 ;
-        RECT 8.060 1.465 8.260 1.510 ;
+        RECT 5.730 1.755 11.520 1.785 ;
+        RECT 5.630 1.510 11.620 1.755 ;
+        RECT 5.630 1.465 5.830 1.510 ;
+        RECT 6.750 1.465 6.950 1.510 ;
+        RECT 11.420 1.465 11.620 1.510 ;
     END
   END Y_F
   PIN VDD
@@ -119,7 +126,7 @@ MACRO zu_nxor2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 19.200 4.000 ;
+        RECT 0.000 3.560 25.920 4.000 ;
     END
   END VDD
   PIN VSS
@@ -128,43 +135,51 @@ MACRO zu_nxor2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.240 0.220 0.500 1.230 ;
-        RECT 2.210 0.220 2.470 1.230 ;
-        RECT 3.090 0.220 3.350 1.230 ;
-        RECT 15.850 0.220 16.110 1.230 ;
-        RECT 16.730 0.220 16.990 1.230 ;
-        RECT 18.700 0.220 18.960 1.230 ;
-        RECT 0.000 -0.220 19.200 0.220 ;
+        RECT 0.260 0.220 0.520 1.230 ;
+        RECT 2.230 0.220 2.490 1.230 ;
+        RECT 3.110 0.220 3.370 1.230 ;
+        RECT 3.990 0.220 4.250 1.230 ;
+        RECT 21.670 0.220 21.930 1.230 ;
+        RECT 22.550 0.220 22.810 1.230 ;
+        RECT 23.430 0.220 23.690 1.230 ;
+        RECT 25.400 0.220 25.660 1.230 ;
+        RECT 0.000 -0.220 25.920 0.220 ;
     END
   END VSS
   PIN VPC
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.120000 ;
-    ANTENNADIFFAREA 0.546000 ;
+    ANTENNAGATEAREA 0.300000 ;
+    ANTENNADIFFAREA 1.590000 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.600 2.550 3.860 3.340 ;
-        RECT 15.340 2.550 15.600 3.340 ;
-        RECT 3.585 2.340 3.875 2.550 ;
-        RECT 15.325 2.340 15.615 2.550 ;
-        RECT 3.600 2.290 3.860 2.340 ;
-        RECT 15.340 2.290 15.600 2.340 ;
-        RECT 1.410 1.625 1.670 1.790 ;
-        RECT 17.530 1.625 17.790 1.790 ;
-        RECT 1.395 1.415 1.685 1.625 ;
-        RECT 17.515 1.415 17.805 1.625 ;
-        RECT 3.625 1.230 3.835 1.295 ;
-        RECT 15.365 1.230 15.575 1.295 ;
-        RECT 3.600 0.880 3.860 1.230 ;
-        RECT 15.340 0.880 15.600 1.230 ;
+        RECT 3.480 2.700 3.740 3.340 ;
+        RECT 4.500 2.700 4.760 3.340 ;
+        RECT 21.160 2.700 21.420 3.340 ;
+        RECT 22.180 2.700 22.440 3.340 ;
+        RECT 3.465 2.490 3.755 2.700 ;
+        RECT 4.485 2.490 4.775 2.700 ;
+        RECT 21.145 2.490 21.435 2.700 ;
+        RECT 22.165 2.490 22.455 2.700 ;
+        RECT 3.480 2.290 3.740 2.490 ;
+        RECT 4.500 2.290 4.760 2.490 ;
+        RECT 21.160 2.290 21.420 2.490 ;
+        RECT 22.180 2.290 22.440 2.490 ;
+        RECT 1.430 1.625 1.690 1.790 ;
+        RECT 24.230 1.625 24.490 1.790 ;
+        RECT 1.415 1.415 1.705 1.625 ;
+        RECT 24.215 1.415 24.505 1.625 ;
+        RECT 4.500 0.620 4.760 1.230 ;
+        RECT 21.160 0.620 21.420 1.230 ;
       LAYER Metal2 ;
-        RECT 1.440 1.240 1.640 1.965 ;
-        RECT 3.630 1.005 3.830 2.590 ;
-        RECT 15.370 1.005 15.570 2.590 ;
-        RECT 17.560 1.240 17.760 1.965 ;
+        RECT 1.460 1.240 1.660 1.965 ;
+        RECT 3.510 1.535 3.710 2.740 ;
+        RECT 4.530 0.930 4.730 2.740 ;
+        RECT 21.190 0.930 21.390 2.740 ;
+        RECT 22.210 1.535 22.410 2.740 ;
+        RECT 24.260 1.240 24.460 1.965 ;
       LAYER Metal3 ;
-        RECT 0.000 1.580 19.200 1.780 ;
+        RECT 0.000 1.580 25.920 1.780 ;
     END
   END VPC
   PIN VBP
@@ -172,73 +187,113 @@ MACRO zu_nxor2
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.840 19.200 3.040 ;
+        RECT 0.000 2.840 25.920 3.040 ;
     END
   END VBP
   PIN VBN
     DIRECTION INPUT ;
     USE ANALOG ;
-    ANTENNAGATEAREA 0.300000 ;
+    ANTENNAGATEAREA 0.750000 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.580 1.440 1.040 1.640 ;
-        RECT 18.160 1.440 18.620 1.640 ;
-        RECT 0.665 1.415 0.955 1.440 ;
-        RECT 18.245 1.415 18.535 1.440 ;
+        RECT 0.600 1.440 1.060 1.640 ;
+        RECT 24.860 1.440 25.320 1.640 ;
+        RECT 0.685 1.415 0.975 1.440 ;
+        RECT 24.945 1.415 25.235 1.440 ;
       LAYER Metal2 ;
-        RECT 0.710 0.695 0.910 1.665 ;
-        RECT 18.290 0.695 18.490 1.665 ;
+        RECT 0.730 0.695 0.930 1.665 ;
+        RECT 24.990 0.695 25.190 1.665 ;
       LAYER Metal3 ;
-        RECT 0.000 0.740 19.200 0.940 ;
+        RECT 0.000 0.740 25.920 0.940 ;
     END
   END VBN
   OBS
       LAYER Metal1 ;
-        RECT 5.735 1.230 6.065 1.325 ;
-        RECT 1.120 0.880 1.380 1.230 ;
-        RECT 1.700 0.650 1.960 1.230 ;
-        RECT 5.260 1.070 6.065 1.230 ;
-        RECT 5.260 0.830 5.520 1.070 ;
-        RECT 5.735 1.050 6.065 1.070 ;
-        RECT 6.245 1.050 6.575 1.325 ;
-        RECT 6.790 0.650 7.050 1.230 ;
-        RECT 7.265 1.050 7.595 1.325 ;
-        RECT 8.355 1.230 8.545 1.325 ;
-        RECT 10.655 1.230 10.845 1.325 ;
-        RECT 7.810 1.070 8.580 1.230 ;
-        RECT 8.320 0.830 8.580 1.070 ;
-        RECT 10.620 1.070 11.390 1.230 ;
-        RECT 10.620 0.830 10.880 1.070 ;
-        RECT 11.605 1.050 11.935 1.325 ;
-        RECT 12.150 0.650 12.410 1.230 ;
-        RECT 12.625 1.050 12.955 1.325 ;
-        RECT 13.135 1.230 13.465 1.325 ;
-        RECT 13.135 1.070 13.940 1.230 ;
-        RECT 13.135 1.050 13.465 1.070 ;
-        RECT 13.680 0.830 13.940 1.070 ;
-        RECT 17.240 0.650 17.500 1.230 ;
-        RECT 17.820 0.880 18.080 1.230 ;
-        RECT 1.685 0.440 1.975 0.650 ;
-        RECT 6.775 0.625 7.065 0.650 ;
-        RECT 12.135 0.625 12.425 0.650 ;
-        RECT 6.775 0.465 12.425 0.625 ;
-        RECT 6.775 0.440 7.065 0.465 ;
-        RECT 12.135 0.440 12.425 0.465 ;
-        RECT 17.225 0.440 17.515 0.650 ;
+        RECT 7.755 1.230 8.085 1.325 ;
+        RECT 1.140 0.620 1.400 1.230 ;
+        RECT 1.720 0.680 1.980 1.230 ;
+        RECT 6.160 1.180 6.420 1.230 ;
+        RECT 7.280 1.180 8.085 1.230 ;
+        RECT 6.145 0.970 6.435 1.180 ;
+        RECT 7.265 1.070 8.085 1.180 ;
+        RECT 7.265 0.970 7.555 1.070 ;
+        RECT 7.755 1.050 8.085 1.070 ;
+        RECT 8.265 1.050 8.595 1.325 ;
+        RECT 6.160 0.880 6.420 0.970 ;
+        RECT 7.280 0.880 7.540 0.970 ;
+        RECT 8.810 0.680 9.070 1.230 ;
+        RECT 9.285 1.050 9.615 1.325 ;
+        RECT 10.340 1.230 10.600 1.325 ;
+        RECT 9.830 1.180 10.600 1.230 ;
+        RECT 11.460 1.180 11.720 1.325 ;
+        RECT 14.200 1.180 14.460 1.325 ;
+        RECT 15.320 1.230 15.580 1.325 ;
+        RECT 15.320 1.180 16.090 1.230 ;
+        RECT 9.830 1.070 10.615 1.180 ;
+        RECT 10.325 0.970 10.615 1.070 ;
+        RECT 11.445 0.970 11.735 1.180 ;
+        RECT 14.185 0.970 14.475 1.180 ;
+        RECT 15.305 1.070 16.090 1.180 ;
+        RECT 15.305 0.970 15.595 1.070 ;
+        RECT 16.305 1.050 16.635 1.325 ;
+        RECT 10.340 0.920 10.600 0.970 ;
+        RECT 11.460 0.920 11.720 0.970 ;
+        RECT 14.200 0.920 14.460 0.970 ;
+        RECT 15.320 0.920 15.580 0.970 ;
+        RECT 16.850 0.680 17.110 1.230 ;
+        RECT 17.325 1.050 17.655 1.325 ;
+        RECT 17.835 1.230 18.165 1.325 ;
+        RECT 17.835 1.180 18.640 1.230 ;
+        RECT 19.500 1.180 19.760 1.230 ;
+        RECT 17.835 1.070 18.655 1.180 ;
+        RECT 17.835 1.050 18.165 1.070 ;
+        RECT 18.365 0.970 18.655 1.070 ;
+        RECT 19.485 0.970 19.775 1.180 ;
+        RECT 18.380 0.880 18.640 0.970 ;
+        RECT 19.500 0.880 19.760 0.970 ;
+        RECT 23.940 0.680 24.200 1.230 ;
+        RECT 1.705 0.470 1.995 0.680 ;
+        RECT 8.795 0.655 9.085 0.680 ;
+        RECT 16.835 0.655 17.125 0.680 ;
+        RECT 8.795 0.495 17.125 0.655 ;
+        RECT 8.795 0.470 9.085 0.495 ;
+        RECT 16.835 0.470 17.125 0.495 ;
+        RECT 23.925 0.470 24.215 0.680 ;
+        RECT 24.520 0.620 24.780 1.230 ;
       LAYER Metal2 ;
-        RECT 1.730 0.645 1.930 0.690 ;
-        RECT 6.820 0.645 7.020 0.690 ;
-        RECT 1.730 0.445 7.020 0.645 ;
-        RECT 1.730 0.400 1.930 0.445 ;
-        RECT 6.820 0.400 7.020 0.445 ;
-        RECT 12.180 0.645 12.380 0.690 ;
-        RECT 17.270 0.645 17.470 0.690 ;
-        RECT 12.180 0.445 17.470 0.645 ;
-        RECT 12.180 0.400 12.380 0.445 ;
-        RECT 17.270 0.400 17.470 0.445 ;
+        RECT 6.190 1.175 6.390 1.220 ;
+        RECT 7.310 1.175 7.510 1.220 ;
+        RECT 6.190 0.975 7.510 1.175 ;
+        RECT 6.190 0.930 6.390 0.975 ;
+        RECT 7.310 0.930 7.510 0.975 ;
+        RECT 10.370 1.175 10.570 1.220 ;
+        RECT 11.490 1.175 11.690 1.220 ;
+        RECT 10.370 0.975 11.690 1.175 ;
+        RECT 10.370 0.930 10.570 0.975 ;
+        RECT 11.490 0.930 11.690 0.975 ;
+        RECT 14.230 1.175 14.430 1.220 ;
+        RECT 15.350 1.175 15.550 1.220 ;
+        RECT 14.230 0.975 15.550 1.175 ;
+        RECT 14.230 0.930 14.430 0.975 ;
+        RECT 15.350 0.930 15.550 0.975 ;
+        RECT 18.410 1.175 18.610 1.220 ;
+        RECT 19.530 1.175 19.730 1.220 ;
+        RECT 18.410 0.975 19.730 1.175 ;
+        RECT 18.410 0.930 18.610 0.975 ;
+        RECT 19.530 0.930 19.730 0.975 ;
+        RECT 1.750 0.675 1.950 0.720 ;
+        RECT 8.840 0.675 9.040 0.720 ;
+        RECT 1.750 0.475 9.040 0.675 ;
+        RECT 1.750 0.430 1.950 0.475 ;
+        RECT 8.840 0.430 9.040 0.475 ;
+        RECT 16.880 0.675 17.080 0.720 ;
+        RECT 23.970 0.675 24.170 0.720 ;
+        RECT 16.880 0.475 24.170 0.675 ;
+        RECT 16.880 0.430 17.080 0.475 ;
+        RECT 23.970 0.430 24.170 0.475 ;
       LAYER Metal3 ;
-        RECT 0.000 2.000 19.200 2.200 ;
-        RECT 0.000 1.160 19.200 1.360 ;
+        RECT 0.000 2.000 25.920 2.200 ;
+        RECT 0.000 1.160 25.920 1.360 ;
   END
 END zu_nxor2
 END LIBRARY

@@ -1,6 +1,8 @@
 source [file join [file dirname [info script]] template.tcl]
 
-namespace eval zu::cdl {}
+namespace eval zu::cdl {
+    variable finger_letters {A B C D E F G H}
+}
 
 # A CDL size (300.00n, 1.00u) in um. A bare number would be metres, which no
 # device of the kit has, so a size without u or n is refused.
@@ -131,12 +133,16 @@ proc zu::cdl::nets {text cell} {
 
 # Replaces one device by parts of equal width, named A, B and so on, which LVS merges again.
 proc zu::cdl::fingers {sizes name parts} {
+    variable finger_letters
+    if {![string is integer -strict $parts] || $parts < 2 || $parts > [llength $finger_letters]} {
+        error "$name: a device is split into 2 to [llength $finger_letters] fingers, got '$parts'"
+    }
     lassign [dict get $sizes $name] type w l
     set share [expr {$w / $parts}]
     if {![zu::template::on_grid $share]} {
         error "$name of width $w cannot be split into $parts fingers on the 0.005 um grid"
     }
-    foreach letter [lrange {A B C D} 0 [expr {$parts - 1}]] {
+    foreach letter [lrange $finger_letters 0 [expr {$parts - 1}]] {
         dict set sizes $name$letter [list $type [zu::template::snap $share] $l]
     }
     return [dict remove $sizes $name]

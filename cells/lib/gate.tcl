@@ -3,6 +3,8 @@ namespace eval zu::gate {
     variable sign 1
     variable edge 0.0
     variable roles {}
+    variable sides {}
+    variable bridged {}
 
     # Depths from the main row's inward diffusion edge toward the other row.
     # Y_F's upper piece runs under the input pins further than Y_T's, so the
@@ -33,6 +35,9 @@ namespace eval zu::gate {
     variable level_pitch [expr {$zu::via1_side + $zu::rule::metal1_space + $zu::rule::metal1_width / 2.0}]
     variable crossing_pitch [expr {2 * $zu::via1_side + $zu::rule::metal1_space}]
     variable levels {}
+
+    # Half the upper level's Metal1 span in a branched tree, about the axis
+    variable upper_reach [expr {$outer_track + $zu::template::m2_pitch}]
 }
 
 # MIRROR
@@ -77,19 +82,106 @@ proc zu::gate::role {name side} {
     return [dict get $roles $name $side]
 }
 
-# The devices of a role, fingers included, from the axis outward
+# The parts of a role, fingers included, from the axis outward
 proc zu::gate::parts {name side} {
-    set device [role $name $side]
     set found {}
-    foreach letter {"" A B C D} {
-        if {[dict exists $zu::sizes $device$letter]} {
-            lappend found $device$letter
-        }
-    }
-    if {![llength $found]} {
-        error "no device $device in the schematic of $zu::cell"
+    foreach device [role $name $side] {
+        lappend found {*}[zu::parts_of $device]
     }
     return $found
+}
+
+proc zu::gate::across {side} {
+    return [expr {$side eq "F" ? "T" : "F"}]
+}
+
+# The column of a placed part toward the axis, and the one away from it
+proc zu::gate::near_x {side part} {
+    return [zu::template::snap [zu::device $part [expr {$side eq "F" ? "right" : "left"}]]]
+}
+
+proc zu::gate::far_x {side part} {
+    return [zu::template::snap [zu::device $part [expr {$side eq "F" ? "left" : "right"}]]]
+}
+
+# NETS
+
+proc zu::gate::other_end {device net} {
+    set drain [zu::net $device drain]
+    set source [zu::net $device source]
+    if {$net eq $drain} {
+        return $source
+    }
+    if {$net eq $source} {
+        return $drain
+    }
+    error "device $device of the tree does not reach $net"
+}
+
+# The net at which two neighbouring devices meet
+proc zu::gate::shared {first second} {
+    foreach net [list [zu::net $first drain] [zu::net $first source]] {
+        if {$net in [list [zu::net $second drain] [zu::net $second source]]} {
+            return $net
+        }
+    }
+    error "devices $first and $second share no net"
+}
+
+# Row items of one device's parts from the axis outward. Each item carries
+# the nets of its column toward the axis and of the one away from it, and
+# the fingers alternate between the device's inner net and its other end.
+proc zu::gate::run_items {name device inner {head bare}} {
+    set outer [other_end $device $inner]
+    set items {}
+    set near $inner
+    foreach part [zu::parts_of $device] {
+        set far [expr {$near eq $inner ? $outer : $inner}]
+        lappend items [list {*}[zu::item $part $head] $near $far $name]
+        set near $far
+    }
+    return $items
+}
+
+# Row items of one side of the main row, from the axis outward: the tree,
+# the switch, the pair, the load of the other side's rail and the source half
+proc zu::gate::side_items {side} {
+    if {[branched]} {
+        set nets [column_nets $side]
+        set items {}
+        foreach part [parts tree $side] near [lrange $nets 0 end-1] far [lrange $nets 1 end] {
+            lappend items [list {*}[zu::item $part bare [tree_cover $part]] $near $far tree]
+        }
+        set inner [lindex $nets end]
+    } else {
+        set tree [role tree $side]
+        set inner [shared $tree [role switch $side]]
+        set items [run_items tree $tree [other_end $tree $inner] near]
+    }
+    set switch [role switch $side]
+    set pair [role pair $side]
+    set load [role load [across $side]]
+    set cascode [role cascode $side]
+    set source [role source $side]
+    set middle [shared $cascode $source]
+    lappend items {*}[run_items switch $switch $inner]
+    lappend items {*}[run_items pair $pair [shared $switch $pair]] |
+    lappend items {*}[run_items load $load [zu::net $load drain]] |
+    lappend items {*}[run_items cascode $cascode [other_end $cascode $middle] near]
+    lappend items {*}[run_items source $source $middle near]
+    return $items
+}
+
+# Items of the left half, whose columns face the other way
+proc zu::gate::mirrored {items} {
+    set out {}
+    foreach item $items {
+        if {[string index $item 0] ne "|"} {
+            set item [lreplace $item 6 7 [lindex $item 7] [lindex $item 6]]
+        }
+        lappend out $item
+    }
+    return $out
 }
 
 # Row items of the left half, written from the axis outward, then laid out
@@ -102,8 +194,9 @@ proc zu::gate::row {left right} {
     return $items
 }
 
-# A break wherever two neighbours that share a net differ in width. The
-# pairs of devices across such breaks are kept for route_breaks.
+# A break wherever two neighbours differ in width or meet on different
+# nets. Where they meet on one net, the pair of devices across the break is
+# kept for route_breaks.
 proc zu::gate::joined {items} {
     variable bridged {}
     set out {}
@@ -114,10 +207,14 @@ proc zu::gate::joined {items} {
             set last ""
             continue
         }
-        set w [lindex $item 2]
-        if {$last ne "" && [lindex $last 2] != $w} {
-            lappend out |
-            lappend bridged [list [lindex $last 0] [lindex $item 0]]
+        if {$last ne ""} {
+            set meet [expr {[lindex $last 7] eq [lindex $item 6]}]
+            if {[lindex $last 2] != [lindex $item 2] || !$meet} {
+                lappend out |
+                if {$meet} {
+                    lappend bridged [list [lindex $last 0] [lindex $item 0]]
+                }
+            }
         }
         lappend out $item
         set last $item
@@ -131,23 +228,162 @@ proc zu::gate::span {items} {
     return [list [lindex $columns 0] [lindex $columns end]]
 }
 
+# COLUMNS
+
+# The placed columns of one side, each as {x net role part}, from the axis outward
+proc zu::gate::columns {side} {
+    variable sides
+    set found {}
+    foreach item [dict get $sides $side] {
+        if {[string index $item 0] eq "|"} continue
+        lassign $item part - - - - - near far name
+        lappend found [list [near_x $side $part] $near $name $part] [list [far_x $side $part] $far $name $part]
+    }
+    return $found
+}
+
+# The x of one side's columns that carry net, in the given roles (all when
+# none are given), from the axis outward
+proc zu::gate::columns_of {side net {names {}}} {
+    variable axis
+    set xs {}
+    foreach column [columns $side] {
+        lassign $column x found name
+        if {$found eq $net && (![llength $names] || $name in $names)} {
+            lappend xs $x
+        }
+    }
+    set xs [lsort -real -unique $xs]
+    if {$side eq "F"} {
+        set xs [lreverse $xs]
+    }
+    return $xs
+}
+
+# Columns among xs that are one piece of Metal1, by a shared column or by a
+# bridge across a break, each group from the axis outward
+proc zu::gate::pieces {side xs} {
+    variable bridged
+    set joins {}
+    foreach pair $bridged {
+        lassign $pair left right
+        lappend joins [list [zu::template::snap [zu::device $left right]] [zu::template::snap [zu::device $right left]]]
+    }
+    set groups {}
+    foreach x $xs {
+        set group [list $x]
+        set rest {}
+        foreach other $groups {
+            set touch 0
+            foreach join $joins {
+                lassign $join a b
+                if {($a == $x && $b in $other) || ($b == $x && $a in $other)} {
+                    set touch 1
+                }
+            }
+            if {$touch} {
+                set group [concat $other $group]
+            } else {
+                lappend rest $other
+            }
+        }
+        set groups [linsert $rest end $group]
+    }
+    set ordered {}
+    foreach group $groups {
+        set group [lsort -real $group]
+        lappend ordered [expr {$side eq "F" ? [lreverse $group] : $group}]
+    }
+    return [lsort -command [list zu::gate::axis_order $side] $ordered]
+}
+
+proc zu::gate::axis_order {side a b} {
+    set a [lindex $a 0]
+    set b [lindex $b 0]
+    if {$a == $b} {
+        return 0
+    }
+    return [expr {($a < $b) == ($side eq "T") ? -1 : 1}]
+}
+
+# A part of one side with a column at x
+proc zu::gate::part_at {side x} {
+    foreach column [columns $side] {
+        lassign $column found - - part
+        if {$found == $x} {
+            return $part
+        }
+    }
+    error "no column of the $side side at $x"
+}
+
+# The outermost of one side's xs
+proc zu::gate::outermost {side xs} {
+    return [expr {$side eq "F" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+}
+
+# The narrowest strip that a via over the strips can land on: those of the
+# row without the loads, and in a branched tree only those of its linked
+# columns. Every via over the strips lies at its middle, which the other
+# strips cover as well.
+proc zu::gate::narrowest {} {
+    variable links
+    set names {switch pair cascode source}
+    if {![branched]} {
+        lappend names tree
+    }
+    set widths {}
+    foreach side {F T} {
+        foreach name $names {
+            foreach part [parts $name $side] {
+                lappend widths [zu::size $part w]
+            }
+        }
+        if {![branched]} continue
+        set tree [parts tree $side]
+        foreach kind {strip source outputs} {
+            if {![dict exists $links $kind]} continue
+            foreach i [dict get $links $kind] {
+                lappend widths [zu::size [lindex $tree [expr {max(0, $i - 1)}]] w]
+            }
+        }
+    }
+    return [tcl::mathfunc::min {*}$widths]
+}
+
+proc zu::gate::strip_via_level {} {
+    variable edge
+    variable sign
+    return [zu::template::snap [expr {$edge + $sign * [narrowest] / 2.0}]]
+}
+
+# The inner limit of Metal1 beside the main row's rail (M1.e)
+proc zu::gate::rail_limit {rail} {
+    lassign [dict get $zu::template::rails $rail] y0 y1
+    if {$zu::gate::sign > 0} {
+        return [expr {$y0 - $zu::rule::metal1_wide_space}]
+    }
+    return [expr {$y1 + $zu::rule::metal1_wide_space}]
+}
+
+# Refuses Metal1 that reaches y past the rail's limit, for what
+proc zu::gate::below_rail {rail y what} {
+    set limit [rail_limit $rail]
+    if {($y - $limit) * $zu::gate::sign > 1e-9} {
+        error "$what reaches [format %.3f $y], past the [format %.3f $limit] um that M1.e leaves beside $rail in $zu::cell"
+    }
+}
+
 # PLACE DEVICES
 
 proc zu::gate::plan {} {
     variable main
+    variable sides [dict create]
     set rows {}
-    set head [expr {[branched] ? "bare" : "near"}]
-    foreach side {F T} load {T F} {
-        set items {}
-        foreach device [role tree $side] {
-            lappend items [zu::item $device $head]
-        }
-        lappend items [zu::item [role switch $side] bare] [zu::item [role pair $side] bare] |
-        foreach part [parts load $load] {
-            lappend items [zu::item $part bare]
-        }
-        lappend items | [zu::item [role cascode $side] near] [zu::item [role source $side] near]
-        lappend rows $items
+    foreach side {F T} {
+        set items [side_items $side]
+        dict set sides $side [lsearch -all -inline -not $items |]
+        lappend rows [expr {$side eq "F" ? [mirrored $items] : $items}]
     }
     # The innermost columns of a branched tree carry different nets, and the
     # break between them is widened until every via on a tree strip keeps
@@ -162,7 +398,17 @@ proc zu::gate::axis_break {items} {
     variable links
     variable outer_track
     set clear [expr {$outer_track + 2 * $zu::via_half + $zu::rule::metal2_space}]
-    lassign [zu::chain_plan 0 [joined $items]] gates columns
+    lassign [zu::chain_plan 0 [joined $items]] gates
+    set columns {}
+    foreach item $items {
+        if {[string index $item 0] eq "|" || [lindex $item 8] ni {"" tree}} continue
+        lassign $item name - - l
+        set gate [dict get $gates $name]
+        if {![llength $columns]} {
+            lappend columns [expr {$gate - $l / 2.0 - $zu::contact_from_gate}]
+        }
+        lappend columns [expr {$gate + $l / 2.0 + $zu::contact_from_gate}]
+    }
     set half_gap [expr {$zu::rule::activ_space / 2.0}]
     set need $half_gap
     if {[dict exists $links outputs]} {
@@ -174,6 +420,14 @@ proc zu::gate::axis_break {items} {
         if {![dict exists $links $kind]} continue
         foreach i [dict get $links $kind] {
             set need [expr {max($need, $clear - [lindex $columns $i])}]
+        }
+    }
+    # A lower link passes the upper level beyond its Metal1.
+    if {[dict exists $links lower]} {
+        variable upper_reach
+        set beyond [expr {$upper_reach + $zu::via_end + $zu::rule::metal1_space + $zu::strip_half}]
+        foreach i [dict get $links lower] {
+            set need [expr {max($need, $beyond - [lindex $columns $i])}]
         }
     }
     set extra [expr {max(0.0, ceil((2 * ($need - $half_gap)) / (2 * $zu::template::grid) - 1e-6) * 2 * $zu::template::grid)}]
@@ -202,25 +456,22 @@ proc zu::gate::place {items} {
     return [zu::chain $start $items]
 }
 
-# Each diode sits in the other row under its side of the gate, with its
-# outermost VPC column under the pair's VPC column, so that one stub serves
-# both.
+# Each diode sits in the other row under its side of the gate. Its innermost
+# VPC column lies under the pair's outermost VPC column, so that one stub
+# serves both, and its fingers run outward under the loads, where no output
+# run crosses their VPC stubs.
 proc zu::gate::place_diodes {} {
-    foreach side {F T} across {T F} {
-        set pair [role pair $side]
-        set x [expr {$side eq "F" ? [zu::device $pair left] : [zu::device $pair right]}]
-        set parts [parts diode $across]
-        set count [llength $parts]
-        set outermost [expr {$count % 2 ? $count : $count - 1}]
+    foreach side {F T} {
+        set x [outermost $side [columns_of $side VPC pair]]
+        set parts [parts diode [across $side]]
         set items {}
         foreach part $parts {
             lappend items [zu::item $part near]
         }
+        set index 0
         if {$side eq "F"} {
             set items [lreverse $items]
-            set index [expr {$count - $outermost}]
-        } else {
-            set index $outermost
+            set index [llength $parts]
         }
         zu::chain [zu::column_start $x $index [zu::size [lindex $parts 0] l]] $items
     }
@@ -233,30 +484,27 @@ proc zu::gate::rail_reach {rail} {
     return [expr {($y0 + $y1) / 2.0}]
 }
 
-# Source and load columns to the main row's rail
+# Source and load columns on the rail's net run to the main row's rail.
 proc zu::gate::route_supplies {rail} {
     set y [rail_reach $rail]
     foreach side {F T} {
-        set device [role source $side]
-        lassign [zu::device $device strip] s0 s1
-        set x [expr {$side eq "F" ? [zu::device $device left] : [zu::device $device right]}]
-        column $x $s0 $y
-    }
-
-    foreach side {F T} {
-        foreach part [parts load $side] {
+        foreach column [columns $side] {
+            lassign $column x net name part
+            if {$net ne $rail || $name ni {source load}} continue
             lassign [zu::device $part strip] s0 s1
-            foreach x [list [zu::device $part left] [zu::device $part right]] {
-                column $x $s0 $y
-                column $x $s1 $y
-            }
+            column $x $s0 $y
+            column $x $s1 $y
         }
     }
 }
 
+proc zu::gate::lone_length {} {
+    return [zu::template::snap [expr {$zu::rule::metal1_area / (2 * $zu::strip_half) + $zu::template::grid}]]
+}
+
 # A lone contact column lengthened outward to meet M1.d
 proc zu::gate::lengthen {x s0 s1} {
-    set length [zu::template::snap [expr {$zu::rule::metal1_area / (2 * $zu::strip_half) + $zu::template::grid}]]
+    set length [lone_length]
     if {$zu::gate::sign > 0} {
         column $x $s0 [expr {$s0 + $length}]
     } else {
@@ -275,52 +523,112 @@ proc zu::gate::stretch {device} {
     return [expr {max($y1, $y0 + $height)}]
 }
 
+# The nets that a column of one side reaches on its own: the rails, VPC, the
+# outputs and the tree's source, which the strap joins
+proc zu::gate::routed_nets {side} {
+    set cascode [role cascode $side]
+    set middle [shared $cascode [role source $side]]
+    return [list VDD VSS VPC Y_T Y_F [other_end $cascode $middle]]
+}
+
 # Source gates to the bias stripe, cascode gates to VPC, and the tree's
 # source joined to both source halves outside the pin tracks
-proc zu::gate::route_source {bias} {
-    variable outer_track
+proc zu::gate::route_source {bias rail} {
     foreach side {F T} {
-        zu::gate_to_stripe [role source $side] $bias [stretch [role source $side]]
+        # The inner net's Metal2 link covers every gate but the outermost, so
+        # the source's gates are joined at their pads and the outermost alone
+        # takes the bias.
+        set sources [parts source $side]
+        if {[llength $sources] % 2 == 0} {
+            error "source [role source $side] of $zu::cell: a source is drawn as an odd number of fingers, got [llength $sources]"
+        }
+        set pads {}
+        foreach part $sources {
+            lappend pads {*}[lmap i {0 2} {lindex [zu::device $part pad] $i}]
+        }
+        lassign [zu::device [lindex $sources 0] pad] - y0 - y1
+        zu::rect metal1 [tcl::mathfunc::min {*}$pads] $y0 [tcl::mathfunc::max {*}$pads] $y1
+        set outer [lindex $sources end]
+        zu::gate_to_stripe $outer $bias [stretch $outer]
 
-        set source [role source $side]
-        set x [expr {$side eq "F" ? [zu::device $source right] : [zu::device $source left]}]
-        lassign [zu::device $source strip] s0 s1
-        lengthen $x $s0 $s1
-        # Both halves of the source look alike to LVS, so their middle nets are named here.
-        net_label [expr {$side eq "F" ? "ncasf" : "ncast"}] $x [expr {($s0 + $s1) / 2.0}]
+        set first [lindex $sources 0]
+        lassign [zu::device $first strip] s0 s1
+        lengthen [near_x $side $first] $s0 $s1
     }
 
-    # The strap clears the switch columns beside the outer tracks, and a tree's
-    # outer link.
-    lassign [zu::device [role switch F] strip] w0 w1
-    set top [expr {$zu::gate::sign > 0 ? $w1 : $w0}]
-    set strap [zu::template::snap [expr {$top + $zu::gate::sign * ($zu::rule::metal1_space + $zu::via1_side)}]]
-    if {[branched] && [dict exists $zu::gate::links outer]} {
-        set beyond [zu::template::snap [expr {[outer_level] + $zu::gate::sign * ($zu::rule::metal1_width / 2.0 \
-            + $zu::rule::metal1_space + $zu::via1_side)}]]
-        if {($beyond - $strap) * $zu::gate::sign > 0} {
-            set strap $beyond
+    source_strap $rail
+}
+
+# The cascode columns on the tree's source, up to the strap and onto its
+# Metal2 run from x, with a via on each
+proc zu::gate::cascode_run {side x strap} {
+    set cascode [role cascode $side]
+    set net [other_end $cascode [shared $cascode [role source $side]]]
+    set xs [columns_of $side $net cascode]
+    foreach part [parts cascode $side] {
+        lassign [zu::device $part strip] c0 c1
+        foreach column_x [list [near_x $side $part] [far_x $side $part]] {
+            if {$column_x in $xs} {
+                column $column_x [expr {$zu::gate::sign > 0 ? $c0 : $c1}] $strap
+            }
         }
     }
+    foreach column_x $xs {
+        zu::via1 $column_x $strap h
+    }
+    zu::wire metal2 [list $x $strap [outermost $side $xs] $strap]
+}
+
+# A Metal1 strap across the axis joins the tree's source columns, so that no
+# Metal2 lies on the pin tracks, nor under the crossing of the outputs, where
+# Metal2 would couple Y_T alone to the source. It clears every strip under it
+# (the tree's and the switch's, each at least as long as a lengthened lone
+# column), and its vias keep M2.b from the vias over the strips.
+proc zu::gate::source_strap {rail} {
+    variable outer_track
+    variable links
+    set sign $zu::gate::sign
+    set levels [list [expr {[strip_via_level] + $sign * (2 * $zu::via_end + $zu::rule::metal2_space)}]]
+    foreach name {tree switch} {
+        foreach part [parts $name F] {
+            lassign [zu::device $part strip] s0 s1
+            set end [expr {$sign > 0 ? max($s1, $s0 + [lone_length]) : min($s0, $s1 - [lone_length])}]
+            lappend levels [expr {$end + $sign * ($zu::rule::metal1_space + $zu::via1_side)}]
+        }
+    }
+    set strap [zu::template::snap [expr {$sign > 0 ? [tcl::mathfunc::max {*}$levels] : [tcl::mathfunc::min {*}$levels]}]]
+    below_rail $rail [expr {$strap + $sign * $zu::via1_side}] "the source strap over the tree and switch strips"
+
     if {[branched]} {
         set reach [drop_source $strap]
+        if {[dict exists $links outer]} {
+            set near [tcl::mathfunc::min {*}[lmap x [linked T [dict get $links outer]] {expr {abs($x - $zu::gate::axis)}}]]
+            if {$near - $zu::strip_half < $reach + $zu::via_end + $zu::rule::metal1_space - 1e-9} {
+                error "the tree's outer link {[dict get $links outer]} crosses the source strap in $zu::cell"
+            }
+        }
     } else {
         set tree [role tree F]
-        lassign [zu::device $tree strip] s0 s1
-        column [zu::device $tree right] [expr {min($s0, $strap)}] [expr {max($s1, $strap)}]
+        set source [other_end $tree [shared $tree [role switch F]]]
         set reach $outer_track
+        foreach side {F T} {
+            foreach part [parts tree $side] {
+                lassign [zu::device $part strip] s0 s1
+                foreach x [list [near_x $side $part] [far_x $side $part]] {
+                    if {$x in [columns_of $side $source tree]} {
+                        column $x [expr {min($s0, $strap)}] [expr {max($s1, $strap)}]
+                        set reach [expr {max($reach, abs($x - $zu::gate::axis))}]
+                    }
+                }
+            }
+        }
     }
     set left [at -$reach]
     set right [at $reach]
     bar [expr {$left - $zu::via_end}] [expr {$right + $zu::via_end}] $strap
     foreach side {F T} x [list $left $right] {
-        set cascode [role cascode $side]
-        set column_x [expr {$side eq "F" ? [zu::device $cascode right] : [zu::device $cascode left]}]
-        lassign [zu::device $cascode strip] c0 c1
-        column $column_x $c0 $strap
         zu::via1 $x $strap h
-        zu::via1 $column_x $strap h
-        zu::wire metal2 [list $x $strap $column_x $strap]
+        cascode_run $side $x $strap
     }
 }
 
@@ -328,7 +636,7 @@ proc zu::gate::stub {x y0 y1} {
     box metal2 [expr {$x - $zu::via_half}] [expr {min($y0, $y1) - $zu::via_end}] [expr {$x + $zu::via_half}] [expr {max($y0, $y1) + $zu::via_end}]
 }
 
-# Every VPC stub of one side (cascode gate, pair source, diode sources) runs
+# Every VPC stub of one side (cascode gates, pair sources, diode sources) runs
 # to the stripe. Stubs that lie closer than M2.b are joined there by Metal2,
 # and a via2 is placed only where it keeps V2.b from the last one.
 proc zu::gate::route_vpc {} {
@@ -336,29 +644,33 @@ proc zu::gate::route_vpc {} {
     foreach side {F T} {
         set stubs {}
 
-        set cascode [role cascode $side]
-        lassign [zu::device $cascode pad] x0 y0 x1 y1
-        set reach [stretch $cascode]
-        zu::rect metal1 $x0 [expr {min($y0, $reach)}] $x1 [expr {max($y1, $reach)}]
-        set x [zu::device $cascode x]
-        set y [expr {($y0 + $y1) / 2.0}]
-        zu::via1 $x $y h
-        lappend stubs [list $x $y]
+        foreach cascode [parts cascode $side] {
+            lassign [zu::device $cascode pad] x0 y0 x1 y1
+            set reach [stretch $cascode]
+            zu::rect metal1 $x0 [expr {min($y0, $reach)}] $x1 [expr {max($y1, $reach)}]
+            set x [zu::device $cascode x]
+            set y [expr {($y0 + $y1) / 2.0}]
+            zu::via1 $x $y h
+            lappend stubs [list $x $y]
+        }
 
-        set device [role pair $side]
-        set x [expr {$side eq "F" ? [zu::device $device left] : [zu::device $device right]}]
-        lassign [zu::device $device strip] s0 s1
-        set y [expr {($s0 + $s1) / 2.0}]
-        zu::via1 $x $y
-        lengthen $x $s0 $s1
-        lappend stubs [list $x $y]
+        set y [strip_via_level]
+        foreach pair [parts pair $side] {
+            lassign [zu::device $pair strip] s0 s1
+            foreach x [list [near_x $side $pair] [far_x $side $pair]] {
+                if {$x ni [columns_of $side VPC pair] || [list $x $y] in $stubs} continue
+                zu::via1 $x $y
+                lengthen $x $s0 $s1
+                lappend stubs [list $x $y]
+            }
+        }
 
         # The other row's left half holds the T side's diode.
-        set across [expr {$side eq "F" ? "T" : "F"}]
-        lassign [zu::device [lindex [parts diode $across] 0] strip] d0 d1
+        set other [across $side]
+        lassign [zu::device [lindex [parts diode $other] 0] strip] d0 d1
         set y [expr {($d0 + $d1) / 2.0}]
         set rail [expr {$zu::gate::sign > 0 ? [lindex [dict get $zu::template::rails VSS] 1] + $zu::rule::metal1_wide_space : [lindex [dict get $zu::template::rails VDD] 0] - $zu::rule::metal1_wide_space}]
-        foreach x [lindex [diode_columns $across] 0] {
+        foreach x [lindex [diode_columns $other] 0] {
             zu::via1 $x $y h
             zu::island $x $rail [expr {$y + $zu::gate::sign * $zu::via1_side}]
             lappend stubs [list $x $y]
@@ -416,7 +728,7 @@ proc zu::gate::chain_columns {devices inner outer} {
 }
 
 # The columns of one side's diode from the axis outward. Its fingers
-# alternate drain and source, the innermost column being a drain (Y).
+# alternate source and drain, the innermost column being a source (VPC).
 proc zu::gate::diode_columns {side} {
     set columns [chain_columns [parts diode $side] [expr {$side eq "F" ? "left" : "right"}] [expr {$side eq "F" ? "right" : "left"}]]
     set sources {}
@@ -424,28 +736,67 @@ proc zu::gate::diode_columns {side} {
     set i 0
     foreach x $columns {
         if {$i % 2} {
-            lappend sources $x
-        } else {
             lappend drains $x
+        } else {
+            lappend sources $x
         }
         incr i
     }
     return [list $sources $drains]
 }
 
-# Metal1 across the breaks that only a difference of width made
+# Metal1 across the breaks between columns of one net, and Metal2 over the
+# strips between the pieces of a net that no other step joins
 proc zu::gate::route_breaks {} {
     variable bridged
     foreach pair $bridged {
         zu::bridge {*}$pair
     }
 
-    # The tree's nets are named in the layout too, so that an extraction
-    # without LVS (as of a faulty copy) still has the nets of the permutation.
+    set y [strip_via_level]
+    set names [expr {[branched] ? {switch pair cascode source} : {tree switch pair cascode source}}]
+    foreach side {F T} {
+        set nets {}
+        foreach column [columns $side] {
+            lassign $column x net name
+            if {$name in $names && $net ni [routed_nets $side] && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+        foreach net $nets {
+            set xs [columns_of $side $net $names]
+            set pieces [pieces $side $xs]
+            if {[llength $pieces] < 2} continue
+            foreach x $xs {
+                zu::via1 $x $y h
+            }
+            zu::wire metal2 [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+            foreach piece $pieces {
+                if {[llength $piece] == 1} {
+                    lassign [zu::device [part_at $side $piece] strip] s0 s1
+                    lengthen $piece $s0 $s1
+                }
+            }
+        }
+    }
+}
+
+# Both halves of the source look alike to LVS, so their middle nets are named
+# in the layout, on the lengthened column. The tree's nets are named too, so
+# that an extraction without LVS (as of a faulty copy) still has the nets of
+# the permutation. Each label lies on Metal1 that the step has drawn.
+proc zu::gate::name_nets {} {
+    foreach side {F T} net {ncasf ncast} {
+        set first [lindex [parts source $side] 0]
+        lassign [zu::device $first strip] s0 s1
+        set y [expr {$zu::gate::sign > 0 ? $s0 + [lone_length] / 2.0 : $s1 - [lone_length] / 2.0}]
+        net_label $net [near_x $side $first] [zu::template::snap $y]
+    }
+
     if {[branched]} {
         set named {}
         foreach side {F T} {
-            lassign [zu::device [lindex [role tree $side] 0] strip] s0 s1
+            lassign [zu::device [lindex [parts tree $side] 0] strip] s0 s1
             foreach x [tree_columns $side] net [column_nets $side] {
                 if {$net ni $named && $net ni {Y_T Y_F}} {
                     net_label $net $x [expr {($s0 + $s1) / 2.0}]
@@ -456,31 +807,29 @@ proc zu::gate::route_breaks {} {
         return
     }
     foreach side {F T} net {nf nt} {
-        set tree [role tree $side]
-        set x [expr {$side eq "F" ? [zu::device $tree left] : [zu::device $tree right]}]
-        lassign [zu::device $tree strip] s0 s1
-        net_label $net $x [expr {($s0 + $s1) / 2.0}]
+        set part [lindex [parts tree $side] 0]
+        lassign [zu::device $part strip] s0 s1
+        net_label $net [lindex [columns_of $side $net tree] 0] [expr {($s0 + $s1) / 2.0}]
     }
-    set tree [role tree F]
-    lassign [zu::device $tree strip] s0 s1
-    net_label nsrc [zu::device $tree right] [expr {($s0 + $s1) / 2.0}]
+    set part [lindex [parts tree F] 0]
+    lassign [zu::device $part strip] s0 s1
+    net_label nsrc [near_x F $part] [expr {($s0 + $s1) / 2.0}]
 }
 
 # ROUTE OUTPUTS
 
 # The bare gates of one side (switch, pair and the loads of the opposite
 # rail) joined by a poly strap at the pad depth, with its contact between the
-# pair's VPC column and the loads
+# pair's outermost column and the loads
 proc zu::gate::strap {side} {
     variable pad_depth
-    set switch [role switch $side]
-    set pair [role pair $side]
-    set far_x [expr {$side eq "F" ? [zu::device $pair left] : [zu::device $pair right]}]
+    set pairs [parts pair $side]
+    set far [far_x $side [lindex $pairs end]]
     set outward_step [expr {$side eq "F" ? -1 : 1}]
-    set contact [zu::template::snap [expr {$far_x + $outward_step * 0.40}]]
+    set contact [zu::template::snap [expr {$far + $outward_step * 0.40}]]
     set y [inward $pad_depth]
     set half [expr {$zu::half_contact + $zu::rule::poly_contact_enclosure}]
-    set devices [concat [list $switch $pair] [parts load [expr {$side eq "F" ? "T" : "F"}]]]
+    set devices [concat [parts switch $side] $pairs [parts load [across $side]]]
     set xs [list $contact]
     foreach device $devices {
         lappend xs [zu::device $device x]
@@ -498,6 +847,18 @@ proc zu::gate::strap {side} {
     box metal1 [expr {$contact - $zu::half_contact - $zu::rule::metal1_contact_endcap}] [expr {$y - $zu::half_contact}] \
         [expr {$contact + $zu::half_contact + $zu::rule::metal1_contact_endcap}] [expr {$y + $zu::half_contact}]
     return $contact
+}
+
+# The output columns of one side, one for each piece of the switch's and the
+# pair's columns on the side's rail, from the axis outward
+proc zu::gate::output_columns {side} {
+    set switch [role switch $side]
+    set net [shared $switch [role pair $side]]
+    set xs {}
+    foreach piece [pieces $side [columns_of $side $net {switch pair}]] {
+        lappend xs [lindex $piece 0]
+    }
+    return $xs
 }
 
 # Y_T and Y_F exchange sides once, at the axis, on two Metal1 levels below
@@ -519,11 +880,12 @@ proc zu::gate::route_outputs {} {
 
     # Output columns down to the upper level
     foreach side {F T} {
-        set switch [role switch $side]
-        set x [expr {$side eq "F" ? [zu::device $switch left] : [zu::device $switch right]}]
-        lassign [zu::device $switch strip] s0 s1
-        column $x [expr {$zu::gate::sign > 0 ? $s1 : $s0}] [expr {$upper - $zu::gate::sign * $half}]
-        dict set columns $side $x
+        set xs [output_columns $side]
+        foreach x $xs {
+            lassign [zu::device [part_at $side $x] strip] s0 s1
+            column $x [expr {$zu::gate::sign > 0 ? $s1 : $s0}] [expr {$upper - $zu::gate::sign * $half}]
+        }
+        dict set columns $side $xs
     }
 
     # Gate straps, each to the lower level on its own side
@@ -533,15 +895,15 @@ proc zu::gate::route_outputs {} {
     column $contact_F $pad $below
     column $contact_T $pad $below
 
-    # Upper level: Y_F from its column across the axis to the jog, Y_T from
-    # the crossing's via to its column
+    # Upper level: Y_F from its columns across the axis to the jog, Y_T from
+    # the crossing's via to its columns
     set jog [at $inner_track]
     set via_x [at $outer_track]
     if {[branched]} {
         upper_runs $columns $jog $via_x $upper
     } else {
-        bar [expr {[dict get $columns F] - $zu::strip_half}] [expr {$jog + $half}] $upper
-        bar [expr {$via_x - $zu::via_end}] [expr {[dict get $columns T] + $zu::strip_half}] $upper
+        bar [expr {[outermost F [dict get $columns F]] - $zu::strip_half}] [expr {$jog + $half}] $upper
+        bar [expr {$via_x - $zu::via_end}] [expr {[outermost T [dict get $columns T]] + $zu::strip_half}] $upper
     }
 
     # Lower level: Y_T from its contact to the crossing's via on the inner
@@ -583,29 +945,31 @@ proc zu::gate::route_outputs {} {
 # In a branched tree the switches lie far from the axis, and Metal1 runs of
 # Y_F and Y_T on the two crossing levels would couple the rails along the
 # whole tree. The upper level is therefore Metal1 only within a track of the
-# crossing's vias and Metal2 from there out to the switch columns.
+# crossing's vias and Metal2 from there out to the output columns.
 proc zu::gate::upper_runs {columns jog via_x upper} {
+    variable upper_reach
     set half [expr {$zu::rule::metal1_width / 2.0}]
-    set reach [zu::template::snap [expr {$via_x - $zu::gate::axis + $zu::template::m2_pitch}]]
-    set left [at -$reach]
-    set right [at $reach]
+    set left [at -$upper_reach]
+    set right [at $upper_reach]
+    set outer_F [outermost F [dict get $columns F]]
+    set outer_T [outermost T [dict get $columns T]]
     bar [expr {$left - $zu::via_end}] [expr {$jog + $half}] $upper
     bar [expr {$via_x - $zu::via_end}] [expr {$right + $zu::via_end}] $upper
-    foreach x [list $left $right [dict get $columns F] [dict get $columns T]] {
+    foreach x [concat [list $left $right] [dict get $columns F] [dict get $columns T]] {
         zu::via1 $x $upper h
     }
-    zu::wire metal2 [list [dict get $columns F] $upper $left $upper]
-    zu::wire metal2 [list $right $upper [dict get $columns T] $upper]
+    zu::wire metal2 [list $outer_F $upper $left $upper]
+    zu::wire metal2 [list $right $upper $outer_T $upper]
 
     # The crossing's Metal2 lies beside VPC on Y_T alone, and the landing
     # takes the place of a stub on Y_F. Y_F's run is widened toward the lower
     # level instead, by the crossing's area spread over the run, which keeps
     # the coupling of both rails to VPC alike.
     set area [expr {(2 * ($via_x - $zu::gate::axis) + $zu::rule::metal2_width) * $zu::rule::metal2_width}]
-    set length [expr {$left - [dict get $columns F]}]
+    set length [expr {$left - $outer_F}]
     set widening [expr {ceil($area / $length / $zu::template::grid - 1e-6) * $zu::template::grid}]
     set edge [expr {$upper - $zu::gate::sign * $zu::rule::metal2_width / 2.0}]
-    box metal2 [dict get $columns F] $edge $left [expr {$edge - $zu::gate::sign * $widening}]
+    box metal2 $outer_F $edge $left [expr {$edge - $zu::gate::sign * $widening}]
 }
 
 # Diodes and loads join the lower level with their gates, and a diode's
@@ -648,11 +1012,16 @@ proc zu::gate::pins {lower_ends} {
     set reach [expr {$inner_track - $zu::via_end}]
     set far [expr {$outer_track + $zu::via_end}]
 
+    # Each input bar runs over every gate pad of its side's tree.
     foreach side {F T} net {A_T A_F} sign {-1 1} {
         if {[branched]} break
-        lassign [zu::device [role tree $side] pad] x0 y0 x1 y1
-        set inner [at [expr {$sign * $reach}]]
-        set outer [at [expr {$sign * $far}]]
+        set xs [list [at [expr {$sign * $reach}]] [at [expr {$sign * $far}]]]
+        foreach part [parts tree $side] {
+            lassign [zu::device $part pad] x0 y0 x1 y1
+            lappend xs $x0 $x1
+        }
+        set inner [lindex $xs 0]
+        set outer [expr {$sign < 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
         box metal1 $inner $y0 $outer $y1
         zu::pin $net [expr {min($inner, $outer)}] $y0 [expr {max($inner, $outer)}] $y1
     }
@@ -672,44 +1041,28 @@ proc zu::gate::branched {} {
 # Contact columns of one side's tree from the axis outward, the last one
 # shared with the switch
 proc zu::gate::tree_columns {side} {
-    return [chain_columns [role tree $side] [expr {$side eq "F" ? "right" : "left"}] [expr {$side eq "F" ? "left" : "right"}]]
+    return [chain_columns [parts tree $side] [expr {$side eq "F" ? "right" : "left"}] [expr {$side eq "F" ? "left" : "right"}]]
 }
 
-# The device whose strip holds tree column index of one side
+# The part whose strip holds tree column index of one side
 proc zu::gate::column_device {side index} {
-    set devices [role tree $side]
+    set devices [parts tree $side]
     return [lindex $devices [expr {max(0, $index - 1)}]]
 }
 
-proc zu::gate::other_end {device net} {
-    set drain [zu::net $device drain]
-    set source [zu::net $device source]
-    if {$net eq $drain} {
-        return $source
-    }
-    if {$net eq $source} {
-        return $drain
-    }
-    error "device $device of the tree does not reach $net"
-}
-
-# The schematic net of each tree column, in the order of tree_columns
+# The schematic net of each tree column, in the order of tree_columns. The
+# first column is the end of the first device that its fingers and the
+# second device do not continue from.
 proc zu::gate::column_nets {side} {
     set devices [role tree $side]
     lassign $devices first second
-    set shared {}
-    foreach net [list [zu::net $first drain] [zu::net $first source]] {
-        if {$net in [list [zu::net $second drain] [zu::net $second source]]} {
-            set shared $net
-        }
+    set net [shared $first $second]
+    if {[llength [zu::parts_of $first]] % 2} {
+        set net [other_end $first $net]
     }
-    if {$shared eq ""} {
-        error "tree devices $first and $second share no net"
-    }
-    set net [other_end $first $shared]
     set nets [list $net]
-    foreach device $devices {
-        set net [other_end $device $net]
+    foreach part [parts tree $side] {
+        set net [other_end $part $net]
         lappend nets $net
     }
     set switch [role switch $side]
@@ -758,7 +1111,7 @@ proc zu::gate::set_levels {list} {
     set depth [expr {max($first_level + $crossing_pitch, $pad_depth + 2 * $zu::head_half + $zu::rule::poly_space)}]
     variable links
     if {[dict exists $links strip] || [dict exists $links source]} {
-        set w [zu::size [lindex [role tree F] 0] w]
+        set w [narrowest]
         set depth [expr {max($depth, 2 * $zu::via_end + $zu::rule::metal2_space - $w / 2.0 + $crossing_pitch)}]
     }
     dict set level_depth upper [zu::template::snap [expr {$depth - $crossing_pitch}]]
@@ -777,14 +1130,20 @@ proc zu::gate::set_levels {list} {
     variable other_depth [expr {$lower_depth + $pad_depth}]
 }
 
-# Poly from a bare tree gate inward to y, with a contact there
-proc zu::gate::gate_contact {device y} {
+# Poly from a bare tree gate inward to y
+proc zu::gate::gate_poly {device y} {
     set x [zu::device $device x]
     set l [zu::device $device l]
     lassign [zu::device $device diff] - d0 - d1
     set inner [expr {$zu::gate::sign > 0 ? $d0 : $d1}]
-    set head $zu::head_half
     box poly [expr {$x - $l / 2.0}] $inner [expr {$x + $l / 2.0}] $y
+}
+
+# Poly from a bare tree gate inward to y, with a contact there
+proc zu::gate::gate_contact {device y} {
+    set x [zu::device $device x]
+    set head $zu::head_half
+    gate_poly $device $y
     box poly [expr {$x - $head}] [expr {$y - $head}] [expr {$x + $head}] [expr {$y + $head}]
     box polycont [expr {$x - $zu::half_contact}] [expr {$y - $zu::half_contact}] \
         [expr {$x + $zu::half_contact}] [expr {$y + $zu::half_contact}]
@@ -798,21 +1157,35 @@ proc zu::gate::tree_inputs {} {
     variable level_depth
     variable inner_track
     variable outer_track
+    variable upper_reach
     set half [expr {$zu::rule::metal1_width / 2.0}]
     set reach [expr {$inner_track - $zu::via_end}]
     # The crossing's via blocks the outer track beside the lower level, so
     # every bar also covers the next track out.
     set far [expr {$outer_track + $zu::template::m2_pitch + $zu::via_end}]
     # A switch in the tree takes its gate from the upper level, where the
-    # other side's rail runs.
+    # other side's rail runs. Its fingers are joined by poly there, with one
+    # contact on the innermost, so that the level's Metal1 near the axis
+    # reaches it and the other fingers' columns can pass the level.
     set y [inward [dict get $level_depth upper]]
     foreach side {F T} {
         foreach device [role tree $side] {
-            if {[zu::net $device gate] in {Y_T Y_F}} {
-                gate_contact $device $y
-                set x [zu::device $device x]
-                box metal1 [expr {$x - $zu::strip_half}] [expr {$y - $half}] [expr {$x + $zu::strip_half}] [expr {$y + $half}]
+            if {[zu::net $device gate] ni {Y_T Y_F}} continue
+            set xs {}
+            foreach part [zu::parts_of $device] {
+                gate_poly $part $y
+                lappend xs [zu::device $part x]
             }
+            set l [zu::size [lindex [zu::parts_of $device] 0] l]
+            box poly [expr {[tcl::mathfunc::min {*}$xs] - $l / 2.0}] [expr {$y - $l / 2.0}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $l / 2.0}] [expr {$y + $l / 2.0}]
+            set first [lindex [zu::parts_of $device] 0]
+            set x [zu::device $first x]
+            if {abs($x - $zu::gate::axis) + $zu::strip_half > $upper_reach + $zu::via_end + 1e-9} {
+                error "the gate of $device lies beyond the Metal1 of the upper level in $zu::cell"
+            }
+            gate_contact $first $y
+            box metal1 [expr {$x - $zu::strip_half}] [expr {$y - $half}] [expr {$x + $zu::strip_half}] [expr {$y + $half}]
         }
     }
 
@@ -822,7 +1195,7 @@ proc zu::gate::tree_inputs {} {
         foreach net $level {
             set xs {}
             foreach side {F T} {
-                foreach device [role tree $side] {
+                foreach device [parts tree $side] {
                     if {[zu::net $device gate] eq $net} {
                         gate_contact $device $y
                         lappend xs [zu::device $device x]
@@ -861,18 +1234,34 @@ proc zu::gate::strip_ends {device} {
     return [list $s0 $s1]
 }
 
-# The y of a via in the middle of a tree strip
-proc zu::gate::strip_via_level {} {
-    lassign [zu::device [lindex [role tree F] 0] strip] s0 s1
-    return [zu::template::snap [expr {($s0 + $s1) / 2.0}]]
+# The contact cover of a tree part. The contact columns of a branched tree
+# are shortened about their middle as far as the source strap over them and
+# its vias need to stay inside the rail's M1.e.
+proc zu::gate::tree_cover {part} {
+    variable rail
+    variable edge
+    set w [zu::size $part w]
+    set reach [expr {abs([rail_limit $rail] - $edge) - $zu::rule::metal1_space - 2 * $zu::via1_side}]
+    for {set cover 100} {$cover >= 50} {incr cover -1} {
+        set inset [zu::template::snap [expr {$zu::diff_beyond_contact + ($w - 2 * $zu::diff_beyond_contact) * (100 - $cover) / 200.0}]]
+        if {$w - $inset <= $reach + 1e-9} {
+            return $cover
+        }
+    }
+    error "tree device $part of width $w leaves no room for the source strap beside $rail in $zu::cell, even at half contact cover"
 }
 
-# The y of the tree's outer link, M1.b beyond the strips and their vias
+# The y of the tree's outer link, M1.b beyond every tree strip and the vias
+# over them
 proc zu::gate::outer_level {} {
-    lassign [strip_ends [lindex [role tree F] 0]] out
-    set via [expr {[strip_via_level] + $zu::gate::sign * $zu::via1_side}]
-    if {($via - $out) * $zu::gate::sign > 0} {
-        set out $via
+    set out [expr {[strip_via_level] + $zu::gate::sign * $zu::via1_side}]
+    foreach side {F T} {
+        foreach part [parts tree $side] {
+            set end [lindex [strip_ends $part] 0]
+            if {($end - $out) * $zu::gate::sign > 0} {
+                set out $end
+            }
+        }
     }
     return [zu::template::snap [expr {$out + $zu::gate::sign * ($zu::rule::metal1_space + $zu::rule::metal1_width / 2.0)}]]
 }
@@ -882,21 +1271,25 @@ proc zu::gate::outer_level {} {
 proc zu::gate::pad_columns {} {
     variable links
     set long {}
-    foreach kind {outer column} {
+    foreach kind {outer column lower} {
         if {[dict exists $links $kind]} {
             lappend long {*}[dict get $links $kind]
         }
     }
     variable upper_depth
     set inner [inward [expr {$upper_depth - $zu::via1_side - $zu::rule::metal1_space}]]
-    set pitch [expr {[zu::size [lindex [role tree F] 1] l] + 2 * $zu::contact_from_gate}]
+    set lengths {}
+    foreach part [parts tree F] {
+        lappend lengths [zu::size $part l]
+    }
+    set pitch [expr {[tcl::mathfunc::min {*}$lengths] + 2 * $zu::contact_from_gate}]
     set widest [expr {floor(($pitch - $zu::rule::metal1_space) / 2.0 / $zu::template::grid) * $zu::template::grid}]
     foreach side {F T} {
         set i 0
         foreach x [tree_columns $side] {
             lassign [strip_ends [column_device $side $i]] out
             set height [expr {abs($out - $inner)}]
-            set half [expr {ceil($zu::rule::metal1_area / $height / 2.0 / $zu::template::grid) * $zu::template::grid}]
+            set half [expr {max($zu::strip_half, ceil($zu::rule::metal1_area / $height / 2.0 / $zu::template::grid) * $zu::template::grid)}]
             # Neighbours a gate apart keep M1.b, so a short column is stretched outward instead.
             if {$half > $widest} {
                 set half $widest
@@ -911,7 +1304,8 @@ proc zu::gate::pad_columns {} {
 }
 
 # The source columns (links "source") join the strap by Metal2 from a via on
-# their strips. Returns the distance from the axis of the strap's vias.
+# their strips, and "column" links by Metal1 and a via at the strap. Returns
+# the distance from the axis of the farthest of them, or of the outer track.
 proc zu::gate::drop_source {strap} {
     variable links
     variable outer_track
@@ -929,6 +1323,7 @@ proc zu::gate::drop_source {strap} {
             foreach i [dict get $links column] x [linked $side [dict get $links column]] {
                 lassign [strip_ends [column_device $side $i]] out
                 column $x $out $strap
+                zu::via1 $x $strap h
                 set reach [expr {max($reach, abs($x - $zu::gate::axis))}]
             }
         }
@@ -950,14 +1345,39 @@ proc zu::gate::join_outputs {index} {
     zu::wire metal2 [list $x $y $x [inward $hop_depth]]
 
     set jog [at $inner_track]
-    lassign [strip_ends [lindex [role tree T] 0]] - in
+    lassign [strip_ends [lindex [parts tree T] 0]] - in
     box metal1 [expr {$jog - $half}] [inward $upper_depth] [expr {$jog + $half}] $in
     set x [lindex [linked T $index] 0]
-    box metal1 [expr {$jog - $half}] [expr {$in - $zu::gate::sign * $zu::strip_half}] $x $in
+    # The jog's foot fills the notch beside the column's pad up to the pads' inward limit.
+    set pad_end [inward [expr {$upper_depth - $zu::via1_side - $zu::rule::metal1_space}]]
+    box metal1 [expr {$jog - $half}] [expr {$in + $zu::gate::sign * $zu::rule::metal1_width}] [expr {$x + $zu::strip_half}] $pad_end
+}
+
+# Lower links: Metal1 from tree columns on the lower level's rail of their
+# side (Y_T on the left, Y_F on the right) inward across the upper level,
+# where it is Metal2, to the lower level
+proc zu::gate::join_lower {indices} {
+    variable lower_depth
+    variable upper_reach
+    set half [expr {$zu::rule::metal1_width / 2.0}]
+    set lower [inward $lower_depth]
+    foreach side {F T} net {Y_T Y_F} {
+        set xs [linked $side $indices]
+        if {[lindex [column_nets $side] [lindex $indices 0]] ne $net} {
+            error "tree columns {$indices} of side $side do not carry $net, which the lower level holds there"
+        }
+        foreach i $indices x $xs {
+            if {abs($x - $zu::gate::axis) - $zu::strip_half < $upper_reach + $zu::via_end + $zu::rule::metal1_space - 1e-9} {
+                error "tree column $i of side $side lies under the Metal1 of the upper level"
+            }
+            lassign [strip_ends [column_device $side $i]] - in
+            column $x $in [expr {$lower + $zu::gate::sign * $half}]
+        }
+    }
 }
 
 # Outer links: Metal1 beyond the strips. Strip links: Metal2 over the strips.
-proc zu::gate::route_tree {links} {
+proc zu::gate::route_tree {links rail} {
     dict for {kind indices} $links {
         switch -- $kind {
             source - column {}
@@ -965,8 +1385,9 @@ proc zu::gate::route_tree {links} {
                 join_outputs {*}$indices
             }
             outer {
+                set y [outer_level]
+                below_rail $rail [expr {$y + $zu::gate::sign * $zu::rule::metal1_width / 2.0}] "the tree's outer link"
                 foreach side {F T} {
-                    set y [outer_level]
                     set xs [linked $side $indices]
                     foreach i $indices x $xs {
                         lassign [strip_ends [column_device $side $i]] out
@@ -974,6 +1395,9 @@ proc zu::gate::route_tree {links} {
                     }
                     bar [expr {[tcl::mathfunc::min {*}$xs] - $zu::strip_half}] [expr {[tcl::mathfunc::max {*}$xs] + $zu::strip_half}] $y
                 }
+            }
+            lower {
+                join_lower $indices
             }
             strip {
                 foreach side {F T} {
@@ -995,14 +1419,16 @@ proc zu::gate::route_tree {links} {
 # DRAW
 
 # roles: dict of role -> {F device T device} for pair, switch, tree, cascode,
-# source, diode and load. The main row's inward edge is the begin option of
-# its type, and the other row's is set here from it. A tree of several
-# devices a side lists them from the axis outward and needs -levels, and
-# -links joins its columns by index: outer (Metal1 beyond the strips), strip
-# (Metal2 over them), source and column (to the source strap by a Metal2
-# drop or a Metal1 column) and outputs (the switches at the axis).
-proc zu::gate::draw {main_type roles_in bias rail args} {
+# source, diode and load, each device drawn as its fingers where zu::fingers
+# split it. The main row's inward edge is the begin option of its type, and
+# the other row's is set here from it. A tree of several devices a side lists
+# them from the axis outward and needs -levels, and -links joins its columns
+# by index: outer (Metal1 beyond the strips), strip (Metal2 over them), source
+# and column (to the source strap by a Metal2 drop or a Metal1 column),
+# outputs (the switches at the axis) and lower (Metal1 to the lower level).
+proc zu::gate::draw {main_type roles_in bias rail_in args} {
     variable roles $roles_in
+    variable rail $rail_in
     variable links {}
     variable sign
     variable edge
@@ -1037,15 +1463,16 @@ proc zu::gate::draw {main_type roles_in bias rail args} {
     place_diodes
 
     route_supplies $rail
-    route_source $bias
+    route_source $bias $rail
     route_vpc
     route_breaks
     set ends [route_outputs]
     route_other_row $ends
     pins $ends
     if {[branched]} {
-        route_tree $links
+        route_tree $links $rail
         pad_columns
         tree_inputs
     }
+    name_nets
 }

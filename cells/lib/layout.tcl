@@ -11,6 +11,7 @@ namespace eval zu {
     variable pins {}
     variable sizes {}
     variable nets {}
+    variable parents {}
     variable lef_class CORE
     variable counter 0
 
@@ -175,6 +176,7 @@ proc zu::begin {name args} {
     variable pins [dict create]
     variable sizes [dict create]
     variable nets [dict create]
+    variable parents [dict create]
     variable counter 0
     foreach {key value} $args {
         switch -- $key {
@@ -418,17 +420,14 @@ proc zu::strip {x y0 y1} {
 }
 
 # Joins the facing contact columns of two devices across a break in the
-# diffusion, at the height of the shorter strip, which must meet the other.
+# diffusion, over the height that both strips cover.
 proc zu::bridge {left_device right_device} {
     variable strip_half
     lassign [zu::device $left_device strip] a0 a1
     lassign [zu::device $right_device strip] b0 b1
-    if {$a1 - $a0 <= $b1 - $b0} {
-        lassign [list $a0 $a1] y0 y1
-    } else {
-        lassign [list $b0 $b1] y0 y1
-    }
-    if {min($a1, $b1) - max($a0, $b0) <= 0} {
+    set y0 [expr {max($a0, $b0)}]
+    set y1 [expr {min($a1, $b1)}]
+    if {$y1 - $y0 <= 0} {
         error "the strips of $left_device and $right_device do not meet"
     }
     rect metal1 [expr {[zu::device $left_device right] - $strip_half}] $y0 \
@@ -475,9 +474,13 @@ proc zu::read_sizes {path cell} {
     return $sizes
 }
 
-# The drain, gate or source net of a schematic device
+# The drain, gate or source net of a schematic device or of one of its fingers
 proc zu::net {name terminal} {
     variable nets
+    variable parents
+    if {![dict exists $nets $name] && [dict exists $parents $name]} {
+        set name [dict get $parents $name]
+    }
     if {![dict exists $nets $name]} {
         error "device $name is not in the schematic of $zu::cell"
     }
@@ -507,8 +510,26 @@ proc zu::width_range {names low high} {
 # Draws a device as parts of equal width (MDP1 2 gives MDP1A and MDP1B), which LVS merges.
 proc zu::fingers {name parts} {
     variable sizes
+    variable parents
     zu::size $name w
     set sizes [zu::cdl::fingers $sizes $name $parts]
+    foreach letter [lrange $zu::cdl::finger_letters 0 [expr {$parts - 1}]] {
+        dict set parents $name$letter $name
+    }
+}
+
+# The parts that draw a schematic device: its fingers, or the device itself
+proc zu::parts_of {name} {
+    variable sizes
+    variable parents
+    if {[dict exists $sizes $name]} {
+        return [list $name]
+    }
+    set found [dict keys [dict filter $parents value $name]]
+    if {![llength $found]} {
+        error "no device $name in the schematic of $zu::cell"
+    }
+    return [lsort $found]
 }
 
 # Row entry for zu::chain
