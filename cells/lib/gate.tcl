@@ -155,6 +155,11 @@ proc zu::gate::side_items {side} {
         set inner [lindex $nets end]
     } else {
         set tree [role tree $side]
+        # The tree's columns lie under the input pins' tracks, where no Metal2
+        # may join the pieces of its outer net.
+        if {[llength [zu::parts_of $tree]] > 1} {
+            error "tree $tree of $zu::cell: a buffer's tree is drawn as one finger, because its fingers' outer net could be joined only over the pin tracks"
+        }
         set inner [shared $tree [role switch $side]]
         set items [run_items tree $tree [other_end $tree $inner] near]
     }
@@ -164,6 +169,9 @@ proc zu::gate::side_items {side} {
     set cascode [role cascode $side]
     set source [role source $side]
     set middle [shared $cascode $source]
+    if {![branched] && [llength [zu::parts_of $switch]] > 1} {
+        lappend items |0
+    }
     lappend items {*}[run_items switch $switch $inner]
     lappend items {*}[run_items pair $pair [shared $switch $pair]] |
     lappend items {*}[run_items load $load [zu::net $load drain]] |
@@ -195,15 +203,17 @@ proc zu::gate::row {left right} {
 }
 
 # A break wherever two neighbours differ in width or meet on different
-# nets. Where they meet on one net, the pair of devices across the break is
-# kept for route_breaks.
+# nets. Where the devices on either side of a break meet on one net, the pair
+# is kept for route_breaks.
 proc zu::gate::joined {items} {
     variable bridged {}
     set out {}
     set last ""
+    set across ""
     foreach item $items {
         if {[string index $item 0] eq "|"} {
             lappend out $item
+            set across $last
             set last ""
             continue
         }
@@ -215,9 +225,12 @@ proc zu::gate::joined {items} {
                     lappend bridged [list [lindex $last 0] [lindex $item 0]]
                 }
             }
+        } elseif {$across ne "" && [lindex $item 6] ne "" && [lindex $across 7] eq [lindex $item 6]} {
+            lappend bridged [list [lindex $across 0] [lindex $item 0]]
         }
         lappend out $item
         set last $item
+        set across ""
     }
     return $out
 }
@@ -390,8 +403,35 @@ proc zu::gate::plan {} {
     # M2.b from the crossing's vias on the outer tracks.
     if {[branched]} {
         lset rows 1 [linsert [lindex $rows 1] 0 [axis_break [lindex $rows 1]]]
+    } else {
+        set rows [switch_break $rows]
     }
     set main [joined [row {*}$rows]]
+}
+
+# The pieces of a fingered switch's inner net are joined in Metal2 over the
+# strips. In a buffer a router reaches the input pins through the main row on
+# the pin tracks, so the break between the tree and such a switch is widened
+# until the switch's first column keeps M2.b from a via on the outer track.
+proc zu::gate::switch_break {rows} {
+    variable outer_track
+    set at [lsearch -exact [lindex $rows 1] |0]
+    if {$at < 0} {
+        return $rows
+    }
+    set clear [expr {$outer_track + 2 * $zu::via_half + $zu::rule::metal2_space}]
+    set items [joined [lindex $rows 1]]
+    lassign [zu::chain_plan 0 $items] gates
+    set first [lindex $items 0]
+    set axis [expr {[dict get $gates [lindex $first 0]] - [lindex $first 3] / 2.0 - $zu::contact_from_gate}]
+    set switch [lindex $items [expr {[lsearch -exact $items |0] + 1}]]
+    set column [expr {[dict get $gates [lindex $switch 0]] - [lindex $switch 3] / 2.0 - $zu::contact_from_gate}]
+    set extra [expr {max(0.0, ceil(($clear - ($column - $axis)) / $zu::template::grid - 1e-6) * $zu::template::grid)}]
+    set widened {}
+    foreach side_items $rows {
+        lappend widened [lreplace $side_items [lsearch -exact $side_items |0] [lsearch -exact $side_items |0] [format "|%.3f" $extra]]
+    }
+    return $widened
 }
 
 proc zu::gate::axis_break {items} {
@@ -767,10 +807,12 @@ proc zu::gate::route_breaks {} {
             set xs [columns_of $side $net $names]
             set pieces [pieces $side $xs]
             if {[llength $pieces] < 2} continue
-            foreach x $xs {
+            # One via on the outermost column of each piece keeps the link away from the axis.
+            set vias [lmap piece $pieces {lindex $piece end}]
+            foreach x $vias {
                 zu::via1 $x $y h
             }
-            zu::wire metal2 [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+            zu::wire metal2 [list [tcl::mathfunc::min {*}$vias] $y [tcl::mathfunc::max {*}$vias] $y]
             foreach piece $pieces {
                 if {[llength $piece] == 1} {
                     lassign [zu::device [part_at $side $piece] strip] s0 s1
