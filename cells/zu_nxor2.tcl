@@ -1,7 +1,7 @@
 zu::begin zu_nxor2 -n_top 1.30
 zu::read_sizes [file join $root cells zu_nxor2.cdl] zu_nxor2
 
-# WIDTHS THE LAYOUT HOLDS
+# FINGERS
 foreach switch {MN3A MN3B MN4A MN4B} {
     zu::fingers $switch 3
 }
@@ -9,11 +9,18 @@ zu::fingers MDP1 3
 zu::fingers MDP2 3
 zu::fingers MC1 2
 zu::fingers MC2 2
-zu::width_range {MN1 MN2} 0.30 0.80
-zu::width_range {MN3AA MN3AB MN3AC MN3BA MN3BB MN3BC MN4AA MN4AB MN4AC MN4BA MN4BB MN4BC} 0.30 0.80
-zu::width_range {MNAF1 MNBF1 MNBF2 MNAT1 MNAF2 MNBT1 MNBT2 MNAT2} 0.30 0.80
-zu::width_range {MN8A MN8B MN7A MN7B} 0.30 0.80
-zu::width_range {MDP1A MDP1B MDP1C MDP2A MDP2B MDP2C} 0.30 1.00
+
+# WIDTHS THE LAYOUT HOLDS
+# Vias over the strips lie at the middle of the narrowest that they land on,
+# and below 0.38 um they push the input levels into the VDD rail. The tree
+# and the switches lie under the source strap, and the tree's contact columns
+# are shortened as far as half cover to keep it clear of the VSS rail.
+zu::width_range {MN1 MN2} 0.38 0.80
+zu::width_range {MN3AA MN3AB MN3AC MN4BA MN4BB MN4BC} 0.38 0.54
+zu::width_range {MN4AA MN4AB MN4AC MN3BA MN3BB MN3BC} 0.38 0.67
+zu::width_range {MNAF1 MNBF1 MNBF2 MNAT1 MNAF2 MNBT1 MNBT2 MNAT2} 0.30 0.67
+zu::width_range {MN8A MN8B MN7A MN7B} 0.38 0.80
+zu::width_range {MDP1A MDP1B MDP1C MDP2A MDP2B MDP2C} 0.30 0.98
 zu::width_range {MC1A MC1B MC2A MC2B} 0.30 0.80
 
 # GATE

@@ -1,19 +1,25 @@
 zu::begin zu_pmaj3 -p_bottom 2.315
 zu::read_sizes [file join $root cells zu_pmaj3.cdl] zu_pmaj3
 
-# WIDTHS THE LAYOUT HOLDS
+# FINGERS
 zu::fingers MP3 3
 zu::fingers MP4 3
 zu::fingers MDN1 2
 zu::fingers MDN2 2
 zu::fingers MC1 2
 zu::fingers MC2 2
-zu::width_range {MP1 MP2} 0.30 1.02
-zu::width_range {MP3A MP3B MP3C MP4A MP4B MP4C} 0.30 1.02
-zu::width_range {MPAT MPBT1 MPCT1 MPCT2 MPBT2 MPAF MPBF1 MPCF1 MPCF2 MPBF2} 0.30 0.85
-zu::width_range {MP8A MP8B MP7A MP7B} 0.30 1.02
+
+# WIDTHS THE LAYOUT HOLDS
+# Vias over the strips lie at the middle of the narrowest that they land on,
+# and below 0.38 um they push the input levels into the VSS rail. The tree
+# and the switch lie under the source strap, and the tree's contact columns
+# are shortened as far as half cover to keep it clear of the VDD rail.
+zu::width_range {MP1 MP2} 0.38 0.92
+zu::width_range {MP3A MP3B MP3C MP4A MP4B MP4C} 0.38 0.70
+zu::width_range {MPAT MPBT1 MPCT1 MPCT2 MPBT2 MPAF MPBF1 MPCF1 MPCF2 MPBF2} 0.38 0.89
+zu::width_range {MP8A MP8B MP7A MP7B} 0.38 0.92
 zu::width_range {MDN1A MDN1B MDN2A MDN2B} 0.30 0.80
-zu::width_range {MC1A MC1B MC2A MC2B} 0.30 1.02
+zu::width_range {MC1A MC1B MC2A MC2B} 0.30 0.92
 
 # GATE
 # Each side's tree is one diffusion from the axis out to its switch:

@@ -27,10 +27,10 @@ case "cdl: another subcircuit of the same name prefix is not read" {
     expect_near $w 0.30
 }
 
-case "cdl: the committed buffers read back with the sizes of the circuit note" {
+case "cdl: the committed buffers read back with their class-1 sizes" {
     lassign [dict get [zu::cdl::read_sizes [file join $root cells zu_pbuf.cdl] zu_pbuf] MP3] type w l
     expect_equal $type pmos
-    expect_near $w 0.76
+    expect_near $w 1.89
 }
 
 foreach {label text pattern} {
@@ -78,6 +78,12 @@ case "cdl: a device split in two keeps its length and halves its width" {
     lassign [dict get $sizes MP1B] type w l
     expect_near $w 0.50
     expect_near $l 0.50
+}
+
+case "cdl: a split into fewer than two or more than eight parts fails" {
+    set sizes [dict create MP1 {pmos 1.00 0.13}]
+    expect_error "MP1: a device is split into 2 to 8 fingers, got '1'" { zu::cdl::fingers $sizes MP1 1 }
+    expect_error "MP1: a device is split into 2 to 8 fingers, got '9'" { zu::cdl::fingers $sizes MP1 9 }
 }
 
 case "cdl: a split off the grid fails" {

@@ -93,6 +93,34 @@ case "widths: a device drawn as two fingers keeps its length and halves its widt
     }
 }
 
+case "widths: fingers are the parts of their device and take its nets" {
+    with_sizes {MP3 {pmos 1.89 0.13} MP1 {pmos 0.75 0.13}} {
+        set zu::parents [dict create]
+        set zu::nets [dict create MP3 {Y_T Y_F nt}]
+        zu::fingers MP3 3
+        expect_equal [zu::parts_of MP3] {MP3A MP3B MP3C}
+        expect_equal [zu::parts_of MP1] MP1
+        expect_equal [zu::net MP3C drain] Y_T
+        expect_equal [zu::net MP3B source] nt
+        expect_error "no device MP9 in the schematic of zu_x" { zu::parts_of MP9 }
+    }
+}
+
+foreach {label count} {"one finger" 1 "nine fingers" 9 "a word" two} {
+    case "widths: a device split into $label is refused" {
+        with_sizes {MP3 {pmos 1.89 0.13}} {
+            expect_error "MP3: a device is split into 2 to 8 fingers, got '$count'" { zu::fingers MP3 $count }
+            expect_equal [dict exists $zu::sizes MP3] 1
+        }
+    }
+}
+
+case "widths: a finger width off the grid is refused" {
+    with_sizes {MP3 {pmos 1.90 0.13}} {
+        expect_error "MP3 of width 1.90 cannot be split into 3 fingers on the 0.005 um grid" { zu::fingers MP3 3 }
+    }
+}
+
 # PAINT STEPS
 
 # Magic's box and paint are replaced here by a recorder, so the steps run in tclsh.
@@ -255,6 +283,18 @@ case "magic: a bare cell on the template is written" {
     lassign [run_generator zu_on_template tests/cases/on_template.tcl] status output
     expect_equal $status 0
     foreach view {mag/zu_on_template.mag gds/zu_on_template.gds lef/zu_on_template.lef} {
+        if {![file exists [file join $root build tests generator $view]]} {
+            error "$view was not written"
+        }
+    }
+}
+
+case "magic: a gate with a fingered pair, switch, cascode and source is written" {
+    lassign [run_generator zu_fingered tests/cases/fingered_gate.tcl] status output
+    if {$status != 0} {
+        error "the generator exited $status: [lindex [split $output \n] end]"
+    }
+    foreach view {mag/zu_fingered.mag gds/zu_fingered.gds lef/zu_fingered.lef} {
         if {![file exists [file join $root build tests generator $view]]} {
             error "$view was not written"
         }

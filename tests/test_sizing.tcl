@@ -431,11 +431,11 @@ case "sizing: the unloaded netlist step stops run.sh through its exit status" {
 }
 
 case "sizing: a tree size changed in the CDL reaches all three stack devices of its branch" {
-    set text [string map {"MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=340.00n" "MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=420.00n"} \
+    set text [string map {"MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=510.00n" "MP5 nt A_F nsrc VDD sg13_lv_pmos m=1 w=600.00n"} \
         [committed zu_pbuf.cdl [file join $root cells]]]
     lassign [zu::sizing::stack_subckt p [sizing_file zu_pbuf.cdl $text]] name subckt
-    expect_equal [regexp -all -line {^XMPT\d .* w=420.00n } $subckt] 3
-    expect_equal [regexp -all -line {^XMPF\d .* w=340.00n } $subckt] 3
+    expect_equal [regexp -all -line {^XMPT\d .* w=600.00n } $subckt] 3
+    expect_equal [regexp -all -line {^XMPF\d .* w=510.00n } $subckt] 3
 }
 
 case "sizing: the stack switches are gated by VSW and the unused bias pin is dropped" {

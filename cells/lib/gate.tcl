@@ -622,17 +622,19 @@ proc zu::gate::cascode_run {side x strap} {
 # A Metal1 strap across the axis joins the tree's source columns, so that no
 # Metal2 lies on the pin tracks, nor under the crossing of the outputs, where
 # Metal2 would couple Y_T alone to the source. It clears every strip under it
-# (the tree's and the switch's, each at least as long as a lengthened lone
-# column), and its vias keep M2.b from the vias over the strips.
+# (the tree's and the switch's, each at least as long as a lone column that
+# route_breaks lengthens), and its vias keep M2.b from the vias over the
+# strips.
 proc zu::gate::source_strap {rail} {
     variable outer_track
     variable links
     set sign $zu::gate::sign
     set levels [list [expr {[strip_via_level] + $sign * (2 * $zu::via_end + $zu::rule::metal2_space)}]]
     foreach name {tree switch} {
+        set lone [expr {$name eq "tree" && [branched] ? 0.0 : [lone_length]}]
         foreach part [parts $name F] {
             lassign [zu::device $part strip] s0 s1
-            set end [expr {$sign > 0 ? max($s1, $s0 + [lone_length]) : min($s0, $s1 - [lone_length])}]
+            set end [expr {$sign > 0 ? max($s1, $s0 + $lone) : min($s0, $s1 - $lone)}]
             lappend levels [expr {$end + $sign * ($zu::rule::metal1_space + $zu::via1_side)}]
         }
     }
@@ -868,7 +870,12 @@ proc zu::gate::strap {side} {
     set pairs [parts pair $side]
     set far [far_x $side [lindex $pairs end]]
     set outward_step [expr {$side eq "F" ? -1 : 1}]
-    set contact [zu::template::snap [expr {$far + $outward_step * 0.40}]]
+    # An even pair ends on an output column, whose drop the contact's column keeps M1.b from.
+    set offset 0.40
+    if {$far in [output_columns $side]} {
+        set offset [expr {max($offset, 2 * $zu::strip_half + $zu::rule::metal1_space)}]
+    }
+    set contact [zu::template::snap [expr {$far + $outward_step * $offset}]]
     set y [inward $pad_depth]
     set half [expr {$zu::half_contact + $zu::rule::poly_contact_enclosure}]
     set devices [concat [parts switch $side] $pairs [parts load [across $side]]]

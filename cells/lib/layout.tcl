@@ -420,7 +420,8 @@ proc zu::strip {x y0 y1} {
 }
 
 # Joins the facing contact columns of two devices across a break in the
-# diffusion, over the height that both strips cover.
+# diffusion, over the height that both strips cover. Where that is under the
+# Metal1 width, the bridge runs on along the longer strip.
 proc zu::bridge {left_device right_device} {
     variable strip_half
     lassign [zu::device $left_device strip] a0 a1
@@ -429,6 +430,14 @@ proc zu::bridge {left_device right_device} {
     set y1 [expr {min($a1, $b1)}]
     if {$y1 - $y0 <= 0} {
         error "the strips of $left_device and $right_device do not meet"
+    }
+    set least $zu::rule::metal1_width
+    if {$y1 - $y0 < $least} {
+        if {max($a1, $b1) - $y0 >= $least} {
+            set y1 [expr {$y0 + $least}]
+        } else {
+            set y0 [expr {$y1 - $least}]
+        }
     }
     rect metal1 [expr {[zu::device $left_device right] - $strip_half}] $y0 \
         [expr {[zu::device $right_device left] + $strip_half}] $y1
