@@ -154,8 +154,8 @@ case "gate: a tree that ends on a net the switch does not reach is refused" {
 case "gate: a tree device that does not continue the chain is refused" {
     with_tree {
         dict set zu::nets MC {n7 C n8}
-        expect_error "device MC of the tree does not reach n2" { zu::gate::column_nets F }
-        expect_error "device MA of the tree does not reach n2" { zu::gate::other_end MA n2 }
+        expect_error "device MC does not reach n2" { zu::gate::column_nets F }
+        expect_error "device MA does not reach n2" { zu::gate::other_end MA n2 }
     }
 }
 
@@ -176,7 +176,7 @@ case "gate: a tree device of two fingers comes back to the net that the next dev
 case "gate: a tree device whose two fingers leave the chain where the next device does not go on is refused" {
     with_tree {
         zu::fingers MB 2
-        expect_error "device MC of the tree does not reach n1" { zu::gate::column_nets F }
+        expect_error "device MC does not reach n1" { zu::gate::column_nets F }
     }
 }
 

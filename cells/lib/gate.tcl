@@ -115,7 +115,7 @@ proc zu::gate::other_end {device net} {
     if {$net eq $source} {
         return $drain
     }
-    error "device $device of the tree does not reach $net"
+    error "device $device does not reach $net"
 }
 
 # The net at which two neighbouring devices meet
@@ -209,11 +209,11 @@ proc zu::gate::joined {items} {
     variable bridged {}
     set out {}
     set last ""
-    set across ""
+    set before ""
     foreach item $items {
         if {[string index $item 0] eq "|"} {
             lappend out $item
-            set across $last
+            set before $last
             set last ""
             continue
         }
@@ -225,12 +225,12 @@ proc zu::gate::joined {items} {
                     lappend bridged [list [lindex $last 0] [lindex $item 0]]
                 }
             }
-        } elseif {$across ne "" && [lindex $item 6] ne "" && [lindex $across 7] eq [lindex $item 6]} {
-            lappend bridged [list [lindex $across 0] [lindex $item 0]]
+        } elseif {$before ne "" && [lindex $item 6] ne "" && [lindex $before 7] eq [lindex $item 6]} {
+            lappend bridged [list [lindex $before 0] [lindex $item 0]]
         }
         lappend out $item
         set last $item
-        set across ""
+        set before ""
     }
     return $out
 }
@@ -258,7 +258,6 @@ proc zu::gate::columns {side} {
 # The x of one side's columns that carry net, in the given roles (all when
 # none are given), from the axis outward
 proc zu::gate::columns_of {side net {names {}}} {
-    variable axis
     set xs {}
     foreach column [columns $side] {
         lassign $column x found name
@@ -428,8 +427,9 @@ proc zu::gate::switch_break {rows} {
     set column [expr {[dict get $gates [lindex $switch 0]] - [lindex $switch 3] / 2.0 - $zu::contact_from_gate}]
     set extra [expr {max(0.0, ceil(($clear - ($column - $axis)) / $zu::template::grid - 1e-6) * $zu::template::grid)}]
     set widened {}
-    foreach side_items $rows {
-        lappend widened [lreplace $side_items [lsearch -exact $side_items |0] [lsearch -exact $side_items |0] [format "|%.3f" $extra]]
+    foreach half $rows {
+        set at [lsearch -exact $half |0]
+        lappend widened [lreplace $half $at $at [format "|%.3f" $extra]]
     }
     return $widened
 }
