@@ -107,8 +107,8 @@ MACRO zu_nxor2
         RECT 5.090 0.920 5.860 1.230 ;
         RECT 6.720 0.920 6.980 1.505 ;
         RECT 13.360 1.325 13.520 1.530 ;
-        RECT 13.360 1.070 13.900 1.325 ;
-        RECT 13.640 0.920 13.900 1.070 ;
+        RECT 13.360 1.165 13.900 1.325 ;
+        RECT 13.640 0.920 13.900 1.165 ;
         RECT 14.760 0.920 15.020 1.920 ;
         RECT 21.560 1.440 21.820 1.920 ;
         RECT 5.090 0.620 5.350 0.920 ;

@@ -1397,9 +1397,11 @@ proc zu::gate::join_outputs {index} {
     lassign [strip_ends [lindex [parts tree T] 0]] - in
     box metal1 [expr {$jog - $half}] [inward $upper_depth] [expr {$jog + $half}] $in
     set x [lindex [linked T $index] 0]
-    # The jog's foot fills the notch beside the column's pad up to the pads' inward limit.
+    # The jog's foot fills the notch beside the column's pad up to the pads'
+    # inward limit, and reaches over the strip only as far as M1.a needs.
     set pad_end [inward [expr {$upper_depth - $zu::via1_side - $zu::rule::metal1_space}]]
-    box metal1 [expr {$jog - $half}] [expr {$in + $zu::gate::sign * $zu::rule::metal1_width}] [expr {$x + $zu::strip_half}] $pad_end
+    set into [expr {max(0.0, $zu::rule::metal1_width - abs($pad_end - $in))}]
+    box metal1 [expr {$jog - $half}] [expr {$in + $zu::gate::sign * $into}] [expr {$x + $zu::strip_half}] $pad_end
 }
 
 # Lower links: Metal1 from tree columns on the lower level's rail of their
