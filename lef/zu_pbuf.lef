@@ -6,70 +6,72 @@ MACRO zu_pbuf
   CLASS CORE ;
   FOREIGN zu_pbuf ;
   ORIGIN 0.000 0.000 ;
-  SIZE 12.480 BY 3.780 ;
+  SIZE 17.280 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A_T
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.044200 ;
+    ANTENNAGATEAREA 0.066300 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.135 1.960 6.115 2.120 ;
+        RECT 7.535 2.030 8.515 2.190 ;
     END
   END A_T
   PIN A_F
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.044200 ;
+    ANTENNAGATEAREA 0.066300 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.365 1.960 7.345 2.120 ;
+        RECT 8.765 2.030 9.745 2.190 ;
     END
   END A_F
   PIN Y_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.627800 ;
-    ANTENNADIFFAREA 0.462400 ;
+    ANTENNAGATEAREA 1.171200 ;
+    ANTENNADIFFAREA 0.853000 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.640 2.490 7.900 2.950 ;
-        RECT 7.640 2.330 8.410 2.490 ;
-        RECT 3.160 1.095 3.420 2.120 ;
-        RECT 7.055 1.485 7.345 1.510 ;
-        RECT 7.640 1.485 7.900 2.330 ;
-        RECT 7.055 1.325 7.900 1.485 ;
-        RECT 7.055 1.300 7.345 1.325 ;
-        RECT 5.615 1.095 5.905 1.120 ;
-        RECT 3.160 0.935 5.905 1.095 ;
-        RECT 4.240 0.565 4.500 0.935 ;
-        RECT 5.615 0.910 5.905 0.935 ;
+        RECT 11.920 2.890 12.180 3.010 ;
+        RECT 4.190 1.165 4.450 2.190 ;
+        RECT 9.455 1.555 9.745 1.580 ;
+        RECT 10.390 1.555 10.650 2.890 ;
+        RECT 11.410 2.400 12.180 2.890 ;
+        RECT 11.410 1.555 11.670 2.400 ;
+        RECT 9.455 1.395 11.670 1.555 ;
+        RECT 9.455 1.370 9.745 1.395 ;
+        RECT 8.015 1.165 8.305 1.190 ;
+        RECT 3.570 1.005 8.305 1.165 ;
+        RECT 3.910 0.555 4.170 1.005 ;
+        RECT 8.015 0.980 8.305 1.005 ;
       LAYER Metal2 ;
-        RECT 5.660 1.370 7.300 1.570 ;
-        RECT 5.660 0.870 5.860 1.370 ;
-        RECT 7.100 1.260 7.300 1.370 ;
+        RECT 8.060 1.440 9.700 1.640 ;
+        RECT 8.060 0.940 8.260 1.440 ;
+        RECT 9.500 1.330 9.700 1.440 ;
     END
   END Y_T
   PIN Y_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.627800 ;
-    ANTENNADIFFAREA 0.462400 ;
+    ANTENNAGATEAREA 1.171200 ;
+    ANTENNADIFFAREA 0.853000 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.580 2.490 4.840 2.950 ;
-        RECT 4.070 2.330 4.840 2.490 ;
-        RECT 4.580 1.485 4.840 2.330 ;
-        RECT 5.135 1.485 5.425 1.510 ;
-        RECT 4.580 1.325 6.800 1.485 ;
-        RECT 5.135 1.300 5.425 1.325 ;
-        RECT 6.640 1.095 6.800 1.325 ;
-        RECT 9.060 1.095 9.320 2.120 ;
-        RECT 6.575 0.935 9.320 1.095 ;
-        RECT 7.980 0.565 8.240 0.935 ;
+        RECT 5.100 2.890 5.360 3.010 ;
+        RECT 5.100 2.400 5.870 2.890 ;
+        RECT 5.610 1.555 5.870 2.400 ;
+        RECT 6.630 1.555 6.890 2.890 ;
+        RECT 7.535 1.555 7.825 1.580 ;
+        RECT 5.610 1.395 9.200 1.555 ;
+        RECT 7.535 1.370 7.825 1.395 ;
+        RECT 9.040 1.165 9.200 1.395 ;
+        RECT 12.830 1.165 13.090 2.190 ;
+        RECT 8.975 1.005 13.710 1.165 ;
+        RECT 13.110 0.555 13.370 1.005 ;
       LAYER Metal2 ;
-        RECT 4.880 1.260 5.380 1.550 ;
+        RECT 7.280 1.330 7.780 1.620 ;
     END
   END Y_F
   PIN VDD
@@ -78,13 +80,15 @@ MACRO zu_pbuf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 12.480 4.000 ;
-        RECT 0.160 2.330 0.420 3.560 ;
-        RECT 2.170 2.330 2.430 3.560 ;
-        RECT 3.050 2.330 3.310 3.560 ;
-        RECT 9.170 2.330 9.430 3.560 ;
-        RECT 10.050 2.330 10.310 3.560 ;
-        RECT 12.060 2.330 12.320 3.560 ;
+        RECT 0.000 3.560 17.280 4.000 ;
+        RECT 0.310 2.400 0.570 3.560 ;
+        RECT 2.320 2.400 2.580 3.560 ;
+        RECT 3.200 2.400 3.460 3.560 ;
+        RECT 4.080 2.400 4.340 3.560 ;
+        RECT 12.940 2.400 13.200 3.560 ;
+        RECT 13.820 2.400 14.080 3.560 ;
+        RECT 14.700 2.400 14.960 3.560 ;
+        RECT 16.710 2.400 16.970 3.560 ;
     END
   END VDD
   PIN VSS
@@ -93,50 +97,60 @@ MACRO zu_pbuf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 12.480 0.220 ;
+        RECT 0.000 -0.220 17.280 0.220 ;
     END
   END VSS
   PIN VPC
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.144000 ;
-    ANTENNADIFFAREA 0.408000 ;
+    ANTENNAGATEAREA 0.360000 ;
+    ANTENNADIFFAREA 1.026800 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.560 2.330 3.820 2.680 ;
-        RECT 8.660 2.330 8.920 2.680 ;
-        RECT 3.585 2.265 3.795 2.330 ;
-        RECT 8.685 2.265 8.895 2.330 ;
-        RECT 1.335 1.935 1.625 2.145 ;
-        RECT 10.855 1.935 11.145 2.145 ;
-        RECT 1.350 1.770 1.610 1.935 ;
-        RECT 10.870 1.770 11.130 1.935 ;
-        RECT 3.540 0.440 3.840 0.750 ;
-        RECT 8.640 0.440 8.940 0.750 ;
+        RECT 4.590 2.400 4.850 3.010 ;
+        RECT 12.430 2.400 12.690 3.010 ;
+        RECT 1.485 2.005 1.775 2.215 ;
+        RECT 15.505 2.005 15.795 2.215 ;
+        RECT 1.500 1.840 1.760 2.005 ;
+        RECT 15.520 1.840 15.780 2.005 ;
+        RECT 3.230 0.780 3.490 0.795 ;
+        RECT 4.590 0.780 4.850 0.795 ;
+        RECT 12.430 0.780 12.690 0.795 ;
+        RECT 13.790 0.780 14.050 0.795 ;
+        RECT 3.215 0.570 3.505 0.780 ;
+        RECT 4.575 0.570 4.865 0.780 ;
+        RECT 12.415 0.570 12.705 0.780 ;
+        RECT 13.775 0.570 14.065 0.780 ;
+        RECT 3.225 0.440 3.495 0.570 ;
+        RECT 4.585 0.440 4.855 0.570 ;
+        RECT 12.425 0.440 12.695 0.570 ;
+        RECT 13.785 0.440 14.055 0.570 ;
       LAYER Metal2 ;
-        RECT 1.380 1.495 1.580 2.220 ;
-        RECT 3.590 0.500 3.790 2.555 ;
-        RECT 8.690 0.500 8.890 2.555 ;
-        RECT 10.900 1.495 11.100 2.220 ;
+        RECT 1.530 1.535 1.730 2.255 ;
+        RECT 3.260 0.530 3.460 1.825 ;
+        RECT 4.620 0.530 4.820 2.730 ;
+        RECT 12.460 0.530 12.660 2.730 ;
+        RECT 13.820 0.530 14.020 1.825 ;
+        RECT 15.550 1.535 15.750 2.255 ;
       LAYER Metal3 ;
-        RECT 0.000 1.580 12.480 1.780 ;
+        RECT 0.000 1.580 17.280 1.780 ;
     END
   END VPC
   PIN VBP
     DIRECTION INPUT ;
     USE ANALOG ;
-    ANTENNAGATEAREA 0.300000 ;
+    ANTENNAGATEAREA 0.750000 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.585 2.120 0.875 2.145 ;
-        RECT 11.605 2.120 11.895 2.145 ;
-        RECT 0.500 1.920 0.960 2.120 ;
-        RECT 11.520 1.920 11.980 2.120 ;
+        RECT 0.735 2.190 1.025 2.215 ;
+        RECT 16.255 2.190 16.545 2.215 ;
+        RECT 0.650 1.990 1.110 2.190 ;
+        RECT 16.170 1.990 16.630 2.190 ;
       LAYER Metal2 ;
-        RECT 0.630 1.895 0.830 3.085 ;
-        RECT 11.650 1.895 11.850 3.085 ;
+        RECT 0.780 1.965 0.980 3.085 ;
+        RECT 16.300 1.965 16.500 3.085 ;
       LAYER Metal3 ;
-        RECT 0.000 2.840 12.480 3.040 ;
+        RECT 0.000 2.840 17.280 3.040 ;
     END
   END VBP
   PIN VBN
@@ -144,41 +158,61 @@ MACRO zu_pbuf
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 12.480 0.940 ;
+        RECT 0.000 0.740 17.280 0.940 ;
     END
   END VBN
   OBS
       LAYER Metal1 ;
-        RECT 1.645 3.130 1.935 3.340 ;
-        RECT 5.135 3.315 5.425 3.340 ;
-        RECT 7.055 3.315 7.345 3.340 ;
-        RECT 5.135 3.155 7.345 3.315 ;
-        RECT 5.135 3.130 5.425 3.155 ;
-        RECT 1.040 2.330 1.300 2.680 ;
-        RECT 1.660 2.330 1.920 3.130 ;
-        RECT 5.090 2.530 5.350 2.950 ;
-        RECT 5.090 2.330 5.860 2.530 ;
-        RECT 6.110 2.330 6.370 3.155 ;
-        RECT 7.055 3.130 7.345 3.155 ;
-        RECT 10.545 3.130 10.835 3.340 ;
-        RECT 7.130 2.530 7.390 2.950 ;
-        RECT 6.620 2.330 7.390 2.530 ;
-        RECT 10.560 2.330 10.820 3.130 ;
-        RECT 11.180 2.330 11.440 2.680 ;
+        RECT 1.795 3.070 2.085 3.280 ;
+        RECT 7.535 3.255 7.825 3.280 ;
+        RECT 9.455 3.255 9.745 3.280 ;
+        RECT 7.535 3.095 9.745 3.255 ;
+        RECT 7.535 3.070 7.825 3.095 ;
+        RECT 1.190 2.400 1.450 3.010 ;
+        RECT 1.810 2.400 2.070 3.070 ;
+        RECT 6.120 2.690 6.380 2.890 ;
+        RECT 7.140 2.770 7.400 2.890 ;
+        RECT 7.140 2.690 8.260 2.770 ;
+        RECT 6.105 2.480 6.395 2.690 ;
+        RECT 7.125 2.480 8.260 2.690 ;
+        RECT 6.120 2.400 6.380 2.480 ;
+        RECT 7.140 2.400 8.260 2.480 ;
+        RECT 8.510 2.400 8.770 3.095 ;
+        RECT 9.455 3.070 9.745 3.095 ;
+        RECT 15.195 3.070 15.485 3.280 ;
+        RECT 9.880 2.770 10.140 2.890 ;
+        RECT 9.020 2.690 10.140 2.770 ;
+        RECT 10.900 2.690 11.160 2.890 ;
+        RECT 9.020 2.480 10.155 2.690 ;
+        RECT 10.885 2.480 11.175 2.690 ;
+        RECT 9.020 2.400 10.140 2.480 ;
+        RECT 10.900 2.400 11.160 2.480 ;
+        RECT 15.210 2.400 15.470 3.070 ;
+        RECT 15.830 2.400 16.090 3.010 ;
       LAYER Metal2 ;
-        RECT 1.690 3.335 1.890 3.380 ;
-        RECT 5.180 3.335 5.380 3.380 ;
-        RECT 1.690 3.135 5.380 3.335 ;
-        RECT 1.690 3.090 1.890 3.135 ;
-        RECT 5.180 3.090 5.380 3.135 ;
-        RECT 7.100 3.335 7.300 3.380 ;
-        RECT 10.590 3.335 10.790 3.380 ;
-        RECT 7.100 3.135 10.790 3.335 ;
-        RECT 7.100 3.090 7.300 3.135 ;
-        RECT 10.590 3.090 10.790 3.135 ;
+        RECT 1.840 3.275 2.040 3.320 ;
+        RECT 7.580 3.275 7.780 3.320 ;
+        RECT 1.840 3.075 7.780 3.275 ;
+        RECT 1.840 3.030 2.040 3.075 ;
+        RECT 7.580 3.030 7.780 3.075 ;
+        RECT 9.500 3.275 9.700 3.320 ;
+        RECT 15.240 3.275 15.440 3.320 ;
+        RECT 9.500 3.075 15.440 3.275 ;
+        RECT 9.500 3.030 9.700 3.075 ;
+        RECT 15.240 3.030 15.440 3.075 ;
+        RECT 6.150 2.685 6.350 2.730 ;
+        RECT 7.170 2.685 7.370 2.730 ;
+        RECT 6.150 2.485 7.370 2.685 ;
+        RECT 6.150 2.440 6.350 2.485 ;
+        RECT 7.170 2.440 7.370 2.485 ;
+        RECT 9.910 2.685 10.110 2.730 ;
+        RECT 10.930 2.685 11.130 2.730 ;
+        RECT 9.910 2.485 11.130 2.685 ;
+        RECT 9.910 2.440 10.110 2.485 ;
+        RECT 10.930 2.440 11.130 2.485 ;
       LAYER Metal3 ;
-        RECT 0.000 2.000 12.480 2.200 ;
-        RECT 0.000 1.160 12.480 1.360 ;
+        RECT 0.000 2.000 17.280 2.200 ;
+        RECT 0.000 1.160 17.280 1.360 ;
   END
 END zu_pbuf
 END LIBRARY
