@@ -7,15 +7,7 @@ set failed 0
 set missed {}
 
 # Known misses run and are reported, but do not fail the run.
-# The axis break formats ceil(-1e-6) as "|-0.000" when no link widens it.
-# The committed decks of benches/sizing were written from the cells' CDLs before
-# the class-1 widths, and the sizing work writes them again.
 set known_misses {
-    "energy: the committed cell netlist of the variant none is what the generator writes"
-    "energy: the committed cell netlist of the variant planned is what the generator writes"
-    "energy: the committed cell netlist of the variant swapped is what the generator writes"
-    "sizing: the committed p stack deck is what the generator writes"
-    "sizing: the committed n stack deck is what the generator writes"
 }
 
 proc case {name body} {
