@@ -100,10 +100,18 @@ only the nets of the permutation (T/F symmetry) change under the mirror.
 - The main row holds the devices of the gate's own type. From the axis
   outward on each side lie the tree, whose common source nsrc is the column
   on the axis, the switch, the pair, the load of the other side's rail and
-  the source half. A break in the diffusion separates parts of different
-  widths, and Metal1 bridges the breaks within one net.
-- The other row holds only the diodes. Each diode's source column lies
-  under its side's pair source, so one Metal2 stub carries VPC to both.
+  the source half. A device wider than its row is drawn as fingers that
+  share their diffusion (Device sizes). A break in the diffusion separates
+  neighbours of different widths or nets, Metal1 bridges the breaks within
+  one net, and loose pieces of an inner net are joined in Metal2 over their
+  strips. Every output column reaches the upper crossing level, and every
+  VPC and rail column is routed on its own.
+- The other row holds only the diodes. Each diode's fingers run outward from
+  a source column that lies under its side's pair source, so one Metal2 stub
+  carries VPC to both.
+- The source strap that joins the tree's common source to both source
+  halves is Metal1. A Metal2 strap under the output crossing made C(Y_T,nsrc)
+  exceed C(Y_F,nsrc) by 0.10 to 0.15 fF in scratch builds.
 - The switch, the pair and the load of one side are gated by the same rail.
   Their gates are joined by one poly strap below the main row.
 - Y_T and Y_F must exchange sides once, because each side's drain column is
@@ -120,8 +128,9 @@ The two-level cells use the same step with these differences:
   switch, in the order of the Euler path of its network. Each gate's poly
   runs inward across both crossing levels to a Metal1 input bar beyond them.
 - In zu_nxor2 the innermost device of each side is the switch of that
-  side's inner stack. Its drain is the other side's rail, so it lands on the
-  crossing of the outputs.
+  side's inner stack, in three fingers. Its drain is the other side's rail,
+  so its inner column lands on the crossing of the outputs and its outer
+  drain column reaches the lower crossing level.
 - The upper crossing level is Metal1 only within one track of the
   crossing's vias and Metal2 from there out to the switch columns, because
   two levels side by side in Metal1 across the tree couple Y_T to Y_F.
@@ -161,50 +170,57 @@ The sizes are written only in the CDL of each cell, and the generators and
 sizing benches read them from there. The generators refuse a width outside
 the range that their layout holds (``zu::width_range``). The kit's device
 generator draws only widths on a 0.01 um step, and any other width stops at
-the generator's bounding-box check. Only the committed sizes have been drawn
-and checked in DRC and LVS.
+the generator's bounding-box check. signoff checks the committed sizes on
+every build. Both ends of every range were drawn in scratch builds of
+commit 540eabb and passed DRC and LVS there, without the symmetry check.
 
-The buffers:
+The P cells, W as fingers times finger width where a device is drawn as
+fingers (L in um):
 
-=========================  ==========  =====  ======  ======  =================
-Devices                    Part        Type   W (um)  L (um)  Allowed W (um)
-=========================  ==========  =====  ======  ======  =================
-MP1, MP2                   pair        pMOS   0.30    0.13    0.30 to 0.76
-MDN1, MDN2                 diode       nMOS   0.30    0.30    0.30
-MP8A, MP8B                 source      pMOS   0.30    0.50    0.30 to 0.60
-MP7A, MP7B                 cascode     pMOS   0.30    0.24    0.30 to 0.60
-MP5, MP6                   tree        pMOS   0.34    0.13    0.30 to 0.76
-MP3, MP4                   switch      pMOS   0.76    0.13    0.30 to 0.76
-MC1, MC2                   load        pMOS   0.80    0.50    0.30 to 0.80
-MN1, MN2                   pair        nMOS   0.30    0.21    0.30 to 0.54
-MDP1, MDP2                 diode       pMOS   0.90    0.13    0.60 to 0.90
-MN8A, MN8B                 source      nMOS   0.30    0.50    0.30 to 0.60
-MN7A, MN7B                 cascode     nMOS   0.30    0.20    0.30 to 0.60
-MN5, MN6                   tree        nMOS   0.30    0.13    0.30 to 0.80
-MN3, MN4                   switch      nMOS   0.54    0.18    0.30 to 0.54
-MC1, MC2                   load        nMOS   0.80    0.50    0.30 to 0.80
-=========================  ==========  =====  ======  ======  =================
+==========================  ===========  ===========================  ===========================  =====
+Part                        Devices      zu_pbuf W (um)               zu_pmaj3 W (um)              L
+==========================  ===========  ===========================  ===========================  =====
+pair                        MP1, MP2     0.75                         0.90                         0.13
+diode (nMOS)                MDN1, MDN2   0.76 (2 x 0.38)              0.90 (2 x 0.45)              0.30
+source                      MP8A, MP8B   0.75                         0.90                         0.50
+cascode                     MP7A, MP7B   0.75                         0.90                         0.24
+tree                        MP5, MP6;    0.51                         0.85                         0.13
+                            ten in
+                            zu_pmaj3
+switch                      MP3, MP4     1.89 (3 x 0.63)              2.10 (3 x 0.70)              0.13
+load                        MC1, MC2     1.20 (2 x 0.60)              1.20 (2 x 0.60)              0.50
+==========================  ===========  ===========================  ===========================  =====
 
-The N diodes are drawn as two fingers each. zu_nxor2 and zu_pmaj3 take the
-size of every other device from the buffer of their type, although the pair
-of zu_pmaj3 is allowed only up to 0.70 um. They differ in these:
+The N cells:
 
-=========================  ==========  =====  ======  ======  =================
-Devices                    Part        Type   W (um)  L (um)  Allowed W (um)
-=========================  ==========  =====  ======  ======  =================
-MPAT ... MPCF2 (ten)       tree        pMOS   0.34    0.13    0.34 to 0.37
-MP3, MP4                   switch      pMOS   0.70    0.13    0.30 to 0.70
-MNAF1 ... MNAT2 (eight)    tree        nMOS   0.30    0.13    0.30 to 0.54
-MN3A, MN3B, MN4A, MN4B     switch      nMOS   0.54    0.18    0.30 to 0.54
-=========================  ==========  =====  ======  ======  =================
+==========================  ===========  ===========================  ===========================  =====
+Part                        Devices      zu_nbuf W (um)               zu_nxor2 W (um)              L
+==========================  ===========  ===========================  ===========================  =====
+pair                        MN1, MN2     0.45                         0.75                         0.21
+diode (pMOS)                MDP1, MDP2   1.35 (3 x 0.45)              2.25 (3 x 0.75)              0.13
+source                      MN8A, MN8B   0.45                         0.75                         0.50
+cascode                     MN7A, MN7B   0.45                         0.75                         0.20
+tree                        MN5, MN6;    0.30                         0.30                         0.13
+                            eight in
+                            zu_nxor2
+switch                      MN3, MN4;    0.80 (2 x 0.40)              1.35 (3 x 0.45)              0.18
+                            four in
+                            zu_nxor2
+load                        MC1, MC2     1.20 (2 x 0.60)              1.20 (2 x 0.60)              0.50
+==========================  ===========  ===========================  ===========================  =====
 
-The tree of zu_pmaj3 must be at least 0.34 um wide so that the vias on its
-strips keep M2.b from the upper crossing level, and at most 0.37 um so that
-its outer link clears the source strap below the VDD rail.
+The CDL holds each device at its whole width, and the generator draws it as
+the fingers above (``zu::fingers``), which LVS merges. A finger count must
+keep the diffusion that a device shares with its neighbours, so a source
+takes only an odd number of fingers, and a buffer's tree is drawn as one
+device because fingers there would reach the pin tracks. The ranges that
+each layout holds are in the ``zu::width_range`` lines of its generator.
+The kit's generator draws widths on a 0.01 um step, so the switch of zu_pbuf
+is 1.89 um (three fingers of 0.63 um) and its diode 0.76 um. The tree of
+zu_pmaj3 has shortened contacts (59% cover) so that the source strap clears
+them.
 
-These sizes were chosen on the extracted chains with a fan-out of one and
-two, before the load classes were set. Class 1 is heavier, and the cells are
-sized for it on the decks of Class-1 sizing.
+The sizes of the cells before class 1 stand in this note at commit 6a519c3.
 
 Load classes
 ------------
@@ -262,8 +278,135 @@ Class-1 sizing
 The logic cells are sized for class 1 on the extracted long chains under
 the whole class-1 load: x_class1_buf_typ_200 and x_class1_buf_slow_100 for
 the buffers, and x_class1_nxor2_* and x_class1_pmaj3_* for the two-level
-cells, each at both rated corners. The figures of this section are those of
-the final cells, each with the deck, command and commit of its run.
+cells, each at both rated corners (Class-1 decks). Every figure below is a
+least margin over every judged stage and bit, printed by
+``benches/sizing/run.sh`` with the deck names as arguments.
+
+The cells of commit 6a519c3 hold no class-1 deck. The buffer chain gives
+wrong bits from stage 5 at typ_1p20V_25C (least -0.677 V) and from stage 7
+at slow_1p08V_125C, zu_nxor2 gives 0.271 V and 0.283 V, and zu_pmaj3 gives
+a wrong bit at its own stage at typ_1p20V_25C and 0.019 V at
+slow_1p08V_125C (decks of commit 4cf7cf5).
+
+The sizes were found on those extracted netlists with the widths scaled by
+part (``SIZING_SCALE``, parasitics unchanged). The P cells need far more
+drive than the N cells, because a P output is read by A of zu_nxor2, and
+the trees of the N cells are kept at their width so that this input stays
+light. The factors of the final sizes, run as
+
+``SIZING_SCALE="zu_pbuf.all=2.5 zu_pbuf.tree=1.5 zu_pbuf.load=1.5
+zu_nbuf.all=1.5 zu_nbuf.tree=1 zu_nbuf.load=1.5 zu_nxor2.all=2.5
+zu_nxor2.tree=1 zu_nxor2.load=1.5 zu_pmaj3.all=3 zu_pmaj3.tree=2.5
+zu_pmaj3.load=1.5" benches/sizing/run.sh x_class1_*_typ_200.sp
+x_class1_*_slow_100.sp``
+
+on commit ddb64c8 (the cells of 55eb7ce), gave 0.490 V and 0.469 V for the
+buffers, 0.451 V and 0.433 V for zu_nxor2 and 0.467 V and 0.461 V for
+zu_pmaj3 (typ_1p20V_25C and slow_1p08V_125C). The load devices scaled by 1.5
+instead of the cell's factor gave the same margins within 2 mV in scratch
+runs, so they take the smaller area.
+
+Drawn, the cells keep every bit right in every deck but lose 54 to 140 mV
+against the study, and five of the six decks stay under the specification's
+0.40 V (``benches/sizing/run.sh`` on commit 15c0d0f, the cells of 540eabb):
+
+========================  ================  ==================  ===============
+Deck                      typ 200 MHz (V)   slow 100 MHz (V)    Weakest
+========================  ================  ==================  ===============
+x_class1_buf_*            0.395             0.411               P stages, bit 6
+x_class1_nxor2_*          0.381             0.379               AB=10, bit 14
+x_class1_pmaj3_*          0.327             0.341               ABC=010 and 101
+========================  ================  ==================  ===============
+
+In the buffer chain the P stages hold 0.395 to 0.400 V and the N stages
+0.421 V or more at typ_1p20V_25C. The other stages of the gate chains hold
+0.42 V or more. The light end of the window still holds: x_long1_typ_200,
+with a fan-out of one and 0.5 fF of route, gives 0.500 V on the same cells.
+
+The loss lies in the wiring that the larger devices and their fingers
+bring. Against the cells of 55eb7ce that the study scaled, the extracted
+cells of 540eabb have:
+
+========  ===================  ===================  ===================  ===================
+Cell      Wiring on Y_T (fF)   Y_T to Y_F (fF)      Y_T to VPC (fF)      Heaviest input (fF)
+========  ===================  ===================  ===================  ===================
+zu_pbuf   2.38 to 3.77         0.67 to 1.09         0.30 to 0.42         A 1.00 to 1.29
+zu_pmaj3  3.61 to 5.06         0.82 to 1.06         0.36 to 0.55         C 2.61 to 4.62
+zu_nxor2  4.24 to 6.98         0.97 to 1.41         0.46 to 0.83         A 3.51 to 4.25
+========  ===================  ===================  ===================  ===================
+
+A of zu_nxor2, the load of every P output, grew by 0.74 fF a rail with no
+change to its gates, and the capacitance between the two output rails grew
+by 0.24 to 0.44 fF, about the class's own 0.5 fF. In scratch runs on the
+drawn netlists, a further third on the pair, switch, diode and source of
+the two-level cells lifted them by 10 to 80 mV, which still leaves zu_pmaj3
+under 0.40 V and makes the cells wider again. The next step is therefore the
+layout of the output wiring and of A of zu_nxor2, not width, and the decks
+under 0.40 V stand in signoff/pending with their figures.
+
+The energy per gate and cycle of x_class1_buf_typ_200 is 23.635 fJ (VDD
+12.665 fJ, VPC 10.971 fJ, the biases under 0.01 fJ) and of
+x_class1_buf_slow_100 22.989 fJ. With a fan-out of one, x_long1_typ_200
+gives 21.549 fJ (same run).
+
+Area
+~~~~
+
+Each cell is one row high (3.78 um). Fingers cost most of the growth: every
+extra finger adds a contact column, and a break where neighbours differ in
+width.
+
+========  =====================  =====================  ==================================
+Cell      6a519c3                55eb7ce (pins)         540eabb (class 1)
+========  =====================  =====================  ==================================
+zu_pbuf   27 sites, 48.99 um2    26 sites, 47.17 um2    36 sites, 65.32 um2
+zu_nbuf   27 sites, 48.99 um2    28 sites, 50.80 um2    34 sites, 61.69 um2
+zu_nxor2  39 sites, 70.76 um2    40 sites, 72.58 um2    54 sites, 97.98 um2
+zu_pmaj3  37 sites, 67.13 um2    38 sites, 68.95 um2    50 sites, 90.72 um2
+========  =====================  =====================  ==================================
+
+The pin rule (an even number of sites) moved each cell by one site. The
+class-1 sizes cost 10 sites in zu_pbuf, 6 in zu_nbuf, 14 in zu_nxor2 and 12
+in zu_pmaj3.
+
+Input capacitance
+~~~~~~~~~~~~~~~~~
+
+Per rail, the heavier rail of each pair, read from build/extracted by
+``tclsh benches/sizing/sizing.tcl inputs build/extracted``:
+
+========  =====  ================  ================
+Cell      Input  6a519c3 (fF)      540eabb (fF)
+========  =====  ================  ================
+zu_pbuf   A      0.936             1.290
+zu_nbuf   A      0.865             0.912
+zu_nxor2  A      3.374             4.249
+zu_nxor2  B      2.390             2.890
+zu_pmaj3  A      1.365             2.319
+zu_pmaj3  B      2.657             4.616
+zu_pmaj3  C      2.637             4.623
+========  =====  ================  ================
+
+By charge over swing, x_input_nxor2_typ gives 3.873 fF for A_T of zu_nxor2
+rising and 3.855 fF falling (``benches/sizing/run.sh x_input_nxor2_typ.sp``
+on commit 15c0d0f), 0.91 of the 4.249 fF read from the netlist, which takes
+every gate at full inversion. On the cells of 6a519c3 the same deck gave
+2.946 fF against 3.374 fF (0.87).
+
+Symmetry of the final cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make symmetry`` on the cells of 540eabb, worst difference of a
+capacitance from its image:
+
+========  ================================================  ====================  =========
+Cell      Moving nets (fF)                                  Quiet nets (fF)       Balance
+========  ================================================  ====================  =========
+zu_pbuf   0.041, C(Y_T,A_F) 0.037 against 0.079             0.028, to VSS         none
+zu_nbuf   0.042, C(Y_T,A_F) 0.036 against 0.078             0.058, to VSS         none
+zu_nxor2  0.044, C(Y_T,nsrc) 0.343 against 0.387            0.088, to VSS         0.015 fF
+zu_pmaj3  0.038, C(Y_T,nsrc) 0.157 against 0.195            0.086, to VSS         none
+========  ================================================  ====================  =========
 
 Load type
 ---------
@@ -753,6 +896,11 @@ a re-size supersedes them. Each block stands in this note as of commit
 
 Misses and caveats
 ------------------
+
+- Five of the six class-1 decks stay under 0.40 V on the final cells, with
+  every bit right (Class-1 sizing): the buffers at typ_1p20V_25C (0.395 V),
+  zu_nxor2 at both corners (0.381 V and 0.379 V) and zu_pmaj3 at both
+  corners (0.327 V and 0.341 V).
 
 - 200 MHz is a goal at slow_1p08V_125C, whose rating is 100 MHz, so
   x_chain_slow_200 and x_long1_slow_200 are run but judge nothing.

@@ -151,9 +151,10 @@ its third part cites. The project keeps none of them.
        Every logic cell is judged on the long chain under the whole load of
        its class, nets of class 2 get drive-2 cells, and a heavier net is
        split between duplicate drivers. The route and load of each class
-       become max_capacitance. Open: the cells of 6a519c3 were sized before
-       the classes, and the drive-2 cells and the block generator's split
-       are not built yet.
+       become max_capacitance. The logic cells are re-sized for class 1.
+       Open: five of the six class-1 decks stay under 0.40 V on the final
+       cells (row G2), and the drive-2 cells and the block generator's
+       split are not built yet.
      - The class-1 long-chain decks (row P18). The earlier window of the
        buffers (x_long4_route and x_long1_ladder at both corners) stands in
        the circuit note of commit 6a519c3, Results, Load window. Not built
@@ -444,9 +445,11 @@ runs are the reviewer's and are not kept.
      - Superseded by the load classes (the circuit note, Load classes).
        Every logic cell is sized for class 1 with its whole load present,
        heavier nets get the drive-2 cells of class 2, and the route and load
-       of each class become max_capacitance. Open: the cells of 6a519c3
-       were sized before the classes and are not yet sized for class 1, and
-       the drive-2 cells are not drawn yet.
+       of each class become max_capacitance. The logic cells are re-sized
+       for class 1 (the circuit note, Class-1 sizing). Open: on the final
+       cells five of the six class-1 decks keep every bit right but stay
+       under 0.40 V (0.327 to 0.395 V), and the drive-2 cells are not drawn
+       yet.
      - The class-1 long-chain decks (row P18). Not built yet: the drive-2
        decks (row P19). The earlier window (x_long1_ladder and
        x_long4_route at both corners, and x_long4_typ_200) stands in the
@@ -539,9 +542,11 @@ swing figures compare variants within one deck and are not the cells'.
        cell's stage at typ (0.387 V against 0.373 V) but not the least of
        its chain (0.315 V and 0.335 V against 0.320 V and 0.343 V, scratch
        runs that were not kept). On the cells of 8779dd2 the cell gives
-       0.421 V at typ and 0.386 V at slow. Open: the switch width is chosen
-       again when zu_nxor2 is sized for class 1, and the gate area a rail is
-       not stated yet.
+       0.421 V at typ and 0.386 V at slow. The class-1 sizes give the
+       switches 1.35 um in three fingers (the circuit note, Device sizes),
+       and the input capacitance of every input is stated (the circuit
+       note, Class-1 sizing). Open: zu_nxor2 holds 0.381 V and 0.379 V
+       under class 1, under 0.40 V.
      - The x_nxor2_fo* decks (figures in the circuit note of commit
        6a519c3, Results, New cells), the class-1 decks x_class1_nxor2_*,
        and the pending row of fmax_nxor2_slow.
