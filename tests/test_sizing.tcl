@@ -336,20 +336,26 @@ case "sizing: the default cell netlist holds every logic cell, and a load varian
 
 # RUN SCRIPT
 
-# A copy of the generator and run script beside a build folder that lacks one extracted netlist.
-case "sizing: an x_ deck without the extracted netlist of a new cell stops run.sh with its name" {
-    set tree [file join $sizing_files tree]
+# A copy of the generator, run script and one deck, with the cells' CDLs and an empty build folder.
+proc sizing_tree {name} {
+    global root sizing_files
+    set tree [file join $sizing_files $name]
     file delete -force $tree
     file mkdir [file join $tree benches sizing] [file join $tree cells lib] [file join $tree build extracted]
-    foreach name {run.sh decks.tcl sizing.tcl x_nxor2_fo1_typ_200.sp} {
-        file copy [file join $root benches sizing $name] [file join $tree benches sizing]
+    foreach file {run.sh decks.tcl sizing.tcl x_nxor2_fo1_typ_200.sp} {
+        file copy [file join $root benches sizing $file] [file join $tree benches sizing]
     }
-    foreach name {template.tcl cdl.tcl symmetry.tcl} {
-        file copy [file join $root cells lib $name] [file join $tree cells lib]
+    foreach file {template.tcl cdl.tcl symmetry.tcl} {
+        file copy [file join $root cells lib $file] [file join $tree cells lib]
     }
     foreach cell $zu::sizing::logic_cells {
         file copy [file join $root cells $cell.cdl] [file join $tree cells]
     }
+    return $tree
+}
+
+case "sizing: an x_ deck without the extracted netlist of a new cell stops run.sh with its name" {
+    set tree [sizing_tree tree]
     foreach cell {zu_pbuf zu_nbuf zu_nxor2} {
         zu::sizing::write_file [file join $tree build extracted $cell.spice] ".subckt $cell\n.ends\n"
     }
@@ -914,17 +920,8 @@ case "sizing: a transistor without a width or with a garbled parameter fails the
 
 case "sizing: a garbled width factor stops run.sh with the deck's name" {
     global env
-    set tree [file join $sizing_files scaled_tree]
-    file delete -force $tree
-    file mkdir [file join $tree benches sizing] [file join $tree cells lib] [file join $tree build extracted]
-    foreach name {run.sh decks.tcl sizing.tcl x_nxor2_fo1_typ_200.sp} {
-        file copy [file join $root benches sizing $name] [file join $tree benches sizing]
-    }
-    foreach name {template.tcl cdl.tcl symmetry.tcl} {
-        file copy [file join $root cells lib $name] [file join $tree cells lib]
-    }
+    set tree [sizing_tree scaled_tree]
     foreach cell $zu::sizing::logic_cells {
-        file copy [file join $root cells $cell.cdl] [file join $tree cells]
         zu::sizing::write_file [file join $tree build extracted $cell.spice] ".subckt $cell\n.ends\n"
     }
     set env(SIZING_SCALE) zu_pbuf.all=2x

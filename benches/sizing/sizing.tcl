@@ -377,45 +377,14 @@ proc zu::sizing::long_outputs {fanout} {
     return $outputs
 }
 
-proc zu::sizing::long_inc {fanout {bits ""}} {
-    variable generator
+# Swing, level, energy and least-margin measures of a long chain on the given bits.
+proc zu::sizing::long_measures {bits} {
     variable flush
     variable long_stages
     variable steady
     variable energy_window
-    if {$bits eq ""} {
-        set bits $zu::sizing::bits
-    }
-    check_fanout $fanout
     set last $long_stages
-    set lines [list "* Written by $generator. Do not edit." [supplies] "" [pattern $bits] ""]
-
-    lappend lines "* DRIVER" "X0 in_t in_f s0_t s0_f vdd vss vpc vbp vbn [long_cell 0]" ""
-    lappend lines "* CHAIN WITH A FAN-OUT OF $fanout"
-    for {set s 1} {$s <= $last + 1} {incr s} {
-        set cell [long_cell $s]
-        set previous s[expr {$s - 1}]
-        set output [expr {$s <= $last ? "s$s" : "end"}]
-        lappend lines "X$s ${previous}_t ${previous}_f ${output}_t ${output}_f [long_supplies $s] $cell"
-        for {set extra 1} {$extra < $fanout} {incr extra} {
-            set side [side_name $s $extra]
-            set instance [expr {$extra == 1 ? "XL$s" : "XL${s}_$extra"}]
-            lappend lines "$instance ${previous}_t ${previous}_f ${side}_t ${side}_f vdd vss vpc vbp vbn $cell"
-        }
-    }
-    lappend lines ""
-
-    lappend lines "* ROUTE LOAD ON EVERY OUTPUT RAIL"
-    foreach output [dict keys [long_outputs $fanout]] {
-        set upper [string toupper $output]
-        set clock [expr {[regexp {^s(\d+)$} $output -> stage] && [measured_stage $stage] ? "vpc_e" : "vpc"}]
-        foreach rail {t f} {
-            set name $upper[string toupper $rail]
-            lappend lines "CG$name ${output}_$rail vss {c_ground}" "CV$name ${output}_$rail $clock {c_vpc}"
-        }
-    }
-    lappend lines ""
-
+    set lines {}
     lappend lines "* DIFFERENTIAL OUTPUTS"
     for {set s 0} {$s <= $last} {incr s} {
         lappend lines "ED$s d$s vss s${s}_t s${s}_f 1"
@@ -450,6 +419,46 @@ proc zu::sizing::long_inc {fanout {bits ""}} {
     lappend lines "* LEAST MARGIN" "* Stage 0 is the driver and is not judged. The steady-state margin is the least of the last stages."
     lappend lines ".meas tran least param='[nest min $judged]'"
     lappend lines ".meas tran steady param='[nest min $tail]'"
+    return $lines
+}
+
+proc zu::sizing::long_inc {fanout {bits ""}} {
+    variable generator
+    variable long_stages
+    if {$bits eq ""} {
+        set bits $zu::sizing::bits
+    }
+    check_fanout $fanout
+    set last $long_stages
+    set lines [list "* Written by $generator. Do not edit." [supplies] "" [pattern $bits] ""]
+
+    lappend lines "* DRIVER" "X0 in_t in_f s0_t s0_f vdd vss vpc vbp vbn [long_cell 0]" ""
+    lappend lines "* CHAIN WITH A FAN-OUT OF $fanout"
+    for {set s 1} {$s <= $last + 1} {incr s} {
+        set cell [long_cell $s]
+        set previous s[expr {$s - 1}]
+        set output [expr {$s <= $last ? "s$s" : "end"}]
+        lappend lines "X$s ${previous}_t ${previous}_f ${output}_t ${output}_f [long_supplies $s] $cell"
+        for {set extra 1} {$extra < $fanout} {incr extra} {
+            set side [side_name $s $extra]
+            set instance [expr {$extra == 1 ? "XL$s" : "XL${s}_$extra"}]
+            lappend lines "$instance ${previous}_t ${previous}_f ${side}_t ${side}_f vdd vss vpc vbp vbn $cell"
+        }
+    }
+    lappend lines ""
+
+    lappend lines "* ROUTE LOAD ON EVERY OUTPUT RAIL"
+    foreach output [dict keys [long_outputs $fanout]] {
+        set upper [string toupper $output]
+        set clock [expr {[regexp {^s(\d+)$} $output -> stage] && [measured_stage $stage] ? "vpc_e" : "vpc"}]
+        foreach rail {t f} {
+            set name $upper[string toupper $rail]
+            lappend lines "CG$name ${output}_$rail vss {c_ground}" "CV$name ${output}_$rail $clock {c_vpc}"
+        }
+    }
+    lappend lines ""
+
+    lappend lines {*}[long_measures $bits]
     return [join $lines \n]\n
 }
 
@@ -1285,10 +1294,7 @@ proc zu::sizing::phase_partners {stages} {
 
 proc zu::sizing::class1_long_inc {} {
     variable generator
-    variable flush
     variable long_stages
-    variable steady
-    variable energy_window
     set bits [class_bits]
     set last $long_stages
     set lines [list "* Written by $generator. Do not edit." [supplies] [class_params] "" [pattern $bits] ""]
@@ -1315,40 +1321,7 @@ proc zu::sizing::class1_long_inc {} {
     }
     lappend lines ""
 
-    lappend lines "* DIFFERENTIAL OUTPUTS"
-    for {set s 0} {$s <= $last} {incr s} {
-        lappend lines "ED$s d$s vss s${s}_t s${s}_f 1"
-    }
-    lappend lines ""
-
-    lappend lines "* SWING AT EACH SAMPLING POINT"
-    lappend lines "* Stage s holds bit k at t = (k + 1 + s/2) T. A margin is the swing signed by the expected bit."
-    for {set s 0} {$s <= $last} {incr s} {
-        lassign [margins $bits $flush d$s $s $s] measures names
-        lappend lines {*}$measures ".meas tran least$s param='[nest min $names]'"
-    }
-    lappend lines ""
-
-    set cells {}
-    for {set s [expr {$last - $steady + 1}]} {$s <= $last} {incr s} {
-        lappend cells [long_cell $s]
-    }
-    lappend lines {*}[levels $bits $cells [expr {$last - $steady + 1}]] ""
-
-    set judged {}
-    set tail {}
-    for {set s 1} {$s <= $last} {incr s} {
-        lappend judged least$s
-        if {$s > $last - $steady} {
-            lappend tail least$s
-        }
-    }
-    lassign $energy_window first periods
-    lappend lines {*}[energy_measures $steady $first $periods] ""
-
-    lappend lines "* LEAST MARGIN" "* Stage 0 is the driver and is not judged. The steady-state margin is the least of the last stages."
-    lappend lines ".meas tran least param='[nest min $judged]'"
-    lappend lines ".meas tran steady param='[nest min $tail]'"
+    lappend lines {*}[long_measures $bits]
     return [join $lines \n]\n
 }
 
