@@ -671,8 +671,9 @@ prints them with ``benches/sizing/report.tcl``. ``benches/sizing/cv.sh``
 runs the C-V decks (``cv_*.cir``) in the same way.
 
 The top decks (``DECK.sp``), ``bias.inc``, ``cv.inc`` and ``recovery.inc``
-are written by hand. The generator ``benches/sizing/decks.tcl`` writes the
-other include files, which are committed and say so in their first line,
+are written by hand, except the class-1 decks ``x_class1_*.sp``. The
+generator ``benches/sizing/decks.tcl`` writes those and the other include
+files, which are committed and say so in their first lines,
 and build/sizing/zuphase_cells.spice, the four logic cells for ngspice taken
 from their CDL with an X prefix on every device. The decks named ``x_*`` run
 on the netlists that ``signoff extract`` writes from the layouts instead
@@ -680,6 +681,15 @@ on the netlists that ``signoff extract`` writes from the layouts instead
 ``x_*_noload_*`` on those netlists without their load devices (every
 transistor with its gate on an output rail and its other terminals on one
 supply), which ``run.sh`` removes with ``sizing.tcl unloaded``.
+
+With ``SIZING_SCALE`` set, ``run.sh`` scales the widths of the extracted
+cells before an ``x_*`` deck runs (``sizing.tcl scaled``), and keeps their
+parasitics. A factor is written CELL.PART=K or p.PART=K and n.PART=K for
+every cell of a phase, the most specific one winning, with PART one of
+core (pair, switch and diode, the devices gated by an output rail), tree
+(gated by an input), source (gated by a bias or VPC, the current source and
+its cascode), load or all. Junction areas scale with the width, and each
+perimeter grows by twice the added width.
 
 A margin is the differential swing V(Y_T) - V(Y_F) at a sampling point,
 with its sign turned so that the right value gives a positive number. It
