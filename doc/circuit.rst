@@ -303,7 +303,7 @@ x_class1_*_slow_100.sp``
 on commit ddb64c8 (the cells of 55eb7ce), gave 0.490 V and 0.469 V for the
 buffers, 0.451 V and 0.433 V for zu_nxor2 and 0.467 V and 0.461 V for
 zu_pmaj3 (typ_1p20V_25C and slow_1p08V_125C). The load devices scaled by 1.5
-instead of the cell's factor gave the same margins within 2 mV in scratch
+instead of the cell's factor gave the same margins within 3 mV in scratch
 runs, so they take the smaller area.
 
 Drawn, the cells keep every bit right in every deck but lose 54 to 140 mV
