@@ -57,16 +57,16 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 
 ## CI stage times
 
-Measured one stage after another on a clean clone of commit f8fb551, on the 8-core CI machine with an empty HOME. The whole `.ci/run` took 3 min 47 s of wall time and 6 min 57 s of CPU time there.
+Measured one stage after another on a clean clone of commit ed0e96d, on the 8-core CI machine with an empty HOME, while three ngspice runs of the sizing benches shared the machine. The whole `.ci/run` took 2 min 3 s of wall time and 3 min 36 s of CPU time there.
 
 | Stage | Command | Wall time | CPU time |
 |---|---|---|---|
-| unit tests | `tclsh tests/all.tcl` | 113.2 s | 113.1 s |
-| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 2.1 s | 7.4 s |
-| extract | `make extract` | 1.8 s | 4.8 s |
-| symmetry | `make symmetry` | 0.3 s | 0.2 s |
-| signoff run, faults included | `signoff run signoff/zuphase.toml` | 95.9 s | 263.4 s |
+| unit tests | `tclsh tests/all.tcl` | 51.8 s | 51.7 s |
+| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 1.1 s | 3.9 s |
+| extract | `make extract` | 1.3 s | 2.9 s |
+| symmetry | `make symmetry` | 0.2 s | 0.2 s |
+| signoff run, faults included | `signoff run signoff/zuphase.toml` | 70.8 s | 163.4 s |
 
-Most of the unit-test time is spent in tests/test_sizing.tcl (76 s on its own), whose swing cross-checks run ngspice on short chains, and in tests/test_implant.tcl (24 s), which starts KLayout's python for each case. The generator tests start Magic for each case (5 s). The signoff run is longer than before because its logic check now simulates the four central cells at both corners and its six faults each rebuild the cells.
+Most of the unit-test time is spent in tests/test_sizing.tcl (35 s on its own), whose swing cross-checks run ngspice on short chains, and in tests/test_implant.tcl (11 s), which starts KLayout's python for each case. The generator tests start Magic for each case (3 s). The signoff run spends most of its time in its logic check, which simulates the four central cells at both corners, and in its six faults, which each rebuild the cells.
 
-The sizing benches are not part of CI. The six `x_class1_*` decks took 25 min 30 s of wall time and 45 min 50 s of CPU time with four runs at a time (`SIZING_JOBS=4 benches/sizing/run.sh x_class1_*.sp`, decks of 4cf7cf5 on the cells of 6a519c3, while other work shared the machine). The buffer chain at slow_1p08V_125C is the longest of them. The earlier decks' times stand in this file at commit 6a519c3.
+The sizing benches are not part of CI. The six `x_class1_*` decks took 25 min 30 s of wall time and 45 min 50 s of CPU time with four runs at a time (`SIZING_JOBS=4 benches/sizing/run.sh x_class1_*.sp`, decks of 4cf7cf5 on the cells of 6a519c3, while other work shared the machine). On the class-1 cells of 540eabb, the same six decks and x_long1_typ_200 took 29 min 5 s of wall time and 59 min of CPU time with five runs at a time (commit 15c0d0f, while a sizing study of three runs shared the machine). The buffer chain at slow_1p08V_125C is the longest of them. The mismatch deck x_class1_buf_mismatch_typ_200 runs the buffer chain once for each of its ten seeds in one ngspice process, so its seeds were run one to a process, seven and then three at a time, in 37 min of wall time (commit ed0e96d). The earlier decks' times stand in this file at commit 6a519c3.
