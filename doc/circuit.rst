@@ -350,7 +350,7 @@ x_class1_buf_slow_100 22.989 fJ. With a fan-out of one, x_long1_typ_200
 gives 21.549 fJ (same run).
 
 Under the kit's mismatch models (x_class1_buf_mismatch_typ_200 on commit
-ed0e96d, the cells of 540eabb, each seed run in its own ngspice process
+15c0d0f, the cells of 540eabb, each seed run in its own ngspice process
 with the deck's loop cut to that seed), every bit is right for all ten
 seeds. The least margin over all stages lies between 0.260 V (seed 5) and
 0.348 V (seed 3), and the steady margin of stages 13 to 16 between 0.316 V
