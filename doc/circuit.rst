@@ -111,7 +111,8 @@ only the nets of the permutation (T/F symmetry) change under the mirror.
   carries VPC to both.
 - The source strap that joins the tree's common source to both source
   halves is Metal1. A Metal2 strap under the output crossing made C(Y_T,nsrc)
-  exceed C(Y_F,nsrc) by 0.10 to 0.15 fF in scratch builds.
+  exceed C(Y_F,nsrc) past the symmetry tolerance in scratch builds, which
+  were not kept.
 - The switch, the pair and the load of one side are gated by the same rail.
   Their gates are joined by one poly strap below the main row.
 - Y_T and Y_F must exchange sides once, because each side's drain column is
@@ -303,8 +304,8 @@ x_class1_*_slow_100.sp``
 on commit ddb64c8 (the cells of 55eb7ce), gave 0.490 V and 0.469 V for the
 buffers, 0.451 V and 0.433 V for zu_nxor2 and 0.467 V and 0.461 V for
 zu_pmaj3 (typ_1p20V_25C and slow_1p08V_125C). The load devices scaled by 1.5
-instead of the cell's factor gave the same margins within 3 mV in scratch
-runs, so they take the smaller area.
+instead of the cell's factor gave about the same margins in scratch runs,
+which were not kept, so they take the smaller area.
 
 Drawn, the cells keep every bit right in every deck but lose 54 to 140 mV
 against the study, and five of the six decks stay under the specification's
@@ -338,9 +339,9 @@ zu_nxor2  4.24 to 6.98         0.97 to 1.41         0.46 to 0.83         A 3.51 
 A of zu_nxor2, the load of every P output, grew by 0.74 fF a rail with no
 change to its gates, and the capacitance between the two output rails grew
 by 0.24 to 0.44 fF, about the class's own 0.5 fF. In scratch runs on the
-drawn netlists, a further third on the pair, switch, diode and source of
-the two-level cells lifted them by 10 to 80 mV, which still leaves zu_pmaj3
-under 0.40 V and makes the cells wider again. The next step is therefore the
+drawn netlists, which were not kept, a further third on the pair, switch,
+diode and source of the two-level cells lifted them far less than the study
+had, still left zu_pmaj3 under 0.40 V and would make the cells wider again. The next step is therefore the
 layout of the output wiring and of A of zu_nxor2, not width, and the decks
 under 0.40 V stand in signoff/pending with their figures.
 
