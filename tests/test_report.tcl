@@ -168,6 +168,55 @@ case "report: a chain that is not long has no first wrong bit line" {
     expect_equal [report_deck chain_typ_200 [report_margins 4 {margin2_02 -0.0050 least -0.005}]] "least -0.0050 V (stage 2, bit 02)"
 }
 
+# PIPELINE
+
+# Margins of the pipeline's stages 1 to 15 at points 10 and 11, each stage's least given as its leastN.
+proc pipeline_margins {changes} {
+    set measures [dict create]
+    for {set stage 1} {$stage <= 15} {incr stage} {
+        foreach k {10 11} {
+            dict set measures [format margin%d_%02d $stage $k] [format %.4f [expr {0.30 + 0.01 * $stage + 0.001 * $k}]]
+        }
+    }
+    set measures [dict merge $measures $changes]
+    set least ""
+    for {set stage 1} {$stage <= 15} {incr stage} {
+        set value [expr {min([dict get $measures [format margin%d_10 $stage]], [dict get $measures [format margin%d_11 $stage]])}]
+        dict set measures least$stage $value
+        if {$least eq "" || $value < $least} {
+            set least $value
+        }
+    }
+    dict set measures least $least
+    return $measures
+}
+
+case "report: the pipeline gives its wrong values, the first of them and the least of every stage" {
+    set text [report_deck x_class1_pipeline_typ_200 [pipeline_margins {margin12_11 -0.1160 margin10_10 -0.0040 margin11_11 0.0}]]
+    set lines [split $text \n]
+    expect_equal [lindex $lines 0] "least -0.1160 V (stage 12, sampling point 11)"
+    expect_equal [lindex $lines 1] "    wrong values 2 of 30"
+    expect_equal [lindex $lines 2] "    first wrong value stage 10, sampling point 10"
+    expect_equal [lindex $lines 3] "    stage 1  zu_nxor2   0.3200 V (sampling point 10)"
+    expect_equal [lindex $lines 12] "    stage 10 zu_pmaj3  -0.0040 V (sampling point 10)"
+    expect_equal [lindex $lines 17] "    stage 15 zu_nxor2   0.4600 V (sampling point 10)"
+}
+
+case "report: a pipeline stage whose leastN lies 100 uV from its own least margin fails, and one 5 uV from it passes" {
+    set measures [pipeline_margins {}]
+    dict set measures least6 0.3699
+    expect_error "the least margin of stage 6 is margin6_10 = 0.3700, not the measure least6 = 0.3699" {
+        report_deck x_class1_pipeline_slow_100 $measures
+    }
+    dict set measures least6 0.369995
+    report_deck x_class1_pipeline_slow_100 $measures
+}
+
+case "report: a pipeline log without a stage fails" {
+    set measures [dict filter [pipeline_margins {}] script {name value} {expr {![regexp {^margin9_} $name]}}]
+    expect_error "the log has no margin of stage 9" { report_deck x_class1_pipeline_typ_200 $measures }
+}
+
 # SWEEPS
 
 set sweep_deck {zuphase sizing sweep stand-in

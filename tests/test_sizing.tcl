@@ -341,7 +341,7 @@ proc sizing_tree {name} {
     global root sizing_files
     set tree [file join $sizing_files $name]
     file delete -force $tree
-    file mkdir [file join $tree benches sizing] [file join $tree cells lib] [file join $tree build extracted]
+    file mkdir [file join $tree benches sizing] [file join $tree cells lib] [file join $tree build extracted] [file join $tree verilog]
     foreach file {run.sh decks.tcl sizing.tcl x_nxor2_fo1_typ_200.sp} {
         file copy [file join $root benches sizing $file] [file join $tree benches sizing]
     }
@@ -350,6 +350,7 @@ proc sizing_tree {name} {
     }
     foreach cell $zu::sizing::logic_cells {
         file copy [file join $root cells $cell.cdl] [file join $tree cells]
+        file copy [file join $root verilog $cell.v] [file join $tree verilog]
     }
     return $tree
 }
@@ -797,10 +798,30 @@ case "sizing: every output of the class chain carries two load inputs, its route
     expect_equal [regexp -line {^\.param c_class_route=4f c_class_pair=0.5f c_class_vpc=0.2f c_class_phase=0.3f$} $text] 1
 }
 
-case "sizing: a P output is loaded by A of zu_nxor2 with B at 0, an N output by C of zu_pmaj3 with A at 1 and B at 0" {
+case "sizing: a P output is loaded by A of zu_nxor2 and an N output by C of zu_pmaj3, their other inputs on data of the output's phase" {
     set text [zu::sizing::class1_long_inc]
-    expect_equal [regexp -line {^XKS1_1 s1_t s1_f vss vdd k1_s1_t k1_s1_f vdd vss vpc vbp vbn zu_nxor2$} $text] 1
-    expect_equal [regexp -line {^XKS2_2 vdd vss vss vdd s2_t s2_f k2_s2_t k2_s2_f vdd vss vpc vbp vbn zu_pmaj3$} $text] 1
+    expect_equal [regexp -line {^XKS1_1 s1_t s1_f k1_s1_b_t k1_s1_b_f k1_s1_t k1_s1_f vdd vss vpc vbp vbn zu_nxor2$} $text] 1
+    expect_equal [regexp -line {^XKS2_2 k2_s2_a_t k2_s2_a_f k2_s2_b_t k2_s2_b_f s2_t s2_f k2_s2_t k2_s2_f vdd vss vpc vbp vbn zu_pmaj3$} $text] 1
+    expect_equal [regexp -line {^XDK1_S1_B sel_k1_s1_b k1_s1_b_t k1_s1_b_f vpc vss zu_data_p$} $text] 1
+    expect_equal [regexp -line {^XDK2_S2_A sel_k2_s2_a k2_s2_a_t k2_s2_a_f vpc vss zu_data_n$} $text] 1
+    expect_equal [regexp -line {^XDK2_S2_B sel_k2_s2_b k2_s2_b_t k2_s2_b_f vpc vss zu_data_n$} $text] 1
+}
+
+case "sizing: no load cell of a class deck has an input on a supply, and every data net has its own source" {
+    foreach text [list [zu::sizing::class1_long_inc] [zu::sizing::gate_inc zu_nxor2 class1] [zu::sizing::gate_inc zu_pmaj3 class1]] {
+        set sources 0
+        foreach line [regexp -all -inline -line {^XK\S+ .*$} $text] {
+            set nets [lrange $line 1 end-6]
+            expect_equal [lsearch -all -inline -regexp $nets {^(vdd|vss)$}] {}
+            foreach net $nets {
+                if {[regexp {^(k\d+_\w+_[a-c])_t$} $net -> data]} {
+                    expect_equal [regexp -all -line "^XD[string toupper $data] sel_$data ${data}_t ${data}_f vpc vss zu_data_\[pn\]$" $text] 1
+                    incr sources
+                }
+            }
+        }
+        expect_equal [expr {$sources > 0}] 1
+    }
 }
 
 case "sizing: every judged true rail sees exactly one true rail of its own phase" {
@@ -817,12 +838,12 @@ case "sizing: every judged true rail sees exactly one true rail of its own phase
     expect_equal [dict size $seen] $zu::sizing::long_stages
 }
 
-case "sizing: a class load with an input that its entry neither loads nor holds fails" {
+case "sizing: a class load on an input that its cell lacks fails" {
     set saved $zu::sizing::class_loads
-    dict set zu::sizing::class_loads n sides {A 1}
+    dict set zu::sizing::class_loads n input D
     set status [catch {zu::sizing::class1_long_inc} message]
     set zu::sizing::class_loads $saved
-    expect_equal [list $status $message] {1 {the class load zu_pmaj3 has the input B, which its entry neither loads nor holds}}
+    expect_equal [list $status $message] {1 {the class load zu_pmaj3 has no input D}}
 }
 
 case "sizing: only the cell under test of a class gate chain carries the class load, beside stage 4" {
@@ -833,9 +854,9 @@ case "sizing: only the cell under test of a class gate chain carries the class l
     expect_equal [regexp -line {^CGS2} $text] 0
     set text [zu::sizing::gate_inc zu_pmaj3 class1]
     expect_equal [regexp -line {^CSS3 s3_t end_t \{c_class_phase\}$} $text] 1
-    expect_equal [regexp -all -line {^XKS3_[12] s3_t s3_f vss vdd } $text] 2
+    expect_equal [regexp -all -line {^XKS3_[12] s3_t s3_f k[12]_s3_b_t k[12]_s3_b_f } $text] 2
     set text [zu::sizing::gate_inc zu_nxor2 class1]
-    expect_equal [regexp -all -line {^XKS2_[12] vdd vss vss vdd s2_t s2_f } $text] 2
+    expect_equal [regexp -all -line {^XKS2_[12] k[12]_s2_a_t k[12]_s2_a_f k[12]_s2_b_t k[12]_s2_b_f s2_t s2_f } $text] 2
 }
 
 case "sizing: a class deck at an unknown corner fails" {
@@ -871,6 +892,222 @@ case "sizing: the input capacitance of the made-up cell lies between 0.6 and 1.0
             error "$name is [format %.3f $ratio] of the estimate $estimate fF"
         }
     }
+}
+
+# DATA SOURCES
+
+# Park-Miller from seed 1: 16807, 282475249, 1622650073, 984943658, 1144108930, 470211272, 101027544,
+# 1457850878, each bit set at 2^30 and above.
+case "sizing: the random bits of seed 1 are those of the first eight Park-Miller draws" {
+    expect_equal [zu::sizing::random_bits 1 8] {0 0 1 0 1 0 0 1}
+    expect_equal [zu::sizing::random_bits 2147483646 3] [zu::sizing::random_bits 2147483646 3]
+}
+
+case "sizing: a random seed of 0, 2^31 - 1 or a garbled one, and a count of 0, fail" {
+    foreach seed {0 2147483647 7x} {
+        expect_error "a random seed of 1 to 2147483646, not '$seed'" { zu::sizing::random_bits $seed 4 }
+    }
+    expect_error "a count of random bits of 1 or more, not '0'" { zu::sizing::random_bits 5 0 }
+}
+
+case "sizing: two source names give two bit streams, and one name the same stream" {
+    set one [zu::sizing::random_bits [zu::sizing::name_seed k1_s1_b] 40]
+    set two [zu::sizing::random_bits [zu::sizing::name_seed k2_s1_b] 40]
+    expect_equal [expr {$one ne $two}] 1
+    expect_equal [zu::sizing::random_bits [zu::sizing::name_seed k1_s1_b] 40] $one
+}
+
+case "sizing: a P source changes at the troughs and an N source at the peaks, and both read back" {
+    set bits {1 1 0 1 0 0}
+    set line [zu::sizing::select_pwl VSELX sel_x $bits p]
+    expect_equal $line "VSELX sel_x vss PWL(0 1 {2*per} 1 {2*per+edge} 0 {3*per} 0 {3*per+edge} 1 {4*per} 1 {4*per+edge} 0)"
+    expect_equal [zu::sizing::pwl_bits $line 6] [list sel_x $bits]
+    set line [zu::sizing::select_pwl VSELX sel_x $bits n]
+    expect_equal [lindex [regexp -inline {\{[0-9.]+\*per\}} $line] 0] "{2.5*per}"
+    expect_equal [zu::sizing::pwl_bits $line 6] [list sel_x $bits]
+    expect_error "a data source of phase p or n, not 'q'" { zu::sizing::select_pwl VSELX sel_x $bits q }
+}
+
+case "sizing: a source line with a garbled time, a change from the wrong level or past the end fails" {
+    expect_error "cannot read the change at '2.25*per' *" { zu::sizing::pwl_bits "VSELX sel_x vss PWL(0 1 {2.25*per} 1 {2.25*per+edge} 0)" 4 }
+    expect_error "cannot read the change at '2*per' *" { zu::sizing::pwl_bits "VSELX sel_x vss PWL(0 1 {2*per} 0 {2*per+edge} 1)" 4 }
+    expect_error "cannot read the change at '4*per' *" { zu::sizing::pwl_bits "VSELX sel_x vss PWL(0 1 {4*per} 1 {4*per+edge} 0)" 4 }
+    expect_error "cannot read the data source line *" { zu::sizing::pwl_bits "VSELX sel_x vss PWL(0 1 {2*per} 1)" 4 }
+}
+
+# CLASS-1 PIPELINE
+
+proc pipeline_instances {text} {
+    set instances {}
+    foreach {- name nets cell} [regexp -all -inline -line {^X(\S+) (.*) (zu_[pn](?:buf|xor2|maj3))$} $text] {
+        lappend instances $name [list $cell $nets]
+    }
+    return $instances
+}
+
+case "sizing: the committed pipeline, its decks and its Verilog bench are what the generator writes" {
+    expect_equal [committed class1_pipeline.inc] [zu::sizing::class_inc pipeline]
+    expect_equal [committed class1_pipeline.v] [zu::sizing::pipeline_bench]
+    foreach corner [dict keys $zu::sizing::class_corners] {
+        expect_equal [committed x_class1_pipeline_$corner.sp] [zu::sizing::class_deck pipeline $corner]
+    }
+}
+
+case "sizing: the pipeline alternates zu_pmaj3 and zu_nxor2, the chain entering B of zu_pmaj3 and A of zu_nxor2" {
+    set instances [pipeline_instances [zu::sizing::pipeline_netlist]]
+    for {set s 0} {$s <= 16} {incr s} {
+        lassign [dict get $instances $s] cell nets
+        set previous [expr {$s ? "s[expr {$s - 1}]" : "in"}]
+        set output [expr {$s == 16 ? "end" : "s$s"}]
+        if {$s % 2} {
+            expect_equal $cell zu_nxor2
+            expect_equal [lrange $nets 0 5] [list ${previous}_t ${previous}_f b${s}_t b${s}_f ${output}_t ${output}_f]
+        } else {
+            expect_equal $cell zu_pmaj3
+            expect_equal [lrange $nets 0 7] [list a${s}_t a${s}_f ${previous}_t ${previous}_f c${s}_t c${s}_f ${output}_t ${output}_f]
+        }
+    }
+}
+
+case "sizing: every side input of the pipeline comes from its own buffer of the other type, on data, with 4 fF a rail and 0.5 fF between them" {
+    set text [zu::sizing::pipeline_netlist]
+    set instances [pipeline_instances $text]
+    set buffers 0
+    foreach name [dict keys $instances] {
+        if {![regexp {^([ABC])(\d+)$} $name -> input s]} continue
+        incr buffers
+        lassign [dict get $instances $name] cell nets
+        set net [string tolower $input]$s
+        expect_equal $cell [expr {$s % 2 ? "zu_pbuf" : "zu_nbuf"}]
+        expect_equal [lrange $nets 0 3] [list d${net}_t d${net}_f ${net}_t ${net}_f]
+        set phase [expr {$s % 2 ? "n" : "p"}]
+        expect_equal [regexp -line "^XDD$name sel_d$net d${net}_t d${net}_f vpc vss zu_data_$phase$" $text] 1
+        expect_equal [regexp -all -line "^CR$name\[TF\] ${net}_\[tf\] vss \{c_class_route\}$" $text] 2
+        expect_equal [regexp -line "^CP$name ${net}_t ${net}_f \{c_class_pair\}$" $text] 1
+    }
+    expect_equal $buffers [expr {9 * 2 + 8}]
+}
+
+case "sizing: every output of the pipeline carries the class load, and each judged true rail one rail of its phase" {
+    set text [zu::sizing::pipeline_netlist]
+    foreach output {s0 s1 s8 s15 end} {
+        set upper [string toupper $output]
+        expect_equal [regexp -all -line "^XK${upper}_\[12\] " $text] 2
+        expect_equal [regexp -all -line "^CR$upper\[TF\] " $text] 2
+        expect_equal [regexp -line "^CV$upper ${output}_t vpc \{c_class_vpc\}$" $text] 1
+    }
+    expect_equal [regexp -line {^XKS2_1 s2_t s2_f k1_s2_b_t k1_s2_b_f } $text] 1
+    expect_equal [regexp -line {^XKS1_1 k1_s1_a_t k1_s1_a_f k1_s1_b_t k1_s1_b_f s1_t s1_f } $text] 1
+    set seen [dict create]
+    foreach {- a b} [regexp -all -inline -line {^CS\S+ s(\d+)_t (?:s(\d+)|end)_t \{c_class_phase\}$} $text] {
+        dict incr seen $a
+        dict incr seen [expr {$b eq "" ? 16 : $b}]
+    }
+    for {set s 1} {$s < 16} {incr s} {
+        expect_equal [dict get $seen $s] 1
+    }
+}
+
+case "sizing: the pipeline judges stages 1 to 15 at 38 chain bits each, P at a peak and N at a trough" {
+    set points [zu::sizing::pipeline_points]
+    expect_equal [llength $points] [expr {15 * 38}]
+    expect_equal [lindex $points 0] {1 4}
+    expect_equal [lindex $points end] {15 48}
+    expect_equal [zu::sizing::pipeline_sample_time 2 5] 5.5
+    expect_equal [zu::sizing::pipeline_sample_time 3 5] 5
+    expect_equal [zu::sizing::pipeline_stop] 48.25
+}
+
+# A second model of the pipeline in Tcl: a P net's value at point k is read at the VPC peak of
+# period k, an N net's at the trough that starts it. A P cell at k reads its N inputs at k, an N
+# cell at k its P inputs at k - 1, a P source gives bit k and an N source bit k - 1 (bit 0 at 0).
+proc pipeline_value {name k} {
+    upvar #0 pipeline_model model
+    if {[dict exists $model memo "$name $k"]} {
+        return [dict get $model memo "$name $k"]
+    }
+    if {[dict exists $model sources $name]} {
+        lassign [dict get $model sources $name] phase bits
+        set value [lindex $bits [expr {$phase eq "p" || $k == 0 ? $k : $k - 1}]]
+    } else {
+        lassign [dict get $model drivers $name] cell inputs
+        set at [expr {[string index $cell 3] eq "p" ? $k : $k - 1}]
+        set values {}
+        foreach input $inputs {
+            lappend values [expr {$at < 0 ? "x" : [pipeline_value $input $at]}]
+        }
+        switch -glob -- $cell {
+            *buf { set value [lindex $values 0] }
+            *xor2 { set value [expr {"x" in $values ? "x" : [lindex $values 0] ^ [lindex $values 1]}] }
+            *maj3 {
+                set ones [llength [lsearch -all $values 1]]
+                set zeros [llength [lsearch -all $values 0]]
+                set value [expr {$ones >= 2 ? 1 : $zeros >= 2 ? 0 : "x"}]
+            }
+        }
+    }
+    dict set model memo "$name $k" $value
+    return $value
+}
+
+case "sizing: the Verilog models in Icarus give the values of a Tcl model of the pipeline at every judged point" {
+    global pipeline_model
+    set text [zu::sizing::pipeline_netlist]
+    set periods [zu::sizing::class_periods pipeline]
+    set pipeline_model [dict create memo {} sources {} drivers {}]
+    foreach line [split $text \n] {
+        if {[regexp {^VSEL} $line]} {
+            lassign [zu::sizing::pwl_bits $line $periods] node bits
+            set select($node) $bits
+        }
+    }
+    foreach {- node name phase} [regexp -all -inline -line {^XD\S+ (sel_\S+) (\S+)_t \S+ vpc vss zu_data_([pn])$} $text] {
+        dict set pipeline_model sources $name [list $phase $select($node)]
+    }
+    dict for {instance item} [pipeline_instances $text] {
+        lassign $item cell nets
+        set inputs {}
+        foreach {t f} [lrange $nets 0 end-7] {
+            lappend inputs [regsub {_t$} $t ""]
+        }
+        dict set pipeline_model drivers [regsub {_t$} [lindex $nets end-6] ""] [list $cell $inputs]
+    }
+    set expected [zu::sizing::pipeline_expected $text]
+    set ones 0
+    foreach point [zu::sizing::pipeline_points] {
+        lassign $point s k
+        expect_equal "$s $k [dict get $expected "$s $k"]" "$s $k [pipeline_value s$s $k]"
+        incr ones [dict get $expected "$s $k"]
+    }
+    if {$ones < 100 || $ones > 470} {
+        error "$ones of 570 judged values are 1"
+    }
+}
+
+case "sizing: a judged point at which the Verilog models give x fails the pipeline deck" {
+    set expected [dict create]
+    foreach point [zu::sizing::pipeline_points] {
+        dict set expected [join $point] 1
+    }
+    zu::sizing::pipeline_inc $expected
+    dict set expected "7 20" x
+    expect_error "the Verilog models give 'x' at stage 7, sampling point 20, which the deck judges" { zu::sizing::pipeline_inc $expected }
+    dict unset expected "7 20"
+    expect_error "the Verilog models give no value at stage 7, sampling point 20" { zu::sizing::pipeline_inc $expected }
+}
+
+case "sizing: Verilog values read as 1, 0 or x, and a garbled, repeated or empty run fails" {
+    expect_equal [zu::sizing::read_verilog_values "s3 12 10\ns4 12 01\ns5 12 11\ns6 12 0x\n"] {{3 12} 1 {4 12} 0 {5 12} x {6 12} x}
+    expect_error "line 2 of the Verilog run cannot be read: 's4 12 1'" { zu::sizing::read_verilog_values "s3 12 10\ns4 12 1" }
+    expect_error "the Verilog run gives stage 3 at sampling point 12 twice" { zu::sizing::read_verilog_values "s3 12 10\ns3 12 01" }
+    expect_error "the Verilog run gives no value" { zu::sizing::read_verilog_values "" }
+}
+
+case "sizing: the Verilog bench refuses an instance that it cannot model and a source without its select line" {
+    set text "XQ1 a b zu_pfoo\n"
+    expect_error "the deck holds the instance 'XQ1 a b zu_pfoo', which the Verilog bench cannot model" { zu::sizing::verilog_bench $text 4 {s1 n} }
+    set text "XDIN sel_in in_t in_f vpc vss zu_data_n\nX1 in_t in_f s1_t s1_f vdd vss vpc vbp vbn zu_pbuf\n"
+    expect_error "the data source in has no select line" { zu::sizing::verilog_bench $text 4 {s1 p} }
 }
 
 # SCALED WIDTHS

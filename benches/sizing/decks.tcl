@@ -17,12 +17,13 @@ zu::sizing::write_file [file join $here nxor2_skew.inc] [zu::sizing::gate_skew_i
 foreach kind {p n} {
     zu::sizing::write_file [file join $here stack_$kind.inc] [zu::sizing::stack_inc $kind]
 }
-foreach chain {buf nxor2 pmaj3} {
+foreach chain {buf nxor2 pmaj3 pipeline} {
     zu::sizing::write_file [file join $here class1_$chain.inc] [zu::sizing::class_inc $chain]
     foreach corner [dict keys $zu::sizing::class_corners] {
         zu::sizing::write_file [file join $here x_class1_${chain}_$corner.sp] [zu::sizing::class_deck $chain $corner]
     }
 }
+zu::sizing::write_file [file join $here class1_pipeline.v] [zu::sizing::pipeline_bench]
 zu::sizing::write_file [file join $here x_class1_buf_mismatch_typ_200.sp] [zu::sizing::class_deck buf typ_200 {1 2 3 4 5 6 7 8 9 10}]
 foreach variant [dict keys $zu::sizing::load_variants] {
     zu::sizing::write_file [file join $here cells_mc_$variant.inc] [zu::sizing::cell_netlist $variant]

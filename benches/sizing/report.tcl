@@ -19,6 +19,11 @@ proc zu::sizing::gate_deck {deck} {
     return ""
 }
 
+# Decks named x_class1_pipeline_* run the pipeline of zu_pmaj3 and zu_nxor2, judged on the Verilog models.
+proc zu::sizing::pipeline_deck {deck} {
+    return [regexp {^x_class1_pipeline_} $deck]
+}
+
 # Decks named x_longN_ladder, _skew, _mismatch or _pair, x_class1_buf_mismatch, and the skew decks of a gate chain, run once for each
 # step of a loop in their control block.
 proc zu::sizing::sweep {deck} {
@@ -70,6 +75,9 @@ proc zu::sizing::report_measures {deck measures {detail 1}} {
     }
     regexp {^margin(\d*)_(\d\d)(?:_([01]+))?$} $name -> stage bit vector
     set where [expr {$stage eq "" ? "bit $bit" : "stage $stage, bit $bit"}]
+    if {[pipeline_deck $deck]} {
+        set where "stage $stage, sampling point $bit"
+    }
     if {$vector ne ""} {
         append where ", vector [join [dict get [gate $cell] inputs] {}]=$vector"
     }
@@ -99,6 +107,9 @@ proc zu::sizing::report_measures {deck measures {detail 1}} {
     }
     if {$cell ne ""} {
         lappend lines {*}[gate_lines $cell $measures $margins]
+    }
+    if {[pipeline_deck $deck]} {
+        lappend lines {*}[pipeline_lines $measures $margins]
     }
     if {!$detail} {
         return [join $lines \n]
@@ -164,6 +175,37 @@ proc zu::sizing::gate_lines {cell measures margins} {
         regexp {^margin\d+_(\d\d)} $name -> bit
         set mark [expr {$value < $threshold ? [format " below %.2f V" $threshold] : ""}]
         lappend lines [format "    vector %s=%s %.4f V (bit %s)%s" $inputs $vector $value $bit $mark]
+    }
+    return $lines
+}
+
+# PIPELINE
+
+# The wrong values against the Verilog models and the first of them, and the least margin of every
+# judged stage, which must agree with the deck's own leastN.
+proc zu::sizing::pipeline_lines {measures margins} {
+    variable pipeline
+    set wrong 0
+    dict for {name value} $margins {
+        if {$value < 0} {
+            incr wrong
+        }
+    }
+    set first [first_wrong $margins]
+    set lines [list [format "    wrong values %d of %d" $wrong [dict size $margins]]]
+    lappend lines [expr {[llength $first] ? [format "    first wrong value stage %d, sampling point %02d" {*}$first] : "    first wrong value none"}]
+    for {set s 1} {$s < [dict get $pipeline stages]} {incr s} {
+        set own [dict filter $margins script {name value} {regexp "^margin${s}_" $name}]
+        if {![dict size $own]} {
+            error "the log has no margin of stage $s"
+        }
+        lassign [least_margin $own] name value
+        set measured [measure $measures least$s]
+        if {abs($value - $measured) > 1e-5} {
+            error "the least margin of stage $s is $name = $value, not the measure least$s = $measured"
+        }
+        regexp {^margin\d+_(\d\d)} $name -> k
+        lappend lines [format "    stage %-2d %-9s %7.4f V (sampling point %s)" $s [pipeline_cell $s] $value $k]
     }
     return $lines
 }

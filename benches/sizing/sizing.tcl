@@ -29,15 +29,28 @@ namespace eval zu::sizing {
     variable class1 {route 4 pair 0.5 vpc 0.2 phase 0.3 loads 2}
     variable history_order 4            ;# every history of this many bits is judged
     # The heaviest input of each phase in the extracted cells, which loads an output of the
-    # other phase, with the other inputs held so that the load cell's output follows it.
+    # other phase. The load cell's other inputs carry data of their own, as in a block.
     variable class_loads {
-        p {cell zu_nxor2 input A sides {B 0}}
-        n {cell zu_pmaj3 input C sides {A 1 B 0}}
+        p {cell zu_nxor2 input A}
+        n {cell zu_pmaj3 input C}
     }
+    # Ideal dual-rail data: both rails at the diode level, the rail of the bit following VPC
+    # beyond it, each through a resistor.
+    variable data_source {level 0.45 resistance 2k}
     # The corners of the class decks: deck suffix, title, vdd, period, model section and temperature.
     variable class_corners {
         typ_200  {"typ_1p20V_25C at 200 MHz" 1.2 5n mos_tt 25}
         slow_100 {"slow_1p08V_125C at 100 MHz" 1.08 10n mos_ss 125}
+    }
+    # The class-1 pipeline: zu_pmaj3 at even stages and zu_nxor2 at odd ones, the chain entering
+    # the input named for each cell and every other input coming from a buffer of its own.
+    # Stage 0 is not judged, and the stage after the last one is only a load.
+    variable pipeline {
+        stages 16
+        cells {zu_pmaj3 zu_nxor2}
+        chain {zu_pmaj3 B zu_nxor2 A}
+        sides {zu_pmaj3 zu_nbuf zu_nxor2 zu_pbuf}
+        bits {0 0 0 1 0 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 0 1 1 0 0 1 0 1 1 0 0 0 1 0 1 1 1 0 1}
     }
     # Strong-inversion gate capacitance per um2, from the C-V bench (3.257 fF at W 0.50 um, L 0.48 um).
     variable gate_capacitance 13.57
@@ -819,7 +832,7 @@ proc zu::sizing::gate_inc {cell fanout} {
     }
     set lines [list "* Written by $generator. Do not edit." [supplies]]
     if {$class} {
-        lappend lines [class_params]
+        lappend lines [class_params] [data_subckts]
     }
     lappend lines ""
 
@@ -870,7 +883,8 @@ proc zu::sizing::gate_inc {cell fanout} {
     if {$class} {
         set partner [expr {$stage + 2 <= $gate_stages ? "s[expr {$stage + 2}]" : "end"}]
         lappend lines "* CLASS LOAD ON THE OUTPUT OF THE CELL UNDER TEST, BESIDE A RAIL OF THE SAME PHASE"
-        lappend lines {*}[class_load s$stage [string index $cell 3] vpc] [phase_coupling s$stage $partner] ""
+        lappend lines {*}[class_load s$stage [string index $cell 3] vpc [class_periods [string range $cell 3 end]]] \
+            [phase_coupling s$stage $partner] ""
     }
     lappend lines "* ROUTE LOAD ON EVERY OUTPUT RAIL"
     lappend lines [expr {$class ? "* Every other output carries c_ground." : "* The output of the cell under test carries c_out, every other output c_ground."}]
@@ -1231,15 +1245,96 @@ proc zu::sizing::class_params {} {
     return ".param [join $values]"
 }
 
-# The nets of a load cell in its CDL's port order: the loaded input on the output's
-# rails, the other inputs at their static values, its own output on nets of its own.
+# DATA SOURCES
+
+# Bits of a Park-Miller generator from a seed of 1 to 2^31 - 2, one bit from each draw.
+proc zu::sizing::random_bits {seed count} {
+    if {![string is integer -strict $seed] || $seed < 1 || $seed > 2147483646} {
+        error "a random seed of 1 to 2147483646, not '$seed'"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "a count of random bits of 1 or more, not '$count'"
+    }
+    set bits {}
+    set x $seed
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {(16807 * $x) % 2147483647}]
+        lappend bits [expr {$x >= 1073741824}]
+    }
+    return $bits
+}
+
+# A fixed seed for each source name, so that the bits of a net never depend on the order of the deck.
+proc zu::sizing::name_seed {name} {
+    set hash 7
+    foreach character [split $name ""] {
+        set hash [expr {($hash * 31 + [scan $character %c]) % 2147483629}]
+    }
+    return [expr {$hash + 1}]
+}
+
+# A P source holds both rails at the diode level and lets the rail of its bit follow VPC above
+# it, an N source holds both at vdd less that level and lets the other rail follow VPC below it.
+proc zu::sizing::data_subckts {} {
+    variable data_source
+    set level [dict get $data_source level]
+    set resistance [dict get $data_source resistance]
+    return [join [list "* IDEAL DUAL-RAIL DATA" \
+        ".param v_data=$level r_data=$resistance" \
+        ".subckt zu_data_p sel y_t y_f vpc vss" \
+        "BT dt vss V=v(sel)*max(v(vpc),v_data)+(1-v(sel))*v_data" \
+        "BF df vss V=(1-v(sel))*max(v(vpc),v_data)+v(sel)*v_data" \
+        "RT dt y_t {r_data}" "RF df y_f {r_data}" ".ends" \
+        ".subckt zu_data_n sel y_t y_f vpc vss" \
+        "BT dt vss V=v(sel)*(vdd-v_data)+(1-v(sel))*min(v(vpc),vdd-v_data)" \
+        "BF df vss V=(1-v(sel))*(vdd-v_data)+v(sel)*min(v(vpc),vdd-v_data)" \
+        "RT dt y_t {r_data}" "RF df y_f {r_data}" ".ends"] \n]
+}
+
+# Bit k of a P source is read at the VPC peak of period k and changes at the trough before it.
+# Bit k of an N source is read at the trough that ends period k and changes at the peak before
+# it, and bit 0 also stands at the first trough. Both rails are equal where a bit changes.
+proc zu::sizing::select_pwl {name node bits phase} {
+    if {$phase ni {p n}} {
+        error "a data source of phase p or n, not '$phase'"
+    }
+    set shift [expr {$phase eq "p" ? 0 : 0.5}]
+    set points [list "0 [lindex $bits 0]"]
+    for {set k 1} {$k < [llength $bits]} {incr k} {
+        set previous [lindex $bits [expr {$k - 1}]]
+        set bit [lindex $bits $k]
+        if {$bit != $previous} {
+            set at [format %g [expr {$k + $shift}]]
+            lappend points "{$at*per} $previous {$at*per+edge} $bit"
+        }
+    }
+    return "$name $node vss PWL([join $points " "])"
+}
+
+# One data source on the nets NAME_t and NAME_f, with random bits from the name's own seed
+# where no bits are given.
+proc zu::sizing::data_source {name phase periods {bits {}}} {
+    if {![llength $bits]} {
+        set bits [random_bits [name_seed $name] $periods]
+    }
+    set upper [string toupper $name]
+    return [list [select_pwl VSEL$upper sel_$name $bits $phase] "XD$upper sel_$name ${name}_t ${name}_f vpc vss zu_data_$phase"]
+}
+
+# The nets of a load cell in its CDL's port order: the loaded input on the output's rails, the
+# other inputs on data nets of their own, its own output on nets of its own. Returns the nets
+# and the data nets.
 proc zu::sizing::load_pins {output phase index supplies} {
     variable class_loads
     variable root
     set load [dict get $class_loads $phase]
     set cell [dict get $load cell]
     lassign [zu::cdl::read [file join $root cells $cell.cdl] $cell] ports
+    if {"[dict get $load input]_T" ni $ports} {
+        error "the class load $cell has no input [dict get $load input]"
+    }
     set nets {}
+    set data {}
     foreach port $ports {
         if {[regexp {^([A-Z])_([TF])$} $port -> input rail]} {
             set rail [string tolower $rail]
@@ -1247,11 +1342,12 @@ proc zu::sizing::load_pins {output phase index supplies} {
                 lappend nets ${output}_$rail
             } elseif {$input eq "Y"} {
                 lappend nets k${index}_${output}_$rail
-            } elseif {[dict exists $load sides $input]} {
-                set one [expr {[dict get $load sides $input] == ($rail eq "t")}]
-                lappend nets [expr {$one ? "vdd" : "vss"}]
             } else {
-                error "the class load $cell has the input $input, which its entry neither loads nor holds"
+                set net k${index}_${output}_[string tolower $input]
+                lappend nets ${net}_$rail
+                if {$net ni $data} {
+                    lappend data $net
+                }
             }
         } elseif {$port in {VDD VSS VPC VBP VBN}} {
             lappend nets [lindex $supplies [lsearch -exact {VDD VSS VPC VBP VBN} $port]]
@@ -1259,17 +1355,22 @@ proc zu::sizing::load_pins {output phase index supplies} {
             error "the class load $cell has the port $port, which the deck cannot connect"
         }
     }
-    return [concat $nets $cell]
+    return [list [concat $nets $cell] $data]
 }
 
-# The class load of one output driven by a gate of the given phase: the load inputs, the
-# route of each rail to VSS, the capacitance between the rails and Y_T's to VPC.
-proc zu::sizing::class_load {output phase clock} {
+# The class load of one output driven by a gate of the given phase: the load inputs with data on
+# their other inputs, the route of each rail to VSS, the capacitance between the rails and Y_T's
+# to VPC. The data sources hold periods bits each.
+proc zu::sizing::class_load {output phase clock periods} {
     variable class1
     set upper [string toupper $output]
     set lines {}
     for {set index 1} {$index <= [dict get $class1 loads]} {incr index} {
-        lappend lines "XK${upper}_$index [load_pins $output $phase $index {vdd vss vpc vbp vbn}]"
+        lassign [load_pins $output $phase $index {vdd vss vpc vbp vbn}] pins data
+        lappend lines "XK${upper}_$index $pins"
+        foreach net $data {
+            lappend lines {*}[data_source $net $phase $periods]
+        }
     }
     lappend lines "CR${upper}T ${output}_t vss {c_class_route}" "CR${upper}F ${output}_f vss {c_class_route}"
     lappend lines "CP$upper ${output}_t ${output}_f {c_class_pair}" "CV$upper ${output}_t $clock {c_class_vpc}"
@@ -1297,7 +1398,7 @@ proc zu::sizing::class1_long_inc {} {
     variable long_stages
     set bits [class_bits]
     set last $long_stages
-    set lines [list "* Written by $generator. Do not edit." [supplies] [class_params] "" [pattern $bits] ""]
+    set lines [list "* Written by $generator. Do not edit." [supplies] [class_params] [data_subckts] "" [pattern $bits] ""]
 
     lappend lines "* DRIVER" "X0 in_t in_f s0_t s0_f vdd vss vpc vbp vbn [long_cell 0]" ""
     lappend lines "* CHAIN"
@@ -1313,7 +1414,7 @@ proc zu::sizing::class1_long_inc {} {
         set output [expr {$s <= $last ? "s$s" : "end"}]
         set phase [string index [long_cell $s] 3]
         set clock [expr {[measured_stage $s] ? "vpc_e" : "vpc"}]
-        lappend lines {*}[class_load $output $phase $clock]
+        lappend lines {*}[class_load $output $phase $clock [class_periods buf]]
     }
     lappend lines "" "* ONE RAIL OF THE SAME PHASE BESIDE EACH JUDGED TRUE RAIL"
     foreach {s other} [phase_partners $last] {
@@ -1325,14 +1426,28 @@ proc zu::sizing::class1_long_inc {} {
     return [join $lines \n]\n
 }
 
+# The end of a class deck in periods, a quarter period after the last sampling point of its last judged stage.
+proc zu::sizing::class_stop {chain} {
+    variable long_stages
+    variable gate_stages
+    switch -- $chain {
+        buf { return [expr {[llength [class_bits]] + $long_stages / 2 + 0.25}] }
+        pipeline { return [pipeline_stop] }
+    }
+    return [expr {[llength [class_vectors zu_$chain]] + $gate_stages / 2 + 0.25}]
+}
+
+# Whole periods of data that a class deck needs.
+proc zu::sizing::class_periods {chain} {
+    return [expr {int(ceil([class_stop $chain]))}]
+}
+
 # A class deck (x_class1_buf_typ_200) on the extracted cells, stopped a quarter period after
 # the last sampling point of its last judged stage. With seeds, the kit's mismatch models are
 # drawn once for each seed.
 proc zu::sizing::class_deck {chain corner {seeds {}}} {
     variable generator
     variable class_corners
-    variable long_stages
-    variable gate_stages
     if {![dict exists $class_corners $corner]} {
         error "no class corner $corner, expected one of [join [dict keys $class_corners] {, }]"
     }
@@ -1341,12 +1456,11 @@ proc zu::sizing::class_deck {chain corner {seeds {}}} {
         set section ${section}_mismatch
         set title "device mismatch, $title"
     }
-    if {$chain eq "buf"} {
-        set what "long chain of extracted zu_pbuf and zu_nbuf"
-        set stop [expr {[llength [class_bits]] + $long_stages / 2 + 0.25}]
-    } else {
-        set what "chain of extracted cells with zu_$chain"
-        set stop [expr {[llength [class_vectors zu_$chain]] + $gate_stages / 2 + 0.25}]
+    set stop [class_stop $chain]
+    switch -- $chain {
+        buf { set what "long chain of extracted zu_pbuf and zu_nbuf" }
+        pipeline { set what "pipeline of extracted zu_pmaj3 and zu_nxor2" }
+        default { set what "chain of extracted cells with zu_$chain" }
     }
     set lines [list \
         "zuphase sizing $what under the class-1 load, $title" \
@@ -1371,10 +1485,328 @@ proc zu::sizing::class_deck {chain corner {seeds {}}} {
 }
 
 proc zu::sizing::class_inc {chain} {
-    if {$chain eq "buf"} {
-        return [class1_long_inc]
+    switch -- $chain {
+        buf { return [class1_long_inc] }
+        pipeline { return [pipeline_inc] }
     }
     return [gate_inc zu_$chain class1]
+}
+
+# CLASS-1 PIPELINE
+
+proc zu::sizing::pipeline_cell {stage} {
+    variable pipeline
+    return [lindex [dict get $pipeline cells] [expr {$stage % 2}]]
+}
+
+proc zu::sizing::pipeline_phase {stage} {
+    return [string index [pipeline_cell $stage] 3]
+}
+
+proc zu::sizing::pipeline_output {stage} {
+    variable pipeline
+    return [expr {$stage == [dict get $pipeline stages] ? "end" : "s$stage"}]
+}
+
+# Stage s holds chain bit k - 1 - ceil(s/2) at its sampling point k: the VPC peak of period k at a
+# P stage, the trough at the start of period k at an N stage.
+proc zu::sizing::pipeline_sample_time {stage k} {
+    return [expr {[pipeline_phase $stage] eq "p" ? $k + 0.5 : $k}]
+}
+
+# The judged sampling points as {stage k}: every judged stage at every chain bit after the flush.
+proc zu::sizing::pipeline_points {} {
+    variable pipeline
+    variable flush
+    set points {}
+    for {set s 1} {$s < [dict get $pipeline stages]} {incr s} {
+        for {set j $flush} {$j < [llength [dict get $pipeline bits]]} {incr j} {
+            lappend points [list $s [expr {$j + 1 + ($s + 1) / 2}]]
+        }
+    }
+    return $points
+}
+
+proc zu::sizing::pipeline_stop {} {
+    set last 0
+    foreach point [pipeline_points] {
+        set last [expr {max($last, [pipeline_sample_time {*}$point])}]
+    }
+    return [expr {$last + 0.25}]
+}
+
+# The nets of a cell in its CDL's port order, from a dict of input (A, Y) to net name.
+proc zu::sizing::cell_nets {cell inputs} {
+    variable root
+    lassign [zu::cdl::read [file join $root cells $cell.cdl] $cell] ports
+    set nets {}
+    foreach port $ports {
+        if {[regexp {^([A-Z])_([TF])$} $port -> input rail]} {
+            if {![dict exists $inputs $input]} {
+                error "$cell has the input $input, which the deck does not connect"
+            }
+            lappend nets [dict get $inputs $input]_[string tolower $rail]
+        } elseif {$port in {VDD VSS VPC VBP VBN}} {
+            lappend nets [string tolower $port]
+        } else {
+            error "$cell has the port $port, which the deck cannot connect"
+        }
+    }
+    return $nets
+}
+
+# The netlist of the pipeline deck, without its measures.
+proc zu::sizing::pipeline_netlist {} {
+    variable generator
+    variable pipeline
+    variable root
+    set stages [dict get $pipeline stages]
+    set periods [class_periods pipeline]
+    set bits [dict get $pipeline bits]
+    set input [concat $bits [lrepeat [expr {$periods - [llength $bits]}] 0]]
+
+    set lines [list "* Written by $generator. Do not edit." [supplies] [class_params] [data_subckts] ""]
+    lappend lines "* CHAIN INPUT $bits" "* Stage 0 reads it, and is not judged."
+    lappend lines {*}[data_source in n $periods $input] ""
+
+    lappend lines "* CHAIN, EACH OTHER INPUT FROM A BUFFER OF ITS OWN ON RANDOM DATA"
+    set sides {}
+    for {set s 0} {$s <= $stages} {incr s} {
+        set cell [pipeline_cell $s]
+        set chain [dict get $pipeline chain $cell]
+        set inputs [dict create Y [pipeline_output $s]]
+        lassign [zu::cdl::read [file join $root cells $cell.cdl] $cell] ports
+        foreach port $ports {
+            if {![regexp {^([A-X])_T$} $port -> name]} continue
+            if {$name eq $chain} {
+                dict set inputs $name [expr {$s ? [pipeline_output [expr {$s - 1}]] : "in"}]
+            } else {
+                set net [string tolower $name]$s
+                dict set inputs $name $net
+                lappend sides $net [dict get $pipeline sides $cell]
+            }
+        }
+        lappend lines "X$s [cell_nets $cell $inputs] $cell"
+    }
+    lappend lines ""
+    foreach {net buffer} $sides {
+        set upper [string toupper $net]
+        lappend lines "X$upper [cell_nets $buffer [dict create A d$net Y $net]] $buffer"
+        lappend lines {*}[data_source d$net [expr {[string index $buffer 3] eq "p" ? "n" : "p"}] $periods]
+        lappend lines "CR${upper}T ${net}_t vss {c_class_route}" "CR${upper}F ${net}_f vss {c_class_route}" \
+            "CP$upper ${net}_t ${net}_f {c_class_pair}"
+    }
+    lappend lines ""
+
+    lappend lines "* CLASS LOAD ON EVERY OUTPUT, WITH DATA ON THE LOAD CELLS' OTHER INPUTS"
+    for {set s 0} {$s <= $stages} {incr s} {
+        lappend lines {*}[class_load [pipeline_output $s] [pipeline_phase $s] vpc $periods]
+    }
+    lappend lines "" "* ONE RAIL OF THE SAME PHASE BESIDE EACH JUDGED TRUE RAIL"
+    foreach {s other} [phase_partners $stages] {
+        lappend lines [phase_coupling [pipeline_output $s] [pipeline_output $other]]
+    }
+    return [join $lines \n]\n
+}
+
+# The judged outputs of the pipeline and their phases, for the Verilog bench.
+proc zu::sizing::pipeline_outputs {} {
+    variable pipeline
+    set outputs {}
+    for {set s 1} {$s < [dict get $pipeline stages]} {incr s} {
+        lappend outputs s$s [pipeline_phase $s]
+    }
+    return $outputs
+}
+
+# The pipeline's netlist and its measures, each margin signed by the value that the cells'
+# Verilog models give at that sampling point on the same netlist.
+proc zu::sizing::pipeline_inc {{expected {}}} {
+    variable pipeline
+    set netlist [pipeline_netlist]
+    if {![dict size $expected]} {
+        set expected [pipeline_expected $netlist]
+    }
+    set lines [list [string trimright $netlist \n] ""]
+    lappend lines "* DIFFERENTIAL OUTPUTS"
+    for {set s 1} {$s < [dict get $pipeline stages]} {incr s} {
+        lappend lines "ED$s d$s vss s${s}_t s${s}_f 1"
+    }
+    lappend lines ""
+
+    lappend lines "* SWING AT EACH SAMPLING POINT" \
+        "* Stage s is sampled at the VPC peak of period k (P) or at the trough that starts it (N)." \
+        "* A margin is the swing signed by the value of the Verilog models there."
+    set names [dict create]
+    foreach point [pipeline_points] {
+        lassign $point s k
+        if {![dict exists $expected "$s $k"]} {
+            error "the Verilog models give no value at stage $s, sampling point $k"
+        }
+        set value [dict get $expected "$s $k"]
+        if {$value ni {0 1}} {
+            error "the Verilog models give '$value' at stage $s, sampling point $k, which the deck judges"
+        }
+        set tag [format %d_%02d $s $k]
+        lappend lines ".meas tran swing$tag find v(d$s) at={[pipeline_sample_time $s $k]*per}"
+        lappend lines ".meas tran margin$tag param='[expr {$value ? "" : "-"}]swing$tag'"
+        dict lappend names $s margin$tag
+    }
+    set judged {}
+    dict for {s margins} $names {
+        lappend lines ".meas tran least$s param='[nest min $margins]'"
+        lappend judged least$s
+    }
+    lappend lines "" "* LEAST MARGIN" "* Stage 0 is the launch cell and is not judged."
+    lappend lines ".meas tran least param='[nest min $judged]'"
+    return [join $lines \n]\n
+}
+
+# EXPECTED VALUES FROM THE VERILOG MODELS
+
+# The bits of each period of a select source, read back from its PWL.
+proc zu::sizing::pwl_bits {line periods} {
+    if {![regexp {^VSEL\S+ (\S+) vss PWL\(0 ([01])((?: \S+ [01] \S+ [01])*)\)$} $line -> node first rest]} {
+        error "cannot read the data source line '$line'"
+    }
+    set bits [lrepeat $periods $first]
+    set previous $first
+    foreach {at before - bit} $rest {
+        if {![regexp {^(\d+)(\.5)?\*per$} $at -> k] || $before ne $previous || $k >= $periods} {
+            error "cannot read the change at '$at' in the data source line of $node"
+        }
+        for {set i $k} {$i < $periods} {incr i} {
+            lset bits $i $bit
+        }
+        set previous $bit
+    }
+    return [list $node $bits]
+}
+
+# The Verilog testbench of a deck's netlist: every cell instance of the deck, and each data source
+# as rails that change an eighth of a period clear of the VPC edges, so that no model races them.
+proc zu::sizing::verilog_bench {text periods outputs} {
+    variable generator
+    set sources [dict create]
+    set selects [dict create]
+    set instances {}
+    set wires [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^VSEL} $line]} {
+            lassign [pwl_bits $line $periods] node bits
+            dict set selects $node $bits
+        } elseif {[regexp {^XD\S+ (sel_\S+) (\S+)_t \2_f vpc vss zu_data_([pn])$} $line -> node name phase]} {
+            dict set sources $name [list $node $phase]
+        } elseif {[regexp {^X(\S+) (.*) (zu_[pn](buf|xor2|maj3))$} $line -> instance nets cell]} {
+            lappend instances [list $cell $instance $nets]
+            foreach net $nets {
+                if {$net ni {vdd vss vpc vbp vbn}} {
+                    dict set wires $net 1
+                }
+            }
+        } elseif {[regexp {^X} $line]} {
+            error "the deck holds the instance '$line', which the Verilog bench cannot model"
+        }
+    }
+    if {![llength $instances]} {
+        error "the deck holds no cell for the Verilog bench"
+    }
+    set lines [list "// Written by $generator from the pipeline deck. Do not edit." "`timescale 1ns/1ps" "" \
+        "module class1_pipeline;" "    reg vpc = 0;" "    wire vdd = 1'b1, vss = 1'b0, vbp = 1'b1, vbn = 1'b1;"]
+    foreach net [lsort [dict keys $wires]] {
+        if {[dict exists $sources [regsub {_[tf]$} $net ""]]} {
+            lappend lines "    reg $net;"
+        } else {
+            lappend lines "    wire $net;"
+        }
+    }
+    dict for {name source} $sources {
+        set node [lindex $source 0]
+        if {[dict exists $selects $node]} {
+            lappend lines "    reg \[0:[expr {$periods - 1}]\] bits_$name = ${periods}'b[join [dict get $selects $node] ""];"
+        }
+    }
+    lappend lines "    integer n, k, r;" ""
+    foreach instance $instances {
+        lassign $instance cell name nets
+        lappend lines "    $cell X$name ([join $nets {, }]);"
+    }
+    lappend lines "" "    // A P source shows bit k from 1/8 to 7/8 of period k, an N source from 5/8 of period k to" \
+        "    // 3/8 of period k + 1. VPC is high from 2/8 to 6/8 of every period."
+    lappend lines "    initial begin" "        for (n = 0; n < [expr {8 * $periods}]; n = n + 1) begin" \
+        "            k = n / 8;" "            r = n % 8;" "            vpc = (r >= 2 && r < 6);"
+    dict for {name source} $sources {
+        lassign $source node phase
+        if {![dict exists $selects $node]} {
+            error "the data source $name has no select line"
+        }
+        set bits bits_$name
+        if {$phase eq "p"} {
+            lappend lines "            {${name}_t, ${name}_f} = (r >= 1 && r < 7) ? {$bits\[k\], !$bits\[k\]} : 2'b00;"
+        } else {
+            lappend lines "            {${name}_t, ${name}_f} = (r >= 3 && r < 5) ? 2'b11 : {$bits\[r < 3 && k > 0 ? k - 1 : k\], !$bits\[r < 3 && k > 0 ? k - 1 : k\]};"
+        }
+    }
+    lappend lines "            #1;"
+    foreach {net phase} $outputs {
+        set at [expr {$phase eq "p" ? 4 : 0}]
+        lappend lines "            if (r == $at) \$display(\"$net %0d %b%b\", k, ${net}_t, ${net}_f);"
+    }
+    lappend lines "            #1;" "        end" "        \$finish;" "    end" "endmodule"
+    return [join $lines \n]\n
+}
+
+# The value of every output at each of its sampling points, as a dict of "stage k" to 0, 1 or x,
+# from Icarus on the Verilog bench of a deck's netlist.
+proc zu::sizing::run_verilog {bench} {
+    variable root
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on PATH, so the values of the Verilog models cannot be found"
+        }
+    }
+    set dir [file join $root build sizing icarus]
+    file mkdir $dir
+    write_file [file join $dir bench.v] $bench
+    set models {}
+    foreach cell {zu_pbuf zu_nbuf zu_nxor2 zu_pmaj3} {
+        lappend models [file join $root verilog $cell.v]
+    }
+    exec iverilog -g2005 -o [file join $dir bench.vvp] [file join $dir bench.v] {*}$models 2>@1
+    return [read_verilog_values [exec vvp -n [file join $dir bench.vvp] 2>@1]]
+}
+
+# Lines "s3 12 10" (output, sampling point, rails) as a dict of "3 12" to 0, 1 or x.
+proc zu::sizing::read_verilog_values {text} {
+    set values [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$line eq "" || [string match "*\$finish*" $line]} continue
+        if {![regexp {^s(\d+) (\d+) ([01xz])([01xz])$} $line -> stage k true false]} {
+            error "line $number of the Verilog run cannot be read: '$line'"
+        }
+        set key "$stage $k"
+        if {[dict exists $values $key]} {
+            error "the Verilog run gives stage $stage at sampling point $k twice"
+        }
+        dict set values $key [expr {"$true$false" eq "10" ? 1 : "$true$false" eq "01" ? 0 : "x"}]
+    }
+    if {![dict size $values]} {
+        error "the Verilog run gives no value"
+    }
+    return $values
+}
+
+proc zu::sizing::pipeline_bench {{netlist ""}} {
+    if {$netlist eq ""} {
+        set netlist [pipeline_netlist]
+    }
+    return [verilog_bench $netlist [class_periods pipeline] [pipeline_outputs]]
+}
+
+proc zu::sizing::pipeline_expected {{netlist ""}} {
+    return [run_verilog [pipeline_bench $netlist]]
 }
 
 proc zu::sizing::write_file {path text} {
