@@ -30,6 +30,8 @@ zu::width_range {MC1A MC1B MC2A MC2B} 0.30 0.80
 # Y_T |MN4A| nti |A_F| nbf1 |B_F| nsrc |B_F| nbf2 |A_T| nfo |MN3A| Y_F on F.
 # The three fingers of the inner switch give Y_T nti Y_T nti from the axis.
 # The outer Y_T column reaches the lower level, and nti is a strip link.
+# A_F runs to its gates in poly beyond its pins, so that B, every cycle,
+# kicks both rails of A about alike instead of A_F alone beside it.
 zu::gate::draw nmos {
     pair {F MN1 T MN2}
     switch {F MN3A T MN4B}
@@ -38,6 +40,6 @@ zu::gate::draw nmos {
     source {F MN8A T MN8B}
     diode {F MDP1 T MDP2}
     load {F MC1 T MC2}
-} VBN VSS -levels {upper lower {B_T B_F} A_F 0.16 A_T} -links {outputs {0} lower {2} strip {1 3} column {5}}
+} VBN VSS -levels {upper lower {B_T B_F} A_F 0.16 A_T} -runs {A_F} -links {outputs {0} lower {2} strip {1 3} column {5}}
 
 zu::finish $outdir {A_T A_F B_T B_F Y_T Y_F}

@@ -24,7 +24,7 @@ MACRO zu_nxor2
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.575 2.650 16.345 2.810 ;
+        RECT 11.855 2.650 14.065 2.810 ;
     END
   END A_F
   PIN B_T

@@ -316,6 +316,60 @@ case "gate: without a strip or source link a narrow tree keeps the lower level" 
     }
 }
 
+# POLY RUNS
+
+# The tree of with_tree about an axis at 10.25, its gates 0.5, 1.0 and 1.5
+# from the axis, and the inputs A, B and C on levels one pitch apart
+proc with_runs {runs body} {
+    with_tree {
+        set zu::gate::axis 10.25
+        foreach name {MA MB MC MD ME MF} x {9.75 9.25 8.75 10.75 11.25 11.75} {
+            dict set zu::devices $name x $x
+        }
+        set zu::gate::levels {upper lower A B C}
+        set zu::gate::level_depth [dict create upper 0.31 lower 0.70 A 1.065 B 1.43 C 1.795]
+        set zu::gate::runs $runs
+        try {
+            uplevel 1 $body
+        } finally {
+            set zu::gate::runs {}
+        }
+    }
+}
+
+proc head_clear {} {
+    return [expr {$zu::head_half + $zu::rule::poly_space + $zu::rule::gate_length / 2.0}]
+}
+
+case "gate: a poly run lies a poly space past the gate heads of the level before it within its span" {
+    with_runs {C} {
+        expect_near [zu::gate::run_depth C 1.795] [expr {1.43 + [head_clear]}]
+    }
+}
+
+case "gate: a poly run with no head of the level before it within its span keeps its level" {
+    with_runs {C} {
+        dict set zu::devices MB x 7.5
+        dict set zu::devices ME x 13.0
+        expect_near [zu::gate::run_depth C 1.795] 1.795
+    }
+}
+
+case "gate: a deeper input's gate within a poly run's span is refused" {
+    with_runs {B} {
+        dict set zu::devices MB x 8.5
+        dict set zu::devices MC x 9.0
+        expect_error "the gate of MC crosses the poly run of B in zu_x" { zu::gate::run_depth B 1.43 }
+    }
+}
+
+case "gate: a deeper poly run's contact within a poly run's span is refused, and a shallower one sets the depth" {
+    with_runs {B C} {
+        expect_error "the contact of the poly run of C crosses the poly run of B in zu_x" { zu::gate::run_depth B 1.43 }
+        expect_near [zu::gate::run_depth C 1.795] [expr {1.43 + [head_clear]}]
+    }
+}
+
 # AXIS BREAK
 
 proc tree_items {l} {

@@ -35,6 +35,7 @@ namespace eval zu::gate {
     variable level_pitch [expr {$zu::via1_side + $zu::rule::metal1_space + $zu::rule::metal1_width / 2.0}]
     variable crossing_pitch [expr {2 * $zu::via1_side + $zu::rule::metal1_space}]
     variable levels {}
+    variable runs {}
 
     # Half the upper level's Metal1 span in a branched tree, about the axis
     variable upper_reach [expr {$outer_track + $zu::template::m2_pitch}]
@@ -1190,17 +1191,21 @@ proc zu::gate::gate_poly {device y} {
 
 # Poly from a bare tree gate inward to y, with a contact there
 proc zu::gate::gate_contact {device y} {
-    set x [zu::device $device x]
-    set head $zu::head_half
     gate_poly $device $y
+    poly_contact [zu::device $device x] $y
+}
+
+proc zu::gate::poly_contact {x y} {
+    set head $zu::head_half
     box poly [expr {$x - $head}] [expr {$y - $head}] [expr {$x + $head}] [expr {$y + $head}]
     box polycont [expr {$x - $zu::half_contact}] [expr {$y - $zu::half_contact}] \
         [expr {$x + $zu::half_contact}] [expr {$y + $zu::half_contact}]
 }
 
-# Each input is a bar on its level over its gates' contacts. A net whose gates
-# lie on one side reaches the inner track there, and one with gates on both
-# sides crosses the axis, and every bar covers the outer tracks.
+# Each input is a bar on its level over its gates' contacts, or a poly run
+# (poly_run). A net whose gates lie on one side reaches the inner track
+# there, and one with gates on both sides crosses the axis, and every bar
+# covers the outer tracks.
 proc zu::gate::tree_inputs {} {
     variable levels
     variable level_depth
@@ -1238,21 +1243,19 @@ proc zu::gate::tree_inputs {} {
         }
     }
 
+    variable runs
     foreach level [lrange $levels 2 end] {
         if {[string is double -strict $level]} continue
         set y [inward [dict get $level_depth $level]]
         foreach net $level {
-            set xs {}
-            foreach side {F T} {
-                foreach device [parts tree $side] {
-                    if {[zu::net $device gate] eq $net} {
-                        gate_contact $device $y
-                        lappend xs [zu::device $device x]
-                    }
-                }
+            if {$net in $runs} {
+                poly_run $net [dict get $level_depth $level]
+                continue
             }
-            if {![llength $xs]} {
-                error "no tree gate takes the input $net"
+            set xs {}
+            foreach device [input_gates $net] {
+                gate_contact $device $y
+                lappend xs [zu::device $device x]
             }
             set low [expr {[tcl::mathfunc::min {*}$xs] - $zu::strip_half}]
             set high [expr {[tcl::mathfunc::max {*}$xs] + $zu::strip_half}]
@@ -1271,6 +1274,143 @@ proc zu::gate::tree_inputs {} {
             box metal1 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
             zu::pin $net $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
         }
+    }
+}
+
+# The tree parts whose gate is the input net, on both sides
+proc zu::gate::input_gates {net} {
+    set found {}
+    foreach side {F T} {
+        foreach device [parts tree $side] {
+            if {[zu::net $device gate] eq $net} {
+                lappend found $device
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "no tree gate takes the input $net"
+    }
+    return $found
+}
+
+# The depth of the level of every input net
+proc zu::gate::net_depths {} {
+    variable levels
+    variable level_depth
+    set depths [dict create]
+    foreach level [lrange $levels 2 end] {
+        if {[string is double -strict $level]} continue
+        foreach net $level {
+            dict set depths $net [dict get $level_depth $level]
+        }
+    }
+    return $depths
+}
+
+# The sides of the axis that hold gates of an input net, -1 for F and 1 for T
+proc zu::gate::input_sides {net} {
+    set signs {}
+    foreach device [input_gates $net] {
+        lappend signs [expr {[zu::device $device x] < $zu::gate::axis ? -1 : 1}]
+    }
+    return [lsort -integer -unique $signs]
+}
+
+# The poly of a run on each side, as {sign near far}: its distance from the
+# axis from the inner edge of its contact's head out to its outermost gate
+proc zu::gate::run_spans {net} {
+    variable outer_track
+    set spans {}
+    foreach sign [input_sides $net] {
+        set near [expr {$outer_track - $zu::head_half}]
+        set far [expr {$outer_track + $zu::head_half}]
+        foreach device [input_gates $net] {
+            set offset [expr {$sign * ([zu::device $device x] - $zu::gate::axis)}]
+            if {$offset < 0} continue
+            set half [expr {[zu::size $device l] / 2.0}]
+            set near [expr {min($near, $offset - $half)}]
+            set far [expr {max($far, $offset + $half)}]
+        }
+        lappend spans [list $sign $near $far]
+    }
+    return $spans
+}
+
+# The depth of a poly run: its level's, or deeper by as much as it needs to
+# keep a poly space from the heads of shallower inputs' gates and runs within
+# its span. A deeper input's gate or run contact there is refused, because
+# its poly would cross the run.
+proc zu::gate::run_depth {net depth} {
+    variable runs
+    variable outer_track
+    set width $zu::rule::gate_length
+    set run $depth
+    set heads {}
+    dict for {other other_depth} [net_depths] {
+        if {$other eq $net} continue
+        foreach device [input_gates $other] {
+            lappend heads [list "the gate of $device" [zu::device $device x] $other_depth]
+        }
+        if {$other in $runs} {
+            foreach sign [input_sides $other] {
+                lappend heads [list "the contact of the poly run of $other" [at [expr {$sign * $outer_track}]] $other_depth]
+            }
+        }
+    }
+    foreach span [run_spans $net] {
+        lassign $span sign near far
+        foreach head $heads {
+            lassign $head name x other_depth
+            set offset [expr {$sign * ($x - $zu::gate::axis)}]
+            set reach [expr {$zu::head_half + $zu::rule::poly_space}]
+            if {$offset + $reach <= $near + 1e-9 || $offset - $reach >= $far - 1e-9} continue
+            if {$other_depth > $depth} {
+                error "$name crosses the poly run of $net in $zu::cell"
+            }
+            set run [expr {max($run, $other_depth + $zu::head_half + $zu::rule::poly_space + $width / 2.0)}]
+        }
+    }
+    return [zu::template::snap $run]
+}
+
+# An input named in -runs is Metal1 only over the tracks where a router
+# reaches it (the inner track and the next one out, and the axis track where
+# it crosses the axis) and runs on to its gates in poly, which couples far
+# less than a Metal1 bar to the inputs on the levels beside it.
+proc zu::gate::poly_run {net depth} {
+    variable inner_track
+    variable outer_track
+    set half [expr {$zu::rule::metal1_width / 2.0}]
+    set width $zu::rule::gate_length
+    set signs [input_sides $net]
+
+    # Pin bar
+    set reach [expr {$outer_track + $zu::via_end}]
+    if {[llength $signs] == 2} {
+        set x0 [at -$reach]
+    } else {
+        set x0 [at [expr {$signs * ($inner_track - $zu::via_end)}]]
+    }
+    set x1 [at [expr {[lindex $signs end] * $reach}]]
+    set y [inward $depth]
+    bar $x0 $x1 $y
+    zu::pin $net [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
+
+    # Poly from a contact under the outer track
+    set run [run_depth $net $depth]
+    set y_run [inward $run]
+    foreach span [run_spans $net] {
+        lassign $span sign - far
+        set x [at [expr {$sign * $outer_track}]]
+        poly_contact $x $y
+        if {$run > $depth} {
+            box poly [expr {$x - $width / 2.0}] $y [expr {$x + $width / 2.0}] $y_run
+        }
+        box poly [at [expr {$sign * ($outer_track - $width / 2.0)}]] [expr {$y_run - $width / 2.0}] \
+            [at [expr {$sign * $far}]] [expr {$y_run + $width / 2.0}]
+    }
+    foreach device [input_gates $net] {
+        gate_poly $device [inward [expr {$run + $width / 2.0}]]
     }
 }
 
@@ -1477,10 +1617,12 @@ proc zu::gate::route_tree {links rail} {
 # by index: outer (Metal1 beyond the strips), strip (Metal2 over them), source
 # and column (to the source strap by a Metal2 drop or a Metal1 column),
 # outputs (the switches at the axis) and lower (Metal1 to the lower level).
+# -runs names the inputs that reach their gates in poly beyond their pins.
 proc zu::gate::draw {main_type roles_in bias rail_in args} {
     variable roles $roles_in
     variable rail $rail_in
     variable links {}
+    variable runs {}
     variable sign
     variable edge
     variable other_depth
@@ -1489,6 +1631,7 @@ proc zu::gate::draw {main_type roles_in bias rail_in args} {
         switch -- $key {
             -levels { set levels $value }
             -links { set links $value }
+            -runs { set runs $value }
             default { error "zu::gate::draw: unknown option '$key'" }
         }
     }
