@@ -33,7 +33,7 @@ MACRO zu_pmaj3
     ANTENNAGATEAREA 0.221000 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.205 0.805 11.665 0.965 ;
+        RECT 10.895 0.440 11.665 0.600 ;
     END
   END B_T
   PIN B_F
@@ -42,7 +42,7 @@ MACRO zu_pmaj3
     ANTENNAGATEAREA 0.221000 ;
     PORT
       LAYER Metal1 ;
-        RECT 12.335 0.805 15.795 0.965 ;
+        RECT 12.335 0.440 13.105 0.600 ;
     END
   END B_F
   PIN C_T
@@ -51,7 +51,7 @@ MACRO zu_pmaj3
     ANTENNAGATEAREA 0.221000 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.715 0.440 11.665 0.600 ;
+        RECT 8.205 0.805 11.665 0.965 ;
     END
   END C_T
   PIN C_F
@@ -60,7 +60,7 @@ MACRO zu_pmaj3
     ANTENNAGATEAREA 0.221000 ;
     PORT
       LAYER Metal1 ;
-        RECT 12.335 0.440 15.285 0.600 ;
+        RECT 12.335 0.805 15.795 0.965 ;
     END
   END C_F
   PIN Y_T
