@@ -142,6 +142,16 @@ The two-level cells use the same step with these differences:
 - A_T's bar of zu_nxor2 lies further in than the spacing of the other input
   levels would put it. This halved the capacitance between the rails of A,
   from 0.68 fF (2ffd670) to 0.34 fF (8779dd2).
+- Every gate on one side of a tree takes a rail of one sense, so two input
+  bars side by side couple the pairs in the sense that pulls one toward the
+  other's value. A_F of zu_nxor2 and B of zu_pmaj3 therefore keep Metal1
+  only where a router reaches them and run on to their gates in poly
+  (the template note, Pins), and zu_pmaj3 puts C's level between A and B.
+  In zu_nxor2 each rail of B rises in every P evaluation, and A_F alone lay
+  beside B, so A_F took 0.62 fF of that kick against 0.09 fF for A_T. Now
+  A_T sees 0.19 fF and A_F 0.22 fF to each rail of B. In zu_pmaj3 the
+  worst coupling of one pair to another fell from 0.69 fF (B to C) to
+  0.38 fF, with 0.27 fF from A to C and 0.06 fF from A to B.
 
 The capacitances above are those of build/extracted/CELL.spice after
 ``make cells extract`` on each commit.
@@ -786,11 +796,11 @@ Every output of class1_buf.inc, the driver's and the last one included,
 and the output of the cell under test in the class gate chains carry the
 whole class-1 load at once:
 
-- two load cells whose heaviest input reads the output, with their other
-  inputs held at static dual-rail levels chosen so that the load cell's
-  output follows the loaded input. A P output is read by A of zu_nxor2
-  with B at 0, and an N output by C of zu_pmaj3 with A at 1 and B at 0
-  (B and C of zu_pmaj3 differ by a few aF, and the heavier one is taken);
+- two load cells whose heaviest input reads the output, A of zu_nxor2 for
+  a P output and C of zu_pmaj3 for an N output, with random data on their
+  other inputs from the data sources below. In a block those inputs carry
+  data, and a moving neighbour pulls the loaded rails through the
+  coupling between input pairs inside the load cell;
 - 4 fF from each rail to VSS, 0.5 fF between the two rails and 0.2 fF from
   Y_T to VPC;
 - 0.3 fF from Y_T to Y_T of a stage two apart. The judged stages are
@@ -825,6 +835,46 @@ a history of any input.
 
 The mismatch deck x_class1_buf_mismatch_typ_200 runs the class buffer
 chain on the kit's ``mos_tt_mismatch`` library for seeds 1 to 10.
+
+A data source is ideal and dual-rail, with 2 kOhm in series with each
+rail. A P source holds both rails at 0.45 V and lets the rail of its bit
+follow VPC above that level, and an N source holds both at vdd - 0.45 V and
+lets the other rail follow VPC below it, so each looks like the output of
+a gate of its phase. Its bit changes at the trough (P) or the peak (N),
+where both rails are equal. The bits of every source come from a
+Park-Miller generator seeded by the name of its net, so they do not depend
+on the order of the deck.
+
+Class-1 pipeline
+~~~~~~~~~~~~~~~~
+
+The decks x_class1_pipeline_typ_200 and x_class1_pipeline_slow_100 judge
+a PNPN pipeline of the two-level cells under class 1, as a block chains
+them. Sixteen cells alternate, zu_pmaj3 at even stages and zu_nxor2 at odd
+ones, and the chain enters B of each zu_pmaj3 and A of each zu_nxor2.
+Stage 0 reads an N data source and is not judged. A zu_pmaj3 after
+stage 15 is only its load.
+
+- Every other input comes from a buffer of its own (zu_pbuf for B of
+  zu_nxor2, zu_nbuf for A and C of zu_pmaj3) that reads random data, with
+  4 fF from each rail to VSS and 0.5 fF between the rails.
+- Every output carries the next stage and the class-1 load of the class
+  decks above, data on the load cells' other inputs included, and each
+  judged true rail couples 0.3 fF to a true rail two stages away.
+- The chain input is 0 0 0 1 0 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 0 1 1 0 0 1
+  0 1 1 0 0 0 1 0 1 1 1 0 1, which holds runs of eight zeros and seven
+  ones.
+
+The expected values come from the cells' Verilog models in Icarus on the
+same netlist. The generator writes a Verilog bench from the deck's cell
+instances and data sources (``class1_pipeline.v``), in which each source
+shows its bit an eighth of a period clear of the VPC edges, runs it, and
+signs each margin by the model's value. A P stage is sampled at the VPC
+peak and an N stage at the trough. Stage s holds chain bit j at sampling
+point j + 1 + ceil(s/2), and every stage from 1 to 15 is judged at chain
+bits 2 to 39, 570 points in all. The generator stops at a judged point
+where the models give x. The report gives the number of wrong values, the
+first of them and the least margin of every stage.
 
 Gate chains
 ~~~~~~~~~~~
@@ -880,6 +930,13 @@ fails the case. The case "sizing: the swings of zu_nxor2 at bits 5 and 8
 match the waveform within 5 mV, with the signs of A ^ B" does the same for
 the cell's stage of the zu_nxor2 chain, at two bits of opposite value and
 at the VPC trough.
+
+The values that sign the pipeline's margins are checked against a second
+model. The case "sizing: the Verilog models in Icarus give the values of a
+Tcl model of the pipeline at every judged point" evaluates the committed
+netlist's cells and data sources in Tcl, with its own timing (a P cell
+reads its N inputs at the same sampling point, an N cell its P inputs at
+the point before), and compares all 570 judged values with Icarus.
 
 The energy integration is checked in ``tests/test_energy.tcl`` against the
 analytic energy of an RC, of a capacitor on VPC that must net to zero, and

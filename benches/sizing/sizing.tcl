@@ -1765,7 +1765,8 @@ proc zu::sizing::run_verilog {bench} {
             error "$tool is not on PATH, so the values of the Verilog models cannot be found"
         }
     }
-    set dir [file join $root build sizing icarus]
+    # A folder for each process, so that two generators never share a bench.
+    set dir [file join $root build sizing icarus [pid]]
     file mkdir $dir
     write_file [file join $dir bench.v] $bench
     set models {}
