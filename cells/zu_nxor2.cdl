@@ -4,8 +4,8 @@
 *.BALANCE A_T:A_F Y_T Y_F VPC
 MN1 Y_F Y_T VPC VSS sg13_lv_nmos m=1 w=750.00n l=210.00n ng=1
 MN2 Y_T Y_F VPC VSS sg13_lv_nmos m=1 w=750.00n l=210.00n ng=1
-MDP1 Y_F Y_F VPC VDD sg13_lv_pmos m=1 w=2250.00n l=130.00n ng=1
-MDP2 Y_T Y_T VPC VDD sg13_lv_pmos m=1 w=2250.00n l=130.00n ng=1
+MDP1 Y_F Y_F VPC VDD sg13_lv_pmos m=1 w=3920.00n l=130.00n ng=1
+MDP2 Y_T Y_T VPC VDD sg13_lv_pmos m=1 w=3920.00n l=130.00n ng=1
 MN8A ncasf VBN VSS VSS sg13_lv_nmos m=1 w=750.00n l=500.00n ng=1
 MN7A nsrc VPC ncasf VSS sg13_lv_nmos m=1 w=750.00n l=200.00n ng=1
 MN8B ncast VBN VSS VSS sg13_lv_nmos m=1 w=750.00n l=500.00n ng=1

@@ -5,8 +5,8 @@ zu::read_sizes [file join $root cells zu_nxor2.cdl] zu_nxor2
 foreach switch {MN3A MN3B MN4A MN4B} {
     zu::fingers $switch 3
 }
-zu::fingers MDP1 3
-zu::fingers MDP2 3
+zu::fingers MDP1 4
+zu::fingers MDP2 4
 zu::fingers MC1 2
 zu::fingers MC2 2
 
@@ -20,7 +20,7 @@ zu::width_range {MN3AA MN3AB MN3AC MN4BA MN4BB MN4BC} 0.38 0.54
 zu::width_range {MN4AA MN4AB MN4AC MN3BA MN3BB MN3BC} 0.38 0.67
 zu::width_range {MNAF1 MNBF1 MNBF2 MNAT1 MNAF2 MNBT1 MNBT2 MNAT2} 0.30 0.67
 zu::width_range {MN8A MN8B MN7A MN7B} 0.38 0.80
-zu::width_range {MDP1A MDP1B MDP1C MDP2A MDP2B MDP2C} 0.30 0.98
+zu::width_range {MDP1A MDP1B MDP1C MDP1D MDP2A MDP2B MDP2C MDP2D} 0.30 0.98
 zu::width_range {MC1A MC1B MC2A MC2B} 0.30 0.80
 
 # GATE

@@ -48,14 +48,14 @@ MACRO zu_nxor2
   PIN Y_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.536000 ;
-    ANTENNADIFFAREA 1.443000 ;
+    ANTENNAGATEAREA 1.753100 ;
+    ANTENNADIFFAREA 1.647800 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.970 2.080 3.230 2.900 ;
-        RECT 3.990 2.080 4.250 2.900 ;
+        RECT 2.970 2.080 3.230 3.130 ;
+        RECT 3.990 2.080 4.250 3.130 ;
         RECT 11.855 2.080 12.145 2.105 ;
-        RECT 2.970 1.920 12.625 2.080 ;
+        RECT 2.715 1.920 12.625 2.080 ;
         RECT 4.100 1.440 4.360 1.920 ;
         RECT 10.900 0.920 11.160 1.920 ;
         RECT 11.855 1.895 12.145 1.920 ;
@@ -90,13 +90,13 @@ MACRO zu_nxor2
   PIN Y_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.536000 ;
-    ANTENNADIFFAREA 1.443000 ;
+    ANTENNAGATEAREA 1.753100 ;
+    ANTENNADIFFAREA 1.647800 ;
     PORT
       LAYER Metal1 ;
-        RECT 21.670 2.080 21.930 2.900 ;
-        RECT 22.690 2.080 22.950 2.900 ;
-        RECT 13.295 1.920 22.950 2.080 ;
+        RECT 21.670 2.080 21.930 3.130 ;
+        RECT 22.690 2.080 22.950 3.130 ;
+        RECT 13.295 1.920 23.205 2.080 ;
         RECT 5.585 1.505 5.875 1.715 ;
         RECT 6.705 1.505 6.995 1.715 ;
         RECT 11.375 1.690 11.665 1.715 ;
@@ -150,21 +150,27 @@ MACRO zu_nxor2
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAGATEAREA 0.300000 ;
-    ANTENNADIFFAREA 1.590000 ;
+    ANTENNADIFFAREA 2.587600 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.480 2.700 3.740 3.340 ;
-        RECT 4.500 2.700 4.760 3.340 ;
-        RECT 21.160 2.700 21.420 3.340 ;
-        RECT 22.180 2.700 22.440 3.340 ;
-        RECT 3.465 2.490 3.755 2.700 ;
-        RECT 4.485 2.490 4.775 2.700 ;
-        RECT 21.145 2.490 21.435 2.700 ;
-        RECT 22.165 2.490 22.455 2.700 ;
-        RECT 3.480 2.290 3.740 2.490 ;
-        RECT 4.500 2.290 4.760 2.490 ;
-        RECT 21.160 2.290 21.420 2.490 ;
-        RECT 22.180 2.290 22.440 2.490 ;
+        RECT 2.460 2.815 2.720 3.340 ;
+        RECT 3.480 2.815 3.740 3.340 ;
+        RECT 4.500 2.815 4.760 3.340 ;
+        RECT 21.160 2.815 21.420 3.340 ;
+        RECT 22.180 2.815 22.440 3.340 ;
+        RECT 23.200 2.815 23.460 3.340 ;
+        RECT 2.445 2.605 2.735 2.815 ;
+        RECT 3.465 2.605 3.755 2.815 ;
+        RECT 4.485 2.605 4.775 2.815 ;
+        RECT 21.145 2.605 21.435 2.815 ;
+        RECT 22.165 2.605 22.455 2.815 ;
+        RECT 23.185 2.605 23.475 2.815 ;
+        RECT 2.460 2.290 2.720 2.605 ;
+        RECT 3.480 2.290 3.740 2.605 ;
+        RECT 4.500 2.290 4.760 2.605 ;
+        RECT 21.160 2.290 21.420 2.605 ;
+        RECT 22.180 2.290 22.440 2.605 ;
+        RECT 23.200 2.290 23.460 2.605 ;
         RECT 1.430 1.625 1.690 1.790 ;
         RECT 24.230 1.625 24.490 1.790 ;
         RECT 1.415 1.415 1.705 1.625 ;
@@ -173,10 +179,12 @@ MACRO zu_nxor2
         RECT 21.160 0.620 21.420 1.230 ;
       LAYER Metal2 ;
         RECT 1.460 1.240 1.660 1.965 ;
-        RECT 3.510 1.535 3.710 2.740 ;
-        RECT 4.530 0.930 4.730 2.740 ;
-        RECT 21.190 0.930 21.390 2.740 ;
-        RECT 22.210 1.535 22.410 2.740 ;
+        RECT 2.490 1.535 2.690 2.855 ;
+        RECT 3.510 1.535 3.710 2.855 ;
+        RECT 4.530 0.930 4.730 2.855 ;
+        RECT 21.190 0.930 21.390 2.855 ;
+        RECT 22.210 1.535 22.410 2.855 ;
+        RECT 23.230 1.535 23.430 2.855 ;
         RECT 24.260 1.240 24.460 1.965 ;
       LAYER Metal3 ;
         RECT 0.000 1.580 25.920 1.780 ;
