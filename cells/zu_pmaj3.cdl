@@ -3,8 +3,8 @@
 *.SYMMETRY Y_T:Y_F A_T:A_F B_T:B_F C_T:C_F nt:nf xt:xf yt:yf ncast:ncasf
 MP1 Y_F Y_T VPC VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
 MP2 Y_T Y_F VPC VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MDN1 Y_F Y_F VPC VSS sg13_lv_nmos m=1 w=3200.00n l=450.00n ng=1
-MDN2 Y_T Y_T VPC VSS sg13_lv_nmos m=1 w=3200.00n l=450.00n ng=1
+MDN1 Y_F Y_F VPC VSS sg13_lv_nmos m=1 w=2400.00n l=450.00n ng=1
+MDN2 Y_T Y_T VPC VSS sg13_lv_nmos m=1 w=2400.00n l=450.00n ng=1
 MP8A ncasf VBP VDD VDD sg13_lv_pmos m=1 w=900.00n l=500.00n ng=1
 MP7A nsrc VPC ncasf VDD sg13_lv_pmos m=1 w=900.00n l=240.00n ng=1
 MP8B ncast VBP VDD VDD sg13_lv_pmos m=1 w=900.00n l=500.00n ng=1

@@ -4,8 +4,8 @@ zu::read_sizes [file join $root cells zu_pmaj3.cdl] zu_pmaj3
 # FINGERS
 zu::fingers MP3 3
 zu::fingers MP4 3
-zu::fingers MDN1 4
-zu::fingers MDN2 4
+zu::fingers MDN1 3
+zu::fingers MDN2 3
 zu::fingers MC1 2
 zu::fingers MC2 2
 
@@ -18,7 +18,7 @@ zu::width_range {MP1 MP2} 0.38 0.92
 zu::width_range {MP3A MP3B MP3C MP4A MP4B MP4C} 0.38 0.70
 zu::width_range {MPAT MPBT1 MPCT1 MPCT2 MPBT2 MPAF MPBF1 MPCF1 MPCF2 MPBF2} 0.38 0.89
 zu::width_range {MP8A MP8B MP7A MP7B} 0.38 0.92
-zu::width_range {MDN1A MDN1B MDN1C MDN1D MDN2A MDN2B MDN2C MDN2D} 0.30 0.80
+zu::width_range {MDN1A MDN1B MDN1C MDN2A MDN2B MDN2C} 0.30 0.80
 zu::width_range {MC1A MC1B MC2A MC2B} 0.30 0.92
 
 # GATE

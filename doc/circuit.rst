@@ -192,7 +192,9 @@ fingers (L in um):
 Part                        Devices      zu_pbuf W (um)               zu_pmaj3 W (um)              L
 ==========================  ===========  ===========================  ===========================  =====
 pair                        MP1, MP2     0.75                         0.90                         0.13
-diode (nMOS)                MDN1, MDN2   0.76 (2 x 0.38)              0.90 (2 x 0.45)              0.30
+diode (nMOS)                MDN1, MDN2   0.76 (2 x 0.38)              2.40 (3 x 0.80)              0.30;
+                                                                                                   0.45 in
+                                                                                                   zu_pmaj3
 source                      MP8A, MP8B   0.75                         0.90                         0.50
 cascode                     MP7A, MP7B   0.75                         0.90                         0.24
 tree                        MP5, MP6;    0.51                         0.85                         0.13
@@ -208,7 +210,7 @@ The N cells:
 Part                        Devices      zu_nbuf W (um)               zu_nxor2 W (um)              L
 ==========================  ===========  ===========================  ===========================  =====
 pair                        MN1, MN2     0.45                         0.75                         0.21
-diode (pMOS)                MDP1, MDP2   1.35 (3 x 0.45)              2.25 (3 x 0.75)              0.13
+diode (pMOS)                MDP1, MDP2   1.35 (3 x 0.45)              3.92 (4 x 0.98)              0.13
 source                      MN8A, MN8B   0.45                         0.75                         0.50
 cascode                     MN7A, MN7B   0.45                         0.75                         0.20
 tree                        MN5, MN6;    0.30                         0.30                         0.13

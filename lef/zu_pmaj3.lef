@@ -66,8 +66,8 @@ MACRO zu_pmaj3
   PIN Y_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 2.430000 ;
-    ANTENNADIFFAREA 1.418000 ;
+    ANTENNAGATEAREA 2.070000 ;
+    ANTENNADIFFAREA 1.386000 ;
     PORT
       LAYER Metal1 ;
         RECT 18.340 2.945 18.600 3.145 ;
@@ -83,7 +83,7 @@ MACRO zu_pmaj3
         RECT 16.795 1.900 17.085 2.110 ;
         RECT 17.815 1.900 18.105 2.110 ;
         RECT 10.895 1.695 11.185 1.720 ;
-        RECT 1.910 1.535 11.665 1.695 ;
+        RECT 2.400 1.535 11.665 1.695 ;
         RECT 2.400 0.665 2.660 1.535 ;
         RECT 4.060 0.665 4.320 1.535 ;
         RECT 10.895 1.510 11.185 1.535 ;
@@ -103,8 +103,8 @@ MACRO zu_pmaj3
   PIN Y_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 2.430000 ;
-    ANTENNADIFFAREA 1.418000 ;
+    ANTENNAGATEAREA 2.070000 ;
+    ANTENNADIFFAREA 1.386000 ;
     PORT
       LAYER Metal1 ;
         RECT 5.400 2.945 5.660 3.145 ;
@@ -118,7 +118,7 @@ MACRO zu_pmaj3
         RECT 10.415 1.900 10.705 1.925 ;
         RECT 12.400 1.695 12.560 1.925 ;
         RECT 19.250 1.695 19.510 2.175 ;
-        RECT 12.335 1.535 22.090 1.695 ;
+        RECT 12.335 1.535 21.600 1.695 ;
         RECT 19.680 0.665 19.940 1.535 ;
         RECT 21.340 0.665 21.600 1.535 ;
       LAYER Metal2 ;
@@ -159,7 +159,7 @@ MACRO zu_pmaj3
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAGATEAREA 0.432000 ;
-    ANTENNADIFFAREA 2.308000 ;
+    ANTENNADIFFAREA 1.764000 ;
     PORT
       LAYER Metal1 ;
         RECT 4.890 2.385 5.150 3.145 ;
@@ -168,35 +168,25 @@ MACRO zu_pmaj3
         RECT 21.925 1.990 22.215 2.200 ;
         RECT 1.800 1.825 2.060 1.990 ;
         RECT 21.940 1.825 22.200 1.990 ;
-        RECT 1.570 1.100 1.830 1.325 ;
         RECT 3.230 1.100 3.490 1.325 ;
         RECT 4.890 1.100 5.150 1.325 ;
         RECT 18.850 1.100 19.110 1.325 ;
         RECT 20.510 1.100 20.770 1.325 ;
-        RECT 22.170 1.100 22.430 1.325 ;
-        RECT 1.555 0.890 1.845 1.100 ;
         RECT 3.215 0.890 3.505 1.100 ;
         RECT 4.875 0.890 5.165 1.100 ;
         RECT 18.835 0.890 19.125 1.100 ;
         RECT 20.495 0.890 20.785 1.100 ;
-        RECT 22.155 0.890 22.445 1.100 ;
-        RECT 1.570 0.440 1.830 0.890 ;
         RECT 3.230 0.440 3.490 0.890 ;
         RECT 4.890 0.440 5.150 0.890 ;
         RECT 18.850 0.440 19.110 0.890 ;
         RECT 20.510 0.440 20.770 0.890 ;
-        RECT 22.170 0.440 22.430 0.890 ;
       LAYER Metal2 ;
-        RECT 1.830 1.825 2.030 2.240 ;
-        RECT 1.600 1.535 2.030 1.825 ;
-        RECT 1.600 0.850 1.800 1.535 ;
+        RECT 1.830 1.525 2.030 2.250 ;
         RECT 3.260 0.850 3.460 1.825 ;
         RECT 4.920 0.850 5.120 2.810 ;
         RECT 18.880 0.850 19.080 2.810 ;
-        RECT 21.970 1.825 22.170 2.240 ;
         RECT 20.540 0.850 20.740 1.825 ;
-        RECT 21.970 1.535 22.400 1.825 ;
-        RECT 22.200 0.850 22.400 1.535 ;
+        RECT 21.970 1.525 22.170 2.250 ;
       LAYER Metal3 ;
         RECT 0.000 1.580 24.000 1.780 ;
     END
