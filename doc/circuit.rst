@@ -184,6 +184,9 @@ generator draws only widths on a 0.01 um step, and any other width stops at
 the generator's bounding-box check. signoff checks the committed sizes on
 every build. Both ends of every range were drawn in scratch builds of
 commit 540eabb and passed DRC and LVS there, without the symmetry check.
+The ranges of the two-level cells' trees after the input runs in poly
+(commit 2561de9) and of their diodes at the present finger counts (commit
+e61a315) were drawn and passed the same way.
 
 The P cells, W as fingers times finger width where a device is drawn as
 fingers (L in um):
@@ -401,17 +404,21 @@ Input capacitance
 Per rail, the heavier rail of each pair, read from build/extracted by
 ``tclsh benches/sizing/sizing.tcl inputs build/extracted``:
 
-========  =====  ================  ================
-Cell      Input  6a519c3 (fF)      540eabb (fF)
-========  =====  ================  ================
-zu_pbuf   A      0.936             1.290
-zu_nbuf   A      0.865             0.912
-zu_nxor2  A      3.374             4.249
-zu_nxor2  B      2.390             2.890
-zu_pmaj3  A      1.365             2.319
-zu_pmaj3  B      2.657             4.616
-zu_pmaj3  C      2.637             4.623
-========  =====  ================  ================
+========  =====  ================  ================  ================
+Cell      Input  6a519c3 (fF)      540eabb (fF)      e61a315 (fF)
+========  =====  ================  ================  ================
+zu_pbuf   A      0.936             1.290             1.290
+zu_nbuf   A      0.865             0.912             0.912
+zu_nxor2  A      3.374             4.249             4.069
+zu_nxor2  B      2.390             2.890             2.599
+zu_pmaj3  A      1.365             2.319             2.318
+zu_pmaj3  B      2.657             4.616             4.181
+zu_pmaj3  C      2.637             4.623             4.363
+========  =====  ================  ================  ================
+
+The input runs in poly (Layout) took the wiring of B off zu_pmaj3's Metal1
+bars and of A_F off zu_nxor2's, and C is now the heaviest input of
+zu_pmaj3 by 0.18 fF.
 
 By charge over swing, x_input_nxor2_typ gives 3.873 fF for A_T of zu_nxor2
 rising and 3.855 fF falling (``benches/sizing/run.sh x_input_nxor2_typ.sp``
@@ -422,7 +429,7 @@ every gate at full inversion. On the cells of 6a519c3 the same deck gave
 Symmetry of the final cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make symmetry`` on the cells of 540eabb, worst difference of a
+``make symmetry`` on the cells of e61a315, worst difference of a
 capacitance from its image:
 
 ========  ================================================  ====================  =========
@@ -430,8 +437,8 @@ Cell      Moving nets (fF)                                  Quiet nets (fF)     
 ========  ================================================  ====================  =========
 zu_pbuf   0.041, C(Y_T,A_F) 0.037 against 0.079             0.028, to VSS         none
 zu_nbuf   0.042, C(Y_T,A_F) 0.036 against 0.078             0.058, to VSS         none
-zu_nxor2  0.044, C(Y_T,nsrc) 0.343 against 0.387            0.088, to VSS         0.015 fF
-zu_pmaj3  0.038, C(Y_T,nsrc) 0.157 against 0.195            0.086, to VSS         none
+zu_nxor2  0.044, C(Y_T,nsrc) 0.347 against 0.390            0.088, to VSS         0.023 fF
+zu_pmaj3  0.038, C(Y_T,nsrc) 0.168 against 0.206            0.086, to VSS         none
 ========  ================================================  ====================  =========
 
 Load type

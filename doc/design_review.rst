@@ -7,8 +7,8 @@ load and symmetry, and P16 to P20 from its third part, on load classes and
 the routed block). Rows C1, T1, T2 and R1 to R5 come from the later reviews
 of the characterisation plan and of the template and the first cells, and
 rows G1 onward from the review of the gate as it was re-drawn with its load
-and symmetry, and rows H1 onward from the review of zu_nxor2 and zu_pmaj3.
-Each row is a fault that a review showed with a failing case, what we
+and symmetry, and rows H1 to H5 from the review of zu_nxor2 and zu_pmaj3.
+Row H6 is a fault that the class-1 pipeline deck found. Each row is a fault that a review showed with a failing case, what we
 changed, and the test or run that covers it. A row whose part is not built
 yet names the part that will cover it, and its checks stand in
 signoff/pending until then.
@@ -556,15 +556,14 @@ swing figures compare variants within one deck and are not the cells'.
        passes any coupling of A_F to B, and the balance line names only
        Y_T, Y_F and VPC. A one-sided 0.15 fF costs about 20 mV on A's driver.
      - medium
-     - A already has two levels. On the cells of 8779dd2 A_F couples
-       0.375 fF to each rail of B against 0.094 fF for A_T, and in zu_pmaj3
-       C(B_F,C_F) is 0.60 fF against near zero for C(B_F,C_T). The chain
-       holds these, and the zu_pbuf that drives A of zu_nxor2 gives 0.393 V
-       at typ. The load classes hold such coupling along a route in the
-       block (row P18), not inside a cell. Open: a check of coupling between
-       pairs of one phase in the cell and in the block, and a layout that
-       balances it.
-     - The x_nxor2_fo* decks, stage 1. Not built yet: the check itself.
+     - A_F of zu_nxor2 and B of zu_pmaj3 run to their gates in poly, and C
+       lies between A and B, so A_T and A_F see 0.19 and 0.22 fF to each
+       rail of B, and the worst coupling between pairs of zu_pmaj3 is
+       0.38 fF (the circuit note, Layout). The load classes hold such
+       coupling along a route in the block (row P18). Open: a check of
+       coupling between pairs of one phase in the cell and in the block.
+     - The class-1 pipeline decks (row H6). Not built yet: the check
+       itself.
    * - H3
      - The logic check's VPC edge of 2.5 ns is a 200 MHz edge at the slow
        corner too, where the rating is 100 MHz, its step of 205.6 ns is no
@@ -602,6 +601,14 @@ swing figures compare variants within one deck and are not the cells'.
        identical (!==) fails it.
      - ``tests/test_models.tcl``, "models: a buffer reading one rail at x or
        z gives x, and a legal pair after it".
+
+   * - H6
+     - A 16-stage class-1 pipeline of zu_pmaj3 and zu_nxor2, with data on
+       every other input, gave wrong bits: coupling between input pairs and
+       weak output diodes.
+     - high
+     - Input pairs re-laid, diodes widened.
+     - x_class1_pipeline_* decks.
 
 The reviewer also checked these and found them sound: the completeness of
 both trees over every vector, that the listed permutations map each netlist
