@@ -868,8 +868,8 @@ case "sizing: the class decks stop a quarter period after the last sampling poin
     expect_equal [regexp -inline {\.tran 5p \{[0-9.]+\*per\}} [zu::sizing::class_deck buf typ_200]] \
         [list ".tran 5p {[expr {$bits + 8.25}]*per}"]
     set vectors [llength [zu::sizing::class_vectors zu_pmaj3]]
-    expect_equal [regexp -inline {\.tran 5p \{[0-9.]+\*per\}} [zu::sizing::class_deck pmaj3 slow_100]] \
-        [list ".tran 5p {[expr {$vectors + 2.25}]*per}"]
+    expect_equal [regexp -inline {\.tran 10p \{[0-9.]+\*per\}} [zu::sizing::class_deck pmaj3 slow_100]] \
+        [list ".tran 10p {[expr {$vectors + 2.25}]*per}"]
 }
 
 # The estimate takes every gate at its strong-inversion capacitance, so charge over swing must come out

@@ -37,10 +37,11 @@ namespace eval zu::sizing {
     # Ideal dual-rail data: both rails at the diode level, the rail of the bit following VPC
     # beyond it, each through a resistor.
     variable data_source {level 0.45 resistance 2k}
-    # The corners of the class decks: deck suffix, title, vdd, period, model section and temperature.
+    # The corners of the class decks: deck suffix, title, vdd, period, model section, temperature
+    # and the largest time step, a thousandth of the period.
     variable class_corners {
-        typ_200  {"typ_1p20V_25C at 200 MHz" 1.2 5n mos_tt 25}
-        slow_100 {"slow_1p08V_125C at 100 MHz" 1.08 10n mos_ss 125}
+        typ_200  {"typ_1p20V_25C at 200 MHz" 1.2 5n mos_tt 25 5p}
+        slow_100 {"slow_1p08V_125C at 100 MHz" 1.08 10n mos_ss 125 10p}
     }
     # The class-1 pipeline: zu_pmaj3 at even stages and zu_nxor2 at odd ones, the chain entering
     # the input named for each cell and every other input coming from a buffer of its own.
@@ -1451,7 +1452,7 @@ proc zu::sizing::class_deck {chain corner {seeds {}}} {
     if {![dict exists $class_corners $corner]} {
         error "no class corner $corner, expected one of [join [dict keys $class_corners] {, }]"
     }
-    lassign [dict get $class_corners $corner] title vdd period section temperature
+    lassign [dict get $class_corners $corner] title vdd period section temperature step
     if {[llength $seeds]} {
         set section ${section}_mismatch
         set title "device mismatch, $title"
@@ -1472,7 +1473,7 @@ proc zu::sizing::class_deck {chain corner {seeds {}}} {
         ".include class1_$chain.inc" \
         ".option num_threads=1" \
         ".temp $temperature" \
-        ".tran 5p {$stop*per}"]
+        ".tran $step {$stop*per}"]
     if {[llength $seeds]} {
         lappend lines "" "* SAMPLES" \
             "* The kit's mismatch library draws every device's threshold, mobility, width and length with agauss." \

@@ -7,5 +7,5 @@ zuphase sizing long chain of extracted zu_pbuf and zu_nbuf under the class-1 loa
 .include class1_buf.inc
 .option num_threads=1
 .temp 125
-.tran 5p {43.25*per}
+.tran 10p {43.25*per}
 .end

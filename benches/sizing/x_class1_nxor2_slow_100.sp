@@ -7,5 +7,5 @@ zuphase sizing chain of extracted cells with zu_nxor2 under the class-1 load, sl
 .include class1_nxor2.inc
 .option num_threads=1
 .temp 125
-.tran 5p {35.25*per}
+.tran 10p {35.25*per}
 .end

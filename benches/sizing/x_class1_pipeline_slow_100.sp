@@ -7,5 +7,5 @@ zuphase sizing pipeline of extracted zu_pmaj3 and zu_nxor2 under the class-1 loa
 .include class1_pipeline.inc
 .option num_threads=1
 .temp 125
-.tran 5p {48.25*per}
+.tran 10p {48.25*per}
 .end
