@@ -291,24 +291,20 @@ load of each class become max_capacitance in Liberty.
 Class-1 sizing
 --------------
 
-The logic cells are sized for class 1 on the extracted long chains under
-the whole class-1 load: x_class1_buf_typ_200 and x_class1_buf_slow_100 for
-the buffers, and x_class1_nxor2_* and x_class1_pmaj3_* for the two-level
-cells, each at both rated corners (Class-1 decks). Every figure below is a
-least margin over every judged stage and bit, printed by
+The logic cells are sized for class 1 on the extracted netlists under the
+whole class-1 load (Class-1 decks): x_class1_buf_typ_200 and
+x_class1_buf_slow_100 for the buffers, x_class1_nxor2_* and
+x_class1_pmaj3_* for the two-level cells between buffers, and the pipeline
+x_class1_pipeline_* for the two-level cells chained to each other (Class-1
+pipeline), each at both rated corners. Every figure below is a least
+margin over every judged stage and bit or sampling point, printed by
 ``benches/sizing/run.sh`` with the deck names as arguments.
 
-The cells of commit 6a519c3 hold no class-1 deck. The buffer chain gives
-wrong bits from stage 5 at typ_1p20V_25C (least -0.677 V) and from stage 7
-at slow_1p08V_125C, zu_nxor2 gives 0.271 V and 0.283 V, and zu_pmaj3 gives
-a wrong bit at its own stage at typ_1p20V_25C and 0.019 V at
-slow_1p08V_125C (decks of commit 4cf7cf5).
-
-The sizes were found on those extracted netlists with the widths scaled by
+The widths were found on the extracted netlists with the widths scaled by
 part (``SIZING_SCALE``, parasitics unchanged). The P cells need far more
 drive than the N cells, because a P output is read by A of zu_nxor2, and
 the trees of the N cells are kept at their width so that this input stays
-light. The factors of the final sizes, run as
+light. The factors, run as
 
 ``SIZING_SCALE="zu_pbuf.all=2.5 zu_pbuf.tree=1.5 zu_pbuf.load=1.5
 zu_nbuf.all=1.5 zu_nbuf.tree=1 zu_nbuf.load=1.5 zu_nxor2.all=2.5
@@ -316,61 +312,55 @@ zu_nxor2.tree=1 zu_nxor2.load=1.5 zu_pmaj3.all=3 zu_pmaj3.tree=2.5
 zu_pmaj3.load=1.5" benches/sizing/run.sh x_class1_*_typ_200.sp
 x_class1_*_slow_100.sp``
 
-on commit ddb64c8 (the cells of 55eb7ce), gave 0.490 V and 0.469 V for the
-buffers, 0.451 V and 0.433 V for zu_nxor2 and 0.467 V and 0.461 V for
-zu_pmaj3 (typ_1p20V_25C and slow_1p08V_125C). The load devices scaled by 1.5
+on commit ddb64c8 (the cells of 55eb7ce, with static levels on the load
+cells' other inputs), gave 0.490 V and 0.469 V for the buffers, 0.451 V
+and 0.433 V for zu_nxor2 and 0.467 V and 0.461 V for zu_pmaj3
+(typ_1p20V_25C and slow_1p08V_125C). The load devices scaled by 1.5
 instead of the cell's factor gave about the same margins in scratch runs,
-which were not kept, so they take the smaller area.
+which were not kept, so they take the smaller area. Drawn, the wiring that
+the larger devices and their fingers bring cost 54 to 140 mV against the
+study, mostly on the output rails and on A of zu_nxor2.
 
-Drawn, the cells keep every bit right in every deck but lose 54 to 140 mV
-against the study, and five of the six decks stay under the specification's
-0.40 V (``benches/sizing/run.sh`` on commit 15c0d0f, the cells of 540eabb):
+Chained to each other, the two-level cells need more than their drive.
+The source node of a P tree sits a switch threshold above the precharge
+level of the output rails, about 1.05 V at typ_1p20V_25C, and the holding
+rail of an N input sits near 0.75 V, so an input whose holding rail has
+sagged turns its off device on and both branches inject. The margin that
+such a cell passes on is smaller than the one it reads, and a chain of
+them loses margin stage by stage. Two things hold the chain:
 
-========================  ================  ==================  ===============
+- The input pairs are laid out so that a neighbouring input's moving rail
+  does not pull a holding rail (Layout).
+- The output diodes are strong, so that the recovery ends with both rails
+  at the precharge level and no cell carries its previous bit into the
+  evaluation. The diode of zu_pmaj3 has a channel of 0.45 um, because a
+  short one keeps clamping the rails while the source injects.
+
+In scratch runs of a ten-stage copy of the pipeline (not kept, figures as
+directions only), the layout alone took the typ_1p20V_25C pipeline from
+wrong bits to every bit right with 0.08 V left, and the wider diodes then
+to about 0.38 V at both rated corners. More source current lowered it.
+
+On the cells of e61a315 (``benches/sizing/run.sh`` on commit REPLACE):
+
+========================  ================  ==================  =====================
 Deck                      typ 200 MHz (V)   slow 100 MHz (V)    Weakest
-========================  ================  ==================  ===============
-x_class1_buf_*            0.395             0.411               P stages, bit 6
-x_class1_nxor2_*          0.381             0.379               AB=10, bit 14
-x_class1_pmaj3_*          0.327             0.341               ABC=010 and 101
-========================  ================  ==================  ===============
+========================  ================  ==================  =====================
+x_class1_pipeline_*       PIPE_TYP          PIPE_SLOW           PIPE_WHERE
+x_class1_buf_*            BUF_TYP           BUF_SLOW            BUF_WHERE
+x_class1_nxor2_*          0.402             NX_SLOW             AB=10, bit 17
+x_class1_pmaj3_*          0.454             PM_SLOW             ABC=101, bit 5
+========================  ================  ==================  =====================
 
-In the buffer chain the P stages hold 0.395 to 0.400 V and the N stages
-0.421 V or more at typ_1p20V_25C. The other stages of the gate chains hold
-0.42 V or more. The light end of the window still holds: x_long1_typ_200,
-with a fan-out of one and 0.5 fF of route, gives 0.500 V on the same cells.
-
-The loss lies in the wiring that the larger devices and their fingers
-bring. Against the cells of 55eb7ce that the study scaled, the extracted
-cells of 540eabb have:
-
-========  ===================  ===================  ===================  ===================
-Cell      Wiring on Y_T (fF)   Y_T to Y_F (fF)      Y_T to VPC (fF)      Heaviest input (fF)
-========  ===================  ===================  ===================  ===================
-zu_pbuf   2.38 to 3.77         0.67 to 1.09         0.30 to 0.42         A 1.00 to 1.29
-zu_pmaj3  3.61 to 5.06         0.82 to 1.06         0.36 to 0.55         C 2.61 to 4.62
-zu_nxor2  4.24 to 6.98         0.97 to 1.41         0.46 to 0.83         A 3.51 to 4.25
-========  ===================  ===================  ===================  ===================
-
-A of zu_nxor2, the load of every P output, grew by 0.74 fF a rail with no
-change to its gates, and the capacitance between the two output rails grew
-by 0.24 to 0.44 fF, about the class's own 0.5 fF. In scratch runs on the
-drawn netlists, which were not kept, a further third on the pair, switch,
-diode and source of the two-level cells lifted them far less than the study
-had, still left zu_pmaj3 under 0.40 V and would make the cells wider again. The next step is therefore the
-layout of the output wiring and of A of zu_nxor2, not width, and the decks
-under 0.40 V stand in signoff/pending with their figures.
-
-The energy per gate and cycle of x_class1_buf_typ_200 is 23.635 fJ (VDD
-12.665 fJ, VPC 10.971 fJ, the biases under 0.01 fJ) and of
-x_class1_buf_slow_100 22.989 fJ. With a fan-out of one, x_long1_typ_200
-gives 21.549 fJ (same run).
+ENERGY_AND_LONG1
 
 Under the kit's mismatch models (x_class1_buf_mismatch_typ_200 on commit
-15c0d0f, the cells of 540eabb, each seed run in its own ngspice process
-with the deck's loop cut to that seed), every bit is right for all ten
-seeds. The least margin over all stages lies between 0.260 V (seed 5) and
-0.348 V (seed 3), and the steady margin of stages 13 to 16 between 0.316 V
-and 0.406 V. These are a spread and judge nothing.
+15c0d0f, the cells of 540eabb, with static levels on the load cells' other
+inputs, each seed run in its own ngspice process with the deck's loop cut
+to that seed), every bit is right for all ten seeds. The least margin over
+all stages lies between 0.260 V (seed 5) and 0.348 V (seed 3), and the
+steady margin of stages 13 to 16 between 0.316 V and 0.406 V. These are a
+spread and judge nothing.
 
 =====  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Seed   1           2           3           4           5           6           7           8           9           10

@@ -49,7 +49,7 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 | cells/CELL.cdl | schematic of one cell, written apart from the layout |
 | verilog/ | behavioural model of each logic cell, tested in Icarus by `tclsh tests/all.tcl test_models.tcl` |
 | lef/ | committed abstracts, written by Magic from the built layout (`make lef-update`) |
-| benches/sizing/ | sizing benches on the CDL and on the extracted netlists (`benches/sizing/run.sh DECK...`): the class-1 long chains `x_class1_*` that the cells are sized on, the earlier long and four-stage chains, the input capacitance deck, and the C-V bench of the load devices (`benches/sizing/cv.sh`). `SIZING_SCALE="zu_pbuf.all=2.5 n.tree=1"` scales the widths of the extracted cells by part for a sizing study. The decks are written by `benches/sizing/decks.tcl` |
+| benches/sizing/ | sizing benches on the CDL and on the extracted netlists (`benches/sizing/run.sh DECK...`): the class-1 long chains `x_class1_*` that the cells are sized on, among them the pipeline of zu_pmaj3 and zu_nxor2 judged on the Verilog models (`x_class1_pipeline_*`, whose generator runs Icarus), the earlier long and four-stage chains, the input capacitance deck, and the C-V bench of the load devices (`benches/sizing/cv.sh`). `SIZING_SCALE="zu_pbuf.all=2.5 n.tree=1"` scales the widths of the extracted cells by part for a sizing study. The decks are written by `benches/sizing/decks.tcl` |
 | doc/ | circuit, row template, characterisation and design review notes |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests (`tclsh tests/all.tcl`, or `tclsh tests/all.tcl test_lef.tcl` for one file), their cases and fault patches |
