@@ -148,8 +148,9 @@ The two-level cells use the same step with these differences:
   only where a router reaches them and run on to their gates in poly
   (the template note, Pins), and zu_pmaj3 puts C's level between A and B.
   In zu_nxor2 each rail of B rises in every P evaluation, and A_F alone lay
-  beside B, so A_F took 0.62 fF of that kick against 0.09 fF for A_T. Now
-  A_T sees 0.19 fF and A_F 0.22 fF to each rail of B. In zu_pmaj3 the
+  beside B, so A_F took 0.62 fF of that kick against 0.09 fF for A_T (the
+  cells of fcfa45a). On the cells of e61a315 A_T sees 0.19 fF and A_F
+  0.22 fF to each rail of B. In zu_pmaj3 the
   worst coupling of one pair to another fell from 0.69 fF (B to C) to
   0.38 fF, with 0.27 fF from A to C and 0.06 fF from A to B.
 
@@ -323,9 +324,10 @@ study, mostly on the output rails and on A of zu_nxor2.
 
 Chained to each other, the two-level cells need more than their drive.
 The source node of a P tree sits a switch threshold above the precharge
-level of the output rails, about 1.05 V at typ_1p20V_25C, and the holding
-rail of an N input sits near 0.75 V, so an input whose holding rail has
-sagged turns its off device on and both branches inject. The margin that
+level of the output rails, about 1.05 V at typ_1p20V_25C in a scratch run,
+and the holding rail of an N output lies at 0.49 to 0.61 V at the sampling
+points of x_class1_buf_typ_200, so an input whose holding rail sags turns
+its off device on and both branches inject. The margin that
 such a cell passes on is smaller than the one it reads, and a chain of
 them loses margin stage by stage. Two things hold the chain:
 
@@ -341,18 +343,34 @@ directions only), the layout alone took the typ_1p20V_25C pipeline from
 wrong bits to every bit right with 0.08 V left, and the wider diodes then
 to about 0.38 V at both rated corners. More source current lowered it.
 
-On the cells of e61a315 (``benches/sizing/run.sh`` on commit REPLACE):
+On the cells of e61a315 (``benches/sizing/run.sh`` on commit e61a315 at
+typ_1p20V_25C and on commit 90fb116 at slow_1p08V_125C, whose slow decks
+take the 10 ps step):
 
 ========================  ================  ==================  =====================
 Deck                      typ 200 MHz (V)   slow 100 MHz (V)    Weakest
 ========================  ================  ==================  =====================
-x_class1_pipeline_*       PIPE_TYP          PIPE_SLOW           PIPE_WHERE
-x_class1_buf_*            BUF_TYP           BUF_SLOW            BUF_WHERE
-x_class1_nxor2_*          0.402             NX_SLOW             AB=10, bit 17
-x_class1_pmaj3_*          0.454             PM_SLOW             ABC=101, bit 5
+x_class1_pipeline_*       0.354             0.368               stage 12 (typ), 15 (slow)
+x_class1_buf_*            0.316             0.354               P stage 7, bit 6
+x_class1_nxor2_*          0.402             0.388               AB=10, bit 17
+x_class1_pmaj3_*          0.454             0.451               ABC=101, bit 5 (typ)
 ========================  ================  ==================  =====================
 
-ENERGY_AND_LONG1
+Every deck keeps every bit right, and the pipeline gives no wrong value of
+its 570 at either corner. Its zu_pmaj3 stages hold 0.354 V or more at
+typ_1p20V_25C and 0.392 V or more at slow_1p08V_125C, and its zu_nxor2
+stages 0.366 V and 0.368 V or more. At slow_1p08V_125C the least of
+x_class1_pmaj3_slow_100 lies at the zu_nbuf of stage 2, and zu_pmaj3 holds
+0.461 V there. In the buffer chain the P stages hold 0.316 V and the N
+stages 0.356 V or more at typ_1p20V_25C (0.354 V and 0.369 V at
+slow_1p08V_125C), so the buffers stay under 0.40 V once the load cells'
+other inputs carry data.
+
+The energy per gate and cycle of x_class1_buf_typ_200 is 23.174 fJ (VDD
+12.777 fJ, VPC 10.398 fJ, the biases under 0.01 fJ) and of
+x_class1_buf_slow_100 22.716 fJ. With a fan-out of one and 0.5 fF of route,
+x_long1_typ_200 gives 0.500 V and 21.549 fJ on the same buffers (commit
+15c0d0f).
 
 Under the kit's mismatch models (x_class1_buf_mismatch_typ_200 on commit
 15c0d0f, the cells of 540eabb, with static levels on the load cells' other
@@ -384,6 +402,7 @@ zu_nxor2  39 sites, 70.76 um2    40 sites, 72.58 um2    54 sites, 97.98 um2
 zu_pmaj3  37 sites, 67.13 um2    38 sites, 68.95 um2    50 sites, 90.72 um2
 ========  =====================  =====================  ==================================
 
+The input runs in poly and the wider diodes of e61a315 kept every width.
 The pin rule (an even number of sites) moved each cell by one site. The
 class-1 sizes cost 10 sites in zu_pbuf, 6 in zu_nbuf, 14 in zu_nxor2 and 12
 in zu_pmaj3.
@@ -410,9 +429,9 @@ The input runs in poly (Layout) took the wiring of B off zu_pmaj3's Metal1
 bars and of A_F off zu_nxor2's, and C is now the heaviest input of
 zu_pmaj3 by 0.18 fF.
 
-By charge over swing, x_input_nxor2_typ gives 3.873 fF for A_T of zu_nxor2
-rising and 3.855 fF falling (``benches/sizing/run.sh x_input_nxor2_typ.sp``
-on commit 15c0d0f), 0.91 of the 4.249 fF read from the netlist, which takes
+By charge over swing, x_input_nxor2_typ gives 3.694 fF for A_T of zu_nxor2
+rising and 3.676 fF falling (``benches/sizing/run.sh x_input_nxor2_typ.sp``
+on commit e61a315), 0.91 of the 4.069 fF read from the netlist, which takes
 every gate at full inversion. On the cells of 6a519c3 the same deck gave
 2.946 fF against 3.374 fF (0.87).
 
@@ -835,6 +854,12 @@ a history of any input.
 The mismatch deck x_class1_buf_mismatch_typ_200 runs the class buffer
 chain on the kit's ``mos_tt_mismatch`` library for seeds 1 to 10.
 
+The class decks take a time step of at most a thousandth of the period,
+5 ps at typ_1p20V_25C and 10 ps at slow_1p08V_125C. On the cells of
+e61a315, x_class1_nxor2_slow_100 and x_class1_pmaj3_slow_100 gave the same
+margins at 5 ps and at 10 ps within 50 uV (0.3877 V at AB=10, and 0.4612 V
+at ABC=101), run on commits e61a315 (5 ps) and 90fb116 (10 ps).
+
 A data source is ideal and dual-rail, with 2 kOhm in series with each
 rail. A P source holds both rails at 0.45 V and lets the rail of its bit
 follow VPC above that level, and an N source holds both at vdd - 0.45 V and
@@ -977,10 +1002,15 @@ a re-size supersedes them. Each block stands in this note as of commit
 Misses and caveats
 ------------------
 
-- Five of the six class-1 decks stay under 0.40 V on the final cells, with
-  every bit right (Class-1 sizing): the buffers at typ_1p20V_25C (0.395 V),
-  zu_nxor2 at both corners (0.381 V and 0.379 V) and zu_pmaj3 at both
-  corners (0.327 V and 0.341 V).
+- With data on the load cells' other inputs, five of the eight class-1
+  decks stay under 0.40 V on the cells of e61a315, with every bit right
+  (Class-1 sizing): the buffers at both corners (0.316 V and 0.354 V),
+  zu_nxor2 at slow_1p08V_125C (0.388 V) and the pipeline at both corners
+  (0.354 V and 0.368 V).
+- The data sources of the class decks are ideal, so they do not sag when
+  a neighbour couples to them as a gate's output would.
+- The pipeline runs one chain pattern and one draw of random data on the
+  other inputs, and no mismatch run was made of it.
 
 - 200 MHz is a goal at slow_1p08V_125C, whose rating is 100 MHz, so
   x_chain_slow_200 and x_long1_slow_200 are run but judge nothing.

@@ -446,10 +446,10 @@ runs are the reviewer's and are not kept.
        Every logic cell is sized for class 1 with its whole load present,
        heavier nets get the drive-2 cells of class 2, and the route and load
        of each class become max_capacitance. The logic cells are re-sized
-       for class 1 (the circuit note, Class-1 sizing). Open: on the final
-       cells five of the six class-1 decks keep every bit right but stay
-       under 0.40 V (0.327 to 0.395 V), and the drive-2 cells are not drawn
-       yet.
+       for class 1 (the circuit note, Class-1 sizing). Open: with data on
+       the load cells' other inputs, five of the eight class-1 decks keep
+       every bit right but stay under 0.40 V (0.316 to 0.388 V), and the
+       drive-2 cells are not drawn yet.
      - The class-1 long-chain decks (row P18). Not built yet: the drive-2
        decks (row P19). The earlier window (x_long1_ladder and
        x_long4_route at both corners, and x_long4_typ_200) stands in the
@@ -545,8 +545,9 @@ swing figures compare variants within one deck and are not the cells'.
        0.421 V at typ and 0.386 V at slow. The class-1 sizes give the
        switches 1.35 um in three fingers (the circuit note, Device sizes),
        and the input capacitance of every input is stated (the circuit
-       note, Class-1 sizing). Open: zu_nxor2 holds 0.381 V and 0.379 V
-       under class 1, under 0.40 V.
+       note, Class-1 sizing). Open: under class 1 zu_nxor2 holds 0.402 V
+       and 0.388 V between buffers and 0.366 V and 0.368 V in the pipeline,
+       under 0.40 V at three of the four.
      - The x_nxor2_fo* decks (figures in the circuit note of commit
        6a519c3, Results, New cells), the class-1 decks x_class1_nxor2_*,
        and the pending row of fmax_nxor2_slow.

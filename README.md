@@ -69,4 +69,4 @@ Measured one stage after another on a clean clone of commit ed0e96d, on the 8-co
 
 Most of the unit-test time is spent in tests/test_sizing.tcl (35 s on its own), whose swing cross-checks run ngspice on short chains, and in tests/test_implant.tcl (11 s), which starts KLayout's python for each case. The generator tests start Magic for each case (3 s). The signoff run spends most of its time in its logic check, which simulates the four central cells at both corners, and in its six faults, which each rebuild the cells.
 
-The sizing benches are not part of CI. The six `x_class1_*` decks took 25 min 30 s of wall time and 45 min 50 s of CPU time with four runs at a time (`SIZING_JOBS=4 benches/sizing/run.sh x_class1_*.sp`, decks of 4cf7cf5 on the cells of 6a519c3, while other work shared the machine). On the class-1 cells of 540eabb, the same six decks and x_long1_typ_200 took 29 min 5 s of wall time and 59 min of CPU time with five runs at a time (commit 15c0d0f, while a sizing study of three runs shared the machine). The buffer chain at slow_1p08V_125C is the longest of them. The mismatch deck x_class1_buf_mismatch_typ_200 runs the buffer chain once for each of its ten seeds in one ngspice process, so its seeds were run one to a process, seven and then three at a time, in 37 min of wall time (commit 15c0d0f). The earlier decks' times stand in this file at commit 6a519c3.
+The sizing benches are not part of CI. The six `x_class1_*` decks took 25 min 30 s of wall time and 45 min 50 s of CPU time with four runs at a time (`SIZING_JOBS=4 benches/sizing/run.sh x_class1_*.sp`, decks of 4cf7cf5 on the cells of 6a519c3, while other work shared the machine). On the class-1 cells of 540eabb, the same six decks and x_long1_typ_200 took 29 min 5 s of wall time and 59 min of CPU time with five runs at a time (commit 15c0d0f, while a sizing study of three runs shared the machine). The buffer chain at slow_1p08V_125C is the longest of them. The mismatch deck x_class1_buf_mismatch_typ_200 runs the buffer chain once for each of its ten seeds in one ngspice process, so its seeds were run one to a process, seven and then three at a time, in 37 min of wall time (commit 15c0d0f). On the cells of e61a315 the pipeline deck x_class1_pipeline_typ_200 took 60 min of wall time (commit e61a315, with up to seven other runs on the machine), and the four slow class decks took 59 min with four runs at a time, the pipeline the longest of them (`SIZING_JOBS=4 benches/sizing/run.sh x_class1_pipeline_slow_100.sp x_class1_buf_slow_100.sp x_class1_nxor2_slow_100.sp x_class1_pmaj3_slow_100.sp`, commit 90fb116, with four other runs on the machine). The earlier decks' times stand in this file at commit 6a519c3.
