@@ -57,16 +57,16 @@ The specification's corners and limits are in signoff/zuphase.limits.toml, which
 
 ## CI stage times
 
-Measured one stage after another on a clean clone of commit ed0e96d, on the 8-core CI machine with an empty HOME, while three ngspice runs of the sizing benches shared the machine. The whole `.ci/run` took 2 min 3 s of wall time and 3 min 36 s of CPU time there.
+Measured one stage after another on a clean clone of commit 0d135db, on the 8-core CI machine with an empty HOME and no other runs on it. The whole `.ci/run` took 3 min 57 s of wall time and 7 min 43 s of CPU time there.
 
 | Stage | Command | Wall time | CPU time |
 |---|---|---|---|
-| unit tests | `tclsh tests/all.tcl` | 51.8 s | 51.7 s |
-| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 1.1 s | 3.9 s |
-| extract | `make extract` | 1.3 s | 2.9 s |
-| symmetry | `make symmetry` | 0.2 s | 0.2 s |
-| signoff run, faults included | `signoff run signoff/zuphase.toml` | 70.8 s | 163.4 s |
+| unit tests | `tclsh tests/all.tcl` | 87.9 s | 87.9 s |
+| cells | `make -j8 cells` (the LEF is written in the same Magic run) | 4.8 s | 12.3 s |
+| extract | `make extract` | 2.8 s | 6.8 s |
+| symmetry | `make symmetry` | 0.4 s | 0.4 s |
+| signoff run, faults included | `signoff run signoff/zuphase.toml` | 140.0 s | 345.4 s |
 
-Most of the unit-test time is spent in tests/test_sizing.tcl (35 s on its own), whose swing cross-checks run ngspice on short chains, and in tests/test_implant.tcl (11 s), which starts KLayout's python for each case. The generator tests start Magic for each case (3 s). The signoff run spends most of its time in its logic check, which simulates the four central cells at both corners, and in its six faults, which each rebuild the cells.
+Most of the unit-test time is spent in tests/test_sizing.tcl (56 s on its own), whose swing cross-checks run ngspice on short chains and whose pipeline cases run Icarus, and in tests/test_implant.tcl, which starts KLayout's python for each case. The generator tests start Magic for each case. The signoff run spends most of its time in its six faults (92 s), which each rebuild the cells, and in its logic check (35 s), which simulates the four central cells at both corners.
 
 The sizing benches are not part of CI. The six `x_class1_*` decks took 25 min 30 s of wall time and 45 min 50 s of CPU time with four runs at a time (`SIZING_JOBS=4 benches/sizing/run.sh x_class1_*.sp`, decks of 4cf7cf5 on the cells of 6a519c3, while other work shared the machine). On the class-1 cells of 540eabb, the same six decks and x_long1_typ_200 took 29 min 5 s of wall time and 59 min of CPU time with five runs at a time (commit 15c0d0f, while a sizing study of three runs shared the machine). The buffer chain at slow_1p08V_125C is the longest of them. The mismatch deck x_class1_buf_mismatch_typ_200 runs the buffer chain once for each of its ten seeds in one ngspice process, so its seeds were run one to a process, seven and then three at a time, in 37 min of wall time (commit 15c0d0f). On the cells of e61a315 the pipeline deck x_class1_pipeline_typ_200 took 60 min of wall time (commit e61a315, with up to seven other runs on the machine), and the four slow class decks took 59 min with four runs at a time, the pipeline the longest of them (`SIZING_JOBS=4 benches/sizing/run.sh x_class1_pipeline_slow_100.sp x_class1_buf_slow_100.sp x_class1_nxor2_slow_100.sp x_class1_pmaj3_slow_100.sp`, commit 90fb116, with four other runs on the machine). The earlier decks' times stand in this file at commit 6a519c3.
