@@ -128,6 +128,21 @@ proc zu::sizing::report_measures {deck measures {detail 1}} {
 
 # GATE CHAINS
 
+# The least margin of one stage and its bit, which must agree with the deck's own leastN.
+proc zu::sizing::stage_least {measures margins stage} {
+    set own [dict filter $margins script {name value} {regexp "^margin${stage}_" $name}]
+    if {![dict size $own]} {
+        error "the log has no margin of stage $stage"
+    }
+    lassign [least_margin $own] name value
+    set measured [measure $measures least$stage]
+    if {abs($value - $measured) > 1e-5} {
+        error "the least margin of stage $stage is $name = $value, not the measure least$stage = $measured"
+    }
+    regexp {^margin\d+_(\d\d)} $name -> bit
+    return [list $value $bit]
+}
+
 # The least margin of every judged stage of a gate chain, which must agree with the deck's own leastN,
 # and of every input vector of its cell, marked when it lies below the threshold.
 proc zu::sizing::gate_lines {cell measures margins} {
@@ -154,16 +169,7 @@ proc zu::sizing::gate_lines {cell measures margins} {
     }
 
     for {set s 1} {$s <= $gate_stages} {incr s} {
-        set own [dict filter $margins script {name value} {regexp "^margin${s}_" $name}]
-        if {![dict size $own]} {
-            error "the log has no margin of stage $s"
-        }
-        lassign [least_margin $own] name value
-        set measured [measure $measures least$s]
-        if {abs($value - $measured) > 1e-5} {
-            error "the least margin of stage $s is $name = $value, not the measure least$s = $measured"
-        }
-        regexp {^margin\d+_(\d\d)} $name -> bit
+        lassign [stage_least $measures $margins $s] value bit
         lappend lines [format "    stage %d %-9s %.4f V (bit %s)" $s [lindex $cells $s] $value $bit]
     }
 
@@ -195,16 +201,7 @@ proc zu::sizing::pipeline_lines {measures margins} {
     set lines [list [format "    wrong values %d of %d" $wrong [dict size $margins]]]
     lappend lines [expr {[llength $first] ? [format "    first wrong value stage %d, sampling point %02d" {*}$first] : "    first wrong value none"}]
     for {set s 1} {$s < [dict get $pipeline stages]} {incr s} {
-        set own [dict filter $margins script {name value} {regexp "^margin${s}_" $name}]
-        if {![dict size $own]} {
-            error "the log has no margin of stage $s"
-        }
-        lassign [least_margin $own] name value
-        set measured [measure $measures least$s]
-        if {abs($value - $measured) > 1e-5} {
-            error "the least margin of stage $s is $name = $value, not the measure least$s = $measured"
-        }
-        regexp {^margin\d+_(\d\d)} $name -> k
+        lassign [stage_least $measures $margins $s] value k
         lappend lines [format "    stage %-2d %-9s %7.4f V (sampling point %s)" $s [pipeline_cell $s] $value $k]
     }
     return $lines

@@ -1761,6 +1761,7 @@ proc zu::sizing::verilog_bench {text periods outputs} {
 # from Icarus on the Verilog bench of a deck's netlist.
 proc zu::sizing::run_verilog {bench} {
     variable root
+    variable logic_cells
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} {
             error "$tool is not on PATH, so the values of the Verilog models cannot be found"
@@ -1771,7 +1772,7 @@ proc zu::sizing::run_verilog {bench} {
     file mkdir $dir
     write_file [file join $dir bench.v] $bench
     set models {}
-    foreach cell {zu_pbuf zu_nbuf zu_nxor2 zu_pmaj3} {
+    foreach cell $logic_cells {
         lappend models [file join $root verilog $cell.v]
     }
     exec iverilog -g2005 -o [file join $dir bench.vvp] [file join $dir bench.v] {*}$models 2>@1
