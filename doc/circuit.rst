@@ -152,7 +152,8 @@ The two-level cells use the same step with these differences:
   cells of fcfa45a). On the cells of e61a315 A_T sees 0.19 fF and A_F
   0.22 fF to each rail of B. In zu_pmaj3 the
   worst coupling of one pair to another fell from 0.69 fF (B to C) to
-  0.38 fF, with 0.27 fF from A to C and 0.06 fF from A to B.
+  0.38 fF, with 0.27 fF from A to C and 0.06 fF from A to B (the same
+  cells).
 
 The capacitances above are those of build/extracted/CELL.spice after
 ``make cells extract`` on each commit.
@@ -320,13 +321,13 @@ and 0.433 V for zu_nxor2 and 0.467 V and 0.461 V for zu_pmaj3
 instead of the cell's factor gave about the same margins in scratch runs,
 which were not kept, so they take the smaller area. Drawn, the wiring that
 the larger devices and their fingers bring cost 54 to 140 mV against the
-study, mostly on the output rails and on A of zu_nxor2.
+study (the class decks of 15c0d0f on the cells of 540eabb), mostly on the output rails and on A of zu_nxor2.
 
 Chained to each other, the two-level cells need more than their drive.
 The source node of a P tree sits a switch threshold above the precharge
-level of the output rails, about 1.05 V at typ_1p20V_25C in a scratch run,
+level of the output rails, about 1.05 V at typ_1p20V_25C in a scratch run on the cells of fcfa45a,
 and the holding rail of an N output lies at 0.49 to 0.61 V at the sampling
-points of x_class1_buf_typ_200, so an input whose holding rail sags turns
+points of x_class1_buf_typ_200 (commit e61a315), so an input whose holding rail sags turns
 its off device on and both branches inject. The margin that
 such a cell passes on is smaller than the one it reads, and a chain of
 them loses margin stage by stage. Two things hold the chain:
@@ -340,8 +341,9 @@ them loses margin stage by stage. Two things hold the chain:
 
 In scratch runs of a ten-stage copy of the pipeline (not kept, figures as
 directions only), the layout alone took the typ_1p20V_25C pipeline from
-wrong bits to every bit right with 0.08 V left, and the wider diodes then
-to about 0.38 V at both rated corners. More source current lowered it.
+wrong bits (the cells of fcfa45a) to every bit right with 0.08 V left (the
+cells of be1ce2e), and diodes widened in that netlist then to about 0.38 V
+at both rated corners. More source current lowered it.
 
 On the cells of e61a315 (``benches/sizing/run.sh`` on commit e61a315 at
 typ_1p20V_25C and on commit 90fb116 at slow_1p08V_125C, whose slow decks

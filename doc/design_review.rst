@@ -560,7 +560,7 @@ swing figures compare variants within one deck and are not the cells'.
      - A_F of zu_nxor2 and B of zu_pmaj3 run to their gates in poly, and C
        lies between A and B, so A_T and A_F see 0.19 and 0.22 fF to each
        rail of B, and the worst coupling between pairs of zu_pmaj3 is
-       0.38 fF (the circuit note, Layout). The load classes hold such
+       0.38 fF on the cells of e61a315 (the circuit note, Layout). The load classes hold such
        coupling along a route in the block (row P18). Open: a check of
        coupling between pairs of one phase in the cell and in the block.
      - The class-1 pipeline decks (row H6). Not built yet: the check
