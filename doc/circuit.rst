@@ -321,7 +321,9 @@ and 0.433 V for zu_nxor2 and 0.467 V and 0.461 V for zu_pmaj3
 instead of the cell's factor gave about the same margins in scratch runs,
 which were not kept, so they take the smaller area. Drawn, the wiring that
 the larger devices and their fingers bring cost 54 to 140 mV against the
-study (the class decks of 15c0d0f on the cells of 540eabb), mostly on the output rails and on A of zu_nxor2.
+study (the class decks of 15c0d0f on the cells of 540eabb, also with
+static levels on the load cells' other inputs), mostly on the output rails
+and on A of zu_nxor2.
 
 Chained to each other, the two-level cells need more than their drive.
 The source node of a P tree sits a switch threshold above the precharge
@@ -1013,11 +1015,18 @@ Misses and caveats
   a neighbour couples to them as a gate's output would.
 - The pipeline runs one chain pattern and one draw of random data on the
   other inputs, and no mismatch run was made of it.
-
+- The mismatch spread and the cost of the drawn wiring against the study
+  (Class-1 sizing) were measured with static levels on the load cells'
+  other inputs and were not run again with data, so the coupling of a live
+  neighbouring input is not in those figures.
 - 200 MHz is a goal at slow_1p08V_125C, whose rating is 100 MHz, so
   x_chain_slow_200 and x_long1_slow_200 are run but judge nothing.
-- Only the typical and slow corners were run, and every run has ideal bias
-  sources.
+- Only typ_1p20V_25C and slow_1p08V_125C are rated. Slow transistors at
+  1.08 V and 25 C give wrong bits at 100 MHz, even in a buffer chain with
+  the next stage as its only load. x_long1_slow_100 run at 25 C on the
+  cells of e61a315 (a scratch run that was not kept) gave its first wrong
+  bit at stage 9, and at stage 7 without its 0.5 fF of route.
+- Every run has ideal bias sources.
 - The decks other than the class-1 decks model the route beyond a cell as
   capacitance to ground, with no coupling to VPC or between the rails,
   except where a skew or pair deck plants it.

@@ -8,8 +8,9 @@ the routed block). Rows C1, T1, T2 and R1 to R5 come from the later reviews
 of the characterisation plan and of the template and the first cells, and
 rows G1 onward from the review of the gate as it was re-drawn with its load
 and symmetry, and rows H1 to H5 from the review of zu_nxor2 and zu_pmaj3.
-Row H6 is a fault that the class-1 pipeline deck found. Each row is a fault that a review showed with a failing case, what we
-changed, and the test or run that covers it. A row whose part is not built
+Row H6 is a fault that the class-1 pipeline deck found, and row H7 a case
+outside the rated corners. Each row is a fault that a review showed with a
+failing case, what we changed, and the test or run that covers it. A row whose part is not built
 yet names the part that will cover it, and its checks stand in
 signoff/pending until then.
 
@@ -610,6 +611,12 @@ swing figures compare variants within one deck and are not the cells'.
      - high
      - Input pairs re-laid, diodes widened.
      - x_class1_pipeline_* decks.
+   * - H7
+     - At ss, 1.08 V, 25 C and 100 MHz a fan-out-one buffer chain gives
+       wrong bits, so slow_1p08V_125C is not the worst case.
+     - medium
+     - Stated as unrated in the circuit note and README.
+     - None. More corners are a later release.
 
 The reviewer also checked these and found them sound: the completeness of
 both trees over every vector, that the listed permutations map each netlist

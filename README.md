@@ -38,7 +38,7 @@ Cells are generated in parallel, one Magic process per cell. `make lef-update` c
 
 While cells, models and benches are missing, SIGNOFF OPEN is the expected verdict. It comes with about a hundred error lines, each marked `[open: ...]` with the reason of its pending row. An error line without that mark is a real failure and turns the verdict into SIGNOFF FAIL.
 
-The specification's corners and limits are in signoff/zuphase.limits.toml, which is a locked copy and is never edited here. Every cell of the library is listed in the configuration from the start, so a cell that is not drawn yet stands in signoff/pending until it is.
+The specification's corners and limits are in signoff/zuphase.limits.toml, which is a locked copy and is never edited here. Only typ_1p20V_25C and slow_1p08V_125C are rated. Slow transistors at 1.08 V and 25 C give wrong bits at 100 MHz, even in a buffer chain with the next stage as its only load (the circuit note, Misses and caveats). Every cell of the library is listed in the configuration from the start, so a cell that is not drawn yet stands in signoff/pending until it is.
 
 ## Where things are
 
