@@ -145,15 +145,14 @@ The two-level cells use the same step with these differences:
 - Every gate on one side of a tree takes a rail of one sense, so two input
   bars side by side couple the pairs in the sense that pulls one toward the
   other's value. A_F of zu_nxor2 and B of zu_pmaj3 therefore keep Metal1
-  only where a router reaches them and run on to their gates in poly
-  (the template note, Pins), and zu_pmaj3 puts C's level between A and B.
-  In zu_nxor2 each rail of B rises in every P evaluation, and A_F alone lay
+  only where a router reaches them and run on to their gates in poly (the
+  template note, Pins), and zu_pmaj3 puts C's level between A and B. In
+  zu_nxor2 each rail of B rises in every P evaluation, and A_F alone lay
   beside B, so A_F took 0.62 fF of that kick against 0.09 fF for A_T (the
   cells of fcfa45a). On the cells of e61a315 A_T sees 0.19 fF and A_F
-  0.22 fF to each rail of B. In zu_pmaj3 the
-  worst coupling of one pair to another fell from 0.69 fF (B to C) to
-  0.38 fF, with 0.27 fF from A to C and 0.06 fF from A to B (the same
-  cells).
+  0.22 fF to each rail of B. In zu_pmaj3 the worst coupling of one pair to
+  another fell from 0.69 fF (B to C) to 0.38 fF, with 0.27 fF from A to C
+  and 0.06 fF from A to B (the same cells).
 
 The capacitances above are those of build/extracted/CELL.spice after
 ``make cells extract`` on each commit.
@@ -325,14 +324,15 @@ study (the class decks of 15c0d0f on the cells of 540eabb, also with
 static levels on the load cells' other inputs), mostly on the output rails
 and on A of zu_nxor2.
 
-Chained to each other, the two-level cells need more than their drive.
-The source node of a P tree sits a switch threshold above the precharge
-level of the output rails, about 1.05 V at typ_1p20V_25C in a scratch run on the cells of fcfa45a,
-and the holding rail of an N output lies at 0.49 to 0.61 V at the sampling
-points of x_class1_buf_typ_200 (commit e61a315), so an input whose holding rail sags turns
-its off device on and both branches inject. The margin that
-such a cell passes on is smaller than the one it reads, and a chain of
-them loses margin stage by stage. Two things hold the chain:
+Chained to each other, the two-level cells need more than their drive. The
+source node of a P tree sits a switch threshold above the precharge level
+of the output rails, about 1.05 V at typ_1p20V_25C in a scratch run on the
+cells of fcfa45a, and the holding rail of an N output lies at 0.49 to
+0.61 V at the sampling points of x_class1_buf_typ_200 (commit e61a315), so an
+input whose holding rail sags turns its off device on and both branches
+inject. The margin that such a cell passes on is smaller than the one it
+reads, and a chain of them loses margin stage by stage. Two things hold the
+chain:
 
 - The input pairs are laid out so that a neighbouring input's moving rail
   does not pull a holding rail (Layout).

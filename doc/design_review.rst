@@ -3,15 +3,15 @@ Design review
 
 Rows P1 to P20 are the findings of the plan's review, recorded in "Design
 review of the architecture" (P11 to P15 from its second part, on the built-in
-load and symmetry, and P16 to P20 from its third part, on load classes and
-the routed block). Rows C1, T1, T2 and R1 to R5 come from the later reviews
-of the characterisation plan and of the template and the first cells, and
-rows G1 onward from the review of the gate as it was re-drawn with its load
-and symmetry, and rows H1 to H5 from the review of zu_nxor2 and zu_pmaj3.
-Row H6 is a fault that the class-1 pipeline deck found, and row H7 a case
-outside the rated corners. Each row is a fault that a review showed with a
-failing case, what we changed, and the test or run that covers it. A row whose part is not built
-yet names the part that will cover it, and its checks stand in
+load and symmetry, and P16 to P20 from its third part, on load classes and the
+routed block). Rows C1, T1, T2 and R1 to R5 come from the later reviews of the
+characterisation plan and of the template and the first cells, and rows G1
+onward from the review of the gate as it was re-drawn with its load and
+symmetry, and rows H1 to H5 from the review of zu_nxor2 and zu_pmaj3. Row H6
+is a fault that the class-1 pipeline deck found, and row H7 a case outside the
+rated corners. Each row is a fault that a review showed with a failing case,
+what we changed, and the test or run that covers it. A row whose part is not
+built yet names the part that will cover it, and its checks stand in
 signoff/pending until then.
 
 Review of the plan

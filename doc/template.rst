@@ -135,8 +135,7 @@ inputs lie beyond the crossing instead:
   and over the axis track where it crosses the axis. It runs on to its
   gates in poly at its own level, because Metal1 bars of two inputs side by
   side along the tree coupled the pairs by up to 0.69 fF (zu_pmaj3 of
-  fcfa45a). Poly under the
-  level blocks no Metal2 track.
+  fcfa45a). Poly under the level blocks no Metal2 track.
 - A pair that the cell's permutation maps onto itself (A_T and A_F of
   zu_nxor2) has two bars that each cross the axis, one level apart. Each
   reaches the axis track and both inner tracks, so a router can take A_T out
